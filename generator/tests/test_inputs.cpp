@@ -1,0 +1,156 @@
+#include <filesystem>
+#include <fstream>
+#include <string>
+
+#include <gtest/gtest.h>
+#include <nlohmann/json.hpp>
+#include <unistd.h>
+
+#include "cdl.hpp"
+#include "error.hpp"
+#include "kit.hpp"
+#include "slice_template.hpp"
+#include "widths.hpp"
+
+namespace {
+
+const std::string root = PROJECT_ROOT;
+const std::string cases = root + "/tests/cases/generator/";
+
+std::string kit_root()
+{
+    const char* value = std::getenv("PDK_ROOT");
+    return value ? value : "";
+}
+
+// Message of the slice::Error that the call throws, or a failure when it returns
+template <typename Call>
+std::string error_of(Call call)
+{
+    try {
+        call();
+    } catch (const slice::Error& error) {
+        return error.what();
+    }
+    ADD_FAILURE() << "no error was raised";
+    return "";
+}
+
+// TEMPLATE
+TEST(Template, LoadsCommittedTemplate)
+{
+    auto slice = slice::SliceTemplate::load(root + "/template/slice.toml");
+    EXPECT_EQ(slice.height, 4200);
+    EXPECT_EQ(slice.site_width, 480);
+    EXPECT_EQ(slice.pmos_band.high, 3720);
+}
+
+TEST(Template, MissingKeyNamesFileAndKey)
+{
+    std::string message = error_of([] { slice::SliceTemplate::load(cases + "template_missing_key.toml"); });
+    EXPECT_NE(message.find("template_missing_key.toml"), std::string::npos) << message;
+    EXPECT_NE(message.find("pitch"), std::string::npos) << message;
+}
+
+TEST(Template, GarbledLineNamesFileAndLine)
+{
+    std::string message = error_of([] { slice::SliceTemplate::load(cases + "template_garbled.toml"); });
+    EXPECT_NE(message.find("template_garbled.toml:5"), std::string::npos) << message;
+}
+
+TEST(Template, MissingFileFails)
+{
+    std::string message = error_of([] { slice::SliceTemplate::load(cases + "no_such_template.toml"); });
+    EXPECT_NE(message.find("no_such_template.toml"), std::string::npos) << message;
+}
+
+// KIT
+TEST(Kit, UnknownKitIsNamed)
+{
+    std::string message = error_of([] {
+        slice::Kit::load(kit_root(), "nokit", {"libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json"},
+                         "libs.tech/klayout/tech/sg13g2.lyp");
+    });
+    EXPECT_NE(message.find("nokit"), std::string::npos) << message;
+}
+
+TEST(Kit, RulesAndLayersComeFromKitFiles)
+{
+    auto slice = slice::SliceTemplate::load(root + "/template/slice.toml");
+    auto kit = slice::Kit::load(kit_root(), slice.kit_name, slice.rule_tables, slice.layer_map);
+    EXPECT_EQ(kit.rule("Cnt.a"), 160);
+    EXPECT_EQ(kit.rule("Cnt.f"), 110);
+    EXPECT_EQ(kit.grid(), 5);
+    EXPECT_EQ(kit.layer("Metal1.drawing").number, 8);
+    EXPECT_EQ(kit.layer("prBoundary.boundary").datatype, 4);
+    EXPECT_EQ(kit.rule("M2.a"), 200);
+    EXPECT_EQ(kit.rule("M2.c1"), 50);  // only in the second table
+}
+
+TEST(Kit, MissingRuleNamesRuleAndTable)
+{
+    // the kit's own table with Cnt.f taken out, written to a scratch folder
+    auto slice = slice::SliceTemplate::load(root + "/template/slice.toml");
+    std::string kit_dir = kit_root() + "/" + slice.kit_name + "/";
+    std::ifstream in(kit_dir + slice.rule_tables.front());
+    auto table = nlohmann::json::parse(in);
+    ASSERT_TRUE(table["drc_rules"].contains("Cnt_f"));
+    table["drc_rules"].erase("Cnt_f");
+    auto scratch = std::filesystem::temp_directory_path() / ("slicegen_rules_" + std::to_string(::getpid()));
+    std::filesystem::create_directories(scratch);
+    std::string path = (scratch / "rule_table_without_cnt_f.json").string();
+    std::ofstream(path) << table.dump();
+
+    auto kit = slice::Kit::load_files("ihp-sg13g2", {path}, kit_dir + slice.layer_map);
+    EXPECT_EQ(kit.rule("Cnt.a"), 160);
+    std::string message = error_of([&] { kit.rule("Cnt.f"); });
+    EXPECT_NE(message.find("Cnt.f"), std::string::npos) << message;
+    EXPECT_NE(message.find("rule_table_without_cnt_f.json"), std::string::npos) << message;
+    std::filesystem::remove_all(scratch);
+}
+
+// CDL
+TEST(Cdl, ReadsInverter)
+{
+    auto cell = slice::read_cdl(root + "/cells/INV_X1.cdl", "sg13_lv_nmos", "sg13_lv_pmos");
+    ASSERT_EQ(cell.ports.size(), 4u);
+    EXPECT_EQ(cell.ports[0].name, "A");
+    EXPECT_EQ(cell.ports[1].direction, 'O');
+    ASSERT_EQ(cell.devices.size(), 2u);
+    EXPECT_EQ(cell.devices[0].width, 500);
+    EXPECT_EQ(cell.devices[1].length, 130);
+}
+
+TEST(Cdl, GarbledDeviceLineNamesFileAndLine)
+{
+    std::string message = error_of([] { slice::read_cdl(cases + "garbled_device.cdl", "sg13_lv_nmos", "sg13_lv_pmos"); });
+    EXPECT_NE(message.find("garbled_device.cdl:4"), std::string::npos) << message;
+}
+
+TEST(Cdl, MultiplierIsRefused)
+{
+    std::string message = error_of([] { slice::read_cdl(cases + "multiplier.cdl", "sg13_lv_nmos", "sg13_lv_pmos"); });
+    EXPECT_NE(message.find("multiplier.cdl:4"), std::string::npos) << message;
+}
+
+TEST(Cdl, MissingFileFails)
+{
+    std::string message = error_of([] { slice::read_cdl(cases + "no_such_cell.cdl", "sg13_lv_nmos", "sg13_lv_pmos"); });
+    EXPECT_NE(message.find("no_such_cell.cdl"), std::string::npos) << message;
+}
+
+// WIDTHS
+TEST(Widths, ReadsCommittedWidths)
+{
+    auto widths = slice::read_widths(root + "/cells/widths.toml");
+    EXPECT_EQ(widths.at("INV_X1"), 3);
+    EXPECT_EQ(widths.at("TAP"), 2);
+}
+
+TEST(Widths, FractionalWidthNamesLine)
+{
+    std::string message = error_of([] { slice::read_widths(cases + "widths_fractional.toml"); });
+    EXPECT_NE(message.find("widths_fractional.toml:3"), std::string::npos) << message;
+}
+
+}  // namespace
