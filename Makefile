@@ -9,7 +9,7 @@ JOBS ?= $(shell nproc)
 CELLS = INV_X1 TAP FILL1 FILL2 FILL4
 GDS = $(CELLS:%=build/gds/%.gds)
 
-.PHONY: all generator cells readback views ctest pytest test signoff clean
+.PHONY: all generator cells readback views ctest pytest test signoff clean drawing
 
 all: cells readback
 
@@ -47,3 +47,7 @@ test: all ctest pytest
 
 clean:
 	rm -rf build
+
+# DRAWING FOR doc/template.md (built, not committed)
+drawing: cells
+	klayout -zz -r flow/draw_cell.py -rd gds=build/gds/INV_X1.gds -rd png=build/doc/INV_X1.png

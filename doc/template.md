@@ -1,0 +1,29 @@
+# Bit-slice template
+
+Every omnislice cell is drawn on one template, `template/slice.toml`. The template holds only our own choices (pitches, bands, well edges and pin places). Kit rule values are read by `slicegen` and `flow/readback.py` from the kit's rule tables when they start, so a rule value never appears in the template.
+
+## Row
+
+The row is 4.20 um high, which is ten horizontal tracks of 0.42 um with the first at y = 0.21 um, one track more than the kit's nine. The tracks are symmetric under a row flip. The site, `SliceSite`, is 0.48 by 4.20 um, so its width is the Metal2 pitch and every vertical track lies on a site centre (x = 0.24 um + k 0.48 um).
+
+VSS and VDD are Metal1 rails 0.44 um wide, centred on the bottom and top edges, so flipped rows share them. NWell runs from y = 2.10 to 4.59 um and pSD from 2.10 to 4.02 um. Both reach past the left and right edges (0.24 um and 0.07 um), so neighbours merge and a cell at a row end still keeps NW.c and pSD.c.
+
+| item | value |
+|---|---|
+| nMOS Activ band | y 0.48 to 1.79 um |
+| pMOS Activ band | y 2.41 to 3.72 um |
+| side keep-outs | Activ 0.11 um, GatPoly 0.09 um, signal Metal1 and Metal2 0.10 um |
+| top and bottom | no signal metal reaches either edge |
+| carry pins | Metal2, 0.20 by 0.80 um, centred at y = 2.10 um, CI on site 1 and CO on site 2 |
+| TAP | 2 sites, ntap Activ y 4.05 to 4.35 um, ptap Activ y -0.15 to 0.15 um with its own pSD from -0.18 to 0.18 um, one contact on each site centre |
+| tap spacing | every 40 sites (19.2 um) along each pair of rows that share a well |
+
+## INV_X1
+
+The drawing below is made from the generated GDS with `make drawing`, which writes `build/doc/INV_X1.png` through `klayout -zz`. The picture is built, not committed.
+
+INV_X1 is three sites wide. The gate is shared by the nMOS (0.50 um) and the pMOS (0.74 um), and the placer's z3 model sets the gate and contact columns and the device heights with the kit's Cnt.f, Cnt.c, Act.c, M1.b, Gat.d, Cnt.e, pSD.i, pSD.j, NW.c and NW.d values and the template's keep-outs. A enters on a poly bar left of the gate, and its Metal1 pad covers the crossing of the site 0 track with track 4 (x = 0.24, y = 1.89 um) with room for a Via1. Y leaves on the drain column, and its pad covers site 2 and track 5 (x = 1.20, y = 2.31 um).
+
+## Changes after the first DRC run
+
+The first signoff run of INV_X1, TAP and the fills passed drc, abutment, lvs, pex, lef and original with the template as planned, so no template number has moved. The kit's DRC rule table has no value for M2.c1, so the template names the kit's PCell rule table as a second table, which gives that value.
