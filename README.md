@@ -33,7 +33,7 @@ The test command is `make test`. `.ci/run` installs the Debian packages and the 
 | `template/` | the bit-slice template |
 | `cells/` | one CDL per cell and `widths.toml` |
 | `generator/` | `slicegen` sources, CMake and GoogleTest tests |
-| `flow/` | Python: GDS readback and its pytest tests |
+| `flow/` | Python: GDS readback with its pytest tests, and the cell drawing script |
 | `lef/` | committed LEF written by `slicegen` |
 | `signoff/` | the configuration, the locked limits and the pending list |
 | `doc/` | template notes and the design review table |
