@@ -8,7 +8,7 @@ The first landing holds the template, the generator core, INV_X1, TAP and the fi
 
 | command | what it does |
 |---|---|
-| `make` | builds `slicegen`, draws every cell into `build/gds/` and `build/lef/`, and reads every GDS back against the kit's rule table (`flow/readback.py`) |
+| `make` | builds `slicegen`, draws every cell into `build/gds/` and `build/lef/`, and reads every GDS back against the kit's rule tables (`flow/readback.py`) |
 | `make test` | builds what is missing, runs ctest and pytest, then `signoff run signoff/omnislice.toml` whole |
 | `make views` | copies the LEF just built into the committed `lef/` |
 
