@@ -1,20 +1,68 @@
 # Omnislice cell library
 
-PYTHON ?= .venv/bin/python
-Z3_WHEEL ?= $(CURDIR)/.venv/lib/python3.11/site-packages/z3
+VENV = .venv
+PYTHON = $(VENV)/bin/python
+BASE_PYTHON ?= /usr/bin/python3.11
+Z3_WHEEL = $(CURDIR)/$(VENV)/lib/python3.11/site-packages/z3
 GENERATOR_BUILD ?= build/generator
 SLICEGEN = $(GENERATOR_BUILD)/slicegen
 JOBS ?= $(shell nproc)
 
+# Debian packages the build needs; make installs the missing ones when it runs as root
+DEB_PACKAGES ?= cmake g++ make pkg-config libtomlplusplus-dev libgtest-dev googletest \
+                nlohmann-json3-dev python3.11 python3.11-venv
+
 CELLS = INV_X1 TAP FILL1 FILL2 FILL4
 GDS = $(CELLS:%=build/gds/%.gds)
 
-.PHONY: all generator cells readback views ctest pytest test signoff clean drawing
+.PHONY: all packages venv generator cells readback views ctest pytest test signoff clean drawing
 
 all: cells readback
 
+# KIT AND TOOLS
+# Checked when the Makefile is read, so a wrong set-up stops before anything is built.
+GOALS = $(or $(MAKECMDGOALS),all)
+ifneq ($(filter-out clean,$(GOALS)),)
+ifeq ($(strip $(PDK_ROOT)),)
+$(error PDK_ROOT is not set; set PDK_ROOT to the folder that holds ihp-sg13g2)
+endif
+ifeq ($(wildcard $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout),)
+$(error PDK_ROOT=$(PDK_ROOT) holds no ihp-sg13g2 kit; set PDK_ROOT to the folder that holds ihp-sg13g2)
+endif
+endif
+ifneq ($(filter test signoff,$(GOALS)),)
+ifeq ($(shell command -v signoff),)
+$(error signoff is not on PATH; make test ends in signoff run, so put the signoff command on PATH)
+endif
+endif
+
+# DEBIAN PACKAGES
+packages:
+	@missing=$$(for package in $(DEB_PACKAGES); do \
+	    dpkg-query -W -f='$${db:Status-Status}\n' $$package 2>/dev/null | grep -qx installed || echo $$package; \
+	done); \
+	missing=$$(echo $$missing); \
+	[ -z "$$missing" ] && exit 0; \
+	if [ "$$(id -u)" = 0 ]; then \
+	    echo "make: installing Debian packages: $$missing"; \
+	    apt-get update -qq && \
+	    DEBIAN_FRONTEND=noninteractive apt-get install -y -qq --no-install-recommends $$missing >/dev/null && exit 0; \
+	fi; \
+	echo "make: missing Debian packages: $$missing; install them with: apt-get install $$missing" >&2; \
+	exit 1
+
+# PYTHON ENVIRONMENT
+# A failed pip install removes the whole environment, so the next call starts clean.
+$(VENV)/installed: requirements.txt | packages
+	rm -rf $(VENV)
+	$(BASE_PYTHON) -m venv $(VENV)
+	$(VENV)/bin/pip install -q --disable-pip-version-check -r requirements.txt || { rm -rf $(VENV); exit 1; }
+	touch $@
+
+venv: $(VENV)/installed
+
 # GENERATOR
-$(GENERATOR_BUILD)/CMakeCache.txt: generator/CMakeLists.txt
+$(GENERATOR_BUILD)/CMakeCache.txt: generator/CMakeLists.txt $(VENV)/installed | packages
 	cmake -S generator -B $(GENERATOR_BUILD) -DZ3_WHEEL=$(Z3_WHEEL) -DCMAKE_BUILD_TYPE=Release
 
 generator: $(GENERATOR_BUILD)/CMakeCache.txt
@@ -36,7 +84,7 @@ views: cells
 ctest: generator
 	ctest --test-dir $(GENERATOR_BUILD) --output-on-failure
 
-pytest:
+pytest: venv
 	$(PYTHON) -m pytest -q flow/tests
 
 signoff: all

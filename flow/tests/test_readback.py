@@ -28,7 +28,7 @@ RULE_TABLES = [
 def pdk_root():
     root = os.environ.get("PDK_ROOT")
     if not root:
-        pytest.skip("PDK_ROOT not set")
+        pytest.fail("PDK_ROOT is not set; the readback tests need the kit's rule tables")
     return root
 
 
