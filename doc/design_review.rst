@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was read by three reviewers before any cell was drawn, and a scratch probe on the fixed template found three more faults. A second review of the plan added three cases that wait for parts not built yet. The table gives each case in our words, the fix or the reason for none, and what covers it now. A row that names a pending key has no cover yet.
+The plan was read by three reviewers before any cell was drawn, and a scratch probe on the fixed template found three more faults. A second review of the plan added rows 11 to 18, most of which wait for parts not built yet, and the review of the first landing added rows 19 and 20. The table gives each case in our words, the fix or the reason for none, and what covers it now. A row that names a pending key has no cover yet.
 
 .. list-table::
    :header-rows: 1
@@ -65,17 +65,52 @@ The plan was read by three reviewers before any cell was drawn, and a scratch pr
    * - 11
      - In a carry-save column, S of one hybrid adder feeds B of the next, so one driver charges a chain of pass gates that per-cell Liberty tables do not model. B's stated capacitance also leaves out the CO load it drives while A = 1.
      - high
-     - Not built yet. The rule is recorded: A and B get the CI treatment for both outputs, CO gets max_capacitance, and a limit on pass cells in series is published with a measured derate.
-     - waits under ``todo:study:pass_chain``
+     - Not built yet. A, B and CI are stated as signoff measures them, with max_capacitance on S and CO. The library limits a chain to 4 pass devices in series between restoring drivers, ``cells/pass_arcs.toml`` lists each cell's pass arcs and hops, ``flow/passchain.py`` checks every structural netlist against the limit, and a derate for columns of 1 to 4 adders is measured.
+     - waits under ``todo:study:pass_chain``, ``todo:view:pass_arcs`` and ``todo:view:passchain``
    * - 12
      - An array placed against kit rows shorts VDD to VSS where the 4.20 um and 3.78 um row pitches put opposite rails on one line, and its NWell reaches into the kit cells.
      - high
-     - Not built yet. The tiler is to give each array a LEF outline with a margin that keeps rails, NWell and pSD clear of kit cells, and one routed block is to hold RIPPLE16_HYB22 among kit rows.
-     - waits under ``todo:study:array_margin``
+     - Not built yet. Each array is a CLASS BLOCK macro with a margin inside its outline (1.44 um at the sides, 1.68 um at the bottom, a top margin that makes the height a whole number of kit rows), Metal3 edge pins and Metal4 power straps. The block mac16 places RIPPLE16_HYB22 among kit rows and is signed off as a block.
+     - waits under ``todo:study:array_margin`` and ``todo:cell:mac16``
    * - 13
      - The 16-bit carry rows can pass with bare sums and ideal operand sources, although in a real chain each bit's S load and operand driver slow the carry.
      - medium
-     - Not built yet. The cascade benches are to carry 6 fF on every S and on CO15, drive A and B through BUF_X2, and report the worse of A = 0, B = 1 and A = 1, B = 0.
-     - waits under ``todo:bench:cascade16_hyb`` and ``todo:bench:cascade16_mir``
+     - Not built yet. The cascade benches carry 6 fF on every S and on CO15, drive A and B through BUF_X2 on a supply of their own, and report the worse of both CI0 edges under A = 0, B = 1 and under A = 1, B = 0.
+     - waits under ``todo:bench:cascade16_hyb``, ``todo:bench:cascade16_mir`` and ``todo:bench:mc_cascade16_hyb``
+   * - 14
+     - With the kit platform's default halos (2 um from ``cut_rows``, 40 um from ``MACRO_PLACE_HALO``) no kit cell stands against the array, so DRC and LVS of mac16 pass for any margin, even none.
+     - high
+     - Not built yet. mac16 sets both halos to zero in its own tap-cell script and flow settings, fixes the array on a kit row line and site, and a test on the final odb fails unless a kit instance touches each of the array's four sides.
+     - waits under ``todo:cell:mac16`` and ``todo:study:mac16_edges``
+   * - 15
+     - The earlier budget gave 60 to 63 minutes on two cores by its own figures, and sampled logic on the arrays had no line at all.
+     - high
+     - The two-core wall time is held to 50 minutes and 93 core-minutes. The arrays get their own short ``vectors`` and ``step_ns``.
+     - ``.ci/run`` prints each step's wall and CPU time; the two-core run waits under ``todo:study:two_core_time``
+   * - 16
+     - The array's Liberty cannot come from characterisation, because RIPPLE16_HYB22 has 321 arcs and A0 to S15 alone has 2^15 side states.
+     - high
+     - Not built yet. OpenSTA's ``write_timing_model`` writes the array's model for each corner from the tiled netlist and our cell Liberty. mac16's SDC carries the pass derate and a 10 % derate until the ff corner is characterised. CI0 to CO15 and B0 to S15 are compared with cascade16's ngspice run of the extracted array within 10 %.
+     - waits under ``todo:study:macro_model``
+   * - 17
+     - Counting an array as restoring hides pass hops, so S5 of RIPPLE16_HYB22 into B of an FA_HYB22_X1 counts 2 where the real path has 5.
+     - medium
+     - Not built yet. The array rows of ``cells/pass_arcs.toml`` are generated from the array description, and ``flow/passchain.py`` fails on any cell of ours that is neither in the table nor restoring.
+     - waits under ``todo:view:pass_arcs`` and ``todo:view:passchain``
+   * - 18
+     - Under A = 0 and B = 1 every rising carry and every sum of the hybrid chain is charged from B's buffer, up to 138 fJ an add that its own supply never sees.
+     - medium
+     - Not built yet. The cascade benches put the A and B buffers on a supply of their own and add their share, give the energy of each pattern, and check the hybrid once against 16 x (C_S + C_carry) x VDD^2.
+     - waits under ``todo:bench:cascade16_hyb`` and ``todo:study:cascade_energy``
+   * - 19
+     - INV_X1 is drawn by a recipe of its own, so every further cell drawn that way repeats each rule in code, and a rule fix in the router would not reach it.
+     - medium
+     - Every cell with devices goes through the one placer and router. The cut-node fault patches those general steps.
+     - waits under ``todo:view:router``
+   * - 20
+     - In a fresh clone with no ``.venv`` and an empty HOME, ``make`` stopped in CMake because the z3 headers come from the wheel that only ``.ci/run`` installed.
+     - high
+     - ``make`` checks and installs the Debian packages, creates ``.venv`` from ``requirements.txt``, and stops at once without a kit under ``PDK_ROOT``. ``make test`` stops at once without ``signoff``. ``.ci/run`` calls the same make steps.
+     - ``flow/tests/test_make_setup.py`` in every ``make test``; ``make`` and ``make test`` in a fresh clone with an empty HOME at each review, the first timed in the README
 
-No case of the second review was simulated here, because the adders and arrays it concerns are not drawn yet.
+No case of rows 11 to 18 was simulated here, because the adders and arrays they concern are not drawn yet.

@@ -4,15 +4,25 @@ Omnislice is a datapath cell library for the IHP SG13G2 process. Its cells are p
 
 The first landing holds the template, the generator core, INV_X1, TAP and the fills FILL1, FILL2 and FILL4. What the plan still needs is listed in `signoff/pending`.
 
-## Commands
+## Set-up and commands
+
+A fresh clone needs two commands, run from its root with `PDK_ROOT` naming the folder that holds `ihp-sg13g2`:
+
+```
+make
+make test
+```
+
+The first call checks the Debian packages that the build needs with `dpkg-query` and installs the missing ones with `apt-get` when it runs as root (otherwise it stops with one message that names them and the `apt-get install` line). It then creates `.venv` from `requirements.txt` with `/usr/bin/python3.11`, which takes the z3 headers and libz3 from the z3-solver wheel. The environment is made again only when `requirements.txt` is newer than it. `make` stops at once when `PDK_ROOT` is unset or holds no `ihp-sg13g2`, and `make test` stops at once when `signoff` is not on `PATH`.
+
+In a fresh clone on this machine, with no `.venv`, `HOME` set to an empty folder and every Debian package already installed, `make` took 25 s of wall time (the Python environment, the generator build, five cells and their readback) and `make test` took 69 s (ctest, pytest and `signoff run`).
 
 | command | what it does |
 |---|---|
-| `make` | builds `slicegen`, draws every cell into `build/gds/` and `build/lef/`, and reads every GDS back against the kit's rule tables (`flow/readback.py`) |
+| `make` | installs what is missing, builds `slicegen`, draws every cell into `build/gds/` and `build/lef/`, and reads every GDS back against the kit's rule tables (`flow/readback.py`) |
 | `make test` | builds what is missing, runs ctest and pytest, then `signoff run signoff/omnislice.toml` whole |
 | `make views` | copies the LEF just built into the committed `lef/` |
-
-The test command is `make test`. `.ci/run` installs the Debian packages and the Python environment first and then calls it.
+| `make packages`, `make venv` | the two set-up steps alone; `.ci/run` calls them to time each |
 
 ## Sign-off
 
@@ -23,7 +33,7 @@ The test command is `make test`. `.ci/run` installs the Debian packages and the 
 - the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`
 - `signoff`, Magic, Netgen, KLayout and ngspice (the drawn checks)
 - OpenROAD and OpenROAD-flow-scripts (`$FLOW_HOME`), Yosys
-- cmake, g++, libtomlplusplus-dev, libgtest-dev, nlohmann-json3-dev and python3.11, which `.ci/run` installs
+- cmake, g++, pkg-config, libtomlplusplus-dev, libgtest-dev, googletest, nlohmann-json3-dev, python3.11 and python3.11-venv, which `make packages` installs (the list is `DEB_PACKAGES` in the Makefile)
 - from PyPI, into `.venv`: z3-solver (headers and libz3 for `slicegen`), klayout, pytest and liberty-parser (`requirements.txt`)
 
 ## Layout
