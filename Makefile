@@ -12,7 +12,7 @@ JOBS ?= $(shell nproc)
 DEB_PACKAGES ?= cmake g++ make pkg-config libtomlplusplus-dev libgtest-dev googletest \
                 nlohmann-json3-dev python3.11 python3.11-venv
 
-CELLS = INV_X1 TAP FILL1 FILL2 FILL4
+CELLS ?= INV_X1 MUX2_TG_X1 TAP FILL1 FILL2 FILL4
 GDS = $(CELLS:%=build/gds/%.gds)
 
 .PHONY: all packages venv generator cells readback views ctest pytest test signoff clean drawing

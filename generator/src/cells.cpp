@@ -1,8 +1,10 @@
 #include "cells.hpp"
 
+#include <chrono>
 #include <regex>
 
 #include "error.hpp"
+#include "router.hpp"
 
 namespace slice {
 
@@ -32,8 +34,8 @@ PinDirection direction_of(const Port& port)
     return PinDirection::Inout;
 }
 
-void add_pin(CellLayout& cell, const Layers& layers, const Port& port, const std::vector<Box>& boxes, Coord label_x,
-             Coord label_y)
+void add_pin(CellLayout& cell, const Layer& drawing, const Layer& pin_layer, const Layer& text_layer, const Port& port,
+             const Box& box, Coord label_x, Coord label_y)
 {
     Pin pin;
     pin.name = port.name;
@@ -41,19 +43,10 @@ void add_pin(CellLayout& cell, const Layers& layers, const Port& port, const std
     if (port.name == "VDD") pin.use = PinUse::Power;
     if (port.name == "VSS") pin.use = PinUse::Ground;
     if (pin.use != PinUse::Signal) pin.direction = PinDirection::Inout;
-    for (const Box& box : boxes) {
-        pin.shapes.push_back({layers.metal1, box, port.name});
-        cell.add(layers.metal1_pin, box, port.name);
-    }
-    cell.labels.push_back({layers.metal1_text, label_x, label_y, port.name});
+    pin.shapes.push_back({drawing, box, port.name});
+    cell.add(pin_layer, box, port.name);
+    cell.labels.push_back({text_layer, label_x, label_y, port.name});
     cell.pins.push_back(pin);
-}
-
-const Port& port_named(const Subckt& circuit, const std::string& name)
-{
-    for (const Port& port : circuit.ports)
-        if (port.name == name) return port;
-    fail(circuit.file + ": " + circuit.name + " has no port " + name);
 }
 
 // FRAME SHARED BY EVERY ROW CELL
@@ -84,18 +77,17 @@ Box vdd_rail(const CellLayout& cell, const SliceTemplate& slice)
     return {0, cell.height - slice.rail_width / 2, cell.width, cell.height + slice.rail_width / 2};
 }
 
-void add_pins_in_order(CellLayout& cell, const Subckt& circuit, const Layers& layers, const SliceTemplate& slice,
-                       const std::map<std::string, std::pair<std::vector<Box>, std::pair<Coord, Coord>>>& signal_pins)
+// rails only; cells without devices have no signal ports
+void add_rail_pins(CellLayout& cell, const Subckt& circuit, const Layers& layers, const SliceTemplate& slice)
 {
     for (const Port& port : circuit.ports) {
         if (port.name == "VSS") {
-            add_pin(cell, layers, port, {vss_rail(cell, slice)}, cell.width / 2, 0);
+            add_pin(cell, layers.metal1, layers.metal1_pin, layers.metal1_text, port, vss_rail(cell, slice), cell.width / 2, 0);
         } else if (port.name == "VDD") {
-            add_pin(cell, layers, port, {vdd_rail(cell, slice)}, cell.width / 2, cell.height);
+            add_pin(cell, layers.metal1, layers.metal1_pin, layers.metal1_text, port, vdd_rail(cell, slice), cell.width / 2,
+                    cell.height);
         } else {
-            auto found = signal_pins.find(port.name);
-            if (found == signal_pins.end()) fail(circuit.file + ": port " + port.name + " of " + circuit.name + " is not drawn");
-            add_pin(cell, layers, port, found->second.first, found->second.second.first, found->second.second.second);
+            fail(circuit.file + ": port " + port.name + " of " + circuit.name + " reaches no device");
         }
     }
 }
@@ -131,7 +123,7 @@ CellLayout build_tap(const Subckt& circuit, int sites, const SliceTemplate& slic
         cell.add(layers.cont, Box::centred(x, ptap_centre, contact, contact), "VSS");
     }
 
-    add_pins_in_order(cell, circuit, layers, slice, {});
+    add_rail_pins(cell, circuit, layers, slice);
     return cell;
 }
 
@@ -145,132 +137,83 @@ CellLayout build_fill(const Subckt& circuit, int sites, const SliceTemplate& sli
     Layers layers(kit);
     CellLayout cell = frame(circuit, sites, slice, layers);
     cell.cell_class = CellClass::Spacer;
-    add_pins_in_order(cell, circuit, layers, slice, {});
+    add_rail_pins(cell, circuit, layers, slice);
     return cell;
 }
 
-// INV_X1
-// One gate shared by both bands; A enters on a poly bar left of the gate, Y leaves on the drain column
-CellLayout build_inverter(const Subckt& circuit, int sites, const SliceTemplate& slice, const Kit& kit,
-                          const SolverLimits& limits)
+// CELLS WITH DEVICES
+// Every such cell goes through the one placer and router
+CellLayout build_devices(const Subckt& circuit, int sites, const SliceTemplate& slice, const Kit& kit,
+                         const SolverLimits& limits, SolveReport& report)
 {
     require_supplies(circuit);
-    auto nmos = circuit.devices_of(Channel::N);
-    auto pmos = circuit.devices_of(Channel::P);
-    if (nmos.size() != 1 || pmos.size() != 1)
-        fail(circuit.file + ": " + circuit.name + " must hold one nMOS and one pMOS");
-    const Device& n = *nmos.front();
-    const Device& p = *pmos.front();
-    auto source_drain = [&](const Device& device, const std::string& rail) {
-        if (device.source == rail) return std::make_pair(device.source, device.drain);
-        if (device.drain == rail) return std::make_pair(device.drain, device.source);
-        fail(circuit.file + ":" + std::to_string(device.line) + ": " + device.name + " does not reach " + rail);
-    };
-    auto [n_source, n_drain] = source_drain(n, "VSS");
-    auto [p_source, p_drain] = source_drain(p, "VDD");
-    if (n.gate != p.gate || n_drain != p_drain)
-        fail(circuit.file + ": " + circuit.name + " is not an inverter");
-    if (n.length != slice.gate_length || p.length != slice.gate_length)
-        fail(circuit.file + ": " + circuit.name + " gate length differs from the template's");
-    const std::string input = n.gate, output = n_drain;
-    port_named(circuit, input);
-    port_named(circuit, output);
+    // a placement the router cannot finish is excluded and the placer asked again, a fixed number of times
+    const int attempts = 6;
+    std::vector<Placement> failed;
+    std::string last_failure;
+    Placement placement;
+    RoutedCell routed;
+    for (int attempt = 1;; ++attempt) {
+        auto start = std::chrono::steady_clock::now();
+        try {
+            placement = place_devices(circuit, sites, slice, kit, limits, failed);
+        } catch (const Error& error) {
+            if (failed.empty()) throw;
+            fail(last_failure + " (no further placement after " + std::to_string(failed.size()) + ": " + error.what() + ")");
+        }
+        auto placed = std::chrono::steady_clock::now();
+        report.place_seconds += std::chrono::duration<double>(placed - start).count();
+        try {
+            routed = route_cell(circuit, placement, sites, slice, kit, limits);
+            report.route_seconds += std::chrono::duration<double>(std::chrono::steady_clock::now() - placed).count();
+            report.attempts = attempt;
+            break;
+        } catch (const Error& error) {
+            report.route_seconds += std::chrono::duration<double>(std::chrono::steady_clock::now() - placed).count();
+            if (attempt == attempts || std::string(error.what()).find("no routing") == std::string::npos)
+                fail(std::string(error.what()) + " (placement " + std::to_string(attempt) + " of " + std::to_string(attempts) + ")");
+            failed.push_back(placement);
+            last_failure = error.what();
+        }
+    }
+    report.place_rlimit = placement.rlimit_used;
+    report.place_rounds = placement.rounds;
+    report.route_rlimit = routed.rlimit_used;
+    report.candidates = routed.candidates;
+    report.conflicts = routed.conflicts;
 
     Layers layers(kit);
     CellLayout cell = frame(circuit, sites, slice, layers);
-    const Coord contact = kit.rule("Cnt.a"), half = contact / 2;
-    const Coord poly_around = kit.rule("Cnt.d");
-    const Coord metal_end = kit.rule("M1.c1");
-    const Coord via = kit.rule("V1.a"), via_end = kit.rule("V1.c1"), via_side = kit.rule("V1.c");
+    for (const Shape& shape : routed.shapes) cell.shapes.push_back(shape);
 
-    // PIN PADS
-    // Input on site 0 at track 4, output on the last site at track 5; each pad leaves room for a Via1
-    const Coord input_x = slice.vertical_track(0), input_y = slice.horizontal_track(4);
-    const Coord output_x = slice.vertical_track(sites - 1), output_y = slice.horizontal_track(5);
-    const Coord gate_contact_x = input_x + slice.site_width / 3 - (slice.site_width / 3) % kit.grid();
-    const Coord gate_contact_y = (slice.nmos_band.high + slice.pmos_band.low) / 2;
-    const Box gate_contact = Box::centred(gate_contact_x, gate_contact_y, contact, contact);
-    Box input_pad = {slice.keepout_metal1, input_y - via / 2 - via_end, gate_contact.x1, gate_contact.y1 + metal_end};
-    input_pad.x0 = std::min(input_pad.x0, input_x - via / 2 - via_side);
-
-    RowProblem problem;
-    problem.cell = circuit.name;
-    problem.sites = sites;
-    problem.gates = 1;
-    problem.nmos_width = n.width;
-    problem.pmos_width = p.width;
-    problem.nmos_nets = {n_source, n_drain};
-    problem.pmos_nets = {p_source, p_drain};
-    problem.fixed_metal = {{input_pad, input}};
-    problem.fixed_poly = {gate_contact.grown(poly_around)};
-    problem.poly_contacts = {gate_contact};
-    RowPlacement placed = place_row(problem, slice, kit, limits);
-
-    // DEVICES
-    const Coord length = slice.gate_length;
-    const Coord gate_x = placed.gate_x[0];
-    const Box nmos_activ = {placed.activ_left, placed.nmos_bottom, placed.activ_right, placed.nmos_bottom + n.width};
-    const Box pmos_activ = {placed.activ_left, placed.pmos_bottom, placed.activ_right, placed.pmos_bottom + p.width};
-    cell.add(layers.activ, nmos_activ);
-    cell.add(layers.activ, pmos_activ);
-    const Coord endcap = kit.rule("Gat.c");
-    cell.add(layers.gatpoly, {gate_x - length / 2, nmos_activ.y0 - endcap, gate_x + length / 2, pmos_activ.y1 + endcap}, input);
-
-    // gate contact on a poly bar between the bands
-    Box bar = gate_contact.grown(poly_around);
-    bar.x0 = std::min(bar.x0, gate_x - length / 2);
-    bar.x1 = std::max(bar.x1, gate_x + length / 2);
-    cell.add(layers.gatpoly, bar, input);
-    cell.add(layers.cont, gate_contact, input);
-    cell.add(layers.metal1, input_pad, input);
-
-    // SOURCE AND DRAIN COLUMNS
-    std::vector<Coord> nmos_offsets = contact_offsets(kit, n.width);
-    std::vector<Coord> pmos_offsets = contact_offsets(kit, p.width);
-    Box output_strap;
-    for (int column = 0; column < 2; ++column) {
-        const Coord x = placed.contact_x[column];
-        const std::string& n_net = problem.nmos_nets[column];
-        const std::string& p_net = problem.pmos_nets[column];
-        for (Coord offset : nmos_offsets) cell.add(layers.cont, Box::centred(x, nmos_activ.y0 + offset, contact, contact), n_net);
-        for (Coord offset : pmos_offsets) cell.add(layers.cont, Box::centred(x, pmos_activ.y0 + offset, contact, contact), p_net);
-        const Coord n_low = nmos_activ.y0 + nmos_offsets.front() - half - metal_end;
-        const Coord n_high = nmos_activ.y0 + nmos_offsets.back() + half + metal_end;
-        const Coord p_low = pmos_activ.y0 + pmos_offsets.front() - half - metal_end;
-        const Coord p_high = pmos_activ.y0 + pmos_offsets.back() + half + metal_end;
-        if (n_net == p_net) {
-            output_strap = {x - half, n_low, x + half, p_high};
-            cell.add(layers.metal1, output_strap, n_net);
+    for (const Port& port : circuit.ports) {
+        if (port.name == "VSS") {
+            add_pin(cell, layers.metal1, layers.metal1_pin, layers.metal1_text, port, vss_rail(cell, slice), cell.width / 2, 0);
+        } else if (port.name == "VDD") {
+            add_pin(cell, layers.metal1, layers.metal1_pin, layers.metal1_text, port, vdd_rail(cell, slice), cell.width / 2,
+                    cell.height);
         } else {
-            cell.add(layers.metal1, {x - half, 0, x + half, n_high}, n_net);
-            cell.add(layers.metal1, {x - half, p_low, x + half, cell.height}, p_net);
+            auto found = routed.pins.find(port.name);
+            if (found == routed.pins.end()) fail(circuit.file + ": port " + port.name + " of " + circuit.name + " is not drawn");
+            const PinAccess& access = found->second;
+            add_pin(cell, access.layer, access.pin_layer, access.text_layer, port, access.box,
+                    (access.box.x0 + access.box.x1) / 2, (access.box.y0 + access.box.y1) / 2);
         }
     }
-    if (output_strap.empty()) fail(circuit.name + ": the drains of the inverter are not joined");
-
-    // output pad from the drain column to the Via1 room on the last site
-    Box output_pad = {output_strap.x0, output_y - via / 2 - via_end, output_x + via / 2 + via_side, output_y + via / 2 + via_end};
-    output_pad.x1 = std::max(output_pad.x1, output_strap.x1);
-    if (output_pad.x1 > cell.width - slice.keepout_metal1)
-        fail(circuit.name + ": output pad crosses the side keep-out at " + std::to_string(sites) + " sites");
-    cell.add(layers.metal1, output_pad, output);
-
-    add_pins_in_order(cell, circuit, layers, slice,
-                      {{input, {{input_pad}, {input_x, input_y}}}, {output, {{output_strap, output_pad}, {output_x, output_y}}}});
     return cell;
 }
 
 }  // namespace
 
 CellLayout build_cell(const Subckt& circuit, int sites, const SliceTemplate& slice, const Kit& kit,
-                      const SolverLimits& limits)
+                      const SolverLimits& limits, SolveReport& report)
 {
     std::smatch match;
     if (circuit.name == "TAP") return build_tap(circuit, sites, slice, kit);
     if (std::regex_match(circuit.name, match, std::regex(R"(FILL([0-9]+))")))
         return build_fill(circuit, sites, slice, kit, std::stoi(match[1]));
-    if (circuit.name == "INV_X1") return build_inverter(circuit, sites, slice, kit, limits);
-    fail(circuit.file + ": no recipe draws cell " + circuit.name);
+    if (circuit.devices.empty()) fail(circuit.file + ": " + circuit.name + " holds no devices and is neither TAP nor FILLn");
+    return build_devices(circuit, sites, slice, kit, limits, report);
 }
 
 }  // namespace slice

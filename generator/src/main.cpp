@@ -1,3 +1,4 @@
+#include <chrono>
 #include <cstdlib>
 #include <iostream>
 #include <map>
@@ -36,7 +37,7 @@ int main(int argc, char** argv)
 {
     std::map<std::string, std::string> options = {
         {"--template", "template/slice.toml"}, {"--widths", "cells/widths.toml"}, {"--cells", "cells"},
-        {"--gds", "build/gds"}, {"--lef", "build/lef"}, {"--site-lef", ""}, {"--seed", "1"}, {"--rlimit", "2000000"},
+        {"--gds", "build/gds"}, {"--lef", "build/lef"}, {"--site-lef", ""}, {"--seed", "1"}, {"--rlimit", "400000000"},
         {"--pdk-root", std::getenv("PDK_ROOT") ? std::getenv("PDK_ROOT") : ""},
     };
     std::vector<std::string> cells;
@@ -79,10 +80,20 @@ int main(int argc, char** argv)
             slice::Subckt circuit = slice::read_cdl(cdl, slice.nmos_model, slice.pmos_model);
             if (circuit.name != name) slice::fail(cdl + ": holds " + circuit.name + ", not " + name);
 
-            slice::CellLayout layout = slice::build_cell(circuit, width->second, slice, kit, limits);
+            auto start = std::chrono::steady_clock::now();
+            slice::SolveReport report;
+            slice::CellLayout layout = slice::build_cell(circuit, width->second, slice, kit, limits, report);
+            double seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
             slice::write_gds(layout, options["--gds"] + "/" + name + ".gds");
             slice::write_cell_lef(layout, slice, "cells/" + name + ".cdl", options["--lef"] + "/" + name + ".lef");
-            std::cout << "slicegen: " << name << " " << width->second << " sites, " << layout.shapes.size() << " shapes\n";
+            std::cout << "slicegen: " << name << " " << width->second << " sites, " << layout.shapes.size() << " shapes, "
+                      << seconds << " s";
+            if (report.candidates > 0)
+                std::cout << "; place " << report.place_seconds << " s, rlimit " << report.place_rlimit << " of " << limits.rlimit
+                          << " (" << report.place_rounds << " bisection rounds, placement " << report.attempts << "); route " << report.route_seconds << " s, rlimit "
+                          << report.route_rlimit << " of " << limits.rlimit << " (" << report.candidates << " candidates, "
+                          << report.conflicts << " conflicts)";
+            std::cout << std::endl;
         }
     } catch (const slice::Error& error) {
         std::cerr << "slicegen: " << error.what() << "\n";

@@ -3,47 +3,50 @@
 #include <string>
 #include <vector>
 
+#include "cdl.hpp"
 #include "geometry.hpp"
 #include "kit.hpp"
 #include "slice_template.hpp"
 
 namespace slice {
 
-// Metal1 that the recipe fixes before placement (pin pads)
-struct FixedMetal {
-    Box box;
-    std::string net;
-};
-
-// One diffusion strip in each band, cut by gates shared between the bands:
-// contact column 0, gate 0, contact column 1, gate 1, ... contact column N
-struct RowProblem {
-    std::string cell;
-    int sites = 0;
-    int gates = 1;
-    Coord nmos_width = 0, pmos_width = 0;
-    std::vector<std::string> nmos_nets, pmos_nets;  // net of each contact column, per band
-    std::vector<FixedMetal> fixed_metal;
-    std::vector<Box> fixed_poly;     // poly between the bands, joined to a gate
-    std::vector<Box> poly_contacts;  // contacts on that poly
-};
-
-struct RowPlacement {
-    std::vector<Coord> contact_x, gate_x;
-    Coord activ_left = 0, activ_right = 0;
-    Coord nmos_bottom = 0, pmos_bottom = 0;  // Activ, y
-    int nmos_contacts = 0, pmos_contacts = 0;  // per column
-};
-
 struct SolverLimits {
     unsigned seed = 1;
-    unsigned rlimit = 2000000;
+    unsigned rlimit = 400000000;
 };
 
-// Contacts per column for a device of this width, and their centres from the Activ bottom
-std::vector<Coord> contact_offsets(const Kit& kit, Coord device_width);
+// Spacings along a row, each from the kit's rule table
+struct RowPitch {
+    Coord gate_to_contact = 0;  // Cnt.f: gate centre to contact centre
+    Coord contact_to_end = 0;   // Cnt.c: contact centre to the Activ end
+    Coord uncontacted = 0;      // Gat.b: gates sharing a diffusion that has no contact
+    Coord contacted = 0;        // Cnt.f: gates on both sides of one contact
+    Coord broken = 0;           // Act.b: gates on both sides of a diffusion break
+    Coord edge = 0;             // side keep-out to the outer gate centre
 
-RowPlacement place_row(const RowProblem& problem, const SliceTemplate& slice, const Kit& kit,
-                       const SolverLimits& limits);
+    static RowPitch from(const Kit& kit, const SliceTemplate& slice);
+};
+
+// One device in its column, with the net of each diffusion side
+struct Slot {
+    const Device* device = nullptr;
+    std::string left, right;
+};
+
+struct Placement {
+    std::vector<Coord> gate_x;           // one per column
+    std::vector<Slot> nmos, pmos;        // one per column; device is null where the band is empty
+    Coord nmos_bottom = 0, pmos_top = 0;  // Activ edges on the rail side of each band
+    int rounds = 0;                      // improving solves after the first
+    unsigned rlimit_used = 0;
+};
+
+// Nets whose only use is the shared diffusion of two devices; they get no contact
+bool is_internal_node(const Subckt& circuit, const std::string& net);
+
+// Orders the devices of each band with flips and shared diffusion, and fixes every gate x;
+// a placement in excluded is never given again
+Placement place_devices(const Subckt& circuit, int sites, const SliceTemplate& slice, const Kit& kit,
+                        const SolverLimits& limits, const std::vector<Placement>& excluded = {});
 
 }  // namespace slice

@@ -1,11 +1,17 @@
+#include <functional>
+#include <set>
 #include <string>
 
 #include <gtest/gtest.h>
 
+#include "cells.hpp"
+#include "cdl.hpp"
 #include "error.hpp"
 #include "kit.hpp"
 #include "placer.hpp"
+#include "router.hpp"
 #include "slice_template.hpp"
+#include "widths.hpp"
 
 namespace {
 
@@ -15,69 +21,146 @@ struct Fixture {
     slice::SliceTemplate slice = slice::SliceTemplate::load(root + "/template/slice.toml");
     slice::Kit kit = slice::Kit::load(std::getenv("PDK_ROOT") ? std::getenv("PDK_ROOT") : "", slice.kit_name,
                                       slice.rule_tables, slice.layer_map);
+    slice::Subckt read(const std::string& path) { return slice::read_cdl(root + "/" + path, slice.nmos_model, slice.pmos_model); }
 };
 
-slice::RowProblem inverter_row(int sites)
+std::string message_of(const std::function<void()>& action)
 {
-    slice::RowProblem problem;
-    problem.cell = "ROW_TEST";
-    problem.sites = sites;
-    problem.gates = 1;
-    problem.nmos_width = 500;
-    problem.pmos_width = 740;
-    problem.nmos_nets = {"VSS", "Y"};
-    problem.pmos_nets = {"VDD", "Y"};
-    return problem;
+    try {
+        action();
+    } catch (const slice::Error& error) {
+        return error.what();
+    }
+    return "";
 }
 
-TEST(Placer, InverterRowMeetsEncodedRules)
+// PLACER
+
+TEST(Placer, PitchesComeFromKitRules)
 {
     Fixture fixture;
-    auto placed = slice::place_row(inverter_row(3), fixture.slice, fixture.kit, {});
+    auto pitch = slice::RowPitch::from(fixture.kit, fixture.slice);
+    EXPECT_EQ(pitch.gate_to_contact, 65 + 110 + 80);       // half gate, Cnt.f, half Cnt.a
+    EXPECT_EQ(pitch.contacted, 510);
+    EXPECT_EQ(pitch.uncontacted, 65 + 180 + 150);          // Gat.b to a neighbour's gate pad
+    EXPECT_EQ(pitch.broken, 2 * 255 + 2 * 150 + 210);      // Act.b between the strips
+}
+
+TEST(Placer, InverterTakesOneAlignedColumn)
+{
+    Fixture fixture;
+    auto circuit = fixture.read("cells/INV_X1.cdl");
+    auto placed = slice::place_devices(circuit, 3, fixture.slice, fixture.kit, {});
     ASSERT_EQ(placed.gate_x.size(), 1u);
-    const slice::Coord half_contact = 80, half_gate = 65;
-    EXPECT_GE(placed.gate_x[0] - half_gate - (placed.contact_x[0] + half_contact), 110);  // Cnt.f
-    EXPECT_GE(placed.contact_x[1] - half_contact - (placed.gate_x[0] + half_gate), 110);
-    EXPECT_GE(placed.activ_left, 110);
-    EXPECT_GE(placed.pmos_bottom - 2100, 300);  // pSD.i
+    ASSERT_TRUE(placed.nmos[0].device && placed.pmos[0].device);
+    bool aligned = placed.nmos[0].right == placed.pmos[0].right || placed.nmos[0].left == placed.pmos[0].left;
+    EXPECT_TRUE(aligned) << "Y sits on different sides of the gate in the two bands";
+    EXPECT_EQ(placed.nmos_bottom, fixture.slice.nmos_band.low);
+    EXPECT_EQ(placed.pmos_top, fixture.slice.pmos_band.high);
     EXPECT_EQ(placed.gate_x[0] % 5, 0);
+}
+
+// Known optimum: two columns, the nMOS share their bare middle node and the pMOS share Y or VDD
+TEST(Placer, Nand2SharesBothBands)
+{
+    Fixture fixture;
+    auto circuit = fixture.read("tests/cases/generator/nand2.cdl");
+    auto placed = slice::place_devices(circuit, 5, fixture.slice, fixture.kit, {});
+    ASSERT_EQ(placed.gate_x.size(), 2u);
+    EXPECT_EQ(placed.nmos[0].right, placed.nmos[1].left);
+    EXPECT_EQ(placed.nmos[0].right, "N1");
+    EXPECT_EQ(placed.pmos[0].right, placed.pmos[1].left);
+    EXPECT_EQ(placed.nmos[0].device->gate, placed.pmos[0].device->gate);
+    EXPECT_GE(placed.gate_x[1] - placed.gate_x[0], 510);  // contacted pMOS share sets the least pitch
+    EXPECT_TRUE(slice::is_internal_node(circuit, "N1"));
+    EXPECT_FALSE(slice::is_internal_node(circuit, "Y"));
 }
 
 TEST(Placer, SameSeedGivesSamePlacement)
 {
     Fixture fixture;
-    auto first = slice::place_row(inverter_row(3), fixture.slice, fixture.kit, {});
-    auto second = slice::place_row(inverter_row(3), fixture.slice, fixture.kit, {});
-    EXPECT_EQ(first.contact_x, second.contact_x);
+    auto circuit = fixture.read("tests/cases/generator/nand2.cdl");
+    auto first = slice::place_devices(circuit, 5, fixture.slice, fixture.kit, {});
+    auto second = slice::place_devices(circuit, 5, fixture.slice, fixture.kit, {});
     EXPECT_EQ(first.gate_x, second.gate_x);
-}
-
-TEST(Placer, UnsatWidthNamesCellWidthAndRlimit)
-{
-    Fixture fixture;
-    try {
-        slice::place_row(inverter_row(1), fixture.slice, fixture.kit, {1, 2000000});
-        FAIL() << "a one-site inverter row was placed";
-    } catch (const slice::Error& error) {
-        std::string message = error.what();
-        EXPECT_NE(message.find("ROW_TEST"), std::string::npos) << message;
-        EXPECT_NE(message.find("1 sites"), std::string::npos) << message;
-        EXPECT_NE(message.find("rlimit 2000000"), std::string::npos) << message;
-        EXPECT_NE(message.find("unsat"), std::string::npos) << message;
+    for (std::size_t j = 0; j < first.nmos.size(); ++j) {
+        EXPECT_EQ(first.nmos[j].device, second.nmos[j].device);
+        EXPECT_EQ(first.nmos[j].left, second.nmos[j].left);
     }
 }
 
-TEST(Placer, ExhaustedRlimitStopsTheBuild)
+TEST(Placer, WidthOneSiteTooSmallIsUnsat)
 {
     Fixture fixture;
-    try {
-        slice::place_row(inverter_row(3), fixture.slice, fixture.kit, {1, 1});
-        FAIL() << "a solve with rlimit 1 returned a placement";
-    } catch (const slice::Error& error) {
-        std::string message = error.what();
-        EXPECT_NE(message.find("undecided"), std::string::npos) << message;
-        EXPECT_NE(message.find("rlimit 1,"), std::string::npos) << message;
+    auto circuit = fixture.read("cells/INV_X1.cdl");
+    std::string message = message_of([&] { slice::place_devices(circuit, 2, fixture.slice, fixture.kit, {1, 400000000}); });
+    EXPECT_NE(message.find("INV_X1"), std::string::npos) << message;
+    EXPECT_NE(message.find("2 sites"), std::string::npos) << message;
+    EXPECT_NE(message.find("rlimit 400000000"), std::string::npos) << message;
+    EXPECT_NE(message.find("unsat"), std::string::npos) << message;
+}
+
+TEST(Placer, ExhaustedRlimitIsUndecided)
+{
+    Fixture fixture;
+    auto circuit = fixture.read("cells/INV_X1.cdl");
+    std::string message = message_of([&] { slice::place_devices(circuit, 3, fixture.slice, fixture.kit, {1, 1}); });
+    EXPECT_NE(message.find("undecided"), std::string::npos) << message;
+    EXPECT_NE(message.find("rlimit 1,"), std::string::npos) << message;
+}
+
+// ROUTER
+
+TEST(Router, InverterNetsEachGetOneTrack)
+{
+    Fixture fixture;
+    auto circuit = fixture.read("cells/INV_X1.cdl");
+    auto placed = slice::place_devices(circuit, 3, fixture.slice, fixture.kit, {});
+    auto routed = slice::route_cell(circuit, placed, 3, fixture.slice, fixture.kit, {});
+    EXPECT_EQ(routed.trunk_track.size(), 2u);
+    ASSERT_EQ(routed.pins.size(), 2u);
+    for (auto& [name, access] : routed.pins) {
+        EXPECT_EQ(access.layer.name, "Metal1.drawing") << name;
+        EXPECT_GE(access.box.width(), 190 + 2 * 10) << name;   // V1.a and V1.c
+        EXPECT_GE(access.box.height(), 190 + 2 * 50) << name;  // V1.a and V1.c1
+        EXPECT_EQ((access.box.x0 + access.box.x1) / 2 % 480, 240) << name << " is off the Metal2 columns";
     }
+}
+
+TEST(Router, ExhaustedRlimitIsUndecided)
+{
+    Fixture fixture;
+    auto circuit = fixture.read("tests/cases/generator/nand2.cdl");
+    auto placed = slice::place_devices(circuit, 5, fixture.slice, fixture.kit, {});
+    std::string message = message_of([&] { slice::route_cell(circuit, placed, 5, fixture.slice, fixture.kit, {1, 1}); });
+    EXPECT_NE(message.find("NAND2"), std::string::npos) << message;
+    EXPECT_NE(message.find("undecided"), std::string::npos) << message;
+}
+
+TEST(Cells, CarryPinsSitOnTheirColumns)
+{
+    Fixture fixture;
+    auto circuit = fixture.read("tests/cases/generator/carry_inv.cdl");
+    slice::SolveReport report;
+    auto cell = slice::build_cell(circuit, 5, fixture.slice, fixture.kit, {}, report);
+    std::set<std::string> carry;
+    for (const auto& shape : cell.shapes) {
+        if (shape.layer.name != "Metal2.pin") continue;
+        carry.insert(shape.net);
+        slice::Coord x = (shape.box.x0 + shape.box.x1) / 2;
+        EXPECT_EQ(x, fixture.slice.vertical_track(shape.net == "CI" ? fixture.slice.ci_site : fixture.slice.co_site));
+        EXPECT_EQ((shape.box.y0 + shape.box.y1) / 2, fixture.slice.carry_centre);
+    }
+    EXPECT_EQ(carry, (std::set<std::string>{"CI", "CO"}));
+}
+
+// WIDTHS FILE
+
+TEST(Widths, GarbledLineNamesFileAndLine)
+{
+    std::string path = root + "/tests/cases/generator/widths_garbled.toml";
+    std::string message = message_of([&] { slice::read_widths(path); });
+    EXPECT_NE(message.find("widths_garbled.toml:3"), std::string::npos) << message;
 }
 
 }  // namespace

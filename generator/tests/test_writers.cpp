@@ -33,7 +33,8 @@ struct Fixture {
     slice::CellLayout build(const std::string& name, int sites)
     {
         auto circuit = slice::read_cdl(root + "/cells/" + name + ".cdl", slice.nmos_model, slice.pmos_model);
-        return slice::build_cell(circuit, sites, slice, kit, {});
+        slice::SolveReport report;
+        return slice::build_cell(circuit, sites, slice, kit, {}, report);
     }
 };
 

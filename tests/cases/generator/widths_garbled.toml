@@ -1,0 +1,3 @@
+[widths]
+INV_X1 = 3
+TAP = = 2
