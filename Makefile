@@ -12,10 +12,11 @@ JOBS ?= $(shell nproc)
 DEB_PACKAGES ?= cmake g++ make pkg-config libtomlplusplus-dev libgtest-dev googletest \
                 nlohmann-json3-dev python3.11 python3.11-venv
 
-CELLS ?= INV_X1 MUX2_TG_X1 TAP FILL1 FILL2 FILL4
+DEVICE_CELLS = INV_X1 MUX2_TG_X1
+CELLS ?= $(DEVICE_CELLS) TAP FILL1 FILL2 FILL4
 GDS = $(CELLS:%=build/gds/%.gds)
 
-.PHONY: all packages venv generator cells readback views ctest pytest test signoff clean drawing
+.PHONY: all packages venv generator cells readback views widths ctest pytest test signoff clean drawing
 
 all: cells readback
 
@@ -79,6 +80,11 @@ readback: cells
 # committed views are refreshed from build/ on purpose, never by the test target
 views: cells
 	cp build/lef/*.lef lef/
+
+# WIDTH SEARCH, OUTSIDE CI
+# from each cell's odd-degree bound up to the first width that places and routes; rewrites cells/widths.toml
+widths: generator
+	$(SLICEGEN) --prove-widths $(DEVICE_CELLS)
 
 # TESTS
 ctest: generator

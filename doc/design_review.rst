@@ -106,7 +106,7 @@ The plan was read by three reviewers before any cell was drawn, and a scratch pr
      - INV_X1 is drawn by a recipe of its own, so every further cell drawn that way repeats each rule in code, and a rule fix in the router would not reach it.
      - medium
      - Every cell with devices goes through the one placer and router. The cut-node fault patches those general steps.
-     - waits under ``todo:view:router``
+     - INV_X1 and MUX2_TG_X1 are drawn by the placer and router and pass signoff's drc, abutment, lvs, pex, lef and original; the mirror adder waits under ``todo:view:router_trunks``
    * - 20
      - In a fresh clone with no ``.venv`` and an empty HOME, ``make`` stopped in CMake because the z3 headers come from the wheel that only ``.ci/run`` installed.
      - high

@@ -18,7 +18,7 @@ namespace {
 
 const char* usage =
     "usage: slicegen [--template FILE] [--widths FILE] [--cells DIR] [--gds DIR] [--lef DIR]\n"
-    "                [--site-lef FILE] [--pdk-root DIR] [--seed N] [--rlimit N] CELL...\n";
+    "                [--site-lef FILE] [--pdk-root DIR] [--seed N] [--rlimit N] [--prove-widths] CELL...\n";
 
 unsigned parse_count(const std::string& option, const std::string& text)
 {
@@ -31,6 +31,45 @@ unsigned parse_count(const std::string& option, const std::string& text)
     slice::fail(option + ": '" + text + "' is not a positive count");
 }
 
+// WIDTH SEARCH
+// From the odd-degree bound upward, the first width at which the placer and router finish;
+// every cell not named keeps its committed width
+int prove_widths(const std::vector<std::string>& cells, std::map<std::string, int> widths,
+                 std::map<std::string, std::string>& options, const slice::SliceTemplate& slice, const slice::Kit& kit,
+                 const slice::SolverLimits& limits)
+{
+    const int tries = 12;
+    std::map<std::string, std::string> notes;
+    for (const std::string& name : cells) {
+        std::string cdl = options["--cells"] + "/" + name + ".cdl";
+        slice::Subckt circuit = slice::read_cdl(cdl, slice.nmos_model, slice.pmos_model);
+        if (circuit.devices.empty()) slice::fail(cdl + ": " + name + " holds no devices, so its width is not searched");
+        const int bound = slice::least_sites(circuit, slice, kit);
+        std::string below = std::to_string(bound - 1) + " sites is below the odd-degree bound";
+        int found = 0;
+        for (int sites = bound; sites < bound + tries && !found; ++sites) {
+            try {
+                slice::SolveReport report;
+                slice::build_cell(circuit, sites, slice, kit, limits, report);
+                found = sites;
+            } catch (const slice::Error& error) {
+                below = std::to_string(sites) + " sites failed: " + error.what();
+                std::cout << "slicegen: " << name << " " << below << std::endl;
+            }
+        }
+        if (!found)
+            slice::fail(name + ": no width from " + std::to_string(bound) + " to " + std::to_string(bound + tries - 1) + " sites: " + below);
+        widths[name] = found;
+        notes[name] = name + ": " + std::to_string(found) + " sites, odd-degree bound " + std::to_string(bound) + ", rlimit " +
+                      std::to_string(limits.rlimit) + " and seed " + std::to_string(limits.seed) + "; " + below;
+        std::cout << "slicegen: " << notes[name] << std::endl;
+    }
+    std::vector<slice::WidthRecord> records;
+    for (auto& [name, sites] : widths) records.push_back({name, sites, notes.count(name) ? notes[name] : ""});
+    slice::write_widths(options["--widths"], records);
+    return 0;
+}
+
 }  // namespace
 
 int main(int argc, char** argv)
@@ -41,8 +80,13 @@ int main(int argc, char** argv)
         {"--pdk-root", std::getenv("PDK_ROOT") ? std::getenv("PDK_ROOT") : ""},
     };
     std::vector<std::string> cells;
+    bool prove = false;
     for (int i = 1; i < argc; ++i) {
         std::string word = argv[i];
+        if (word == "--prove-widths") {
+            prove = true;
+            continue;
+        }
         if (word == "-h" || word == "--help") {
             std::cout << usage;
             return 0;
@@ -73,6 +117,7 @@ int main(int argc, char** argv)
         if (cells.empty()) return 0;
 
         std::map<std::string, int> widths = slice::read_widths(options["--widths"]);
+        if (prove) return prove_widths(cells, widths, options, slice, kit, limits);
         for (const std::string& name : cells) {
             auto width = widths.find(name);
             if (width == widths.end()) slice::fail(options["--widths"] + ": no width for cell " + name);

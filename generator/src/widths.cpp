@@ -3,6 +3,13 @@
 #include <toml++/toml.hpp>
 
 #include "error.hpp"
+#include "placer.hpp"
+
+#include <algorithm>
+#include <filesystem>
+#include <fstream>
+#include <functional>
+#include <set>
 
 namespace slice {
 
@@ -27,6 +34,69 @@ std::map<std::string, int> read_widths(const std::string& path)
         result[std::string(key.str())] = static_cast<int>(*sites);
     }
     return result;
+}
+
+int least_sites(const Subckt& circuit, const SliceTemplate& slice, const Kit& kit)
+{
+    const RowPitch pitch = RowPitch::from(kit, slice);
+    Coord widest = 0;
+    for (Channel channel : {Channel::N, Channel::P}) {
+        auto devices = circuit.devices_of(channel);
+        if (devices.empty()) continue;
+
+        // components of the diffusion graph and the odd-degree nets in each
+        std::map<std::string, int> degree;
+        std::map<std::string, std::string> parent;
+        std::function<std::string(const std::string&)> root = [&](const std::string& net) {
+            auto found = parent.find(net);
+            if (found == parent.end() || found->second == net) return net;
+            return found->second = root(found->second);
+        };
+        for (const Device* device : devices) {
+            ++degree[device->source];
+            ++degree[device->drain];
+            parent.emplace(device->source, device->source);
+            parent.emplace(device->drain, device->drain);
+            parent[root(device->source)] = root(device->drain);
+        }
+        std::map<std::string, int> odd;
+        std::set<std::string> components;
+        for (auto& [net, count] : degree) {
+            components.insert(root(net));
+            if (count % 2) ++odd[root(net)];
+        }
+        int strips = 0;
+        for (const std::string& component : components) strips += std::max(1, odd[component] / 2);
+
+        const int gaps = static_cast<int>(devices.size()) - 1;
+        const int breaks = strips - 1;
+        Coord span = 2 * pitch.edge + breaks * pitch.broken + (gaps - breaks) * pitch.uncontacted;
+        widest = std::max(widest, span);
+    }
+    return static_cast<int>(ceil_to(widest, slice.site_width) / slice.site_width);
+}
+
+void write_widths(const std::string& path, const std::vector<WidthRecord>& records)
+{
+    namespace fs = std::filesystem;
+    fs::path partial = path + ".partial";
+    {
+        std::ofstream out(partial, std::ios::trunc);
+        if (!out) fail(partial.string() + ": cannot write");
+        out << "# Cell widths in sites of 0.48 um, written by make widths (slicegen --prove-widths).\n"
+               "# The build solves each cell at this width alone. Run make widths again after a change\n"
+               "# to a cell, the template or the generator.\n\n[widths]\n";
+        for (const WidthRecord& record : records) {
+            if (!record.note.empty()) out << "# " << record.note << "\n";
+            out << record.cell << " = " << record.sites << "\n";
+        }
+        if (!out) {
+            out.close();
+            fs::remove(partial);
+            fail(partial.string() + ": write failed");
+        }
+    }
+    fs::rename(partial, path);
 }
 
 }  // namespace slice

@@ -2,7 +2,7 @@
 
 Omnislice is a datapath cell library for the IHP SG13G2 process. Its cells are pitch-matched bit slices (ripple and carry-select adders and their support cells) that are placed beside sg13g2_stdcell logic. Every cell is drawn by our own generator, `slicegen`, on one bit-slice template (`template/slice.toml`), and every cell must be clean in the kit's DRC and LVS, abut its neighbours and route in an OpenROAD block.
 
-The first landing holds the template, the generator core, INV_X1, TAP and the fills FILL1, FILL2 and FILL4. What the plan still needs is listed in `signoff/pending`.
+The library holds the template, the generator with its z3 placer and router, INV_X1, MUX2_TG_X1, TAP and the fills FILL1, FILL2 and FILL4. The mirror adder FA_MIR28_X1 has its CDL and a schematic-level truth-table test, but the router cannot route it yet. What the plan still needs is listed in `signoff/pending`.
 
 ## Set-up and commands
 
@@ -43,8 +43,8 @@ In a fresh clone on this machine, with no `.venv`, `HOME` set to an empty folder
 | `template/` | the bit-slice template |
 | `cells/` | one CDL per cell and `widths.toml` |
 | `generator/` | `slicegen` sources, CMake and GoogleTest tests |
-| `flow/` | Python: GDS readback with its pytest tests, and the cell drawing script |
+| `flow/` | Python: GDS readback, the schematic truth-table bench, their pytest tests, and the cell drawing script |
 | `lef/` | committed LEF written by `slicegen` |
 | `signoff/` | the configuration, the locked limits and the pending list |
-| `doc/` | template notes and the design review table |
+| `doc/` | template notes, placer and router notes, and the design review table |
 | `tests/cases/`, `tests/faults/` | our own test inputs and the planted faults |

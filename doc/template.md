@@ -18,11 +18,11 @@ VSS and VDD are Metal1 rails 0.44 um wide, centred on the bottom and top edges, 
 | TAP | 2 sites, ntap Activ y 4.05 to 4.35 um, ptap Activ y -0.15 to 0.15 um with its own pSD from -0.18 to 0.18 um, one contact on each site centre |
 | tap spacing | every 40 sites (19.2 um) along each pair of rows that share a well |
 
-## INV_X1
+## Cells with devices
 
-The drawing below is made from the generated GDS with `make drawing`, which writes `build/doc/INV_X1.png` through `klayout -zz`. The picture is built, not committed.
+Every cell with devices is drawn by the one placer and router in `slicegen` (see `doc/generator.md`), so no cell has drawing code of its own. The drawing of a cell is made from the generated GDS with `make drawing`, which writes `build/doc/INV_X1.png` through `klayout -zz`. The picture is built, not committed.
 
-INV_X1 is three sites wide. The gate is shared by the nMOS (0.50 um) and the pMOS (0.74 um), and the placer's z3 model sets the gate and contact columns and the device heights with the kit's Cnt.f, Cnt.c, Act.c, M1.b, Gat.d, Cnt.e, pSD.i, pSD.j, NW.c and NW.d values and the template's keep-outs. A enters on a poly bar left of the gate, and its Metal1 pad covers the crossing of the site 0 track with track 4 (x = 0.24, y = 1.89 um) with room for a Via1. Y leaves on the drain column, and its pad covers site 2 and track 5 (x = 1.20, y = 2.31 um).
+INV_X1 is three sites wide. The nMOS (0.50 um) sits on the bottom of its band and the pMOS (0.74 um) on the top of its band, with one gate column shared by both. MUX2_TG_X1 is eight sites wide, one less than its area goal, with the inverter for S in one column and each transmission gate split over two columns, so D0, Y and D1 stand over themselves in both bands and the gates of S and SN cross in the channel. Their signal pins are Metal1 pads of 0.21 by 0.29 um (the Metal1 of the kit's Via1_YX) on a Metal2 column and a Metal1 track.
 
 ## Changes after the first DRC run
 
