@@ -46,7 +46,7 @@ The plan was read by three reviewers before any cell was drawn, and a scratch pr
      - Proving the least width of an adder row inside the build would run out of rlimit and stop it.
      - high
      - Widths are committed in ``cells/widths.toml`` and solved at that width only.
-     - generator build in CI; the proof waits under ``todo:study:widths``
+     - generator build in CI; ``make widths`` searches upward from the odd-degree bound (INV_X1 3 sites at its bound, MUX2_TG_X1 8 sites with 6 and 7 unroutable), which is no proof of the least width, so ``todo:study:widths`` stays
    * - 8
      - Ptap pSD pulled in from the TAP's sides left 0.14 um gaps between neighbouring TAPs (pSD.b).
      - high

@@ -2,6 +2,7 @@
 
 #include <algorithm>
 #include <map>
+#include <set>
 
 #include <z3++.h>
 
@@ -220,7 +221,7 @@ Placement place_devices(const Subckt& circuit, int sites, const SliceTemplate& s
     // the channel and face each other usually swap sides further along (the data inputs of a
     // mux), which the two metal layers route poorly; one such net facing any other net costs
     // less, so an output stays on one side of its gate.
-    const int column_weight = 2, contacted_weight = 1, broken_weight = 3, split_weight = 2, swap_weight = 4, facing_weight = 1;
+    const int wire_weight = 1, column_weight = 2, contacted_weight = 1, broken_weight = 3, split_weight = 2, swap_weight = 4, facing_weight = 1;
     z3::expr_vector cost_terms(context);
     std::vector<int> cost_weights;
     // nets whose diffusion lies in both bands have to cross the channel somewhere
@@ -262,6 +263,32 @@ Placement place_devices(const Subckt& circuit, int sites, const SliceTemplate& s
             cost_weights.push_back(swap_weight - facing_weight);
             cost_terms.push_back(facing && (any_of(context, n_plain) || any_of(context, p_plain)));
             cost_weights.push_back(facing_weight);
+        }
+    }
+
+    // WIRE LENGTH
+    // each net counts once in every gap between its first and last column, the channel
+    // density that its trunk adds there
+    std::set<std::string> routed;
+    for (const Device& device : circuit.devices)
+        for (const std::string* net : {&device.drain, &device.gate, &device.source})
+            if (*net != "VSS" && *net != "VDD" && !is_internal_node(circuit, *net)) routed.insert(*net);
+    for (const std::string& net : routed) {
+        std::vector<z3::expr> present;
+        for (int j = 0; j < columns; ++j) {
+            std::vector<z3::expr> here;
+            for (const BandModel* band : bands)
+                here.push_back(net_in(band->left[j], net) || net_in(band->right[j], net) || net_in(band->gate[j], net));
+            present.push_back(any_of(context, here));
+        }
+        std::vector<z3::expr> before{present[0]};
+        for (int j = 1; j < columns; ++j) before.push_back(before.back() || present[j]);
+        std::vector<z3::expr> after(columns, context.bool_val(false));
+        after[columns - 1] = present[columns - 1];
+        for (int j = columns - 2; j >= 0; --j) after[j] = after[j + 1] || present[j];
+        for (int j = 0; j + 1 < columns; ++j) {
+            cost_terms.push_back(before[j] && after[j + 1]);
+            cost_weights.push_back(wire_weight);
         }
     }
 

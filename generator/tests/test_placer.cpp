@@ -1,3 +1,4 @@
+#include <cstdio>
 #include <functional>
 #include <set>
 #include <string>
@@ -152,6 +153,28 @@ TEST(Cells, CarryPinsSitOnTheirColumns)
         EXPECT_EQ((shape.box.y0 + shape.box.y1) / 2, fixture.slice.carry_centre);
     }
     EXPECT_EQ(carry, (std::set<std::string>{"CI", "CO"}));
+}
+
+// WIDTH BOUND
+
+// NAND2: each band is one strip; FA_MIR28_X1: VSS, NC1, S and CO are odd in the nMOS
+// graph, so two strips and one break: 2 x 515 + 1020 + 12 x 395 = 6790 nm, 15 sites
+TEST(Widths, OddDegreeBound)
+{
+    Fixture fixture;
+    EXPECT_EQ(slice::least_sites(fixture.read("tests/cases/generator/nand2.cdl"), fixture.slice, fixture.kit), 3);
+    EXPECT_EQ(slice::least_sites(fixture.read("cells/FA_MIR28_X1.cdl"), fixture.slice, fixture.kit), 15);
+    EXPECT_EQ(slice::least_sites(fixture.read("cells/INV_X1.cdl"), fixture.slice, fixture.kit), 3);
+}
+
+TEST(Widths, WrittenFileReadsBack)
+{
+    std::string path = testing::TempDir() + "/widths_written.toml";
+    slice::write_widths(path, {{"INV_X1", 3, "a note"}, {"TAP", 2, ""}});
+    auto widths = slice::read_widths(path);
+    EXPECT_EQ(widths.at("INV_X1"), 3);
+    EXPECT_EQ(widths.at("TAP"), 2);
+    std::remove(path.c_str());
 }
 
 // WIDTHS FILE
