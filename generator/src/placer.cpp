@@ -194,6 +194,19 @@ Placement place_devices(const Subckt& circuit, int sites, const SliceTemplate& s
         }
     }
 
+    // a node that only joins two devices of one band is always their shared diffusion
+    for (const std::string& net : nets) {
+        if (!is_internal_node(circuit, net)) continue;
+        for (const BandModel* band : bands) {
+            int ends = 0;
+            for (const Device* device : band->devices) ends += (device->source == net) + (device->drain == net);
+            if (ends != 2) continue;
+            std::vector<z3::expr> shared;
+            for (int j = 0; j + 1 < columns; ++j) shared.push_back(net_in(band->right[j], net) && net_in(band->left[j + 1], net));
+            solver.add(any_of(context, shared));
+        }
+    }
+
     // WIDTH
     // edge + the gaps + edge, each gap Gat.b plus what its contacts or break add
     const int contacted_extra = static_cast<int>(pitch.contacted - pitch.uncontacted);

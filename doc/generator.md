@@ -13,7 +13,7 @@ The nMOS and pMOS of a cell stand in two rows of gate columns, with one device o
 | gap pitch | 0.395 um where the shared diffusion has no contact (Gat.b to the neighbour's gate pad), 0.51 um across a contact (Cnt.f on both sides), 1.02 um across a break (Act.b between the contact ends) |
 | width | the two edge pitches (Activ keep-out, Cnt.c, Cnt.f) and the gaps fit in the committed width |
 
-A net whose only use is the shared diffusion of two devices gets no contact. The cost counts columns, contacts, breaks, columns whose bands have different gate nets, and nets that cross the channel facing each other, because those tend to swap sides further along. The solver bisects on the cost a fixed number of rounds, each with a share of the rlimit, and keeps the best model. The spare width is then spread over the gaps that hold a contact and the two ends.
+A net whose only use is the shared diffusion of two devices gets no contact. The cost counts columns, contacts, breaks, columns whose bands have different gate nets, nets that cross the channel facing each other (those tend to swap sides further along), and the length of every net in gaps between its first and last column, which is the channel density that its trunk will add. The solver bisects on the cost a fixed number of rounds, each with a share of the rlimit, and keeps the best model. The spare width is then spread over the gaps that hold a contact and the two ends.
 
 nMOS sit on the bottom of their band and pMOS on the top, so the channel between them stays as wide as it can. Each diffusion contact is one contact on the rail side of its device, on track 1 for nMOS and track 8 for pMOS. The band, pSD.i, pSD.j, NW.c and NW.d are checked against the tallest device of each band.
 
