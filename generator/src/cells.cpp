@@ -77,8 +77,10 @@ Box vdd_rail(const CellLayout& cell, const SliceTemplate& slice)
     return {0, cell.height - slice.rail_width / 2, cell.width, cell.height + slice.rail_width / 2};
 }
 
-// rails only; cells without devices have no signal ports
-void add_rail_pins(CellLayout& cell, const Subckt& circuit, const Layers& layers, const SliceTemplate& slice)
+// rails on the cell's edges, signal pins where the router put them; a cell without devices has
+// no signal pins
+void add_pins(CellLayout& cell, const Subckt& circuit, const Layers& layers, const SliceTemplate& slice,
+              const std::map<std::string, PinAccess>& signal_pins)
 {
     for (const Port& port : circuit.ports) {
         if (port.name == "VSS") {
@@ -87,7 +89,11 @@ void add_rail_pins(CellLayout& cell, const Subckt& circuit, const Layers& layers
             add_pin(cell, layers.metal1, layers.metal1_pin, layers.metal1_text, port, vdd_rail(cell, slice), cell.width / 2,
                     cell.height);
         } else {
-            fail(circuit.file + ": port " + port.name + " of " + circuit.name + " reaches no device");
+            auto found = signal_pins.find(port.name);
+            if (found == signal_pins.end()) fail(circuit.file + ": port " + port.name + " of " + circuit.name + " reaches no device");
+            const PinAccess& access = found->second;
+            add_pin(cell, access.layer, access.pin_layer, access.text_layer, port, access.box,
+                    (access.box.x0 + access.box.x1) / 2, (access.box.y0 + access.box.y1) / 2);
         }
     }
 }
@@ -123,7 +129,7 @@ CellLayout build_tap(const Subckt& circuit, int sites, const SliceTemplate& slic
         cell.add(layers.cont, Box::centred(x, ptap_centre, contact, contact), "VSS");
     }
 
-    add_rail_pins(cell, circuit, layers, slice);
+    add_pins(cell, circuit, layers, slice, {});
     return cell;
 }
 
@@ -137,7 +143,7 @@ CellLayout build_fill(const Subckt& circuit, int sites, const SliceTemplate& sli
     Layers layers(kit);
     CellLayout cell = frame(circuit, sites, slice, layers);
     cell.cell_class = CellClass::Spacer;
-    add_rail_pins(cell, circuit, layers, slice);
+    add_pins(cell, circuit, layers, slice, {});
     return cell;
 }
 
@@ -186,20 +192,7 @@ CellLayout build_devices(const Subckt& circuit, int sites, const SliceTemplate& 
     CellLayout cell = frame(circuit, sites, slice, layers);
     for (const Shape& shape : routed.shapes) cell.shapes.push_back(shape);
 
-    for (const Port& port : circuit.ports) {
-        if (port.name == "VSS") {
-            add_pin(cell, layers.metal1, layers.metal1_pin, layers.metal1_text, port, vss_rail(cell, slice), cell.width / 2, 0);
-        } else if (port.name == "VDD") {
-            add_pin(cell, layers.metal1, layers.metal1_pin, layers.metal1_text, port, vdd_rail(cell, slice), cell.width / 2,
-                    cell.height);
-        } else {
-            auto found = routed.pins.find(port.name);
-            if (found == routed.pins.end()) fail(circuit.file + ": port " + port.name + " of " + circuit.name + " is not drawn");
-            const PinAccess& access = found->second;
-            add_pin(cell, access.layer, access.pin_layer, access.text_layer, port, access.box,
-                    (access.box.x0 + access.box.x1) / 2, (access.box.y0 + access.box.y1) / 2);
-        }
-    }
+    add_pins(cell, circuit, layers, slice, routed.pins);
     return cell;
 }
 

@@ -39,6 +39,15 @@ RowPitch RowPitch::from(const Kit& kit, const SliceTemplate& slice)
     return pitch;
 }
 
+unsigned rlimit_count(const z3::solver& solver)
+{
+    z3::stats statistics = solver.statistics();
+    for (unsigned i = 0; i < statistics.size(); ++i)
+        if (statistics.key(i) == "rlimit count")
+            return statistics.is_uint(i) ? statistics.uint_value(i) : static_cast<unsigned>(statistics.double_value(i));
+    fail("z3 reported no rlimit count");
+}
+
 bool is_internal_node(const Subckt& circuit, const std::string& net)
 {
     if (circuit.has_port(net)) return false;
@@ -406,10 +415,7 @@ Placement place_devices(const Subckt& circuit, int sites, const SliceTemplate& s
     require(pmos_bottom - slice.nwell.low >= kit.rule("NW.c"), "NW.c (NWell around pMOS Activ)");
     require(slice.nwell.low - nmos_top >= kit.rule("NW.d"), "NW.d (NWell to nMOS Activ)");
 
-    z3::stats statistics = solver.statistics();
-    for (unsigned i = 0; i < statistics.size(); ++i)
-        if (statistics.key(i) == "rlimit count")
-            placement.rlimit_used = statistics.is_uint(i) ? statistics.uint_value(i) : static_cast<unsigned>(statistics.double_value(i));
+    placement.rlimit_used = rlimit_count(solver);
     return placement;
 }
 

@@ -3,6 +3,8 @@
 #include <string>
 #include <vector>
 
+#include <z3++.h>
+
 #include "cdl.hpp"
 #include "geometry.hpp"
 #include "kit.hpp"
@@ -40,6 +42,9 @@ struct Placement {
     int rounds = 0;                      // improving solves after the first
     unsigned rlimit_used = 0;
 };
+
+// What a solver has spent of its rlimit so far
+unsigned rlimit_count(const z3::solver& solver);
 
 // Nets whose only use is the shared diffusion of two devices; they get no contact
 bool is_internal_node(const Subckt& circuit, const std::string& net);

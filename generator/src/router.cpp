@@ -830,10 +830,7 @@ RoutedCell Router::solve()
         }
     }
 
-    z3::stats statistics = solver.statistics();
-    for (unsigned i = 0; i < statistics.size(); ++i)
-        if (statistics.key(i) == "rlimit count")
-            routed.rlimit_used = statistics.is_uint(i) ? statistics.uint_value(i) : static_cast<unsigned>(statistics.double_value(i));
+    routed.rlimit_used = rlimit_count(solver);
     return routed;
 }
 

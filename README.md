@@ -15,7 +15,7 @@ make test
 
 The first call checks the Debian packages that the build needs with `dpkg-query` and installs the missing ones with `apt-get` when it runs as root (otherwise it stops with one message that names them and the `apt-get install` line). It then creates `.venv` from `requirements.txt` with `/usr/bin/python3.11`, which takes the z3 headers and libz3 from the z3-solver wheel. The environment is made again only when `requirements.txt` is newer than it. `make` stops at once when `PDK_ROOT` is unset or holds no `ihp-sg13g2`, and `make test` stops at once when `signoff` is not on `PATH`.
 
-In a fresh clone on this machine, with no `.venv`, `HOME` set to an empty folder and every Debian package already installed, `make` took 25 s of wall time (the Python environment, the generator build, five cells and their readback) and `make test` took 69 s (ctest, pytest and `signoff run`).
+In a fresh clone on 2026-12-22, with no `.venv`, `HOME` set to an empty folder, every Debian package already installed and both commands held to two cores with `taskset -c 0,1`, `make` took 45 s of wall time (the Python environment, the generator build, six cells and their readback) and `make test` took 140 s (ctest, pytest and `signoff run`). The whole `.ci/run` took 174 s on the same two cores.
 
 | command | what it does |
 |---|---|
