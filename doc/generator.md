@@ -31,4 +31,4 @@ The router works on candidates. Each candidate is a set of shapes guarded by one
 
 In a cell with CI and CO the carry columns hold nothing but the carry pins. A placement that the router cannot finish is excluded, and the placer is asked again up to six times. After the solve, a notch between two shapes of one net on GatPoly, Metal1 or Metal2 is filled, and the build stops if the fill would break a spacing to another net. A Metal1 island that meets the rest of its net only through Metal2 is lengthened to M1.d.
 
-Every net has a single trunk. That carries INV_X1 and MUX2_TG_X1, but the mirror adder's input nets each reach four gates across the cell, and with three channel tracks for gate pads no placement of FA_MIR28_X1 has been routed at 23 or 26 sites (pending under `todo:view:router_trunks`).
+Every net has a single trunk. That carries INV_X1 and MUX2_TG_X1, but the mirror adder's input nets each reach four gates across the cell, and with three channel tracks for gate pads no placement of FA_MIR28_X1 has been routed at 23, 26, 30 or 34 sites. Widening the cell did not help, which points at channel density rather than width, because the input nets A, B and CI each span most of the row (pending under `todo:view:router_trunks`).
