@@ -31,7 +31,7 @@ The plan was read by three reviewers before any cell was drawn, and a scratch pr
      - CI capacitance measured at the lightest load is far below the figure at rated load, so a datasheet value would fail the arcs check.
      - high
      - CI, the MUX data inputs and the XOR pass inputs are stated as signoff measures them, max_capacitance bounds S, and the datasheet gives CI against the S load.
-     - waits under ``todo:cell:FA_HYB22_X1`` and ``todo:view:liberty``
+     - the second simulation of CI charge at 1 fF and 6 fF on S is in ``doc/fa_hyb22.md`` (schematic level, tt); the arcs check waits under ``todo:cell:FA_HYB22_X1`` and ``todo:view:liberty``
    * - 5
      - Layout faults cannot be planted through the CDL, because the layout is drawn from the same CDL, and a copied CMake folder keeps its old source path.
      - high

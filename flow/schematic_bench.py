@@ -225,6 +225,18 @@ def source_waveform(port, codes):
     return "PWL(" + " ".join(f"{time:.6g} {volts:.6g}" for time, volts in points) + ")"
 
 
+def deck_header(title, pdk_root):
+    return [f"* {title}", f".lib {kit_file(pdk_root, MODEL_LIBRARY)} {CORNER}", f".temp {TEMPERATURE}", ""]
+
+
+# The kit's MOS models are subcircuits, so every CDL device becomes an X instance.
+def subcircuit_lines(cell):
+    lines = [f".SUBCKT {cell.name} {' '.join(cell.ports)}"]
+    for device in cell.devices:
+        lines.append(f"X{device.name} {' '.join(device.nodes)} {device.model} {' '.join(device.parameters)}")
+    return lines + [".ENDS", ""]
+
+
 def write_deck(cell, codes, folder, pdk_root):
     if not cell.inputs or not cell.outputs:
         raise BenchError(f"{cell.path}: {cell.name} needs at least one input and one output port")
@@ -232,21 +244,8 @@ def write_deck(cell, codes, folder, pdk_root):
         if port not in SUPPLIES:
             raise BenchError(f"{cell.path}: no supply voltage is known for port {port}")
 
-    library = kit_file(pdk_root, MODEL_LIBRARY)
     stop = len(codes) * HOLD
-    lines = [
-        f"* {cell.name} schematic truth table",
-        f".lib {library} {CORNER}",
-        f".temp {TEMPERATURE}",
-        "",
-    ]
-
-    # The kit's MOS models are subcircuits, so every CDL device becomes an X instance.
-    lines.append(f".SUBCKT {cell.name} {' '.join(cell.ports)}")
-    for device in cell.devices:
-        lines.append(f"X{device.name} {' '.join(device.nodes)} {device.model} {' '.join(device.parameters)}")
-    lines += [".ENDS", ""]
-
+    lines = deck_header(f"{cell.name} schematic truth table", pdk_root) + subcircuit_lines(cell)
     lines.append(f"XDUT {' '.join(cell.ports)} {cell.name}")
     for port in cell.supplies:
         lines.append(f"VSUPPLY_{port} {port} 0 {SUPPLIES[port]:g}")
@@ -261,19 +260,24 @@ def write_deck(cell, codes, folder, pdk_root):
         sample = (index + 1) * HOLD - STEP
         for port in cell.outputs:
             lines.append(f"meas tran {measure_name(port, index)} find v({port}) at={sample:.6g}")
-    lines.append("set numdgt=8")
-    redirect = ">"
-    for index in range(len(codes)):
-        for port in cell.outputs:
-            lines.append(f"print {measure_name(port, index)} {redirect} {LEVELS_FILE}")
-            redirect = ">>"
-    lines += [".endc", ".end", ""]
+    names = [measure_name(port, index) for index in range(len(codes)) for port in cell.outputs]
+    return save_deck(lines + print_lines(names, LEVELS_FILE), folder, f"{cell.name}.sp", LEVELS_FILE)
 
+
+# print keeps eight digits where echo rounds to six
+def print_lines(names, results):
+    lines = ["set numdgt=8"]
+    for number, name in enumerate(names):
+        lines.append(f"print {name} {'>' if number == 0 else '>>'} {results}")
+    return lines + [".endc", ".end", ""]
+
+
+def save_deck(lines, folder, name, results):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    deck = folder / f"{cell.name}.sp"
+    deck = folder / name
     deck.write_text("\n".join(lines))
-    (folder / LEVELS_FILE).unlink(missing_ok=True)
+    (folder / results).unlink(missing_ok=True)
     return deck
 
 

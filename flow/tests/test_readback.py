@@ -25,14 +25,6 @@ RULE_TABLES = [
 # FIXTURES
 
 @pytest.fixture(scope="session")
-def pdk_root():
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        pytest.fail("PDK_ROOT is not set; the readback tests need the kit's rule tables")
-    return root
-
-
-@pytest.fixture(scope="session")
 def template():
     loaded = readback.load_template(TEMPLATE)
     loaded["kit"]["rule_table"] = RULE_TABLES

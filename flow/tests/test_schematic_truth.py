@@ -1,4 +1,3 @@
-import os
 import time
 from pathlib import Path
 
@@ -33,21 +32,12 @@ def multiplexer(code):
 TRUTH = {
     "INV_X1": (inverter, None),
     "FA_MIR28_X1": (full_adder, None),
+    "FA_HYB22_X1": (full_adder, None),
     "MUX2_TG_X1": (multiplexer, ("S", "D1", "D0")),
 }
 
 
-# FIXTURES
-
-@pytest.fixture(scope="session")
-def pdk_root():
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        pytest.fail("PDK_ROOT is not set; the schematic benches need the kit's models")
-    if not (Path(root) / bench.KIT).is_dir():
-        pytest.fail(f"{root}: no {bench.KIT} kit here")
-    return root
-
+# BENCH
 
 def run_bench(name, function, order, folder, pdk_root):
     cell = bench.read_cdl(CELLS / f"{name}.cdl")
