@@ -2,7 +2,7 @@
 
 Omnislice is a datapath cell library for the IHP SG13G2 process. Its cells are pitch-matched bit slices (ripple and carry-select adders and their support cells) that are placed beside sg13g2_stdcell logic. Every cell is drawn by our own generator, `slicegen`, on one bit-slice template (`template/slice.toml`), and every cell must be clean in the kit's DRC and LVS, abut its neighbours and route in an OpenROAD block.
 
-The library holds the template, the generator with its z3 placer and router, INV_X1, MUX2_TG_X1, TAP and the fills FILL1, FILL2 and FILL4. The mirror adder FA_MIR28_X1 has its CDL and a schematic-level truth-table test, but the router cannot route it yet. What the plan still needs is listed in `signoff/pending`.
+The library holds the template, the generator with its z3 placer and router, INV_X1, MUX2_TG_X1, TAP and the fills FILL1, FILL2 and FILL4. The mirror adder FA_MIR28_X1 and the hybrid adder FA_HYB22_X1 have their CDLs and schematic-level truth-table tests (and `doc/fa_hyb22.md` holds the hybrid's module map and CI charge), but the router cannot route the adders yet. What the plan still needs is listed in `signoff/pending`.
 
 ## Set-up and commands
 
