@@ -1,8 +1,5 @@
 import itertools
-import math
-import re
 from dataclasses import dataclass
-from pathlib import Path
 
 import schematic_bench as bench
 
@@ -126,26 +123,11 @@ def write_deck(title, cases, folder, pdk_root, cell=None):
 # CHARGE PARSING
 
 def read_charges(path, count):
-    path = Path(path)
-    if not path.is_file():
-        raise bench.BenchError(f"{path}: ngspice wrote no charges")
-
     charges = [{} for _ in range(count)]
-    for number, line in enumerate(path.read_text().splitlines(), start=1):
-        if not line.strip():
-            continue
-        match = re.fullmatch(r"\s*q_(\d+)_(rise|fall)\s*=\s*(\S+)\s*", line)
-        if not match:
-            raise bench.BenchError(f"{path}:{number}: unparsed charge line '{line}'")
+    for number, match, coulombs in bench.printed_values(path, r"q_(\d+)_(rise|fall)", "charge", "charges"):
         index, edge = int(match.group(1)), match.group(2)
-        try:
-            coulombs = float(match.group(3))
-        except ValueError:
-            raise bench.BenchError(f"{path}:{number}: unparsed charge line '{line}'") from None
         if index >= count:
             raise bench.BenchError(f"{path}:{number}: no case {index} in this deck")
-        if not math.isfinite(coulombs):
-            raise bench.BenchError(f"{path}:{number}: charge is not a number '{line}'")
         if edge in charges[index]:
             raise bench.BenchError(f"{path}:{number}: {edge} of case {index} given twice")
         charges[index][edge] = coulombs

@@ -1,4 +1,5 @@
 import itertools
+import math
 import os
 import re
 import shutil
@@ -312,26 +313,33 @@ def run_ngspice(deck, pdk_root):
 
 # LEVEL PARSING
 
-def read_levels(path, outputs, count):
+# each line that ngspice's print wrote, as its number, the name's match and the value
+def printed_values(path, pattern, what, missing):
     path = Path(path)
     if not path.is_file():
-        raise BenchError(f"{path}: ngspice wrote no output levels")
-
-    ports = {port.lower(): port for port in outputs}
-    levels = [{} for _ in range(count)]
+        raise BenchError(f"{path}: ngspice wrote no {missing}")
     for number, line in enumerate(path.read_text().splitlines(), start=1):
         if not line.strip():
             continue
-        match = re.fullmatch(r"\s*m_(\w+)_(\d+)\s*=\s*(\S+)\s*", line)
-        if not match:
-            raise BenchError(f"{path}:{number}: unparsed value line '{line}'")
-        port, index, value = ports.get(match.group(1).lower()), int(match.group(2)), match.group(3)
+        match = re.fullmatch(rf"\s*{pattern}\s*=\s*(\S+)\s*", line)
+        try:
+            value = float(match.group(match.lastindex)) if match else None
+        except ValueError:
+            value = None
+        if value is None:
+            raise BenchError(f"{path}:{number}: unparsed {what} line '{line}'")
+        if not math.isfinite(value):
+            raise BenchError(f"{path}:{number}: {what} is not a number '{line}'")
+        yield number, match, value
+
+
+def read_levels(path, outputs, count):
+    ports = {port.lower(): port for port in outputs}
+    levels = [{} for _ in range(count)]
+    for number, match, volts in printed_values(path, r"m_(\w+)_(\d+)", "value", "output levels"):
+        port, index = ports.get(match.group(1).lower()), int(match.group(2))
         if port is None or index >= count:
             raise BenchError(f"{path}:{number}: no output {match.group(1)} or code {index} in this bench")
-        try:
-            volts = float(value)
-        except ValueError:
-            raise BenchError(f"{path}:{number}: unparsed value line '{line}'") from None
         if port in levels[index]:
             raise BenchError(f"{path}:{number}: {port} of code {index} given twice")
         levels[index][port] = volts

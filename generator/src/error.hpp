@@ -14,4 +14,7 @@ public:
 [[noreturn]] void fail(const std::string& message);
 [[noreturn]] void fail_at(const std::string& file, int line, const std::string& message);
 
+// Writes a file whole through a partial file renamed at the end, so a failed write leaves nothing
+void write_whole_file(const std::string& path, const std::string& bytes);
+
 }  // namespace slice

@@ -3,8 +3,6 @@
 #include <cmath>
 #include <cstdint>
 #include <cstdio>
-#include <filesystem>
-#include <fstream>
 #include <vector>
 
 #include "error.hpp"
@@ -123,7 +121,6 @@ std::int32_t coordinate(Coord value, const std::string& cell)
 
 void write_gds(const CellLayout& cell, const std::string& path)
 {
-    namespace fs = std::filesystem;
     Stream gds;
     // fixed dates keep the stream identical from run to run
     const std::vector<std::int16_t> dates = {1970, 1, 1, 0, 0, 0, 1970, 1, 1, 0, 0, 0};
@@ -159,21 +156,7 @@ void write_gds(const CellLayout& cell, const std::string& path)
     gds.record(ENDSTR);
     gds.record(ENDLIB);
 
-    fs::path target(path);
-    if (target.has_parent_path()) fs::create_directories(target.parent_path());
-    fs::path partial = target;
-    partial += ".partial";
-    {
-        std::ofstream out(partial, std::ios::binary | std::ios::trunc);
-        if (!out) fail(partial.string() + ": cannot write");
-        out.write(reinterpret_cast<const char*>(gds.bytes.data()), static_cast<std::streamsize>(gds.bytes.size()));
-        if (!out) {
-            out.close();
-            fs::remove(partial);
-            fail(partial.string() + ": write failed");
-        }
-    }
-    fs::rename(partial, target);
+    write_whole_file(path, std::string(gds.bytes.begin(), gds.bytes.end()));
 }
 
 }  // namespace slice

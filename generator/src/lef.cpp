@@ -1,8 +1,6 @@
 #include "lef.hpp"
 
 #include <cstdio>
-#include <filesystem>
-#include <fstream>
 #include <set>
 #include <sstream>
 
@@ -36,26 +34,6 @@ bool is_routing_metal(const Layer& layer)
 }
 
 std::string lef_layer(const Layer& layer) { return layer.name.substr(0, layer.name.find('.')); }
-
-void write_file(const std::string& path, const std::string& text)
-{
-    namespace fs = std::filesystem;
-    fs::path target(path);
-    if (target.has_parent_path()) fs::create_directories(target.parent_path());
-    fs::path partial = target;
-    partial += ".partial";
-    {
-        std::ofstream out(partial, std::ios::trunc);
-        if (!out) fail(partial.string() + ": cannot write");
-        out << text;
-        if (!out) {
-            out.close();
-            fs::remove(partial);
-            fail(partial.string() + ": write failed");
-        }
-    }
-    fs::rename(partial, target);
-}
 
 const char* header_lines = "VERSION 5.8 ;\nBUSBITCHARS \"[]\" ;\nDIVIDERCHAR \"/\" ;\n\n";
 
@@ -122,7 +100,7 @@ void write_cell_lef(const CellLayout& cell, const SliceTemplate& slice, const st
     if (!current.empty()) out << "  OBS\n" << obstructions.str() << "  END\n";
 
     out << "END " << cell.name << "\n\nEND LIBRARY\n";
-    write_file(path, out.str());
+    write_whole_file(path, out.str());
 }
 
 void write_site_lef(const SliceTemplate& slice, const std::string& path)
@@ -135,7 +113,7 @@ void write_site_lef(const SliceTemplate& slice, const std::string& path)
     out << "  SYMMETRY " << slice.site_symmetry << " ;\n";
     out << "  SIZE " << um(slice.site_width) << " BY " << um(slice.height) << " ;\n";
     out << "END " << slice.site_name << "\n\nEND LIBRARY\n";
-    write_file(path, out.str());
+    write_whole_file(path, out.str());
 }
 
 }  // namespace slice

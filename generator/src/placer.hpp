@@ -39,7 +39,7 @@ struct Placement {
     std::vector<Coord> gate_x;           // one per column
     std::vector<Slot> nmos, pmos;        // one per column; device is null where the band is empty
     Coord nmos_bottom = 0, pmos_top = 0;  // Activ edges on the rail side of each band
-    int rounds = 0;                      // improving solves after the first
+    int rounds = 0;                      // bisection rounds on the cost after the first solve
     unsigned rlimit_used = 0;
 };
 

@@ -148,7 +148,6 @@ private:
     Spacing spacing_;
     RowPitch pitch_;
     Coord half_contact_ = 0, half_wire_ = 0, wire_end_ = 0, pad_half_ = 0, via_half_ = 0, via_side_ = 0, via_end_ = 0;
-    Coord min_trunk_ = 0;
     std::vector<Coord> tracks_;  // y of each Metal1 track that signal metal may use
     std::vector<Coord> pad_offsets_;  // gate contact beside its gate
     Coord reach_ = 0;                 // farthest step aside of a gate pad or a Metal2 branch
@@ -159,7 +158,8 @@ private:
     std::vector<int> set_owner_;  // net whose choice it is
     std::vector<int> set_options_;
     std::map<int, int> trunk_set_;          // net to its trunk choice
-    std::map<int, std::vector<int>> trunk_options_;  // net to the tracks its trunk may take
+    std::vector<int> track_options_;        // every track, which any trunk may take
+    Coord least_bar_ = 0;                   // shortest Metal1 wire with a Via1 pad that meets M1.d
     std::map<int, Box> pin_box_;            // carry pins, Metal2
     std::map<int, Coord> carry_x_;          // carry net to its pin column
     std::map<int, int> pin_set_;            // net to its pin column choice
@@ -196,8 +196,6 @@ void Router::load_rules()
     via_half_ = kit_.rule("V1.a") / 2;
     via_side_ = via_half_ + kit_.rule("V1.c");               // V1.c: Metal1 beside a Via1
     via_end_ = via_half_ + kit_.rule("V1.c1");               // V1.c1: Metal1 endcap past a Via1
-    const Coord grid = kit_.grid();
-    min_trunk_ = ceil_to(static_cast<Coord>(kit_.rule_value("M1.d") * 1e6 / (2.0 * half_wire_)) + 1, grid);  // M1.d: area
 
     // tracks whose wire keeps M1.b from both rails
     const Coord rail = slice_.rail_width / 2;
@@ -207,6 +205,11 @@ void Router::load_rules()
             tracks_.push_back(y);
     }
     if (tracks_.empty()) fail(slice_.path + ": no Metal1 track clears the rails");
+    for (int k = 0; k < static_cast<int>(tracks_.size()); ++k) track_options_.push_back(k);
+
+    // M1.d: a wire with one Via1 pad on it, the pad's bulge counted
+    const Coord bulge = 2 * via_side_ * (2 * via_end_ - 2 * half_wire_);
+    least_bar_ = ceil_to((static_cast<Coord>(kit_.rule_value("M1.d") * 1e6) - bulge) / (2 * half_wire_), kit_.grid());
 
     // gate pads step aside by a Metal1 endcap at a time, two steps each way
     const int steps = 2;
@@ -381,10 +384,7 @@ void Router::build_candidates()
             add_fixed({Metal2, pin_box_[id], id});
             carry_x_[id] = carry_x;
         }
-        std::vector<int> options;
-        for (int k = 0; k < static_cast<int>(tracks_.size()); ++k) options.push_back(k);
         trunk_set_[id] = add_set(id, nets_[id] + " trunk", static_cast<int>(tracks_.size()));
-        trunk_options_[id] = options;
         alone[id] = fixed.empty() && gates.size() == 1 && !carry;
         if (alone[id]) continue;
 
@@ -403,7 +403,7 @@ void Router::build_candidates()
             }
         }
         span[id] = range;
-        for (int k : options) {
+        for (int k : track_options_) {
             const Coord y = tracks_[k];
             add_group({{trunk_set_[id], k}}, {{Metal1, {range.x0, y - half_wire_, range.x1, y + half_wire_}, id}});
         }
@@ -433,11 +433,9 @@ void Router::build_candidates()
             pieces.push_back({Metal1, {std::min(from_x, column), from_y - via_end_, std::max(from_x, column), from_y + via_end_}, id});
 
         // M1.d: Metal1 at the terminal end is joined to the rest of the net only through Metal2
-        const Coord area = static_cast<Coord>(kit_.rule_value("M1.d") * 1e6);
-        const Coord bar = ceil_to((area - 2 * via_side_ * (2 * via_end_ - 2 * half_wire_)) / (2 * half_wire_), grid);
         Coord low = std::min(from_x, column), high = std::max(from_x, column);
-        if (high - low < bar) {
-            Coord grow = ceil_to((bar - (high - low)) / 2, grid);
+        if (high - low < least_bar_) {
+            Coord grow = ceil_to((least_bar_ - (high - low)) / 2, grid);
             low -= grow;
             high += grow;
         }
@@ -475,7 +473,7 @@ void Router::build_candidates()
                 const Coord y = landings[l];
                 std::vector<Piece> landing{{Via1, Box::centred(carry_x, y, 2 * via_half_, 2 * via_half_), id},
                                            {Metal1, {carry_x - via_side_, y - via_end_, carry_x + via_side_, y + via_end_}, id}};
-                for (int k : trunk_options_.at(id)) {
+                for (int k : track_options_) {
                     const bool direct = tracks_[k] == y;
                     if (direct != (m == 0)) {
                         forbidden_.push_back({{attach, option}, {trunk, k}});
@@ -502,7 +500,7 @@ void Router::build_candidates()
             std::vector<Coord> near = near_columns(terminal.x);
             const int mode = add_set(id, nets_[id] + " branch at x " + std::to_string(terminal.x), 1 + static_cast<int>(near.size()));
             const int trunk = trunk_set_.at(id);
-            for (int k : trunk_options_.at(id)) {
+            for (int k : track_options_) {
                 add_group({{trunk, k}, {mode, 0}},
                           {{Metal1, vertical(terminal.x, terminal.y, tracks_[k], half_wire_, wire_end_), id}});
                 for (int m = 1; m <= static_cast<int>(near.size()); ++m) {
@@ -561,7 +559,7 @@ void Router::build_candidates()
             }
             const Box& range = span.at(id);
             const bool on_column = std::find(columns.begin(), columns.end(), at) != columns.end();
-            for (int k : trunk_options_.at(id)) {
+            for (int k : track_options_) {
                 std::vector<Piece> reach{stub(id, at, tracks_[k], range)};
                 if (k != track) reach.push_back({Metal1, vertical(at, y, tracks_[k], half_wire_, wire_end_), id});
                 add_group({{pad, p}, {trunk_set_.at(id), k}, {mode, 0}}, reach);
@@ -583,10 +581,8 @@ void Router::build_candidates()
         auto pieces = [&](Coord at, Coord y, Coord from, Coord to) {
             // M1.d: the pad and its stub alone may form the net's whole Metal1 polygon
             Coord low = std::min(at, from), high = std::max(at, to);
-            const Coord bulge = 2 * via_side_ * (2 * via_end_ - 2 * half_wire_);
-            const Coord area = static_cast<Coord>(kit_.rule_value("M1.d") * 1e6);
-            if ((high - low) * 2 * half_wire_ + bulge < area) {
-                Coord grow = ceil_to((area - bulge) / (2 * half_wire_) - (high - low), grid);
+            if (high - low < least_bar_) {
+                Coord grow = ceil_to(least_bar_ - (high - low), grid);
                 if (at <= from) low -= grow;
                 else high += grow;
             }
@@ -604,7 +600,7 @@ void Router::build_candidates()
                 }
                 continue;
             }
-            for (int k : trunk_options_.at(id))
+            for (int k : track_options_)
                 add_group({{trunk_set_.at(id), k}, {pin, c}}, pieces(at, tracks_[k], span.at(id).x0, span.at(id).x1));
         }
     }
@@ -675,12 +671,6 @@ RoutedCell Router::solve()
         }
         solver.add(z3::implies(routed_net(set_owner_[s]), z3::pbeq(all, std::vector<int>(all.size(), 1).data(), 1)));
     }
-    for (auto& [id, options] : trunk_options_) {
-        const int set = trunk_set_.at(id);
-        for (int k = 0; k < set_options_[set]; ++k)
-            if (std::find(options.begin(), options.end(), k) == options.end()) solver.add(!chosen[set][k]);
-    }
-
     for (auto& [cause, effect] : implied_)
         solver.add(z3::implies(chosen[cause.set][cause.option], chosen[effect.set][effect.option]));
 
@@ -745,9 +735,6 @@ RoutedCell Router::solve()
     std::set<std::pair<int, int>> closed_choices;
     for (std::size_t i = 0; i < groups_.size(); ++i)
         if (dead[i] && groups_[i].guard.size() == 1) closed_choices.insert({groups_[i].guard[0].set, groups_[i].guard[0].option});
-    for (auto& [id, options] : trunk_options_)
-        for (int k = 0; k < set_options_[trunk_set_.at(id)]; ++k)
-            if (std::find(options.begin(), options.end(), k) == options.end()) closed_choices.insert({trunk_set_.at(id), k});
     for (std::size_t i = 0; i < groups_.size(); ++i)
         for (const Choice& choice : groups_[i].guard)
             if (closed_choices.count({choice.set, choice.option})) dead[i] = true;
@@ -773,9 +760,6 @@ RoutedCell Router::solve()
     // a choice whose every option breaks a rule on its own names the cause
     std::vector<std::vector<bool>> open(set_names_.size());
     for (std::size_t s = 0; s < set_names_.size(); ++s) open[s].assign(set_options_[s], true);
-    for (auto& [id, options] : trunk_options_)
-        for (int k = 0; k < set_options_[trunk_set_.at(id)]; ++k)
-            if (std::find(options.begin(), options.end(), k) == options.end()) open[trunk_set_.at(id)][k] = false;
     for (std::size_t i = 0; i < groups_.size(); ++i)
         if (dead[i] && groups_[i].guard.size() == 1) open[groups_[i].guard[0].set][groups_[i].guard[0].option] = false;
     std::string closed;

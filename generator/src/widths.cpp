@@ -6,8 +6,7 @@
 #include "placer.hpp"
 
 #include <algorithm>
-#include <filesystem>
-#include <fstream>
+#include <sstream>
 #include <functional>
 #include <set>
 
@@ -78,25 +77,15 @@ int least_sites(const Subckt& circuit, const SliceTemplate& slice, const Kit& ki
 
 void write_widths(const std::string& path, const std::vector<WidthRecord>& records)
 {
-    namespace fs = std::filesystem;
-    fs::path partial = path + ".partial";
-    {
-        std::ofstream out(partial, std::ios::trunc);
-        if (!out) fail(partial.string() + ": cannot write");
-        out << "# Cell widths in sites of 0.48 um, written by make widths (slicegen --prove-widths).\n"
-               "# The build solves each cell at this width alone. Run make widths again after a change\n"
-               "# to a cell, the template or the generator.\n\n[widths]\n";
-        for (const WidthRecord& record : records) {
-            if (!record.note.empty()) out << "# " << record.note << "\n";
-            out << record.cell << " = " << record.sites << "\n";
-        }
-        if (!out) {
-            out.close();
-            fs::remove(partial);
-            fail(partial.string() + ": write failed");
-        }
+    std::ostringstream out;
+    out << "# Cell widths in sites of 0.48 um, written by make widths (slicegen --prove-widths).\n"
+           "# The build solves each cell at this width alone. Run make widths again after a change\n"
+           "# to a cell, the template or the generator.\n\n[widths]\n";
+    for (const WidthRecord& record : records) {
+        if (!record.note.empty()) out << "# " << record.note << "\n";
+        out << record.cell << " = " << record.sites << "\n";
     }
-    fs::rename(partial, path);
+    write_whole_file(path, out.str());
 }
 
 }  // namespace slice
