@@ -1,3 +1,5 @@
+#include <iostream>
+#include <cstdlib>
 #include "cells.hpp"
 
 #include <chrono>
@@ -168,6 +170,14 @@ CellLayout build_devices(const Subckt& circuit, int sites, const SliceTemplate& 
             fail(last_failure + " (no further placement after " + std::to_string(failed.size()) + ": " + error.what() + ")");
         }
         auto placed = std::chrono::steady_clock::now();
+        if (std::getenv("SLICEGEN_SHOW_PLACEMENT")) {
+            for (std::size_t j = 0; j < placement.gate_x.size(); ++j) {
+                const Slot& n = placement.nmos[j];
+                const Slot& p = placement.pmos[j];
+                std::cerr << "  column " << j << " x " << placement.gate_x[j] << "  p " << (p.device ? p.left + " [" + p.device->gate + "] " + p.right : "-")
+                          << "  n " << (n.device ? n.left + " [" + n.device->gate + "] " + n.right : "-") << "\n";
+            }
+        }
         report.place_seconds += std::chrono::duration<double>(placed - start).count();
         try {
             routed = route_cell(circuit, placement, sites, slice, kit, limits);
@@ -187,6 +197,7 @@ CellLayout build_devices(const Subckt& circuit, int sites, const SliceTemplate& 
     report.route_rlimit = routed.rlimit_used;
     report.candidates = routed.candidates;
     report.conflicts = routed.conflicts;
+    report.route_rounds = routed.rounds;
 
     Layers layers(kit);
     CellLayout cell = frame(circuit, sites, slice, layers);

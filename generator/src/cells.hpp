@@ -12,7 +12,7 @@ namespace slice {
 struct SolveReport {
     unsigned place_rlimit = 0, route_rlimit = 0;
     double place_seconds = 0, route_seconds = 0;
-    int place_rounds = 0, attempts = 0;
+    int place_rounds = 0, attempts = 0, route_rounds = 0;
     std::size_t candidates = 0, conflicts = 0;
 };
 

@@ -135,9 +135,9 @@ int main(int argc, char** argv)
                       << seconds << " s";
             if (report.candidates > 0)
                 std::cout << "; place " << report.place_seconds << " s, rlimit " << report.place_rlimit << " of " << limits.rlimit
-                          << " (" << report.place_rounds << " bisection rounds, placement " << report.attempts << "); route " << report.route_seconds << " s, rlimit "
-                          << report.route_rlimit << " of " << limits.rlimit << " (" << report.candidates << " candidates, "
-                          << report.conflicts << " conflicts)";
+                          << " (" << report.place_rounds << " descent rounds, placement " << report.attempts << "); route " << report.route_seconds << " s, rlimit "
+                          << report.route_rlimit << " of " << limits.rlimit << " (" << report.candidates << " uses, "
+                          << report.conflicts << " clashing pairs, " << report.route_rounds << " solves)";
             std::cout << std::endl;
         }
     } catch (const slice::Error& error) {

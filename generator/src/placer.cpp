@@ -1,8 +1,11 @@
 #include "placer.hpp"
 
 #include <algorithm>
+#include <cstdlib>
+#include <iostream>
 #include <map>
 #include <set>
+#include <tuple>
 
 #include <z3++.h>
 
@@ -76,6 +79,198 @@ z3::expr any_of(z3::context& context, const std::vector<z3::expr>& terms)
     z3::expr_vector all(context);
     for (const z3::expr& term : terms) all.push_back(term);
     return z3::mk_or(all);
+}
+
+// A STARTING ORDER
+// A beam search builds the rows column by column with the model's own cost terms and hard
+// rules, so the solver starts its descent from a good order rather than from its first model.
+struct StartColumn {
+    int n = -1, p = -1;  // device index in its band, -1 for an empty band
+    bool n_flip = false, p_flip = false;
+};
+
+struct StartCost {
+    int column = 0, contacted = 0, broken = 0, split = 0, swap = 0, facing = 0, wire = 0;
+};
+
+std::vector<std::vector<StartColumn>> starting_orders(const Subckt& circuit, const std::vector<const Device*>& nmos,
+                                                      const std::vector<const Device*>& pmos, int columns,
+                                                      const RowPitch& pitch, Coord room, const StartCost& weight,
+                                                      const std::set<std::string>& anchored, int count)
+{
+    // nets by index
+    std::vector<std::string> names;
+    auto id = [&](const std::string& net) {
+        auto found = std::find(names.begin(), names.end(), net);
+        if (found != names.end()) return static_cast<int>(found - names.begin());
+        names.push_back(net);
+        return static_cast<int>(names.size()) - 1;
+    };
+    struct Ends {
+        int left, gate, right;
+    };
+    auto ends_of = [&](const std::vector<const Device*>& band) {
+        std::vector<Ends> all;
+        for (const Device* device : band) all.push_back({id(device->source), id(device->gate), id(device->drain)});
+        return all;
+    };
+    const std::vector<Ends> n_ends = ends_of(nmos), p_ends = ends_of(pmos);
+    const int nets = static_cast<int>(names.size());
+    std::vector<bool> internal(nets), routed(nets), plain(nets), pinned(nets);
+    for (int k = 0; k < nets; ++k) pinned[k] = anchored.count(names[k]) > 0;
+    std::vector<int> n_internal_ends(nets, 0), p_internal_ends(nets, 0);
+    for (int k = 0; k < nets; ++k) {
+        internal[k] = is_internal_node(circuit, names[k]);
+        routed[k] = names[k] != "VSS" && names[k] != "VDD" && !internal[k];
+    }
+    std::vector<bool> in_n(nets), in_p(nets);
+    for (const Ends& e : n_ends) in_n[e.left] = in_n[e.right] = true;
+    for (const Ends& e : p_ends) in_p[e.left] = in_p[e.right] = true;
+    for (int k = 0; k < nets; ++k) plain[k] = names[k] != "VSS" && names[k] != "VDD" && in_n[k] && in_p[k];
+    for (const Ends& e : n_ends) {
+        n_internal_ends[e.left] += 1;
+        n_internal_ends[e.right] += 1;
+    }
+    for (const Ends& e : p_ends) {
+        p_internal_ends[e.left] += 1;
+        p_internal_ends[e.right] += 1;
+    }
+    auto must_share = [&](bool n, int net) { return internal[net] && (n ? n_internal_ends : p_internal_ends)[net] == 2; };
+
+    struct State {
+        uint64_t n_mask = 0, p_mask = 0;
+        int n_right = -1, p_right = -1;  // right net of the last column's device, -1 if that column had none
+        bool n_done = false, p_done = false;  // the band has had devices and closed
+        Coord used = 0;                       // packed width of the gaps so far
+        int64_t cost = 0;
+        std::vector<StartColumn> order;
+    };
+    const uint64_t n_all = nmos.size() == 64 ? ~0ull : (1ull << nmos.size()) - 1;
+    const uint64_t p_all = pmos.size() == 64 ? ~0ull : (1ull << pmos.size()) - 1;
+    auto remaining = [&](const State& state, int net) {
+        for (std::size_t d = 0; d < nmos.size(); ++d)
+            if (!(state.n_mask >> d & 1) && (n_ends[d].left == net || n_ends[d].gate == net || n_ends[d].right == net)) return true;
+        for (std::size_t d = 0; d < pmos.size(); ++d)
+            if (!(state.p_mask >> d & 1) && (p_ends[d].left == net || p_ends[d].gate == net || p_ends[d].right == net)) return true;
+        return false;
+    };
+    auto present_in = [&](const StartColumn& c, int net) {
+        auto has = [&](const std::vector<Ends>& e, int d) { return d >= 0 && (e[d].left == net || e[d].gate == net || e[d].right == net); };
+        return has(n_ends, c.n) || has(p_ends, c.p);
+    };
+    auto side = [&](const std::vector<Ends>& e, int d, bool flip, bool right) {
+        return (right != flip) ? e[d].right : e[d].left;
+    };
+
+    std::vector<State> beam(1);
+    std::vector<State> finished;
+    const std::size_t width = 256;
+    for (int step = 0; step < columns && !beam.empty(); ++step) {
+        std::map<std::tuple<uint64_t, uint64_t, int, int, bool, bool>, State> next;
+        for (const State& state : beam) {
+            const bool n_left = state.n_mask != n_all, p_left = state.p_mask != p_all;
+            std::vector<std::pair<int, bool>> n_options, p_options;
+            const bool n_open = !state.order.empty() && state.order.back().n >= 0;
+            const bool p_open = !state.order.empty() && state.order.back().p >= 0;
+            // a band with devices left may stay empty only before it starts
+            if (!n_left || (!n_open && !state.n_done && state.n_mask == 0)) n_options.push_back({-1, false});
+            if (!p_left || (!p_open && !state.p_done && state.p_mask == 0)) p_options.push_back({-1, false});
+            if (n_left && !state.n_done)
+                for (std::size_t d = 0; d < nmos.size(); ++d)
+                    if (!(state.n_mask >> d & 1))
+                        for (bool flip : {false, true}) n_options.push_back({static_cast<int>(d), flip});
+            if (p_left && !state.p_done)
+                for (std::size_t d = 0; d < pmos.size(); ++d)
+                    if (!(state.p_mask >> d & 1))
+                        for (bool flip : {false, true}) p_options.push_back({static_cast<int>(d), flip});
+            for (auto [n, n_flip] : n_options)
+                for (auto [p, p_flip] : p_options) {
+                    if (n < 0 && p < 0) continue;
+                    State grown = state;
+                    StartColumn column{n, p, n_flip, p_flip};
+                    if (n >= 0) grown.n_mask |= 1ull << n;
+                    if (p >= 0) grown.p_mask |= 1ull << p;
+                    if (n < 0 && n_open) grown.n_done = true;
+                    if (p < 0 && p_open) grown.p_done = true;
+                    // columns left for what is left
+                    int n_rest = static_cast<int>(nmos.size()) - __builtin_popcountll(grown.n_mask);
+                    int p_rest = static_cast<int>(pmos.size()) - __builtin_popcountll(grown.p_mask);
+                    if (step + 1 + std::max(n_rest, p_rest) > columns) continue;
+                    if ((grown.n_done && n_rest > 0) || (grown.p_done && p_rest > 0)) continue;
+
+                    bool legal = true;
+                    int gap = 0;  // 0 none, 1 bare, 2 contacted, 3 broken
+                    if (!state.order.empty()) {
+                        gap = 1;
+                        for (bool band_n : {true, false}) {
+                            int before = band_n ? state.n_right : state.p_right;
+                            int device = band_n ? n : p;
+                            const auto& e = band_n ? n_ends : p_ends;
+                            if (before >= 0 && device < 0 && must_share(band_n, before)) legal = false;
+                            if (before < 0 && device >= 0 && must_share(band_n, side(e, device, band_n ? n_flip : p_flip, false)) &&
+                                step > 0)
+                                legal = false;
+                            if (before < 0 || device < 0) continue;
+                            int left = side(e, device, band_n ? n_flip : p_flip, false);
+                            if (left != before) {
+                                if (must_share(band_n, before) || must_share(band_n, left)) legal = false;
+                                gap = std::max(gap, 3);
+                            } else if (!internal[left]) {
+                                gap = std::max(gap, 2);
+                            }
+                        }
+                    } else {
+                        if (n >= 0 && must_share(true, side(n_ends, n, n_flip, false))) legal = false;
+                        if (p >= 0 && must_share(false, side(p_ends, p, p_flip, false))) legal = false;
+                    }
+                    if (!legal) continue;
+                    if (gap > 0) grown.used += gap == 3 ? pitch.broken : gap == 2 ? pitch.contacted : pitch.uncontacted;
+                    if (grown.used > room) continue;
+                    grown.cost += weight.column + (gap == 2 ? weight.contacted : 0) + (gap == 3 ? weight.broken : 0);
+                    if (n >= 0 && p >= 0) {
+                        if (n_ends[n].gate != p_ends[p].gate) grown.cost += weight.split;
+                        for (bool right : {false, true}) {
+                            int a = side(n_ends, n, n_flip, right), b = side(p_ends, p, p_flip, right);
+                            if (a == b) continue;
+                            if (plain[a] && plain[b]) grown.cost += weight.swap;
+                            else if (plain[a] || plain[b]) grown.cost += weight.facing;
+                        }
+                    }
+                    // wire length: nets seen before this column that this column or a later one still needs
+                    if (!state.order.empty())
+                        for (int k = 0; k < nets; ++k) {
+                            if (!routed[k]) continue;
+                            bool seen = pinned[k];
+                            for (const StartColumn& c : state.order) seen = seen || present_in(c, k);
+                            if (seen && (present_in(column, k) || remaining(grown, k))) grown.cost += weight.wire;
+                        }
+                    grown.n_right = n >= 0 ? side(n_ends, n, n_flip, true) : -1;
+                    grown.p_right = p >= 0 ? side(p_ends, p, p_flip, true) : -1;
+                    grown.order.push_back(column);
+                    if (grown.n_mask == n_all && grown.p_mask == p_all) {
+                        if ((grown.n_right >= 0 && must_share(true, grown.n_right)) ||
+                            (grown.p_right >= 0 && must_share(false, grown.p_right)))
+                            continue;
+                        finished.push_back(std::move(grown));
+                        continue;
+                    }
+                    auto key = std::make_tuple(grown.n_mask, grown.p_mask, grown.n_right, grown.p_right, grown.n_done, grown.p_done);
+                    auto found = next.find(key);
+                    if (found == next.end() || grown.cost < found->second.cost) next[key] = std::move(grown);
+                }
+        }
+        beam.clear();
+        for (auto& [key, state] : next) beam.push_back(std::move(state));
+        std::stable_sort(beam.begin(), beam.end(), [](const State& a, const State& b) { return a.cost < b.cost; });
+        if (beam.size() > width) beam.resize(width);
+    }
+    std::stable_sort(finished.begin(), finished.end(), [](const State& a, const State& b) { return a.cost < b.cost; });
+    std::vector<std::vector<StartColumn>> orders;
+    for (const State& state : finished) {
+        if (static_cast<int>(orders.size()) == count) break;
+        orders.push_back(state.order);
+    }
+    return orders;
 }
 
 }  // namespace
@@ -291,6 +486,8 @@ Placement place_devices(const Subckt& circuit, int sites, const SliceTemplate& s
     // WIRE LENGTH
     // each net counts once in every gap between its first and last column, the channel
     // density that its trunk adds there
+    std::set<std::string> anchored;
+    if (circuit.has_port("CI") && circuit.has_port("CO")) anchored = {"CI", "CO"};
     std::set<std::string> routed;
     for (const Device& device : circuit.devices)
         for (const std::string* net : {&device.drain, &device.gate, &device.source})
@@ -303,6 +500,8 @@ Placement place_devices(const Subckt& circuit, int sites, const SliceTemplate& s
                 here.push_back(net_in(band->left[j], net) || net_in(band->right[j], net) || net_in(band->gate[j], net));
             present.push_back(any_of(context, here));
         }
+        // a carry net runs to its pin on the template's carry column near the left edge
+        if (anchored.count(net)) present[0] = context.bool_val(true);
         std::vector<z3::expr> before{present[0]};
         for (int j = 1; j < columns; ++j) before.push_back(before.back() || present[j]);
         std::vector<z3::expr> after(columns, context.bool_val(false));
@@ -328,18 +527,43 @@ Placement place_devices(const Subckt& circuit, int sites, const SliceTemplate& s
             if (model.eval(cost_terms[i], true).is_true()) total += cost_weights[i];
         return total;
     };
-    z3::check_result result = check(z3::expr_vector(context));
+    // the beam's best orders first, each as assumptions that the model itself accepts or refuses;
+    // the first accepted one is the start of the descent, and its values guide the solver's phases
+    StartCost weight{column_weight, contacted_weight, broken_weight, split_weight, swap_weight, facing_weight, wire_weight};
+    const int start_count = 8;
+    z3::check_result result = z3::unsat;
+    for (const auto& order : starting_orders(circuit, nmos, pmos, columns, pitch, room, weight, anchored, start_count)) {
+        z3::expr_vector assumptions(context);
+        std::vector<std::pair<z3::expr, bool>> values;
+        for (int j = 0; j < static_cast<int>(order.size()); ++j)
+            for (auto [band, device, flip] : {std::make_tuple(&nmos_model, order[j].n, order[j].n_flip),
+                                              std::make_tuple(&pmos_model, order[j].p, order[j].p_flip)}) {
+                if (device < 0) continue;
+                for (int k = 0; k < columns; ++k) values.push_back({band->at[device][k], k == j});
+                values.push_back({band->flip[device], flip});
+                assumptions.push_back(band->at[device][j]);
+                assumptions.push_back(flip ? band->flip[device] : !band->flip[device]);
+            }
+        result = check(assumptions);
+        if (result == z3::unknown) fail(circuit.name + ": placement undecided" + tried + ": " + solver.reason_unknown());
+        if (result == z3::sat) {
+            for (auto& [variable, value] : values) solver.set_initial_value(variable, value);
+            break;
+        }
+    }
+    if (result == z3::unsat) result = check(z3::expr_vector(context));
     if (result == z3::unsat) fail(circuit.name + ": no placement" + tried + ": unsat");
     if (result == z3::unknown) fail(circuit.name + ": placement undecided" + tried + ": " + solver.reason_unknown());
     z3::model model = solver.get_model();
 
     // each round may spend a share of the rlimit; an unknown round keeps the best model so far
     const int rounds = 24;
-    const unsigned round_share = 16;
+    const unsigned round_share = 64;
     int round = 0;
     int64_t low = 0, high = cost_of(model);
+    int64_t step = std::max<int64_t>(1, high / 8);  // how far below the best cost the next round asks
     for (; round < rounds && low < high; ++round) {
-        int64_t middle = low + (high - low) / 2;
+        int64_t middle = std::max(low, high - std::max<int64_t>(1, step));
         z3::expr bounded = context.bool_const(("cost_at_most_" + std::to_string(middle)).c_str());
         solver.add(z3::implies(bounded, z3::pble(cost_terms, cost_weights.data(), static_cast<int>(middle))));
         z3::expr_vector assumptions(context);
@@ -348,12 +572,18 @@ Placement place_devices(const Subckt& circuit, int sites, const SliceTemplate& s
         round_params.set("rlimit", std::max(1u, limits.rlimit / round_share));
         solver.set(round_params);
         z3::check_result again = check(assumptions);
+        if (std::getenv("SLICEGEN_SHOW_PLACEMENT")) std::cerr << "  round " << round << " bound " << middle << " result " << (again == z3::sat ? "sat" : again == z3::unsat ? "unsat" : "unknown") << " best " << high << " rlimit " << rlimit_count(solver) << "\n";
         if (again == z3::sat) {
             model = solver.get_model();
             high = cost_of(model);
+            step = std::min(step, (high - low + 1) / 2);
+        } else if (again == z3::unsat) {
+            low = middle + 1;
+            step = (high - low + 1) / 2;
+        } else {
+            if (step == 1) break;  // the nearest bound is undecided too
+            step /= 2;             // an undecided bound is asked again closer to the best
         }
-        if (again == z3::unknown) break;
-        if (again == z3::unsat) low = middle + 1;
     }
 
     // READ THE MODEL

@@ -2,6 +2,11 @@
 
 #include <algorithm>
 #include <array>
+#include <cstdlib>
+#include <iostream>
+#include <functional>
+#include <map>
+#include <numeric>
 #include <set>
 
 #include <z3++.h>
@@ -20,28 +25,6 @@ struct Piece {
     int net = -1;              // -1 for Activ, which belongs to no one net
     bool over_activ = false;   // gate poly across its Activ
     bool on_poly = false;      // gate contact
-};
-
-struct Choice {
-    int set = 0, option = 0;
-    bool operator==(const Choice& other) const { return set == other.set && option == other.option; }
-};
-
-struct Group {
-    std::vector<Choice> guard;  // empty for fixed shapes
-    std::vector<Piece> pieces;
-    Box bounds;
-};
-
-enum class TerminalKind { Diffusion, Gate };
-
-// A place a net must reach: a diffusion contact or a gate of one or both bands
-struct Terminal {
-    TerminalKind kind = TerminalKind::Diffusion;
-    int net = 0;
-    Coord x = 0, y = 0;          // contact centre; for a gate, x only
-    bool nmos = false, pmos = false;
-    Coord nmos_top = 0, pmos_bottom = 0;  // Activ edges facing the channel, for gates
 };
 
 struct Spacing {
@@ -90,20 +73,66 @@ bool conflict(const Piece& a, const Piece& b, const Spacing& spacing)
     return false;
 }
 
-bool contradicts(const std::vector<Choice>& a, const std::vector<Choice>& b)
-{
-    for (const Choice& p : a)
-        for (const Choice& q : b)
-            if (p.set == q.set && p.option != q.option) return true;
-    return false;
-}
-
 Box bounds_of(const std::vector<Piece>& pieces)
 {
     Box box = pieces.front().box;
     for (const Piece& piece : pieces) box = bound(box, piece.box);
     return box;
 }
+
+// Whether the union of the boxes covers the box
+bool covered_by(const Box& box, const std::vector<Box>& boxes)
+{
+    std::vector<Coord> xs{box.x0, box.x1}, ys{box.y0, box.y1};
+    for (const Box& b : boxes) {
+        if (!b.overlaps(box)) continue;
+        for (Coord x : {b.x0, b.x1})
+            if (x > box.x0 && x < box.x1) xs.push_back(x);
+        for (Coord y : {b.y0, b.y1})
+            if (y > box.y0 && y < box.y1) ys.push_back(y);
+    }
+    std::sort(xs.begin(), xs.end());
+    xs.erase(std::unique(xs.begin(), xs.end()), xs.end());
+    std::sort(ys.begin(), ys.end());
+    ys.erase(std::unique(ys.begin(), ys.end()), ys.end());
+    for (std::size_t i = 0; i + 1 < xs.size(); ++i)
+        for (std::size_t j = 0; j + 1 < ys.size(); ++j) {
+            const Box cell{xs[i], ys[j], xs[i + 1], ys[j + 1]};
+            if (std::none_of(boxes.begin(), boxes.end(), [&](const Box& b) { return b.contains(cell); })) return false;
+        }
+    return true;
+}
+
+// A place a net must reach: a diffusion contact, or a gate of one or both bands
+enum class TerminalKind { Diffusion, Gate };
+
+struct Terminal {
+    TerminalKind kind = TerminalKind::Diffusion;
+    int net = 0;
+    Coord x = 0, y = 0;          // contact centre; for a gate, x only
+    bool nmos = false, pmos = false;
+    Coord nmos_top = 0, pmos_bottom = 0;  // Activ edges facing the channel, for gates
+};
+
+// ROUTING GRAPH
+// Nodes are Metal1 and Metal2 places on the grid of track crossings, and one node for each
+// gate, signal pin and carry pin. An element is a piece of wiring that joins two nodes: a
+// Metal1 step along a track or between tracks, a Metal2 step along a column, a Via1, a gate
+// pad, a pin pad or a carry pin's Via1.
+enum class Kind { Along, Across, Column, Via, GatePad, PinPad, CarryVia, RailPad };
+
+struct Element {
+    Kind kind = Kind::Along;
+    int from = -1, to = -1;  // nodes joined; -1 for a rail pad, which joins none
+    int net = -1;            // the one net that may use it, or -1 for any net
+    std::vector<Piece> pieces;
+    Box bounds;
+};
+
+// One net's use of one element
+struct Use {
+    int net = 0, element = 0;
+};
 
 class Router {
 public:
@@ -123,17 +152,23 @@ private:
 
     void load_rules();
     void draw_devices();
-    void add_fixed(const Piece& piece) { add_group({}, {piece}); }
-    void add_group(const std::vector<Choice>& guard, std::vector<Piece> pieces);
-    int add_set(int owner, const std::string& name, int options);
+    void add_fixed(const Piece& piece) { fixed_.push_back(piece); }
     Box vertical(Coord x, Coord y0, Coord y1, Coord half, Coord end) const
     {
         return {x - half, std::min(y0, y1) - end, x + half, std::max(y0, y1) + end};
     }
-    void build_candidates();
+    std::vector<Piece> via_pieces(Coord x, Coord y, int id) const;
+    void build_graph();
+    int add_element(Kind kind, int from, int to, int owner, std::vector<Piece> pieces);
     bool outside_keepout(const Piece& piece) const;
     RoutedCell solve();
-    void fill_notches(std::vector<Shape>& shapes, const std::array<Layer, MaskCount>& layers) const;
+    void grow_small_islands(std::vector<Piece>& pieces) const;
+    void fill_notches(std::vector<Piece>& pieces) const;
+    std::vector<Piece> fillers_between(const std::vector<Piece>& a, const std::vector<Piece>& b) const;
+    std::string mask_name(Mask mask) const;
+
+    int m1_node(int i, int k) const { return i * static_cast<int>(tracks_.size()) + k; }
+    int m2_node(int c, int k) const { return m2_base_ + c * static_cast<int>(tracks_.size()) + k; }
 
     const Subckt& circuit_;
     const Placement& placement_;
@@ -148,24 +183,31 @@ private:
     Spacing spacing_;
     RowPitch pitch_;
     Coord half_contact_ = 0, half_wire_ = 0, wire_end_ = 0, pad_half_ = 0, via_half_ = 0, via_side_ = 0, via_end_ = 0;
-    std::vector<Coord> tracks_;  // y of each Metal1 track that signal metal may use
-    std::vector<Coord> pad_offsets_;  // gate contact beside its gate
-    Coord reach_ = 0;                 // farthest step aside of a gate pad or a Metal2 branch
+    Coord metal2_half_ = 0, metal2_end_ = 0;
+    Coord m1_area_ = 0, m2_area_ = 0;  // M1.d and M2.d in nm2
+    std::vector<Coord> tracks_;        // y of each Metal1 track that signal metal may use
+    Coord reach_ = 0;                  // farthest step aside of a gate pad onto a Metal2 column
 
+    std::vector<Piece> fixed_;
     std::vector<Terminal> terminals_;
-    std::vector<Group> groups_;
-    std::vector<std::string> set_names_;
-    std::vector<int> set_owner_;  // net whose choice it is
-    std::vector<int> set_options_;
-    std::map<int, int> trunk_set_;          // net to its trunk choice
-    std::vector<int> track_options_;        // every track, which any trunk may take
-    Coord least_bar_ = 0;                   // shortest Metal1 wire with a Via1 pad that meets M1.d
-    std::map<int, Box> pin_box_;            // carry pins, Metal2
-    std::map<int, Coord> carry_x_;          // carry net to its pin column
-    std::map<int, int> pin_set_;            // net to its pin column choice
-    std::map<int, std::vector<Coord>> pin_columns_;
-    std::vector<std::pair<Choice, Choice>> implied_;  // the first choice forces the second
-    std::vector<std::vector<Choice>> forbidden_;      // combinations that draw no connection
+
+    // graph
+    std::vector<Coord> xs_;        // x of each grid line
+    std::vector<Coord> columns_;   // Metal2 columns that signal wiring may use
+    std::vector<int> column_line_; // grid line of each of those columns
+    int m2_base_ = 0, node_count_ = 0;
+    std::vector<Element> elements_;
+    std::vector<std::vector<int>> required_;     // nodes each net must join, in order of x once built
+    std::map<int, Coord> node_x_;                // x of each node that a net must join
+    std::set<int> pin_nodes_;                    // signal pin nodes
+    std::vector<std::vector<int>> one_of_;       // element groups of which exactly one is used
+    std::vector<int> one_of_net_;
+    std::vector<std::string> one_of_name_;
+    std::vector<std::vector<int>> uses_of_net_;  // indices into uses_
+    std::vector<Use> uses_;
+    std::map<int, Box> carry_box_;  // carry net to its Metal2 pin
+    std::vector<int> routed_;       // nets that the graph connects
+    std::vector<Box> window_;       // x range each net may use
 };
 
 int Router::net(const std::string& name)
@@ -196,6 +238,10 @@ void Router::load_rules()
     via_half_ = kit_.rule("V1.a") / 2;
     via_side_ = via_half_ + kit_.rule("V1.c");               // V1.c: Metal1 beside a Via1
     via_end_ = via_half_ + kit_.rule("V1.c1");               // V1.c1: Metal1 endcap past a Via1
+    metal2_half_ = kit_.rule("M2.a") / 2;
+    metal2_end_ = via_half_ + kit_.rule("M2.c1");            // M2.c1: Metal2 endcap past a Via1
+    m1_area_ = static_cast<Coord>(kit_.rule_value("M1.d") * 1e6 + 0.5);  // M1.d: Metal1 area, um2 to nm2
+    m2_area_ = static_cast<Coord>(kit_.rule_value("M2.d") * 1e6 + 0.5);  // M2.d: Metal2 area
 
     // tracks whose wire keeps M1.b from both rails
     const Coord rail = slice_.rail_width / 2;
@@ -205,35 +251,9 @@ void Router::load_rules()
             tracks_.push_back(y);
     }
     if (tracks_.empty()) fail(slice_.path + ": no Metal1 track clears the rails");
-    for (int k = 0; k < static_cast<int>(tracks_.size()); ++k) track_options_.push_back(k);
 
-    // M1.d: a wire with one Via1 pad on it, the pad's bulge counted
-    const Coord bulge = 2 * via_side_ * (2 * via_end_ - 2 * half_wire_);
-    least_bar_ = ceil_to((static_cast<Coord>(kit_.rule_value("M1.d") * 1e6) - bulge) / (2 * half_wire_), kit_.grid());
-
-    // gate pads step aside by a Metal1 endcap at a time, two steps each way
-    const int steps = 2;
-    for (int step = -steps; step <= steps; ++step) pad_offsets_.push_back(step * wire_end_);
-    reach_ = steps * wire_end_;
-    std::stable_sort(pad_offsets_.begin(), pad_offsets_.end(), [](Coord a, Coord b) { return std::abs(a) < std::abs(b); });
-}
-
-void Router::add_group(const std::vector<Choice>& guard, std::vector<Piece> pieces)
-{
-    if (pieces.empty()) return;
-    Group group;
-    group.guard = guard;
-    group.bounds = bounds_of(pieces);
-    group.pieces = std::move(pieces);
-    groups_.push_back(std::move(group));
-}
-
-int Router::add_set(int owner, const std::string& name, int options)
-{
-    set_owner_.push_back(owner);
-    set_names_.push_back(name);
-    set_options_.push_back(options);
-    return static_cast<int>(set_names_.size()) - 1;
+    // a gate pad steps aside by up to two Metal1 endcaps to reach a Metal2 column
+    reach_ = 2 * wire_end_;
 }
 
 // DEVICES
@@ -347,12 +367,32 @@ bool Router::outside_keepout(const Piece& piece) const
     return false;
 }
 
-// CANDIDATES
-void Router::build_candidates()
+std::vector<Piece> Router::via_pieces(Coord x, Coord y, int id) const
+{
+    return {{Via1, Box::centred(x, y, 2 * via_half_, 2 * via_half_), id},
+            {Metal1, {x - via_side_, y - via_end_, x + via_side_, y + via_end_}, id},
+            {Metal2, {x - metal2_half_, y - metal2_end_, x + metal2_half_, y + metal2_end_}, id}};
+}
+
+int Router::add_element(Kind kind, int from, int to, int owner, std::vector<Piece> pieces)
+{
+    Element element;
+    element.kind = kind;
+    element.from = from;
+    element.to = to;
+    element.net = owner;
+    element.bounds = bounds_of(pieces);
+    element.pieces = std::move(pieces);
+    elements_.push_back(std::move(element));
+    return static_cast<int>(elements_.size()) - 1;
+}
+
+// GRAPH
+void Router::build_graph()
 {
     const bool carry_cell = circuit_.has_port("CI") && circuit_.has_port("CO");
     const Coord carry_reach = slice_.carry_length / 2 - kit_.rule("M2.c1") - via_half_;  // M2.c1: Metal2 endcap past a Via1
-    const Coord grid = kit_.grid();
+    const int tracks = static_cast<int>(tracks_.size());
 
     // nets to route and where each is reached
     std::map<int, std::vector<const Terminal*>> reached;
@@ -362,298 +402,327 @@ void Router::build_candidates()
         if (is_rail(id)) continue;
         if (!reached.count(id)) fail(circuit_.file + ": port " + port.name + " of " + circuit_.name + " reaches no device");
     }
-
-    std::map<int, Box> span;      // x range of each trunk; empty for a net with one gate and nothing else
-    std::map<int, bool> alone;
     for (auto& [id, list] : reached) {
         if (is_rail(id)) continue;
-        const bool port = circuit_.has_port(nets_[id]);
-        if (list.size() < 2 && !port)
+        if (list.size() < 2 && !circuit_.has_port(nets_[id]))
             fail(circuit_.file + ": net " + nets_[id] + " of " + circuit_.name + " has one connection");
-
-        std::vector<Coord> fixed, gates;
-        for (const Terminal* terminal : list)
-            (terminal->kind == TerminalKind::Diffusion ? fixed : gates).push_back(terminal->x);
-
-        // carry pins on their Metal2 columns
-        Coord carry_x = 0;
-        const bool carry = carry_cell && (nets_[id] == "CI" || nets_[id] == "CO");
-        if (carry) {
-            carry_x = slice_.vertical_track(nets_[id] == "CI" ? slice_.ci_site : slice_.co_site);
-            pin_box_[id] = Box::centred(carry_x, slice_.carry_centre, slice_.carry_width, slice_.carry_length);
-            add_fixed({Metal2, pin_box_[id], id});
-            carry_x_[id] = carry_x;
-        }
-        trunk_set_[id] = add_set(id, nets_[id] + " trunk", static_cast<int>(tracks_.size()));
-        alone[id] = fixed.empty() && gates.size() == 1 && !carry;
-        if (alone[id]) continue;
-
-        // TRUNKS
-        // over the contacts it joins; gate pads and pins reach it with stubs on the same track
-        Box range;
-        if (!fixed.empty()) {
-            range.x0 = *std::min_element(fixed.begin(), fixed.end()) - wire_end_;
-            range.x1 = *std::max_element(fixed.begin(), fixed.end()) + wire_end_;
-        } else {
-            range.x0 = *std::min_element(gates.begin(), gates.end());
-            range.x1 = *std::max_element(gates.begin(), gates.end());
-            if (range.x0 == range.x1) {
-                range.x0 -= wire_end_;
-                range.x1 += wire_end_;
-            }
-        }
-        span[id] = range;
-        for (int k : track_options_) {
-            const Coord y = tracks_[k];
-            add_group({{trunk_set_[id], k}}, {{Metal1, {range.x0, y - half_wire_, range.x1, y + half_wire_}, id}});
-        }
+        routed_.push_back(id);
     }
 
-    // BRANCHES FROM EACH TERMINAL
-    // A branch is vertical Metal1 at the terminal, or Metal2 on a nearby column so that
-    // Metal1 of other nets can pass across it
-    std::vector<Coord> columns;
-    for (int site = 0; site < sites_; ++site)
-        if (!carry_cell || (site != slice_.ci_site && site != slice_.co_site)) columns.push_back(slice_.vertical_track(site));
-    auto near_columns = [&](Coord x) {
-        std::vector<Coord> near;
-        for (Coord c : columns)
-            if (std::abs(c - x) <= reach_) near.push_back(c);
-        return near;
-    };
-    const Coord metal2_end = via_half_ + kit_.rule("M2.c1");
-    const Coord metal2_half = kit_.rule("M2.a") / 2;
-    const Coord metal2_least = ceil_to(static_cast<Coord>(kit_.rule_value("M2.d") * 1e6) / (2 * metal2_half), grid);  // M2.d: area
-    auto stub = [&](int id, Coord at, Coord y, const Box& range) {
-        return Piece{Metal1, {std::min(at, range.x0), y - half_wire_, std::max(at, range.x1), y + half_wire_}, id};
-    };
-    auto via_branch = [&](int id, Coord from_x, Coord from_y, Coord column, Coord to_y, const Box& range) {
-        std::vector<Piece> pieces;
-        if (from_x != column)
-            pieces.push_back({Metal1, {std::min(from_x, column), from_y - via_end_, std::max(from_x, column), from_y + via_end_}, id});
-
-        // M1.d: Metal1 at the terminal end is joined to the rest of the net only through Metal2
-        Coord low = std::min(from_x, column), high = std::max(from_x, column);
-        if (high - low < least_bar_) {
-            Coord grow = ceil_to((least_bar_ - (high - low)) / 2, grid);
-            low -= grow;
-            high += grow;
-        }
-        pieces.push_back({Metal1, {low, from_y - half_wire_, high, from_y + half_wire_}, id});
-        for (Coord y : {from_y, to_y}) {
-            pieces.push_back({Metal1, {column - via_side_, y - via_end_, column + via_side_, y + via_end_}, id});
-            pieces.push_back({Via1, Box::centred(column, y, 2 * via_half_, 2 * via_half_), id});
-        }
-        Coord bottom = std::min(from_y, to_y) - metal2_end, top = std::max(from_y, to_y) + metal2_end;
-        if (top - bottom < metal2_least) {
-            Coord grow = ceil_to((metal2_least - (top - bottom)) / 2, grid);
-            bottom -= grow;
-            top += grow;
-        }
-        pieces.push_back({Metal2, {column - metal2_half, bottom, column + metal2_half, top}, id});
-        pieces.push_back(stub(id, column, to_y, range));
-        return pieces;
+    // GRID LINES
+    // every Metal2 column, every gate and every diffusion contact
+    std::set<Coord> lines;
+    for (int site = 0; site < sites_; ++site) {
+        const Coord x = slice_.vertical_track(site);
+        lines.insert(x);
+        if (!carry_cell || (site != slice_.ci_site && site != slice_.co_site)) columns_.push_back(x);
+    }
+    for (const Terminal& terminal : terminals_) lines.insert(terminal.x);
+    xs_.assign(lines.begin(), lines.end());
+    auto line_of = [&](Coord x) { return static_cast<int>(std::lower_bound(xs_.begin(), xs_.end(), x) - xs_.begin()); };
+    for (Coord c : columns_) column_line_.push_back(line_of(c));
+    m2_base_ = static_cast<int>(xs_.size()) * tracks;
+    node_count_ = m2_base_ + static_cast<int>(columns_.size()) * tracks;
+    auto track_of = [&](Coord y) {
+        for (int k = 0; k < tracks; ++k)
+            if (tracks_[k] == y) return k;
+        fail(circuit_.name + ": a diffusion contact at y " + std::to_string(y) + " lies on no Metal1 track of " + slice_.path);
     };
 
-    // CARRY PINS
-    // A Via1 inside the pin lands on a Metal1 track; the trunk runs there, or a Metal2
-    // jumper on a column beside the carry columns takes the net to its trunk
-    for (auto& [id, carry_x] : carry_x_) {
-        std::vector<Coord> landings, jumpers;
-        for (Coord y : tracks_)
-            if (std::abs(y - slice_.carry_centre) <= carry_reach) landings.push_back(y);
-        if (landings.empty()) fail(slice_.path + ": no Metal1 track reaches the carry pin of " + nets_[id]);
-        for (Coord c : columns)
-            if (std::abs(c - carry_x) <= 2 * slice_.site_width) jumpers.push_back(c);
-        const int attach = add_set(id, nets_[id] + " carry pin", static_cast<int>(landings.size() * (1 + jumpers.size())));
-        const int trunk = trunk_set_.at(id);
-        for (std::size_t l = 0; l < landings.size(); ++l)
-            for (std::size_t m = 0; m <= jumpers.size(); ++m) {
-                const int option = static_cast<int>(l * (1 + jumpers.size()) + m);
-                const Coord y = landings[l];
-                std::vector<Piece> landing{{Via1, Box::centred(carry_x, y, 2 * via_half_, 2 * via_half_), id},
-                                           {Metal1, {carry_x - via_side_, y - via_end_, carry_x + via_side_, y + via_end_}, id}};
-                for (int k : track_options_) {
-                    const bool direct = tracks_[k] == y;
-                    if (direct != (m == 0)) {
-                        forbidden_.push_back({{attach, option}, {trunk, k}});
-                        continue;
-                    }
-                    std::vector<Piece> pieces = landing;
-                    if (direct) {
-                        pieces.push_back(stub(id, carry_x, y, span.at(id)));
-                    } else {
-                        for (const Piece& piece : via_branch(id, carry_x, y, jumpers[m - 1], tracks_[k], span.at(id)))
-                            pieces.push_back(piece);
-                    }
-                    add_group({{attach, option}, {trunk, k}}, pieces);
-                }
-            }
+    required_.assign(nets_.size(), {});
+    window_.assign(nets_.size(), Box{});
+    auto new_node = [&]() { return node_count_++; };
+
+    // ELEMENTS ANY NET MAY USE
+    for (int i = 0; i + 1 < static_cast<int>(xs_.size()); ++i)
+        for (int k = 0; k < tracks; ++k)
+            add_element(Kind::Along, m1_node(i, k), m1_node(i + 1, k), -1,
+                        {{Metal1, {xs_[i] - half_wire_, tracks_[k] - half_wire_, xs_[i + 1] + half_wire_, tracks_[k] + half_wire_}}});
+    for (int i = 0; i < static_cast<int>(xs_.size()); ++i)
+        for (int k = 0; k + 1 < tracks; ++k)
+            add_element(Kind::Across, m1_node(i, k), m1_node(i, k + 1), -1,
+                        {{Metal1, vertical(xs_[i], tracks_[k], tracks_[k + 1], half_wire_, half_wire_)}});
+    for (int c = 0; c < static_cast<int>(columns_.size()); ++c) {
+        for (int k = 0; k + 1 < tracks; ++k)
+            add_element(Kind::Column, m2_node(c, k), m2_node(c, k + 1), -1,
+                        {{Metal2, {columns_[c] - metal2_half_, tracks_[k], columns_[c] + metal2_half_, tracks_[k + 1]}}});
+        for (int k = 0; k < tracks; ++k)
+            add_element(Kind::Via, m1_node(column_line_[c], k), m2_node(c, k), -1, via_pieces(columns_[c], tracks_[k], -1));
     }
 
-    std::map<int, std::vector<std::pair<Coord, Coord>>> lone_places;  // net with one gate to its pad places
-    std::map<int, int> lone_pad;
+    // TERMINALS
+    auto widen = [&](int id, Coord x) {
+        Box& w = window_[id];
+        if (w.empty()) w = {x, 0, x + 1, 1};
+        w.x0 = std::min(w.x0, x);
+        w.x1 = std::max(w.x1, x);
+    };
+    const Coord endcap = kit_.rule("Gat.c");
+    const Coord half_gate = slice_.gate_length / 2;
     for (const Terminal& terminal : terminals_) {
         const int id = terminal.net;
+        widen(id, terminal.x);
         if (terminal.kind == TerminalKind::Diffusion) {
-            if (is_rail(id)) continue;  // drawn with the device
-            std::vector<Coord> near = near_columns(terminal.x);
-            const int mode = add_set(id, nets_[id] + " branch at x " + std::to_string(terminal.x), 1 + static_cast<int>(near.size()));
-            const int trunk = trunk_set_.at(id);
-            for (int k : track_options_) {
-                add_group({{trunk, k}, {mode, 0}},
-                          {{Metal1, vertical(terminal.x, terminal.y, tracks_[k], half_wire_, wire_end_), id}});
-                for (int m = 1; m <= static_cast<int>(near.size()); ++m) {
-                    if (tracks_[k] == terminal.y) {
-                        forbidden_.push_back({{trunk, k}, {mode, m}});
-                        continue;
-                    }
-                    add_group({{trunk, k}, {mode, m}}, via_branch(id, terminal.x, terminal.y, near[m - 1], tracks_[k], span.at(id)));
-                }
-            }
+            required_[id].push_back(m1_node(line_of(terminal.x), track_of(terminal.y)));
+            node_x_[required_[id].back()] = terminal.x;
             continue;
         }
 
-        // gate contact on a pad at one of the tracks, beside the gate where a strap passes over it,
-        // or on a Metal2 column
-        std::vector<Coord> offsets = pad_offsets_;
-        for (Coord c : near_columns(terminal.x))
-            if (std::find(offsets.begin(), offsets.end(), c - terminal.x) == offsets.end()) offsets.push_back(c - terminal.x);
-        std::vector<std::pair<Coord, Coord>> places;  // pad x, pad y
-        for (Coord offset : offsets)
-            for (Coord y : tracks_) places.push_back({terminal.x + offset, y});
-
-        const Coord endcap = kit_.rule("Gat.c");
-        const Coord half_gate = slice_.gate_length / 2;
-        const std::string where = " at x " + std::to_string(terminal.x);
-        const int pad = add_set(id, nets_[id] + " gate pad" + where, static_cast<int>(places.size()));
-        const bool lone = !is_rail(id) && alone.at(id);
-        if (lone) {
-            lone_pad[id] = pad;
-            lone_places[id] = places;
+        // gate contact on a pad at a track, at the gate or stepped aside onto a Metal2 column
+        std::vector<Coord> places{terminal.x};
+        for (Coord c : columns_)
+            if (c != terminal.x && std::abs(c - terminal.x) <= reach_) places.push_back(c);
+        const int gate_node = is_rail(id) ? -1 : new_node();
+        if (gate_node >= 0) {
+            required_[id].push_back(gate_node);
+            node_x_[gate_node] = terminal.x;
         }
-        const int mode = lone || is_rail(id) ? -1 : add_set(id, nets_[id] + " gate branch" + where, 2);
-        for (int p = 0; p < static_cast<int>(places.size()); ++p) {
-            const auto [at, y] = places[p];
-            const int track = p % static_cast<int>(tracks_.size());
-            std::vector<Piece> pieces;
-            pieces.push_back({Poly, {std::min(at - pad_half_, terminal.x - half_gate), y - pad_half_,
-                                     std::max(at + pad_half_, terminal.x + half_gate), y + pad_half_}, id});
-            Piece cut{Cont, Box::centred(at, y, 2 * half_contact_, 2 * half_contact_), id};
-            cut.on_poly = true;
-            pieces.push_back(cut);
-            if (terminal.nmos && !terminal.pmos && y + pad_half_ > terminal.nmos_top + endcap)
-                pieces.push_back({Poly, {terminal.x - half_gate, terminal.nmos_top + endcap, terminal.x + half_gate, y + pad_half_}, id});
-            if (terminal.pmos && !terminal.nmos && y - pad_half_ < terminal.pmos_bottom - endcap)
-                pieces.push_back({Poly, {terminal.x - half_gate, y - pad_half_, terminal.x + half_gate, terminal.pmos_bottom - endcap}, id});
-            if (is_rail(id)) {
-                pieces.push_back({Metal1, vertical(at, y, rail_y(id), half_wire_, wire_end_), id});
-                add_group({{pad, p}}, pieces);
-                continue;
+        std::vector<int> group;
+        for (Coord at : places)
+            for (int k = 0; k < tracks; ++k) {
+                const Coord y = tracks_[k];
+                std::vector<Piece> pieces;
+                pieces.push_back({Poly, {std::min(at - pad_half_, terminal.x - half_gate), y - pad_half_,
+                                         std::max(at + pad_half_, terminal.x + half_gate), y + pad_half_}, id});
+                Piece cut{Cont, Box::centred(at, y, 2 * half_contact_, 2 * half_contact_), id};
+                cut.on_poly = true;
+                pieces.push_back(cut);
+                if (terminal.nmos && !terminal.pmos && y + pad_half_ > terminal.nmos_top + endcap)
+                    pieces.push_back({Poly, {terminal.x - half_gate, terminal.nmos_top + endcap, terminal.x + half_gate, y + pad_half_}, id});
+                if (terminal.pmos && !terminal.nmos && y - pad_half_ < terminal.pmos_bottom - endcap)
+                    pieces.push_back({Poly, {terminal.x - half_gate, y - pad_half_, terminal.x + half_gate, terminal.pmos_bottom - endcap}, id});
+                pieces.push_back({Metal1, {at - wire_end_, y - half_wire_, at + wire_end_, y + half_wire_}, id});
+                if (is_rail(id)) {
+                    pieces.push_back({Metal1, vertical(at, y, rail_y(id), half_wire_, wire_end_), id});
+                    group.push_back(add_element(Kind::RailPad, -1, -1, id, pieces));
+                } else {
+                    group.push_back(add_element(Kind::GatePad, gate_node, m1_node(line_of(at), k), id, pieces));
+                }
             }
-            pieces.push_back({Metal1, {at - wire_end_, y - half_wire_, at + wire_end_, y + half_wire_}, id});
-            add_group({{pad, p}}, pieces);
-            if (lone) {
-                implied_.push_back({{pad, p}, {trunk_set_.at(id), track}});
-                continue;
-            }
-            const Box& range = span.at(id);
-            const bool on_column = std::find(columns.begin(), columns.end(), at) != columns.end();
-            for (int k : track_options_) {
-                std::vector<Piece> reach{stub(id, at, tracks_[k], range)};
-                if (k != track) reach.push_back({Metal1, vertical(at, y, tracks_[k], half_wire_, wire_end_), id});
-                add_group({{pad, p}, {trunk_set_.at(id), k}, {mode, 0}}, reach);
-                if (on_column && k != track)
-                    add_group({{pad, p}, {trunk_set_.at(id), k}, {mode, 1}}, via_branch(id, at, y, at, tracks_[k], range));
-                else
-                    forbidden_.push_back({{pad, p}, {trunk_set_.at(id), k}, {mode, 1}});
-            }
-        }
+        one_of_.push_back(group);
+        one_of_net_.push_back(id);
+        one_of_name_.push_back(nets_[id] + " gate pad at x " + std::to_string(terminal.x));
     }
 
-    // PIN PADS
-    // on a Metal1 track under a Metal2 column, with room for a Via1
-    for (auto& [id, list] : reached) {
-        if (is_rail(id) || !circuit_.has_port(nets_[id]) || pin_box_.count(id)) continue;
-        const int pin = add_set(id, nets_[id] + " pin", static_cast<int>(columns.size()));
-        pin_set_[id] = pin;
-        pin_columns_[id] = columns;
-        auto pieces = [&](Coord at, Coord y, Coord from, Coord to) {
-            // M1.d: the pad and its stub alone may form the net's whole Metal1 polygon
-            Coord low = std::min(at, from), high = std::max(at, to);
-            if (high - low < least_bar_) {
-                Coord grow = ceil_to(least_bar_ - (high - low), grid);
-                if (at <= from) low -= grow;
-                else high += grow;
+    // CARRY PINS
+    // a Via1 inside the template's Metal2 pin lands on a Metal1 track
+    for (int id : routed_) {
+        const bool carry = carry_cell && (nets_[id] == "CI" || nets_[id] == "CO");
+        if (!carry) continue;
+        const Coord carry_x = slice_.vertical_track(nets_[id] == "CI" ? slice_.ci_site : slice_.co_site);
+        carry_box_[id] = Box::centred(carry_x, slice_.carry_centre, slice_.carry_width, slice_.carry_length);
+        add_fixed({Metal2, carry_box_[id], id});
+        widen(id, carry_x);
+        const int pin_node = new_node();
+        required_[id].push_back(pin_node);
+        node_x_[pin_node] = carry_x;
+        std::vector<int> group;
+        for (int k = 0; k < tracks; ++k) {
+            if (std::abs(tracks_[k] - slice_.carry_centre) > carry_reach) continue;
+            std::vector<Piece> pieces = via_pieces(carry_x, tracks_[k], id);
+            pieces.pop_back();  // the pin is the Metal2
+            group.push_back(add_element(Kind::CarryVia, pin_node, m1_node(line_of(carry_x), k), id, pieces));
+        }
+        if (group.empty()) fail(slice_.path + ": no Metal1 track reaches the carry pin of " + nets_[id]);
+        one_of_.push_back(group);
+        one_of_net_.push_back(id);
+        one_of_name_.push_back(nets_[id] + " carry pin");
+    }
+
+    // SIGNAL PINS
+    // a Metal1 pad of a Via1's size where a Metal2 column crosses a track
+    const Coord margin = slice_.site_width;
+    for (int id : routed_) {
+        if (!circuit_.has_port(nets_[id]) || carry_box_.count(id)) continue;
+        const int pin_node = new_node();
+        required_[id].push_back(pin_node);
+        node_x_[pin_node] = (window_[id].x0 + window_[id].x1) / 2;  // the pad may stand anywhere along the net
+        pin_nodes_.insert(pin_node);
+        std::vector<int> group;
+        for (int c = 0; c < static_cast<int>(columns_.size()); ++c) {
+            if (columns_[c] < window_[id].x0 - margin || columns_[c] > window_[id].x1 + margin) continue;
+            for (int k = 0; k < tracks; ++k) {
+                std::vector<Piece> pieces{{Metal1, {columns_[c] - via_side_, tracks_[k] - via_end_, columns_[c] + via_side_, tracks_[k] + via_end_}, id}};
+                group.push_back(add_element(Kind::PinPad, pin_node, m1_node(column_line_[c], k), id, pieces));
             }
-            return std::vector<Piece>{{Metal1, {at - via_side_, y - via_end_, at + via_side_, y + via_end_}, id},
-                                      {Metal1, {low, y - half_wire_, high, y + half_wire_}, id}};
-        };
-        for (int c = 0; c < static_cast<int>(columns.size()); ++c) {
-            const Coord at = columns[c];
-            if (alone.at(id)) {
-                const auto& places = lone_places.at(id);
-                for (int p = 0; p < static_cast<int>(places.size()); ++p) {
-                    const Coord pad_x = places[p].first;
-                    add_group({{lone_pad.at(id), p}, {pin, c}},
-                              pieces(at, places[p].second, pad_x - wire_end_, pad_x + wire_end_));
+        }
+        one_of_.push_back(group);
+        one_of_net_.push_back(id);
+        one_of_name_.push_back(nets_[id] + " pin");
+    }
+
+    for (int id : routed_) {
+        std::vector<int>& nodes = required_[id];
+        std::stable_sort(nodes.begin(), nodes.end(), [&](int a, int b) { return node_x_.at(a) < node_x_.at(b); });
+        nodes.erase(std::unique(nodes.begin(), nodes.end()), nodes.end());
+    }
+
+    // USES
+    // a net may use the shared elements within its window, widened by a margin
+    uses_of_net_.assign(nets_.size(), {});
+    for (int e = 0; e < static_cast<int>(elements_.size()); ++e) {
+        const Element& element = elements_[e];
+        if (element.net >= 0) {
+            uses_of_net_[element.net].push_back(static_cast<int>(uses_.size()));
+            uses_.push_back({element.net, e});
+            continue;
+        }
+        for (int id : routed_) {
+            if (element.bounds.x1 < window_[id].x0 - margin || element.bounds.x0 > window_[id].x1 + margin) continue;
+            uses_of_net_[id].push_back(static_cast<int>(uses_.size()));
+            uses_.push_back({id, e});
+        }
+    }
+}
+
+std::string Router::mask_name(Mask mask) const
+{
+    static const char* names[] = {"Activ", "GatPoly", "Cont", "Metal1", "Via1", "Metal2"};
+    return names[mask];
+}
+
+// Same-net notches between two sets of pieces, each as the piece that would fill it
+std::vector<Piece> Router::fillers_between(const std::vector<Piece>& a, const std::vector<Piece>& b) const
+{
+    std::vector<Piece> fillers;
+    for (const Piece& p : a)
+        for (const Piece& q : b) {
+            if (p.mask != q.mask || (p.mask != Poly && p.mask != Metal1 && p.mask != Metal2)) continue;
+            if (gap_squared(p.box, q.box) == 0 || !too_close(p.box, q.box, spacing_.same[p.mask])) continue;
+            const Box gap = gap_between(p.box, q.box);
+            if (!gap.empty()) fillers.push_back({p.mask, gap, p.net});  // facing edges; a corner gap is left to the kit's DRC
+        }
+    return fillers;
+}
+
+// SMALL ISLANDS
+// A Metal1 or Metal2 polygon under its layer's least area is lengthened along its wire,
+// and the build stops if that would break a rule against another net
+void Router::grow_small_islands(std::vector<Piece>& pieces) const
+{
+    const Coord grid = kit_.grid();
+    for (Mask mask : {Metal1, Metal2}) {
+        const Coord least = mask == Metal1 ? m1_area_ : m2_area_;
+        std::vector<std::size_t> mine;
+        for (std::size_t s = 0; s < pieces.size(); ++s)
+            if (pieces[s].mask == mask && pieces[s].net >= 0) mine.push_back(s);
+        // islands: pieces of one net that touch or overlap
+        std::vector<std::size_t> parent(mine.size());
+        std::iota(parent.begin(), parent.end(), 0);
+        std::function<std::size_t(std::size_t)> root = [&](std::size_t a) { return parent[a] == a ? a : parent[a] = root(parent[a]); };
+        for (std::size_t a = 0; a < mine.size(); ++a)
+            for (std::size_t b = a + 1; b < mine.size(); ++b) {
+                const Piece& p = pieces[mine[a]];
+                const Piece& q = pieces[mine[b]];
+                if (p.net == q.net && p.box.x0 <= q.box.x1 && q.box.x0 <= p.box.x1 && p.box.y0 <= q.box.y1 && q.box.y0 <= p.box.y1)
+                    parent[root(a)] = root(b);
+            }
+        std::map<std::size_t, std::vector<std::size_t>> islands;
+        for (std::size_t a = 0; a < mine.size(); ++a) islands[root(a)].push_back(mine[a]);
+        for (auto& [key, members] : islands) {
+            // area of the union, counted on the grid of the members' edges
+            std::vector<Coord> xs, ys;
+            Box all = pieces[members.front()].box;
+            for (std::size_t s : members) {
+                const Box& b = pieces[s].box;
+                xs.insert(xs.end(), {b.x0, b.x1});
+                ys.insert(ys.end(), {b.y0, b.y1});
+                all = bound(all, b);
+            }
+            std::sort(xs.begin(), xs.end());
+            xs.erase(std::unique(xs.begin(), xs.end()), xs.end());
+            std::sort(ys.begin(), ys.end());
+            ys.erase(std::unique(ys.begin(), ys.end()), ys.end());
+            Coord area = 0;
+            for (std::size_t i = 0; i + 1 < xs.size(); ++i)
+                for (std::size_t j = 0; j + 1 < ys.size(); ++j) {
+                    Box cell{xs[i], ys[j], xs[i + 1], ys[j + 1]};
+                    for (std::size_t s : members)
+                        if (pieces[s].box.contains(cell)) {
+                            area += cell.width() * cell.height();
+                            break;
+                        }
                 }
-                continue;
+            if (area >= least) continue;
+            // lengthen the island along its own direction: both ways, else one way only
+            const int owner = pieces[members.front()].net;
+            const Coord thickness = mask == Metal1 ? 2 * half_wire_ : 2 * metal2_half_;
+            const Coord grow = ceil_to((least - area + thickness - 1) / thickness / 2 + 1, grid);
+            std::string blocker;
+            Piece bar{mask, {}, owner};
+            bool placed = false;
+            for (auto [before, after] : {std::make_pair(grow, grow), std::make_pair(Coord{0}, 2 * grow), std::make_pair(2 * grow, Coord{0})}) {
+                if (mask == Metal1) {
+                    const Coord y = (all.y0 + all.y1) / 2;
+                    bar.box = {all.x0 - before, y - half_wire_, all.x1 + after, y + half_wire_};
+                } else {
+                    const Coord x = (all.x0 + all.x1) / 2;
+                    bar.box = {x - metal2_half_, all.y0 - before, x + metal2_half_, all.y1 + after};
+                }
+                placed = !outside_keepout(bar);
+                if (!placed) blocker = "the side keep-outs";
+                for (const Piece& other : pieces)
+                    if (placed && other.net != owner && conflict(bar, other, spacing_)) {
+                        placed = false;
+                        blocker = other.net >= 0 ? nets_[other.net] : mask_name(other.mask);
+                    }
+                if (placed) break;
             }
-            for (int k : track_options_)
-                add_group({{trunk_set_.at(id), k}, {pin, c}}, pieces(at, tracks_[k], span.at(id).x0, span.at(id).x1));
+            if (!placed)
+                fail(circuit_.name + ": a " + mask_name(mask) + " island of " + nets_[owner] + " at x " + std::to_string(all.x0) +
+                     " y " + std::to_string(all.y0) + " is under its least area and cannot be lengthened beside " + blocker);
+            pieces.push_back(bar);
         }
     }
 }
 
 // NOTCHES
-// Two shapes of one net closer than the layer's spacing are joined by the box between them,
-// which must keep its spacing to every other net
-void Router::fill_notches(std::vector<Shape>& shapes, const std::array<Layer, MaskCount>& layers) const
+// Two pieces of one net closer than the layer's spacing are joined by the box between them;
+// the solve keeps that box clear of other nets, and the build stops if one is not
+void Router::fill_notches(std::vector<Piece>& pieces) const
 {
-    for (Mask mask : {Poly, Metal1, Metal2}) {
-        const Coord space = spacing_.same[mask];
-        for (int pass = 0; pass < 4; ++pass) {
-            std::vector<Shape> fillers;
-            for (std::size_t i = 0; i < shapes.size(); ++i)
-                for (std::size_t j = i + 1; j < shapes.size(); ++j) {
-                    const Shape& a = shapes[i];
-                    const Shape& b = shapes[j];
-                    if (!(a.layer == layers[mask]) || !(b.layer == layers[mask]) || a.net != b.net || a.net.empty()) continue;
-                    if (gap_squared(a.box, b.box) == 0 || !too_close(a.box, b.box, space)) continue;
-                    Box gap = gap_between(a.box, b.box);
-                    if (gap.empty()) {
-                        // a corner gap is bridged by a box that overlaps both corners by a wire's half width
-                        gap = {std::min(a.box.x1, b.box.x1) - half_wire_, std::min(a.box.y1, b.box.y1) - half_wire_,
-                               std::max(a.box.x0, b.box.x0) + half_wire_, std::max(a.box.y0, b.box.y0) + half_wire_};
-                    }
-                    bool covered = false;
-                    for (const Shape& c : shapes)
-                        covered = covered || (c.layer == layers[mask] && c.net == a.net && c.box.contains(gap));
-                    for (const Shape& c : fillers) covered = covered || (c.net == a.net && c.box.contains(gap));
-                    if (!covered) fillers.push_back({layers[mask], gap, a.net});
+    for (int pass = 0; pass < 4; ++pass) {
+        std::vector<Piece> fillers;
+        for (std::size_t i = 0; i < pieces.size(); ++i)
+            for (std::size_t j = i + 1; j < pieces.size(); ++j) {
+                if (pieces[i].net != pieces[j].net || pieces[i].net < 0) continue;
+                for (const Piece& filler : fillers_between({pieces[i]}, {pieces[j]})) {
+                    if (std::getenv("SLICEGEN_SHOW_ROUTING"))
+                        std::cerr << "  notch " << nets_[filler.net] << " " << pieces[i].box.x0 << "," << pieces[i].box.y0 << "," << pieces[i].box.x1 << "," << pieces[i].box.y1
+                                  << " and " << pieces[j].box.x0 << "," << pieces[j].box.y0 << "," << pieces[j].box.x1 << "," << pieces[j].box.y1 << " fill " << filler.box.x0 << "," << filler.box.y0 << "," << filler.box.x1 << "," << filler.box.y1 << " pass " << pass << "\n";
+                    std::vector<Box> own;
+                    for (const Piece& c : pieces)
+                        if (c.mask == filler.mask && c.net == filler.net) own.push_back(c.box);
+                    for (const Piece& c : fillers)
+                        if (c.mask == filler.mask && c.net == filler.net) own.push_back(c.box);
+                    if (!covered_by(filler.box, own)) fillers.push_back(filler);
                 }
-            if (fillers.empty()) break;
-            for (const Shape& filler : fillers)
-                for (const Shape& other : shapes)
-                    if (other.layer == filler.layer && other.net != filler.net && too_close(filler.box, other.box, space))
-                        fail(circuit_.name + ": a notch of " + filler.net + " on " + filler.layer.name + " at x " +
-                             std::to_string(filler.box.x0) + " y " + std::to_string(filler.box.y0) +
-                             " cannot be filled beside " + (other.net.empty() ? "another shape" : other.net));
-            shapes.insert(shapes.end(), fillers.begin(), fillers.end());
-        }
+            }
+        if (fillers.empty()) return;
+        for (const Piece& filler : fillers)
+            for (const Piece& other : pieces)
+                if (other.net != filler.net && conflict(filler, other, spacing_))
+                    fail(circuit_.name + ": a notch of " + nets_[filler.net] + " on " + mask_name(filler.mask) + " at x " +
+                         std::to_string(filler.box.x0) + " y " + std::to_string(filler.box.y0) + " cannot be filled beside " +
+                         (other.net >= 0 ? nets_[other.net] : mask_name(other.mask)));
+        pieces.insert(pieces.end(), fillers.begin(), fillers.end());
     }
 }
 
 // SOLVE
+// The rules and the choices go in as clauses. Connection is checked on each model: a net
+// whose used elements fall apart gets a clause that some element must leave the part that
+// is cut off, and the solver runs again, a bounded number of times.
 RoutedCell Router::solve()
 {
     z3::context context;
-    z3::solver solver(context, "QF_FD");  // choices and clauses only, so the SAT core serves
+    z3::solver solver(context, "QF_FD");  // clauses and cardinalities only, so the SAT core serves
     z3::params params(context);
-    params.set("rlimit", limits_.rlimit);
     params.set("random_seed", limits_.seed);
+    params.set("phase", context.str_symbol("always_false"));  // decisions leave an element unused, so no spare rings form
     solver.set(params);
+    const std::string tried = " at " + std::to_string(sites_) + " sites (rlimit " + std::to_string(limits_.rlimit) +
+                              ", seed " + std::to_string(limits_.seed) + ")";
 
     // one assumption for each net, so an unsat core names the nets that cannot all be routed
     std::map<int, z3::expr> routed_nets;
@@ -662,159 +731,375 @@ RoutedCell Router::solve()
         if (found == routed_nets.end()) found = routed_nets.emplace(id, context.bool_const(("route " + nets_[id]).c_str())).first;
         return found->second;
     };
-    std::vector<std::vector<z3::expr>> chosen(set_names_.size());
-    for (std::size_t s = 0; s < set_names_.size(); ++s) {
-        z3::expr_vector all(context);
-        for (int o = 0; o < set_options_[s]; ++o) {
-            chosen[s].push_back(context.bool_const((set_names_[s] + " " + std::to_string(o)).c_str()));
-            all.push_back(chosen[s].back());
-        }
-        solver.add(z3::implies(routed_net(set_owner_[s]), z3::pbeq(all, std::vector<int>(all.size(), 1).data(), 1)));
-    }
-    for (auto& [cause, effect] : implied_)
-        solver.add(z3::implies(chosen[cause.set][cause.option], chosen[effect.set][effect.option]));
 
-    // each forbidden combination of choices once, as one clause
-    std::set<std::vector<std::pair<int, int>>> clauses;
-    auto blocked = [&](const std::vector<Choice>& guard) {
-        std::vector<std::pair<int, int>> key;
-        for (const Choice& choice : guard) key.push_back({choice.set, choice.option});
-        std::sort(key.begin(), key.end());
-        key.erase(std::unique(key.begin(), key.end()), key.end());
-        if (!clauses.insert(key).second) return;
-        z3::expr_vector clause(context);
-        for (auto [set, option] : key) clause.push_back(!chosen[set][option]);
-        solver.add(z3::mk_or(clause));
-    };
-
-    for (const auto& guard : forbidden_) blocked(guard);
-
-    // a group that breaks a rule on its own, or against the fixed shapes, is never chosen
+    // LEGAL USES
+    // a use whose shapes break a rule on their own, or against a fixed shape, is dropped
+    std::vector<bool> legal(uses_.size(), true);
     Coord reach = 0;
     for (Coord space : spacing_.same) reach = std::max(reach, space);
-    std::size_t conflicts = 0;
-    std::vector<bool> dead(groups_.size(), false);
-    // groups in order of their left edge, so each is compared only with those it can reach
-    std::vector<std::size_t> order(groups_.size());
-    for (std::size_t i = 0; i < order.size(); ++i) order[i] = i;
-    std::stable_sort(order.begin(), order.end(), [&](std::size_t a, std::size_t b) { return groups_[a].bounds.x0 < groups_[b].bounds.x0; });
-    auto clash = [&](const Group& a, const Group& b) {
-        if (!too_close(a.bounds, b.bounds, reach)) return false;
+    reach = std::max({reach, spacing_.poly_to_activ, spacing_.gate_contact_to_activ, spacing_.contact_to_poly});
+    for (std::size_t u = 0; u < uses_.size(); ++u) {
+        const Element& element = elements_[uses_[u].element];
+        std::vector<Piece> pieces = element.pieces;
+        for (Piece& piece : pieces) piece.net = uses_[u].net;
+        bool bad = false;
+        for (const Piece& piece : pieces) bad = bad || outside_keepout(piece);
+        for (std::size_t a = 0; a < pieces.size() && !bad; ++a)
+            for (std::size_t b = a + 1; b < pieces.size() && !bad; ++b) bad = conflict(pieces[a], pieces[b], spacing_);
+        for (const Piece& fixed : fixed_) {
+            if (bad) break;
+            if (!too_close(element.bounds, fixed.box, reach)) continue;
+            for (const Piece& piece : pieces) bad = bad || conflict(piece, fixed, spacing_);
+        }
+        legal[u] = !bad;
+    }
+
+    std::vector<z3::expr> used;
+    used.reserve(uses_.size());
+    for (std::size_t u = 0; u < uses_.size(); ++u)
+        used.push_back(context.bool_const((nets_[uses_[u].net] + " e" + std::to_string(uses_[u].element)).c_str()));
+    for (std::size_t u = 0; u < uses_.size(); ++u)
+        if (!legal[u]) solver.add(!used[u]);
+
+    std::vector<std::vector<int>> users(elements_.size());  // uses of each element
+    for (std::size_t u = 0; u < uses_.size(); ++u)
+        if (legal[u]) users[uses_[u].element].push_back(static_cast<int>(u));
+    std::vector<std::map<int, int>> use_by_net(elements_.size());
+    for (std::size_t u = 0; u < uses_.size(); ++u) use_by_net[uses_[u].element][uses_[u].net] = static_cast<int>(u);
+
+    // CHOICES
+    for (std::size_t g = 0; g < one_of_.size(); ++g) {
+        z3::expr_vector all(context);
+        for (int e : one_of_[g])
+            for (int u : users[e]) all.push_back(used[u]);
+        if (all.empty()) fail(circuit_.name + ": no routing" + tried + "; no legal " + one_of_name_[g]);
+        solver.add(z3::implies(routed_net(one_of_net_[g]), z3::pbeq(all, std::vector<int>(all.size(), 1).data(), 1)));
+    }
+    for (int id : routed_) routed_net(id);
+
+    // SPACING BETWEEN NETS
+    // an element is someone's when any net uses it; where two elements clash, a net that uses
+    // one may see the other used only by itself
+    std::vector<z3::expr> taken;
+    taken.reserve(elements_.size());
+    for (std::size_t e = 0; e < elements_.size(); ++e) {
+        taken.push_back(context.bool_const(("taken e" + std::to_string(e)).c_str()));
+        z3::expr_vector all(context);
+        for (int u : users[e]) {
+            solver.add(z3::implies(used[u], taken[e]));
+            all.push_back(used[u]);
+        }
+        if (all.size() > 1) solver.add(z3::atmost(all, 1));
+        if (all.empty()) solver.add(!taken[e]);
+    }
+    std::vector<int> order(elements_.size());
+    std::iota(order.begin(), order.end(), 0);
+    std::stable_sort(order.begin(), order.end(), [&](int a, int b) { return elements_[a].bounds.x0 < elements_[b].bounds.x0; });
+    std::size_t clashes = 0;
+    auto clash_between_nets = [&](const Element& a, const Element& b) {
         for (const Piece& p : a.pieces)
-            for (const Piece& q : b.pieces)
-                if (conflict(p, q, spacing_)) return true;
+            for (const Piece& q : b.pieces) {
+                Piece first = p, second = q;
+                first.net = 0;
+                second.net = 1;
+                if (conflict(first, second, spacing_)) return true;
+            }
         return false;
     };
-
-    for (std::size_t i = 0; i < groups_.size(); ++i) {
-        const Group& group = groups_[i];
-        if (group.guard.empty()) continue;
-        bool bad = false;
-        for (const Piece& piece : group.pieces) bad = bad || outside_keepout(piece);
-        for (std::size_t a = 0; a < group.pieces.size() && !bad; ++a)
-            for (std::size_t b = a + 1; b < group.pieces.size() && !bad; ++b)
-                bad = conflict(group.pieces[a], group.pieces[b], spacing_);
-        dead[i] = bad;
-    }
-    for (std::size_t a = 0; a < order.size(); ++a)
-        for (std::size_t b = a + 1; b < order.size(); ++b) {
-            const std::size_t i = order[a], j = order[b];
-            if (groups_[j].bounds.x0 >= groups_[i].bounds.x1 + reach) break;
-            const bool fixed_i = groups_[i].guard.empty(), fixed_j = groups_[j].guard.empty();
-            if (fixed_i == fixed_j) continue;
-            const std::size_t candidate = fixed_i ? j : i;
-            if (!dead[candidate] && clash(groups_[i], groups_[j])) dead[candidate] = true;
-        }
-    for (std::size_t i = 0; i < groups_.size(); ++i)
-        if (dead[i]) {
-            blocked(groups_[i].guard);
-            ++conflicts;
-        }
-
-    // a group that needs a forbidden single choice is never chosen, so it needs no clauses
-    std::set<std::pair<int, int>> closed_choices;
-    for (std::size_t i = 0; i < groups_.size(); ++i)
-        if (dead[i] && groups_[i].guard.size() == 1) closed_choices.insert({groups_[i].guard[0].set, groups_[i].guard[0].option});
-    for (std::size_t i = 0; i < groups_.size(); ++i)
-        for (const Choice& choice : groups_[i].guard)
-            if (closed_choices.count({choice.set, choice.option})) dead[i] = true;
-
+    auto clash_within_net = [&](const Element& a, const Element& b) {
+        for (const Piece& p : a.pieces)
+            for (const Piece& q : b.pieces) {
+                Piece first = p, second = q;
+                first.net = 0;
+                second.net = 0;
+                if (conflict(first, second, spacing_)) return true;
+            }
+        return false;
+    };
     for (std::size_t a = 0; a < order.size(); ++a) {
-        const std::size_t i = order[a];
-        if (groups_[i].guard.empty() || dead[i]) continue;
+        const int e = order[a];
+        if (users[e].empty()) continue;
         for (std::size_t b = a + 1; b < order.size(); ++b) {
-            const std::size_t j = order[b];
-            if (groups_[j].bounds.x0 >= groups_[i].bounds.x1 + reach) break;
-            if (groups_[j].guard.empty() || dead[j]) continue;
-            if (contradicts(groups_[i].guard, groups_[j].guard) || !clash(groups_[i], groups_[j])) continue;
-            std::vector<Choice> both = groups_[i].guard;
-            both.insert(both.end(), groups_[j].guard.begin(), groups_[j].guard.end());
-            blocked(both);
-            ++conflicts;
+            const int f = order[b];
+            if (elements_[f].bounds.x0 >= elements_[e].bounds.x1 + reach) break;
+            if (users[f].empty() || !too_close(elements_[e].bounds, elements_[f].bounds, reach)) continue;
+            if (clash_between_nets(elements_[e], elements_[f])) {
+                ++clashes;
+                for (auto [first, second] : {std::make_pair(e, f), std::make_pair(f, e)})
+                    for (int u : users[first]) {
+                        auto mine = use_by_net[second].find(uses_[u].net);
+                        if (mine != use_by_net[second].end() && legal[mine->second])
+                            solver.add(!used[u] || !taken[second] || used[mine->second]);
+                        else
+                            solver.add(!used[u] || !taken[second]);
+                    }
+            }
+            if (clash_within_net(elements_[e], elements_[f]))
+                for (int u : users[e]) {
+                    auto mine = use_by_net[f].find(uses_[u].net);
+                    if (mine != use_by_net[f].end() && legal[mine->second]) solver.add(!used[u] || !used[mine->second]);
+                }
         }
     }
 
-    const std::string tried = " at " + std::to_string(sites_) + " sites (rlimit " + std::to_string(limits_.rlimit) +
-                              ", seed " + std::to_string(limits_.seed) + ")";
-
-    // a choice whose every option breaks a rule on its own names the cause
-    std::vector<std::vector<bool>> open(set_names_.size());
-    for (std::size_t s = 0; s < set_names_.size(); ++s) open[s].assign(set_options_[s], true);
-    for (std::size_t i = 0; i < groups_.size(); ++i)
-        if (dead[i] && groups_[i].guard.size() == 1) open[groups_[i].guard[0].set][groups_[i].guard[0].option] = false;
-    std::string closed;
-    for (std::size_t s = 0; s < set_names_.size(); ++s)
-        if (std::none_of(open[s].begin(), open[s].end(), [](bool o) { return o; })) closed += "; no legal " + set_names_[s];
-    if (!closed.empty()) fail(circuit_.name + ": no routing" + tried + closed);
-
-    z3::check_result result;
-    try {
-        z3::expr_vector assumptions(context);
-        for (auto& [id, literal] : routed_nets) assumptions.push_back(literal);
-        result = solver.check(assumptions);
-    } catch (const z3::exception& error) {
-        fail(circuit_.name + ": z3 failed in routing" + tried + ": " + error.msg());
+    // NOTCHES WITHIN A NET
+    // where two used elements of one net, or one and a fixed shape of the net, leave a notch,
+    // the box that fills it must keep clear of every other net
+    Coord widest = 0;
+    for (const Element& element : elements_) widest = std::max(widest, element.bounds.width());
+    auto guard_fillers = [&](const std::vector<Piece>& fillers, int id, const std::vector<int>& pair) {
+        auto clause_with = [&](const z3::expr* extra) {
+            z3::expr_vector clause(context);
+            for (int u : pair) clause.push_back(!used[u]);
+            if (extra) clause.push_back(!*extra);
+            solver.add(z3::mk_or(clause));
+        };
+        for (Piece filler : fillers) {
+            filler.net = id;
+            if (outside_keepout(filler)) {
+                clause_with(nullptr);
+                return;
+            }
+            for (const Piece& fixed : fixed_)
+                if (fixed.net != id && too_close(fixed.box, filler.box, reach) && conflict(filler, fixed, spacing_)) {
+                    clause_with(nullptr);
+                    return;
+                }
+            auto begin = std::lower_bound(order.begin(), order.end(), filler.box.x0 - widest - reach,
+                                          [&](int e, Coord x) { return elements_[e].bounds.x0 < x; });
+            for (auto it = begin; it != order.end() && elements_[*it].bounds.x0 < filler.box.x1 + reach; ++it) {
+                const int g = *it;
+                if (users[g].empty() || !too_close(elements_[g].bounds, filler.box, reach)) continue;
+                bool hit = false;
+                for (Piece piece : elements_[g].pieces) {
+                    piece.net = id + 1 == static_cast<int>(nets_.size()) ? 0 : id + 1;  // any other net
+                    hit = hit || conflict(filler, piece, spacing_);
+                }
+                if (!hit) continue;
+                for (int w : users[g])
+                    if (uses_[w].net != id) clause_with(&used[w]);
+            }
+        }
+    };
+    for (std::size_t a = 0; a < order.size(); ++a) {
+        const int e = order[a];
+        if (users[e].empty()) continue;
+        for (std::size_t b = a + 1; b < order.size(); ++b) {
+            const int f = order[b];
+            if (elements_[f].bounds.x0 >= elements_[e].bounds.x1 + reach) break;
+            if (users[f].empty() || !too_close(elements_[e].bounds, elements_[f].bounds, reach)) continue;
+            std::vector<Piece> fillers = fillers_between(elements_[e].pieces, elements_[f].pieces);
+            if (fillers.empty()) continue;
+            for (int u : users[e]) {
+                auto mine = use_by_net[f].find(uses_[u].net);
+                if (mine != use_by_net[f].end() && legal[mine->second]) guard_fillers(fillers, uses_[u].net, {u, mine->second});
+            }
+        }
+        for (int u : users[e])
+            for (const Piece& fixed : fixed_) {
+                if (fixed.net != uses_[u].net || !too_close(fixed.box, elements_[e].bounds, reach)) continue;
+                std::vector<Piece> fillers = fillers_between(elements_[e].pieces, {fixed});
+                if (!fillers.empty()) guard_fillers(fillers, uses_[u].net, {u});
+            }
     }
-    if (result == z3::unsat) {
-        std::string nets;
-        z3::expr_vector core = solver.unsat_core();
-        for (unsigned i = 0; i < core.size(); ++i) nets += " " + core[i].to_string();
-        fail(circuit_.name + ": no routing" + tried + ": unsat; these nets cannot all be routed:" + nets);
-    }
-    if (result == z3::unknown) fail(circuit_.name + ": routing undecided" + tried + ": " + solver.reason_unknown());
-    z3::model model = solver.get_model();
-    auto picked = [&](const Choice& choice) { return model.eval(chosen[choice.set][choice.option], true).is_true(); };
 
-    // SHAPES OF THE CHOSEN CANDIDATES
+    // CONNECTION
+    // The terminals of a net stand in order of x, and each but the first has a path of the net's
+    // used elements to the one before it:
+    // the path's elements meet each node of the path twice and its two ends once, so the two
+    // ends lie on one line of elements. Every used element lies on some path.
+    std::vector<std::map<int, std::vector<int>>> at_node(nets_.size());  // net, node, uses
+    for (std::size_t u = 0; u < uses_.size(); ++u) {
+        if (!legal[u]) continue;
+        const Element& element = elements_[uses_[u].element];
+        if (element.from < 0) continue;
+        at_node[uses_[u].net][element.from].push_back(static_cast<int>(u));
+        at_node[uses_[u].net][element.to].push_back(static_cast<int>(u));
+    }
+    for (int id : routed_) {
+        std::map<int, z3::expr_vector> on_some_path;
+        for (std::size_t t = 1; t < required_[id].size(); ++t) {
+            const int first = required_[id][t - 1];
+            const int end = required_[id][t];
+            // the path stays near the two terminals, unless one is a signal pin, whose pad may be anywhere
+            Coord low = std::min(node_x_.at(first), node_x_.at(end)) - slice_.site_width;
+            Coord high = std::max(node_x_.at(first), node_x_.at(end)) + slice_.site_width;
+            if (pin_nodes_.count(first) || pin_nodes_.count(end)) {
+                low = window_[id].x0 - 2 * slice_.site_width;
+                high = window_[id].x1 + 2 * slice_.site_width;
+            }
+            std::map<int, z3::expr> path;  // use to its step on this path
+            for (int u : uses_of_net_[id]) {
+                if (!legal[u] || elements_[uses_[u].element].from < 0) continue;
+                const Box& bounds = elements_[uses_[u].element].bounds;
+                if (bounds.x1 < low || bounds.x0 > high) continue;
+                z3::expr step = context.bool_const((nets_[id] + " path " + std::to_string(t) + " e" + std::to_string(uses_[u].element)).c_str());
+                solver.add(z3::implies(step, used[u]));
+                path.emplace(u, step);
+                on_some_path.emplace(u, z3::expr_vector(context)).first->second.push_back(step);
+            }
+            for (auto& [node, list] : at_node[id]) {
+                z3::expr_vector steps(context);
+                for (int u : list)
+                    if (path.count(u)) steps.push_back(path.at(u));
+                if (steps.empty() && node != first && node != end) continue;
+                if (node == first || node == end) {
+                    solver.add(z3::implies(routed_net(id), z3::pbeq(steps, std::vector<int>(steps.size(), 1).data(), 1)));
+                    continue;
+                }
+                if (steps.size() > 2) solver.add(z3::atmost(steps, 2));
+                for (unsigned a = 0; a < steps.size(); ++a) {
+                    z3::expr_vector others(context);
+                    for (unsigned b = 0; b < steps.size(); ++b)
+                        if (b != a) others.push_back(steps[b]);
+                    solver.add(others.empty() ? !steps[a] : (!steps[a] || z3::mk_or(others)));
+                }
+            }
+            for (int node : {first, end})
+                if (!at_node[id].count(node) || std::none_of(at_node[id][node].begin(), at_node[id][node].end(), [&](int u) { return path.count(u) > 0; })) fail(circuit_.name + ": no routing" + tried + "; nothing reaches a terminal of " + nets_[id]);
+        }
+        for (int u : uses_of_net_[id]) {
+            if (!legal[u] || elements_[uses_[u].element].from < 0) continue;
+            auto found = on_some_path.find(u);
+            solver.add(found == on_some_path.end() ? !used[u] : (!used[u] || z3::mk_or(found->second)));
+        }
+    }
+
+    // a Via1 holds Metal1 wiring at its track and Metal2 along its column, so neither side is a
+    // lone pad under its least area; one on a carry pin only needs the Metal1
+    for (std::size_t u = 0; u < uses_.size(); ++u) {
+        if (!legal[u]) continue;
+        const Element& element = elements_[uses_[u].element];
+        if (element.kind != Kind::Via && element.kind != Kind::CarryVia) continue;
+        const int id = uses_[u].net;
+        const int m1 = element.kind == Kind::Via ? element.from : element.to;
+        z3::expr_vector wiring(context), column(context);
+        for (int v : at_node[id][m1]) {
+            Kind kind = elements_[uses_[v].element].kind;
+            if (kind == Kind::Along || kind == Kind::Across) wiring.push_back(used[v]);
+        }
+        if (element.kind == Kind::Via)
+            for (int v : at_node[id][element.to])
+                if (elements_[uses_[v].element].kind == Kind::Column) column.push_back(used[v]);
+        solver.add(wiring.empty() ? !used[u] : (!used[u] || z3::mk_or(wiring)));
+        if (element.kind == Kind::Via) solver.add(column.empty() ? !used[u] : (!used[u] || z3::mk_or(column)));
+    }
+
+    // CONNECTION, ASKED AGAIN A BOUNDED NUMBER OF TIMES
+    const int rounds = 400;
+    z3::expr_vector assumptions(context);
+    for (auto& [id, literal] : routed_nets) assumptions.push_back(literal);
+    z3::model model(context);
+    int round = 0;
+    unsigned spent = 0;
+    for (;; ++round) {
+        if (round == rounds)
+            fail(circuit_.name + ": routing undecided" + tried + ": nets still fall apart after " + std::to_string(rounds) + " solves");
+        z3::params budget(context);
+        budget.set("rlimit", std::max(1u, limits_.rlimit - std::min(spent, limits_.rlimit - 1)));
+        solver.set(budget);
+        z3::check_result result;
+        try {
+            result = solver.check(assumptions);
+        } catch (const z3::exception& error) {
+            fail(circuit_.name + ": z3 failed in routing" + tried + ": " + error.msg());
+        }
+        spent = rlimit_count(solver);
+        if (result == z3::unsat) {
+            std::string names;
+            z3::expr_vector core = solver.unsat_core();
+            for (unsigned i = 0; i < core.size(); ++i) names += " " + core[i].to_string();
+            fail(circuit_.name + ": no routing" + tried + ": unsat after " + std::to_string(round) +
+                 " connection rounds; these nets cannot all be routed:" + names);
+        }
+        if (result == z3::unknown) fail(circuit_.name + ": routing undecided" + tried + ": " + solver.reason_unknown());
+        if (spent >= limits_.rlimit) fail(circuit_.name + ": routing undecided" + tried + ": the rlimit is spent");
+        model = solver.get_model();
+
+        bool apart = false;
+        for (int id : routed_) {
+            // parts of the net in this model
+            std::map<int, int> parent;
+            std::function<int(int)> root = [&](int a) {
+                auto found = parent.find(a);
+                if (found == parent.end()) return parent[a] = a;
+                return found->second == a ? a : found->second = root(found->second);
+            };
+            std::vector<int> chosen;
+            for (int u : uses_of_net_[id]) {
+                if (!legal[u] || !model.eval(used[u], true).is_true()) continue;
+                const Element& element = elements_[uses_[u].element];
+                if (element.from < 0) continue;
+                chosen.push_back(u);
+                parent[root(element.from)] = root(element.to);
+            }
+            for (int node : required_[id]) root(node);
+            std::map<int, std::vector<int>> parts;
+            for (auto& [node, up] : parent) parts[root(node)].push_back(node);
+            if (parts.size() <= 1) continue;
+            apart = true;
+            for (auto& [key, members] : parts) {
+                std::set<int> inside(members.begin(), members.end());
+                bool holds_terminal = std::any_of(required_[id].begin(), required_[id].end(), [&](int n) { return inside.count(n) > 0; });
+                z3::expr_vector clause(context);
+                for (int u : uses_of_net_[id]) {
+                    if (!legal[u]) continue;
+                    const Element& element = elements_[uses_[u].element];
+                    if (element.from < 0) continue;
+                    if (inside.count(element.from) != inside.count(element.to)) clause.push_back(used[u]);
+                }
+                if (!holds_terminal) {
+                    // a part with no terminal is left out or joined
+                    for (int u : chosen)
+                        if (inside.count(elements_[uses_[u].element].from)) {
+                            clause.push_back(!used[u]);
+                            break;
+                        }
+                }
+                clause.push_back(!routed_net(id));
+                solver.add(z3::mk_or(clause));
+            }
+        }
+        if (std::getenv("SLICEGEN_SHOW_ROUTING")) {
+            std::cerr << "  solve " << round << " rlimit " << spent << " apart:";
+            for (int id : routed_) {
+                int count = 0;
+                for (int u : uses_of_net_[id]) count += legal[u] && model.eval(used[u], true).is_true();
+                std::cerr << " " << nets_[id] << "/" << count;
+            }
+            std::cerr << "\n";
+        }
+        if (!apart) break;
+    }
+
+    // SHAPES OF THE USED ELEMENTS
     RoutedCell routed;
-    routed.candidates = groups_.size();
-    routed.conflicts = conflicts;
+    routed.candidates = uses_.size();
+    routed.conflicts = clashes;
+    routed.rounds = round + 1;
     const std::array<Layer, MaskCount> layers = {kit_.layer("Activ.drawing"), kit_.layer("GatPoly.drawing"),
                                                  kit_.layer("Cont.drawing"),  kit_.layer("Metal1.drawing"),
                                                  kit_.layer("Via1.drawing"),  kit_.layer("Metal2.drawing")};
-    for (const Group& group : groups_) {
-        if (!std::all_of(group.guard.begin(), group.guard.end(), picked)) continue;
-        for (const Piece& piece : group.pieces)
-            routed.shapes.push_back({layers[piece.mask], piece.box, piece.net >= 0 ? nets_[piece.net] : ""});
-    }
-    fill_notches(routed.shapes, layers);
-    for (auto& [id, set] : trunk_set_)
-        for (int k = 0; k < set_options_[set]; ++k)
-            if (picked({set, k})) routed.trunk_track[nets_[id]] = k;
-
-    for (auto& [id, box] : pin_box_)
-        routed.pins[nets_[id]] = {layers[Metal2], kit_.layer("Metal2.pin"), kit_.layer("Metal2.text"), box};
-    for (auto& [id, set] : pin_set_) {
-        const Coord y = tracks_[routed.trunk_track.at(nets_[id])];
-        for (int c = 0; c < set_options_[set]; ++c) {
-            if (!picked({set, c})) continue;
-            const Coord at = pin_columns_.at(id)[c];
-            routed.pins[nets_[id]] = {layers[Metal1], kit_.layer("Metal1.pin"), kit_.layer("Metal1.text"),
-                                      {at - via_side_, y - via_end_, at + via_side_, y + via_end_}};
+    std::vector<Piece> drawn = fixed_;
+    for (std::size_t u = 0; u < uses_.size(); ++u) {
+        if (!legal[u] || !model.eval(used[u], true).is_true()) continue;
+        const Element& element = elements_[uses_[u].element];
+        const int id = uses_[u].net;
+        routed.elements[nets_[id]] += 1;
+        for (Piece piece : element.pieces) {
+            piece.net = id;
+            drawn.push_back(piece);
         }
+        if (element.kind == Kind::PinPad)
+            routed.pins[nets_[id]] = {layers[Metal1], kit_.layer("Metal1.pin"), kit_.layer("Metal1.text"), element.pieces.front().box};
     }
-
-    routed.rlimit_used = rlimit_count(solver);
+    for (auto& [id, box] : carry_box_)
+        routed.pins[nets_[id]] = {layers[Metal2], kit_.layer("Metal2.pin"), kit_.layer("Metal2.text"), box};
+    fill_notches(drawn);
+    grow_small_islands(drawn);
+    fill_notches(drawn);
+    for (const Piece& piece : drawn) routed.shapes.push_back({layers[piece.mask], piece.box, piece.net >= 0 ? nets_[piece.net] : ""});
+    routed.rlimit_used = spent;
     return routed;
 }
 
@@ -824,7 +1109,7 @@ RoutedCell Router::run()
     vdd_ = net("VDD");
     load_rules();
     draw_devices();
-    build_candidates();
+    build_graph();
     return solve();
 }
 

@@ -21,9 +21,10 @@ struct PinAccess {
 struct RoutedCell {
     std::vector<Shape> shapes;                  // devices and wires, without the frame
     std::map<std::string, PinAccess> pins;      // signal ports only
-    std::map<std::string, int> trunk_track;     // horizontal track of each routed net
+    std::map<std::string, int> elements;        // wiring elements each routed net uses
     unsigned rlimit_used = 0;
-    std::size_t candidates = 0, conflicts = 0;
+    std::size_t candidates = 0, conflicts = 0;  // uses of elements by nets, and clashing element pairs
+    int rounds = 0;                             // solves until every net held together
 };
 
 // Draws the placed devices and connects every net on the template's Metal1 tracks and Metal2 columns

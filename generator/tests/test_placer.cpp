@@ -112,13 +112,14 @@ TEST(Placer, ExhaustedRlimitIsUndecided)
 
 // ROUTER
 
-TEST(Router, InverterNetsEachGetOneTrack)
+TEST(Router, InverterRoutesBothSignalNets)
 {
     Fixture fixture;
     auto circuit = fixture.read("cells/INV_X1.cdl");
     auto placed = slice::place_devices(circuit, 3, fixture.slice, fixture.kit, {});
     auto routed = slice::route_cell(circuit, placed, 3, fixture.slice, fixture.kit, {});
-    EXPECT_EQ(routed.trunk_track.size(), 2u);
+    EXPECT_EQ(routed.elements.size(), 2u);
+    EXPECT_GE(routed.rounds, 1);
     ASSERT_EQ(routed.pins.size(), 2u);
     for (auto& [name, access] : routed.pins) {
         EXPECT_EQ(access.layer.name, "Metal1.drawing") << name;
