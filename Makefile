@@ -12,7 +12,7 @@ JOBS ?= $(shell nproc)
 DEB_PACKAGES ?= cmake g++ make pkg-config libtomlplusplus-dev libgtest-dev googletest \
                 nlohmann-json3-dev python3.11 python3.11-venv
 
-DEVICE_CELLS = INV_X1 MUX2_TG_X1
+DEVICE_CELLS = INV_X1 MUX2_TG_X1 FA_HYB22_X1 FA_MIR28_X1
 CELLS ?= $(DEVICE_CELLS) TAP FILL1 FILL2 FILL4
 GDS = $(CELLS:%=build/gds/%.gds)
 
@@ -82,9 +82,9 @@ views: cells
 	cp build/lef/*.lef lef/
 
 # WIDTH SEARCH, OUTSIDE CI
-# from each cell's odd-degree bound up to the first width that places and routes; rewrites cells/widths.toml
+# from each cell's odd-degree bound up to the first width that places and routes, JOBS widths at once; rewrites cells/widths.toml
 widths: generator
-	$(SLICEGEN) --prove-widths $(DEVICE_CELLS)
+	$(SLICEGEN) --prove-widths --jobs $(JOBS) $(DEVICE_CELLS)
 
 # TESTS
 ctest: generator

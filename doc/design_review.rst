@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was read by three reviewers before any cell was drawn, and a scratch probe on the fixed template found three more faults. A second review of the plan added rows 11 to 18, most of which wait for parts not built yet, and the review of the first landing added rows 19 and 20. The table gives each case in our words, the fix or the reason for none, and what covers it now. A row that names a pending key has no cover yet.
+The plan was read by three reviewers before any cell was drawn, and a scratch probe on the fixed template found three more faults. A second review of the plan added rows 11 to 18, most of which wait for parts not built yet, the review of the first landing added rows 19 and 20, row 21 records why the router was rewritten, and one reviewer's pass on the grid router and the placer's start added rows 22 to 27. The table gives each case in our words, the fix or the reason for none, and what covers it now. A row that names a pending key has no cover yet.
 
 .. list-table::
    :header-rows: 1
@@ -106,11 +106,46 @@ The plan was read by three reviewers before any cell was drawn, and a scratch pr
      - INV_X1 is drawn by a recipe of its own, so every further cell drawn that way repeats each rule in code, and a rule fix in the router would not reach it.
      - medium
      - Every cell with devices goes through the one placer and router. The cut-node fault patches those general steps.
-     - INV_X1 and MUX2_TG_X1 are drawn by the placer and router and pass signoff's drc, abutment, lvs, pex, lef and original; the mirror adder waits under ``todo:view:router_trunks``
+     - INV_X1, MUX2_TG_X1, FA_HYB22_X1 and FA_MIR28_X1 are drawn by the placer and router, and the cut-node fault ``hyb_cut_carry_node`` patches them, in every signoff run
    * - 20
      - In a fresh clone with no ``.venv`` and an empty HOME, ``make`` stopped in CMake because the z3 headers come from the wheel that only ``.ci/run`` installed.
      - high
      - ``make`` checks and installs the Debian packages, creates ``.venv`` from ``requirements.txt``, and stops at once without a kit under ``PDK_ROOT``. ``make test`` stops at once without ``signoff``. ``.ci/run`` calls the same make steps.
      - ``flow/tests/test_make_setup.py`` in every ``make test``; ``make`` and ``make test`` in a fresh clone with an empty HOME at each review, the first timed in the README
+   * - 21
+     - With one Metal1 trunk per net, FA_MIR28_X1 found no routing at any width up to 34 sites, and the placer's descent kept its first model, which broke the diffusion in almost every gap.
+     - high
+     - The router works on a grid of track crossings and gives each net a path between neighbouring terminals. The placer starts from a beam search's order, and the carry nets count as present at the first column.
+     - signoff drc, abutment, lvs, pex, lef and original on both adders in every run; GoogleTest ``Placer.MirrorAdderGatesAlignInEveryColumn`` and ``Router.UnroutableWidthNamesTheNets``
+   * - 22
+     - The clause for an island under its least area counted wiring that the model already used, so the solver could return the same model until its 400 solves ran out, and the build then stopped with a message about nets falling apart.
+     - medium
+     - The clause offers only unused wiring of the island's own layer, and a spent loop names the island.
+     - no cell reaches this path, and no test plants such an island
+   * - 23
+     - Two pieces of one net whose corners stand closer than the spacing (two pads of one gate net on adjacent tracks at the 0.395 um pitch, 0.153 um against Gat.b) were neither forbidden nor filled.
+     - medium
+     - Such a pair is never used together, and the build stops if a notch is still open after four passes of filling.
+     - signoff drc on the drawn cells; no test plants a corner gap
+   * - 24
+     - ``make widths`` wrote any failure to route as if it were a proof, and its threads took every core.
+     - medium
+     - The note in ``cells/widths.toml`` says "least width found (a search, not a proof)", and ``make widths`` passes ``JOBS`` to ``slicegen --jobs``.
+     - waits under ``todo:study:widths``
+   * - 25
+     - Each starting order and the fallback solve of the placer had the full rlimit, so a placement could spend about nine times its limit.
+     - low
+     - Every check of a placement spends from one rlimit.
+     - GoogleTest ``Placer.ExhaustedRlimitIsUndecided``
+   * - 26
+     - Fixed shapes are not checked against each other, so a rail contact on the far band would have had an unchecked strap across the channel.
+     - low
+     - The build stops for a diffusion tied to the rail of the other band.
+     - no current cell has one, and no test plants one
+   * - 27
+     - The generator notes claimed Activ spacing among the routing checks and said islands grow along their wire.
+     - low
+     - The notes say what the code checks and that Metal1 islands grow in x and Metal2 islands in y.
+     - read against ``router.cpp`` for this pass
 
 No case of rows 11 to 18 was simulated here, because the adders and arrays they concern are not drawn yet.

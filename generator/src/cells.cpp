@@ -170,7 +170,7 @@ CellLayout build_devices(const Subckt& circuit, int sites, const SliceTemplate& 
             fail(last_failure + " (no further placement after " + std::to_string(failed.size()) + ": " + error.what() + ")");
         }
         auto placed = std::chrono::steady_clock::now();
-        if (std::getenv("SLICEGEN_SHOW_PLACEMENT")) {
+        if (limits.trace) {
             for (std::size_t j = 0; j < placement.gate_x.size(); ++j) {
                 const Slot& n = placement.nmos[j];
                 const Slot& p = placement.pmos[j];

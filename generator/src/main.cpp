@@ -1,7 +1,9 @@
+#include <algorithm>
 #include <chrono>
 #include <cstdlib>
 #include <iostream>
 #include <map>
+#include <thread>
 #include <string>
 #include <vector>
 
@@ -18,7 +20,7 @@ namespace {
 
 const char* usage =
     "usage: slicegen [--template FILE] [--widths FILE] [--cells DIR] [--gds DIR] [--lef DIR]\n"
-    "                [--site-lef FILE] [--pdk-root DIR] [--seed N] [--rlimit N] [--prove-widths] CELL...\n";
+    "                [--site-lef FILE] [--pdk-root DIR] [--seed N] [--rlimit N] [--prove-widths] [--jobs N] [--trace] CELL...\n";
 
 unsigned parse_count(const std::string& option, const std::string& text)
 {
@@ -38,7 +40,7 @@ int prove_widths(const std::vector<std::string>& cells, std::map<std::string, in
                  std::map<std::string, std::string>& options, const slice::SliceTemplate& slice, const slice::Kit& kit,
                  const slice::SolverLimits& limits)
 {
-    const int tries = 12;
+    const int tries = 16;
     std::map<std::string, std::string> notes;
     for (const std::string& name : cells) {
         std::string cdl = options["--cells"] + "/" + name + ".cdl";
@@ -46,21 +48,41 @@ int prove_widths(const std::vector<std::string>& cells, std::map<std::string, in
         if (circuit.devices.empty()) slice::fail(cdl + ": " + name + " holds no devices, so its width is not searched");
         const int bound = slice::least_sites(circuit, slice, kit);
         std::string below = std::to_string(bound - 1) + " sites is below the odd-degree bound";
+
+        // every width of the range at once, a thread each; each solve is deterministic on its own
+        std::vector<std::string> failures(tries);
+        std::vector<char> built(tries, 0);
+        std::vector<std::thread> workers;
+        const int parallel = static_cast<int>(parse_count("--jobs", options["--jobs"]));
+        for (int first = 0; first < tries; first += parallel) {
+            workers.clear();
+            for (int k = first; k < std::min(tries, first + parallel); ++k)
+                workers.emplace_back([&, k] {
+                    try {
+                        slice::SolveReport report;
+                        slice::build_cell(circuit, bound + k, slice, kit, limits, report);
+                        built[k] = 1;
+                    } catch (const slice::Error& error) {
+                        failures[k] = error.what();
+                    }
+                });
+            for (std::thread& worker : workers) worker.join();
+            if (std::find(built.begin(), built.end(), 1) != built.end()) break;
+        }
         int found = 0;
-        for (int sites = bound; sites < bound + tries && !found; ++sites) {
-            try {
-                slice::SolveReport report;
-                slice::build_cell(circuit, sites, slice, kit, limits, report);
-                found = sites;
-            } catch (const slice::Error& error) {
-                below = std::to_string(sites) + " sites failed: " + error.what();
-                std::cout << "slicegen: " << name << " " << below << std::endl;
+        for (int k = 0; k < tries && !found; ++k) {
+            if (built[k]) {
+                found = bound + k;
+                break;
             }
+            if (failures[k].empty()) break;  // not tried
+            below = std::to_string(bound + k) + " sites found no layout: " + failures[k];
+            std::cout << "slicegen: " << name << " " << below << std::endl;
         }
         if (!found)
             slice::fail(name + ": no width from " + std::to_string(bound) + " to " + std::to_string(bound + tries - 1) + " sites: " + below);
         widths[name] = found;
-        notes[name] = name + ": " + std::to_string(found) + " sites, odd-degree bound " + std::to_string(bound) + ", rlimit " +
+        notes[name] = name + ": least width found " + std::to_string(found) + " sites (a search, not a proof), odd-degree bound " + std::to_string(bound) + ", rlimit " +
                       std::to_string(limits.rlimit) + " and seed " + std::to_string(limits.seed) + "; " + below;
         std::cout << "slicegen: " << notes[name] << std::endl;
     }
@@ -76,15 +98,19 @@ int main(int argc, char** argv)
 {
     std::map<std::string, std::string> options = {
         {"--template", "template/slice.toml"}, {"--widths", "cells/widths.toml"}, {"--cells", "cells"},
-        {"--gds", "build/gds"}, {"--lef", "build/lef"}, {"--site-lef", ""}, {"--seed", "1"}, {"--rlimit", "400000000"},
+        {"--gds", "build/gds"}, {"--lef", "build/lef"}, {"--site-lef", ""}, {"--seed", "1"}, {"--rlimit", "400000000"}, {"--jobs", "1"},
         {"--pdk-root", std::getenv("PDK_ROOT") ? std::getenv("PDK_ROOT") : ""},
     };
     std::vector<std::string> cells;
-    bool prove = false;
+    bool prove = false, trace = false;
     for (int i = 1; i < argc; ++i) {
         std::string word = argv[i];
         if (word == "--prove-widths") {
             prove = true;
+            continue;
+        }
+        if (word == "--trace") {
+            trace = true;
             continue;
         }
         if (word == "-h" || word == "--help") {
@@ -112,6 +138,7 @@ int main(int argc, char** argv)
         slice::SolverLimits limits;
         limits.seed = parse_count("--seed", options["--seed"]);
         limits.rlimit = parse_count("--rlimit", options["--rlimit"]);
+        limits.trace = trace;
 
         if (!options["--site-lef"].empty()) slice::write_site_lef(slice, options["--site-lef"]);
         if (cells.empty()) return 0;

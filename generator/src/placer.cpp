@@ -514,12 +514,21 @@ Placement place_devices(const Subckt& circuit, int sites, const SliceTemplate& s
     }
 
     // SOLVE, THEN BISECT ON THE COST A BOUNDED NUMBER OF ROUNDS
-    auto check = [&](const z3::expr_vector& assumptions) {
+    // every check spends from one rlimit; share caps what a single check may take of what is left
+    unsigned spent = 0;
+    auto check = [&](const z3::expr_vector& assumptions, unsigned share) {
+        if (spent >= limits.rlimit) return z3::unknown;
+        z3::params budget(context);
+        budget.set("rlimit", std::max(1u, std::min(limits.rlimit - spent, share)));
+        solver.set(budget);
+        z3::check_result result;
         try {
-            return solver.check(assumptions);
+            result = solver.check(assumptions);
         } catch (const z3::exception& error) {
             fail(circuit.name + ": z3 failed" + tried + ": " + error.msg());
         }
+        spent = rlimit_count(solver);
+        return result;
     };
     auto cost_of = [&](const z3::model& model) {
         int64_t total = 0;
@@ -544,45 +553,45 @@ Placement place_devices(const Subckt& circuit, int sites, const SliceTemplate& s
                 assumptions.push_back(band->at[device][j]);
                 assumptions.push_back(flip ? band->flip[device] : !band->flip[device]);
             }
-        result = check(assumptions);
+        result = check(assumptions, limits.rlimit);
         if (result == z3::unknown) fail(circuit.name + ": placement undecided" + tried + ": " + solver.reason_unknown());
         if (result == z3::sat) {
             for (auto& [variable, value] : values) solver.set_initial_value(variable, value);
             break;
         }
     }
-    if (result == z3::unsat) result = check(z3::expr_vector(context));
+    if (result == z3::unsat) result = check(z3::expr_vector(context), limits.rlimit);
     if (result == z3::unsat) fail(circuit.name + ": no placement" + tried + ": unsat");
     if (result == z3::unknown) fail(circuit.name + ": placement undecided" + tried + ": " + solver.reason_unknown());
     z3::model model = solver.get_model();
 
     // each round may spend a share of the rlimit; an unknown round keeps the best model so far
     const int rounds = 24;
-    const unsigned round_share = 64;
+    const unsigned round_share = 256;
     int round = 0;
     int64_t low = 0, high = cost_of(model);
     int64_t step = std::max<int64_t>(1, high / 8);  // how far below the best cost the next round asks
+    int undecided = 0;
     for (; round < rounds && low < high; ++round) {
         int64_t middle = std::max(low, high - std::max<int64_t>(1, step));
         z3::expr bounded = context.bool_const(("cost_at_most_" + std::to_string(middle)).c_str());
         solver.add(z3::implies(bounded, z3::pble(cost_terms, cost_weights.data(), static_cast<int>(middle))));
         z3::expr_vector assumptions(context);
         assumptions.push_back(bounded);
-        z3::params round_params(context);
-        round_params.set("rlimit", std::max(1u, limits.rlimit / round_share));
-        solver.set(round_params);
-        z3::check_result again = check(assumptions);
-        if (std::getenv("SLICEGEN_SHOW_PLACEMENT")) std::cerr << "  round " << round << " bound " << middle << " result " << (again == z3::sat ? "sat" : again == z3::unsat ? "unsat" : "unknown") << " best " << high << " rlimit " << rlimit_count(solver) << "\n";
+        z3::check_result again = check(assumptions, std::max(1u, limits.rlimit / round_share));
+        if (limits.trace) std::cerr << "  round " << round << " bound " << middle << " result " << (again == z3::sat ? "sat" : again == z3::unsat ? "unsat" : "unknown") << " best " << high << " rlimit " << rlimit_count(solver) << "\n";
         if (again == z3::sat) {
             model = solver.get_model();
             high = cost_of(model);
             step = std::min(step, (high - low + 1) / 2);
+            undecided = 0;
         } else if (again == z3::unsat) {
             low = middle + 1;
             step = (high - low + 1) / 2;
+            undecided = 0;
         } else {
-            if (step == 1) break;  // the nearest bound is undecided too
-            step /= 2;             // an undecided bound is asked again closer to the best
+            if (step == 1 || ++undecided == 2) break;  // the nearest bound, or two in a row, undecided
+            step /= 2;                                 // an undecided bound is asked again closer to the best
         }
     }
 

@@ -15,6 +15,7 @@ namespace slice {
 struct SolverLimits {
     unsigned seed = 1;
     unsigned rlimit = 400000000;
+    bool trace = false;  // print each solve's progress to standard error
 };
 
 // Spacings along a row, each from the kit's rule table

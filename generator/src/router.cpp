@@ -25,6 +25,7 @@ struct Piece {
     int net = -1;              // -1 for Activ, which belongs to no one net
     bool over_activ = false;   // gate poly across its Activ
     bool on_poly = false;      // gate contact
+    int origin = -1;           // the use that drew it, -1 for a fixed shape or a filler
 };
 
 struct Spacing {
@@ -162,9 +163,11 @@ private:
     int add_element(Kind kind, int from, int to, int owner, std::vector<Piece> pieces);
     bool outside_keepout(const Piece& piece) const;
     RoutedCell solve();
-    void grow_small_islands(std::vector<Piece>& pieces) const;
+    // false, with the uses of the island in fault, where an island under its least area cannot be lengthened
+    bool grow_small_islands(std::vector<Piece>& pieces, std::set<int>& fault, Mask& fault_mask) const;
     void fill_notches(std::vector<Piece>& pieces) const;
     std::vector<Piece> fillers_between(const std::vector<Piece>& a, const std::vector<Piece>& b) const;
+    bool corner_gap(const std::vector<Piece>& a, const std::vector<Piece>& b) const;
     std::string mask_name(Mask mask) const;
 
     int m1_node(int i, int k) const { return i * static_cast<int>(tracks_.size()) + k; }
@@ -195,7 +198,7 @@ private:
     std::vector<Coord> xs_;        // x of each grid line
     std::vector<Coord> columns_;   // Metal2 columns that signal wiring may use
     std::vector<int> column_line_; // grid line of each of those columns
-    int m2_base_ = 0, node_count_ = 0;
+    int m2_base_ = 0, node_count_ = 0, first_virtual_ = 0;
     std::vector<Element> elements_;
     std::vector<std::vector<int>> required_;     // nodes each net must join, in order of x once built
     std::map<int, Coord> node_x_;                // x of each node that a net must join
@@ -288,9 +291,11 @@ void Router::draw_devices()
             add_fixed({Cont, Box::centred(at, contact_y, 2 * half_contact_, 2 * half_contact_), id});
             add_fixed({Metal1, vertical(at, contact_y, contact_y, half_wire_, wire_end_), id});
             if (is_rail(id)) {
+                if ((id == vss_) != nmos)
+                    fail(circuit_.file + ": " + circuit_.name + " ties a " + (nmos ? "nMOS" : "pMOS") + " diffusion to " +
+                         nets_[id] + ", which the router does not wire across the channel");
                 add_fixed({Metal1, vertical(at, contact_y, rail_y(id), half_wire_, 0), id});
-                bool near_rail = (id == vss_) == nmos;
-                if (near_rail) return;
+                return;
             }
             terminals_.push_back(terminal);
         };
@@ -423,6 +428,7 @@ void Router::build_graph()
     for (Coord c : columns_) column_line_.push_back(line_of(c));
     m2_base_ = static_cast<int>(xs_.size()) * tracks;
     node_count_ = m2_base_ + static_cast<int>(columns_.size()) * tracks;
+    first_virtual_ = node_count_;
     auto track_of = [&](Coord y) {
         for (int k = 0; k < tracks; ++k)
             if (tracks_[k] == y) return k;
@@ -595,10 +601,23 @@ std::vector<Piece> Router::fillers_between(const std::vector<Piece>& a, const st
     return fillers;
 }
 
+// Two pieces of one net whose corners come closer than the layer's spacing; no box fills such
+// a gap cleanly, so the solve never takes both
+bool Router::corner_gap(const std::vector<Piece>& a, const std::vector<Piece>& b) const
+{
+    for (const Piece& p : a)
+        for (const Piece& q : b) {
+            if (p.mask != q.mask || (p.mask != Poly && p.mask != Metal1 && p.mask != Metal2)) continue;
+            if (gap_squared(p.box, q.box) == 0 || !too_close(p.box, q.box, spacing_.same[p.mask])) continue;
+            if (gap_between(p.box, q.box).empty()) return true;
+        }
+    return false;
+}
+
 // SMALL ISLANDS
 // A Metal1 or Metal2 polygon under its layer's least area is lengthened along its wire,
 // and the build stops if that would break a rule against another net
-void Router::grow_small_islands(std::vector<Piece>& pieces) const
+bool Router::grow_small_islands(std::vector<Piece>& pieces, std::set<int>& fault, Mask& fault_mask) const
 {
     const Coord grid = kit_.grid();
     for (Mask mask : {Metal1, Metal2}) {
@@ -668,12 +687,19 @@ void Router::grow_small_islands(std::vector<Piece>& pieces) const
                     }
                 if (placed) break;
             }
-            if (!placed)
-                fail(circuit_.name + ": a " + mask_name(mask) + " island of " + nets_[owner] + " at x " + std::to_string(all.x0) +
-                     " y " + std::to_string(all.y0) + " is under its least area and cannot be lengthened beside " + blocker);
+            if (!placed) {
+                for (std::size_t s : members)
+                    if (pieces[s].origin >= 0) fault.insert(pieces[s].origin);
+                fault_mask = mask;
+                if (fault.empty())
+                    fail(circuit_.name + ": a " + mask_name(mask) + " island of " + nets_[owner] + " at x " + std::to_string(all.x0) +
+                         " y " + std::to_string(all.y0) + " is under its least area and cannot be lengthened beside " + blocker);
+                return false;
+            }
             pieces.push_back(bar);
         }
     }
+    return true;
 }
 
 // NOTCHES
@@ -681,15 +707,13 @@ void Router::grow_small_islands(std::vector<Piece>& pieces) const
 // the solve keeps that box clear of other nets, and the build stops if one is not
 void Router::fill_notches(std::vector<Piece>& pieces) const
 {
-    for (int pass = 0; pass < 4; ++pass) {
+    const int passes = 4;
+    for (int pass = 0; pass <= passes; ++pass) {
         std::vector<Piece> fillers;
         for (std::size_t i = 0; i < pieces.size(); ++i)
             for (std::size_t j = i + 1; j < pieces.size(); ++j) {
                 if (pieces[i].net != pieces[j].net || pieces[i].net < 0) continue;
                 for (const Piece& filler : fillers_between({pieces[i]}, {pieces[j]})) {
-                    if (std::getenv("SLICEGEN_SHOW_ROUTING"))
-                        std::cerr << "  notch " << nets_[filler.net] << " " << pieces[i].box.x0 << "," << pieces[i].box.y0 << "," << pieces[i].box.x1 << "," << pieces[i].box.y1
-                                  << " and " << pieces[j].box.x0 << "," << pieces[j].box.y0 << "," << pieces[j].box.x1 << "," << pieces[j].box.y1 << " fill " << filler.box.x0 << "," << filler.box.y0 << "," << filler.box.x1 << "," << filler.box.y1 << " pass " << pass << "\n";
                     std::vector<Box> own;
                     for (const Piece& c : pieces)
                         if (c.mask == filler.mask && c.net == filler.net) own.push_back(c.box);
@@ -699,6 +723,10 @@ void Router::fill_notches(std::vector<Piece>& pieces) const
                 }
             }
         if (fillers.empty()) return;
+        if (pass == passes)
+            fail(circuit_.name + ": a notch of " + nets_[fillers.front().net] + " on " + mask_name(fillers.front().mask) + " at x " +
+                 std::to_string(fillers.front().box.x0) + " y " + std::to_string(fillers.front().box.y0) + " is left after " +
+                 std::to_string(passes) + " passes of filling");
         for (const Piece& filler : fillers)
             for (const Piece& other : pieces)
                 if (other.net != filler.net && conflict(filler, other, spacing_))
@@ -888,16 +916,23 @@ RoutedCell Router::solve()
             const int f = order[b];
             if (elements_[f].bounds.x0 >= elements_[e].bounds.x1 + reach) break;
             if (users[f].empty() || !too_close(elements_[e].bounds, elements_[f].bounds, reach)) continue;
+            const bool corner = corner_gap(elements_[e].pieces, elements_[f].pieces);
             std::vector<Piece> fillers = fillers_between(elements_[e].pieces, elements_[f].pieces);
-            if (fillers.empty()) continue;
+            if (fillers.empty() && !corner) continue;
             for (int u : users[e]) {
                 auto mine = use_by_net[f].find(uses_[u].net);
-                if (mine != use_by_net[f].end() && legal[mine->second]) guard_fillers(fillers, uses_[u].net, {u, mine->second});
+                if (mine == use_by_net[f].end() || !legal[mine->second]) continue;
+                if (corner) solver.add(!used[u] || !used[mine->second]);
+                else guard_fillers(fillers, uses_[u].net, {u, mine->second});
             }
         }
         for (int u : users[e])
             for (const Piece& fixed : fixed_) {
                 if (fixed.net != uses_[u].net || !too_close(fixed.box, elements_[e].bounds, reach)) continue;
+                if (corner_gap(elements_[e].pieces, {fixed})) {
+                    solver.add(!used[u]);
+                    continue;
+                }
                 std::vector<Piece> fillers = fillers_between(elements_[e].pieces, {fixed});
                 if (!fillers.empty()) guard_fillers(fillers, uses_[u].net, {u});
             }
@@ -921,12 +956,13 @@ RoutedCell Router::solve()
         for (std::size_t t = 1; t < required_[id].size(); ++t) {
             const int first = required_[id][t - 1];
             const int end = required_[id][t];
-            // the path stays near the two terminals, unless one is a signal pin, whose pad may be anywhere
-            Coord low = std::min(node_x_.at(first), node_x_.at(end)) - slice_.site_width;
-            Coord high = std::max(node_x_.at(first), node_x_.at(end)) + slice_.site_width;
+            // the path stays within half a site of the two terminals, unless one is a signal pin,
+            // whose pad may be anywhere; a wider margin made the adders' solves several times longer
+            Coord low = std::min(node_x_.at(first), node_x_.at(end)) - slice_.site_width / 2;
+            Coord high = std::max(node_x_.at(first), node_x_.at(end)) + slice_.site_width / 2;
             if (pin_nodes_.count(first) || pin_nodes_.count(end)) {
-                low = window_[id].x0 - 2 * slice_.site_width;
-                high = window_[id].x1 + 2 * slice_.site_width;
+                low = window_[id].x0 - slice_.site_width;
+                high = window_[id].x1 + slice_.site_width;
             }
             std::map<int, z3::expr> path;  // use to its step on this path
             for (int u : uses_of_net_[id]) {
@@ -990,11 +1026,13 @@ RoutedCell Router::solve()
     z3::expr_vector assumptions(context);
     for (auto& [id, literal] : routed_nets) assumptions.push_back(literal);
     z3::model model(context);
+    std::vector<Piece> drawn;
+    std::string last_trouble;  // what the last model lacked
     int round = 0;
     unsigned spent = 0;
     for (;; ++round) {
         if (round == rounds)
-            fail(circuit_.name + ": routing undecided" + tried + ": nets still fall apart after " + std::to_string(rounds) + " solves");
+            fail(circuit_.name + ": routing undecided" + tried + ": " + last_trouble + " after " + std::to_string(rounds) + " solves");
         z3::params budget(context);
         budget.set("rlimit", std::max(1u, limits_.rlimit - std::min(spent, limits_.rlimit - 1)));
         solver.set(budget);
@@ -1060,7 +1098,7 @@ RoutedCell Router::solve()
                 solver.add(z3::mk_or(clause));
             }
         }
-        if (std::getenv("SLICEGEN_SHOW_ROUTING")) {
+        if (limits_.trace) {
             std::cerr << "  solve " << round << " rlimit " << spent << " apart:";
             for (int id : routed_) {
                 int count = 0;
@@ -1069,7 +1107,46 @@ RoutedCell Router::solve()
             }
             std::cerr << "\n";
         }
-        if (!apart) break;
+        if (apart) {
+            last_trouble = "nets still fall apart";
+            continue;
+        }
+
+        // an island under its least area that cannot be lengthened is cut off from this set of
+        // uses: one of them goes, or the net adds wiring at one of the island's nodes
+        drawn = fixed_;
+        for (std::size_t u = 0; u < uses_.size(); ++u) {
+            if (!legal[u] || !model.eval(used[u], true).is_true()) continue;
+            for (Piece piece : elements_[uses_[u].element].pieces) {
+                piece.net = uses_[u].net;
+                piece.origin = static_cast<int>(u);
+                drawn.push_back(piece);
+            }
+        }
+        fill_notches(drawn);
+        std::set<int> fault;
+        Mask fault_mask = Metal1;
+        if (grow_small_islands(drawn, fault, fault_mask)) break;
+        const int id = uses_[*fault.begin()].net;
+        auto on_layer = [&](int node) { return fault_mask == Metal1 ? node < m2_base_ : node >= m2_base_ && node < first_virtual_; };
+        std::set<int> nodes;
+        for (int u : fault) {
+            const Element& element = elements_[uses_[u].element];
+            for (int node : {element.from, element.to})
+                if (node >= 0 && on_layer(node)) nodes.insert(node);
+        }
+        z3::expr_vector clause(context);
+        for (int u : fault) clause.push_back(!used[u]);
+        for (int u : uses_of_net_[id]) {
+            const Element& element = elements_[uses_[u].element];
+            if (!legal[u] || fault.count(u) || element.from < 0 || model.eval(used[u], true).is_true()) continue;
+            const bool wiring = fault_mask == Metal1 ? element.kind == Kind::Along || element.kind == Kind::Across
+                                                     : element.kind == Kind::Column;
+            if (wiring && (nodes.count(element.from) || nodes.count(element.to))) clause.push_back(used[u]);
+        }
+        clause.push_back(!routed_net(id));
+        solver.add(z3::mk_or(clause));
+        last_trouble = "a " + mask_name(fault_mask) + " island of " + nets_[id] + " under its least area";
     }
 
     // SHAPES OF THE USED ELEMENTS
@@ -1080,23 +1157,16 @@ RoutedCell Router::solve()
     const std::array<Layer, MaskCount> layers = {kit_.layer("Activ.drawing"), kit_.layer("GatPoly.drawing"),
                                                  kit_.layer("Cont.drawing"),  kit_.layer("Metal1.drawing"),
                                                  kit_.layer("Via1.drawing"),  kit_.layer("Metal2.drawing")};
-    std::vector<Piece> drawn = fixed_;
     for (std::size_t u = 0; u < uses_.size(); ++u) {
         if (!legal[u] || !model.eval(used[u], true).is_true()) continue;
         const Element& element = elements_[uses_[u].element];
         const int id = uses_[u].net;
         routed.elements[nets_[id]] += 1;
-        for (Piece piece : element.pieces) {
-            piece.net = id;
-            drawn.push_back(piece);
-        }
         if (element.kind == Kind::PinPad)
             routed.pins[nets_[id]] = {layers[Metal1], kit_.layer("Metal1.pin"), kit_.layer("Metal1.text"), element.pieces.front().box};
     }
     for (auto& [id, box] : carry_box_)
         routed.pins[nets_[id]] = {layers[Metal2], kit_.layer("Metal2.pin"), kit_.layer("Metal2.text"), box};
-    fill_notches(drawn);
-    grow_small_islands(drawn);
     fill_notches(drawn);
     for (const Piece& piece : drawn) routed.shapes.push_back({layers[piece.mask], piece.box, piece.net >= 0 ? nets_[piece.net] : ""});
     routed.rlimit_used = spent;

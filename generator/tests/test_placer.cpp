@@ -110,6 +110,24 @@ TEST(Placer, ExhaustedRlimitIsUndecided)
     EXPECT_NE(message.find("rlimit 1,"), std::string::npos) << message;
 }
 
+// The mirror adder's nMOS and pMOS networks have one shape, so a good order puts the same gate
+// over both bands in every column; the carry outputs come near the carry pins on the left
+TEST(Placer, MirrorAdderGatesAlignInEveryColumn)
+{
+    Fixture fixture;
+    auto circuit = fixture.read("cells/FA_MIR28_X1.cdl");
+    auto placed = slice::place_devices(circuit, 26, fixture.slice, fixture.kit, {});
+    ASSERT_EQ(placed.gate_x.size(), 14u);
+    int co_column = -1;
+    for (std::size_t j = 0; j < placed.gate_x.size(); ++j) {
+        ASSERT_TRUE(placed.nmos[j].device && placed.pmos[j].device) << "column " << j;
+        EXPECT_EQ(placed.nmos[j].device->gate, placed.pmos[j].device->gate) << "column " << j;
+        if (placed.nmos[j].left == "CO" || placed.nmos[j].right == "CO") co_column = static_cast<int>(j);
+    }
+    EXPECT_GE(co_column, 0);
+    EXPECT_LE(co_column, 1) << "CO's inverter stands far from the carry pins";
+}
+
 // ROUTER
 
 TEST(Router, InverterRoutesBothSignalNets)
@@ -137,6 +155,18 @@ TEST(Router, ExhaustedRlimitIsUndecided)
     std::string message = message_of([&] { slice::route_cell(circuit, placed, 5, fixture.slice, fixture.kit, {1, 1}); });
     EXPECT_NE(message.find("NAND2"), std::string::npos) << message;
     EXPECT_NE(message.find("undecided"), std::string::npos) << message;
+}
+
+// Too narrow for the mirror adder's channel: the router finds no routing for this placement and names the nets
+TEST(Router, UnroutableWidthNamesTheNets)
+{
+    Fixture fixture;
+    auto circuit = fixture.read("cells/FA_MIR28_X1.cdl");
+    auto placed = slice::place_devices(circuit, 22, fixture.slice, fixture.kit, {});
+    std::string message = message_of([&] { slice::route_cell(circuit, placed, 22, fixture.slice, fixture.kit, {}); });
+    EXPECT_NE(message.find("FA_MIR28_X1: no routing at 22 sites"), std::string::npos) << message;
+    EXPECT_NE(message.find("unsat"), std::string::npos) << message;
+    EXPECT_NE(message.find("|route "), std::string::npos) << message;
 }
 
 TEST(Cells, CarryPinsSitOnTheirColumns)

@@ -2,7 +2,7 @@
 
 Omnislice is a datapath cell library for the IHP SG13G2 process. Its cells are pitch-matched bit slices (ripple and carry-select adders and their support cells) that are placed beside sg13g2_stdcell logic. Every cell is drawn by our own generator, `slicegen`, on one bit-slice template (`template/slice.toml`), and every cell must be clean in the kit's DRC and LVS, abut its neighbours and route in an OpenROAD block.
 
-The library holds the template, the generator with its z3 placer and router, INV_X1, MUX2_TG_X1, TAP and the fills FILL1, FILL2 and FILL4. The mirror adder FA_MIR28_X1 and the hybrid adder FA_HYB22_X1 have their CDLs and schematic-level truth-table tests (and `doc/fa_hyb22.md` holds the hybrid's module map and CI charge), but the router cannot route the adders yet. What the plan still needs is listed in `signoff/pending`.
+The library holds the template, the generator with its z3 placer and router, INV_X1, MUX2_TG_X1, the hybrid adder FA_HYB22_X1, the mirror adder FA_MIR28_X1, TAP and the fills FILL1, FILL2 and FILL4. Both adders have schematic-level truth-table tests, and `doc/fa_hyb22.md` holds the hybrid's module map and CI charge. Neither adder meets its area goal of 23 sites yet, and no cell has Liberty yet. What the plan still needs is listed in `signoff/pending`.
 
 ## Set-up and commands
 
@@ -15,13 +15,14 @@ make test
 
 The first call checks the Debian packages that the build needs with `dpkg-query` and installs the missing ones with `apt-get` when it runs as root (otherwise it stops with one message that names them and the `apt-get install` line). It then creates `.venv` from `requirements.txt` with `/usr/bin/python3.11`, which takes the z3 headers and libz3 from the z3-solver wheel. The environment is made again only when `requirements.txt` is newer than it. `make` stops at once when `PDK_ROOT` is unset or holds no `ihp-sg13g2`, and `make test` stops at once when `signoff` is not on `PATH`.
 
-In a fresh clone on 2026-12-22, with no `.venv`, `HOME` set to an empty folder, every Debian package already installed and both commands held to two cores with `taskset -c 0,1`, `make` took 45 s of wall time (the Python environment, the generator build, six cells and their readback) and `make test` took 140 s (ctest, pytest and `signoff run`). The whole `.ci/run` took 174 s on the same two cores.
+In a fresh clone on 2026-12-22, with no `.venv`, `HOME` set to an empty folder, every Debian package already installed and both commands held to two cores with `taskset -c 0,1`, `make` took MAKE_TIME of wall time (the Python environment, the generator build, eight cells and their readback) and `make test` took TEST_TIME (ctest, pytest and `signoff run`). The whole `.ci/run` took CI_TIME on the same two cores. Generating FA_MIR28_X1 alone takes about 45 s, most of it in the router.
 
 | command | what it does |
 |---|---|
 | `make` | installs what is missing, builds `slicegen`, draws every cell into `build/gds/` and `build/lef/`, and reads every GDS back against the kit's rule tables (`flow/readback.py`) |
 | `make test` | builds what is missing, runs ctest and pytest, then `signoff run signoff/omnislice.toml` whole |
 | `make views` | copies the LEF just built into the committed `lef/` |
+| `make widths` | searches each cell's least width from its odd-degree bound, `JOBS` widths at once, and rewrites `cells/widths.toml` (outside CI, several minutes) |
 | `make packages`, `make venv` | the two set-up steps alone; `.ci/run` calls them to time each |
 
 ## Sign-off

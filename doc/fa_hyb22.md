@@ -99,9 +99,14 @@ We read the table as follows:
 
 The charge drawn by CI therefore depends on the side state (by a factor of 1.77 at 1 fF on S) and, with A = B, on the S load.
 
+## Layout
+
+`slicegen` draws the cell from this CDL at 24 sites (48.384 um2), with CI and CO on the template's carry pins. The area goal is 23 sites. At 16 to 23 sites the router found no routing for any of the six placements it tried (see `cells/widths.toml`). The unsat cores name CI, CIN, CO, AND and OR, the nets of the carry mux, which gathers its eight pass devices around the carry pins on the left. The cell passes signoff's drc, lvs, pex, lef and original checks and abuts every other row cell.
+
+The fault `hyb_cut_carry_node` cuts the AND and OR sources of TG3 and TG4 off their nets in a patched generator and widens the cell to 32 sites, because the cut ends, wired as nets of their own, found no routing at 26 to 30 sites. LVS of the patched copy reports AND and OR unmatched in the schematic and the layout's AND and OR split in two.
+
 ## Not done
 
-- The layout is not drawn here. The cell has no width in `cells/widths.toml`, no GDS or LEF, and no DRC, LVS or extraction.
 - Every figure above is at schematic level with no wiring capacitance, at tt, 1.2 V and 25 C only. The ss corner was not run.
 - The inputs are ideal sources. Levels behind real drivers, delays, energy and the pass-chain limits were not measured.
 - The sizes have not been through the sizing study.

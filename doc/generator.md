@@ -13,22 +13,43 @@ The nMOS and pMOS of a cell stand in two rows of gate columns, with one device o
 | gap pitch | 0.395 um where the shared diffusion has no contact (Gat.b to the neighbour's gate pad), 0.51 um across a contact (Cnt.f on both sides), 1.02 um across a break (Act.b between the contact ends) |
 | width | the two edge pitches (Activ keep-out, Cnt.c, Cnt.f) and the gaps fit in the committed width |
 
-A net whose only use is the shared diffusion of two devices gets no contact. The cost counts columns, contacts, breaks, columns whose bands have different gate nets, nets that cross the channel facing each other (those tend to swap sides further along), and the length of every net in gaps between its first and last column, which is the channel density that its trunk will add. The solver bisects on the cost a fixed number of rounds, each with a share of the rlimit, and keeps the best model. The spare width is then spread over the gaps that hold a contact and the two ends.
+A net whose only use is the shared diffusion of two devices gets no contact. The cost counts columns, contacts, breaks, columns whose bands have different gate nets, nets that cross the channel facing each other (those tend to swap sides further along), and the length of every net in gaps between its first and last column. In a cell with CI and CO both carry nets count as present in the first column, because their pins stand on sites 1 and 2.
+
+The SAT core finds a first model quickly but rarely improves a 28-device order within its rlimit, so the placer starts from an order of its own. A beam search (256 partial orders, deterministic) builds the rows column by column with the same cost terms, the same width bound and the same forced sharing of two-device nodes. Its best eight complete orders are offered to the model in turn as assumptions, and the first that the model accepts is the start. Its values also set the solver's initial phases. The solver then asks for a cost below the best, a step at a time, and each round has 1/256 of the rlimit. An undecided round halves the step, and two undecided rounds in a row end the descent. The spare width is then spread over the gaps that hold a contact and the two ends.
 
 nMOS sit on the bottom of their band and pMOS on the top, so the channel between them stays as wide as it can. Each diffusion contact is one contact on the rail side of its device, on track 1 for nMOS and track 8 for pMOS. The band, pSD.i, pSD.j, NW.c and NW.d are checked against the tallest device of each band.
 
 ## Routing
 
-The router works on candidates. Each candidate is a set of shapes guarded by one to three choices, and a pair of candidates whose shapes break a kit rule may not both be chosen. The rules checked are the spacing of Activ, GatPoly, Cont, Metal1, Via1 and Metal2, Gat.d and Cnt.e for gate pads and contacts against Activ, Cnt.f for diffusion contacts against GatPoly, and the template's side and edge keep-outs.
+The router works on a graph of the cell. Its nodes are the crossings of every signal track (tracks 1 to 8) with a grid line at every gate, every diffusion contact and every Metal2 column, one Metal2 node where a column crosses a track, and one node for each gate, each signal pin and each carry pin. Its elements join two nodes, and each element is a fixed set of shapes.
 
-| choice | options |
+| element | shapes |
 |---|---|
-| trunk of a net | one Metal1 track, over the x range of the net's diffusion contacts |
-| gate pad | a track in the channel, at the gate or up to two Metal1 endcaps aside, or on a Metal2 column within that reach |
-| branch of a terminal | vertical Metal1 to the trunk, or Metal2 on a column within reach, so other nets' Metal1 can pass under it |
-| signal pin | a Metal1 pad of 0.21 by 0.29 um on the trunk under a Metal2 column |
-| carry pin | a Via1 inside the template's pin on track 4 or 5, then the trunk on that track or a Metal2 jumper to it |
+| along a track | Metal1, 0.16 um wide, from one grid line to the next |
+| across tracks | Metal1 from one track to the next, on a grid line |
+| along a column | Metal2 from one track to the next |
+| Via1 | the cut with its Metal1 and Metal2 enclosures, where a column crosses a track |
+| gate pad | a gate contact on a track, at the gate or on a Metal2 column within 0.26 um, with its GatPoly strap and the gate's extension to it |
+| signal pin | a Metal1 pad of 0.21 by 0.29 um where a column crosses a track |
+| carry pin | a Via1 inside the template's Metal2 pin, on track 4 or 5 |
 
-In a cell with CI and CO the carry columns hold nothing but the carry pins. A placement that the router cannot finish is excluded, and the placer is asked again up to six times. After the solve, a notch between two shapes of one net on GatPoly, Metal1 or Metal2 is filled, and the build stops if the fill would break a spacing to another net. A Metal1 island that meets the rest of its net only through Metal2 is lengthened to M1.d.
+Each net may use the elements within one site of its terminals. A use whose shapes break a rule against a fixed shape (devices, contacts, rails and carry pins) is dropped, and two uses by different nets whose shapes break a rule are never both taken. The rules checked are the spacing of GatPoly, Cont, Metal1, Via1 and Metal2, Gat.d and Cnt.e for gate pads against Activ, Cnt.f for contacts against GatPoly, and the template's side and edge keep-outs. A rail contact is wired straight to its own rail, and the build stops for a diffusion tied to the rail of the other band. In a cell with CI and CO the carry columns hold nothing but the carry pins.
 
-Every net has a single trunk. That carries INV_X1 and MUX2_TG_X1, but the mirror adder's input nets each reach four gates across the cell, and with three channel tracks for gate pads no placement of FA_MIR28_X1 has been routed at 23, 26, 30 or 34 sites. Widening the cell did not help, which points at channel density rather than width, because the input nets A, B and CI each span most of the row (pending under `todo:view:router_trunks`).
+A net joins its terminals in order of x. Each terminal but the first has a path to the one before it, made of the net's used elements and kept within half a site of the two terminals (a path to a signal pin may use the net's whole window, because the pin may stand anywhere). A margin of a whole site made the adders' solves several times longer. On each path, every node meets exactly two of its elements and the two ends meet one, so the two ends lie on one line of elements. Every used element lies on some path, so no wire is left over. Each gate has exactly one pad, each signal net one pin, and a Via1 has Metal1 wiring on its track and Metal2 on its column. The solver's decisions leave elements unused by default, which keeps the wiring short.
+
+Where two used elements of one net, or one and a fixed shape of the net, leave a notch between facing edges on GatPoly, Metal1 or Metal2, the box that fills it must stay clear of every other net, and it is drawn after the solve. Two such pieces whose corners come closer than the spacing are never both used, because no box fills a corner gap cleanly. A Metal1 island under M1.d is lengthened in x at its mid-height, and a Metal2 island under M2.d in y. An island that cannot be lengthened gets a clause (one of its elements goes, or the net adds wiring of the island's layer at one of its nodes), and the solver runs again, at most 400 times in all. The build stops if a notch would come too close to another net or is still open after four passes.
+
+An unsat result names the nets in the unsat core. A placement that the router cannot finish is excluded, and the placer is asked again up to six times. `slicegen --trace` prints each placement, each descent round and each routing solve.
+
+## Results
+
+The widths come from `make widths` (see `cells/widths.toml`). Generation times and rlimits are printed by `make cells` and vary with the machine.
+
+| cell | sites | area (um2) | goal (sites) | generation in `make cells` on 2026-12-23 |
+|---|---|---|---|---|
+| INV_X1 | 3 | 6.048 | 3 | 0.1 s |
+| MUX2_TG_X1 | 6 | 12.096 | 9 | 1.4 s |
+| FA_HYB22_X1 | 24 | 48.384 | 23 | 8.5 s, route rlimit 24 M |
+| FA_MIR28_X1 | 26 | 52.416 | 23 | 30 s, route rlimit 86 M |
+
+The router's time on the adders varies widely with small changes to the model. At 26 sites FA_MIR28_X1 took between 85 M and 376 M of its 400 M rlimit in the variants tried while the router was written, and seed 3 ran out. A routing that comes near the rlimit must be looked at before a change lands.

@@ -22,7 +22,7 @@ VSS and VDD are Metal1 rails 0.44 um wide, centred on the bottom and top edges, 
 
 Every cell with devices is drawn by the one placer and router in `slicegen` (see `doc/generator.md`), so no cell has drawing code of its own. The drawing of a cell is made from the generated GDS with `make drawing`, which writes `build/doc/INV_X1.png` through `klayout -zz`. The picture is built, not committed.
 
-INV_X1 is three sites wide. The nMOS (0.50 um) sits on the bottom of its band and the pMOS (0.74 um) on the top of its band, with one gate column shared by both. MUX2_TG_X1 is eight sites wide, one less than its area goal, with the inverter for S in one column and each transmission gate split over two columns, so D0, Y and D1 stand over themselves in both bands and the gates of S and SN cross in the channel. Their signal pins are Metal1 pads of 0.21 by 0.29 um (the Metal1 of the kit's Via1_YX) on a Metal2 column and a Metal1 track.
+INV_X1 is three sites wide. The nMOS (0.50 um) sits on the bottom of its band and the pMOS (0.74 um) on the top of its band, with one gate column shared by both. MUX2_TG_X1 is six sites wide, under its area goal of nine. FA_MIR28_X1 and FA_HYB22_X1 are wider than their goal of 23 sites (see `cells/widths.toml`). Signal pins are Metal1 pads of 0.21 by 0.29 um (the Metal1 of the kit's Via1_YX) where a Metal2 column crosses a Metal1 track, and CI and CO of the adders are the template's Metal2 carry pins.
 
 ## Changes after the first DRC run
 
