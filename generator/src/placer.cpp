@@ -51,6 +51,19 @@ unsigned rlimit_count(const z3::solver& solver)
     fail("z3 reported no rlimit count");
 }
 
+z3::check_result check_within(z3::solver& solver, const z3::expr_vector& assumptions, unsigned budget,
+                              const std::string& what)
+{
+    z3::params params(solver.ctx());
+    params.set("rlimit", std::max(1u, budget));
+    solver.set(params);
+    try {
+        return solver.check(assumptions);
+    } catch (const z3::exception& error) {
+        fail(what + ": z3 failed: " + error.msg());
+    }
+}
+
 bool is_internal_node(const Subckt& circuit, const std::string& net)
 {
     if (circuit.has_port(net)) return false;
@@ -518,15 +531,7 @@ Placement place_devices(const Subckt& circuit, int sites, const SliceTemplate& s
     unsigned spent = 0;
     auto check = [&](const z3::expr_vector& assumptions, unsigned share) {
         if (spent >= limits.rlimit) return z3::unknown;
-        z3::params budget(context);
-        budget.set("rlimit", std::max(1u, std::min(limits.rlimit - spent, share)));
-        solver.set(budget);
-        z3::check_result result;
-        try {
-            result = solver.check(assumptions);
-        } catch (const z3::exception& error) {
-            fail(circuit.name + ": z3 failed" + tried + ": " + error.msg());
-        }
+        z3::check_result result = check_within(solver, assumptions, std::min(limits.rlimit - spent, share), circuit.name + " placement" + tried);
         spent = rlimit_count(solver);
         return result;
     };

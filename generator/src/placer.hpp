@@ -47,6 +47,11 @@ struct Placement {
 // What a solver has spent of its rlimit so far
 unsigned rlimit_count(const z3::solver& solver);
 
+// One check that may spend at most budget more of the rlimit; a z3 exception stops the build,
+// naming what was being solved
+z3::check_result check_within(z3::solver& solver, const z3::expr_vector& assumptions, unsigned budget,
+                              const std::string& what);
+
 // Nets whose only use is the shared diffusion of two devices; they get no contact
 bool is_internal_node(const Subckt& circuit, const std::string& net);
 

@@ -824,26 +824,18 @@ RoutedCell Router::solve()
     std::iota(order.begin(), order.end(), 0);
     std::stable_sort(order.begin(), order.end(), [&](int a, int b) { return elements_[a].bounds.x0 < elements_[b].bounds.x0; });
     std::size_t clashes = 0;
-    auto clash_between_nets = [&](const Element& a, const Element& b) {
-        for (const Piece& p : a.pieces)
-            for (const Piece& q : b.pieces) {
-                Piece first = p, second = q;
-                first.net = 0;
-                second.net = 1;
-                if (conflict(first, second, spacing_)) return true;
+    // whether two elements break a rule when drawn for two nets, or for one
+    auto clash = [&](const Element& a, const Element& b, bool one_net) {
+        for (Piece p : a.pieces)
+            for (Piece q : b.pieces) {
+                p.net = 0;
+                q.net = one_net ? 0 : 1;
+                if (conflict(p, q, spacing_)) return true;
             }
         return false;
     };
-    auto clash_within_net = [&](const Element& a, const Element& b) {
-        for (const Piece& p : a.pieces)
-            for (const Piece& q : b.pieces) {
-                Piece first = p, second = q;
-                first.net = 0;
-                second.net = 0;
-                if (conflict(first, second, spacing_)) return true;
-            }
-        return false;
-    };
+    auto clash_between_nets = [&](const Element& a, const Element& b) { return clash(a, b, false); };
+    auto clash_within_net = [&](const Element& a, const Element& b) { return clash(a, b, true); };
     for (std::size_t a = 0; a < order.size(); ++a) {
         const int e = order[a];
         if (users[e].empty()) continue;
@@ -1033,15 +1025,8 @@ RoutedCell Router::solve()
     for (;; ++round) {
         if (round == rounds)
             fail(circuit_.name + ": routing undecided" + tried + ": " + last_trouble + " after " + std::to_string(rounds) + " solves");
-        z3::params budget(context);
-        budget.set("rlimit", std::max(1u, limits_.rlimit - std::min(spent, limits_.rlimit - 1)));
-        solver.set(budget);
-        z3::check_result result;
-        try {
-            result = solver.check(assumptions);
-        } catch (const z3::exception& error) {
-            fail(circuit_.name + ": z3 failed in routing" + tried + ": " + error.msg());
-        }
+        z3::check_result result = check_within(solver, assumptions, limits_.rlimit - std::min(spent, limits_.rlimit - 1),
+                                               circuit_.name + " routing" + tried);
         spent = rlimit_count(solver);
         if (result == z3::unsat) {
             std::string names;
