@@ -110,6 +110,22 @@ def code_text(order, code):
 
 # CDL READING
 
+def spice_statements(text, path, comments=True):
+    """Lines of a SPICE file with their continuations joined, each with its first line number."""
+    statements = []
+    for number, line in enumerate(text.splitlines(), start=1):
+        line = line.strip()
+        if not line or (not comments and line.startswith("*")):
+            continue
+        if line.startswith("+"):
+            if not statements:
+                raise BenchError(f"{path}:{number}: continuation line with nothing to continue")
+            statements[-1][1] += " " + line[1:]
+        else:
+            statements.append([number, line])
+    return statements
+
+
 def read_cdl(path):
     path = Path(path)
     try:
@@ -120,18 +136,7 @@ def read_cdl(path):
     def fail(line, message):
         raise BenchError(f"{path}:{line}: {message}")
 
-    # continuation lines
-    statements = []
-    for number, line in enumerate(text.splitlines(), start=1):
-        line = line.strip()
-        if not line:
-            continue
-        if line.startswith("+"):
-            if not statements:
-                fail(number, "continuation line with nothing to continue")
-            statements[-1][1] += " " + line[1:]
-        else:
-            statements.append([number, line])
+    statements = spice_statements(text, path)
 
     name = None
     ports = []

@@ -1,0 +1,504 @@
+import argparse
+import json
+import math
+import os
+import re
+import shutil
+import subprocess
+import sys
+import tomllib
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import schematic_bench as bench
+
+REPO = Path(__file__).resolve().parents[1]
+LIMITS = REPO / "signoff" / "omnislice.limits.toml"
+ROOT = REPO / "build" / "char"
+
+GRID = 7  # input slews, and loads
+STEP = 1e-12  # s, transient step of every job
+START = 50e-12  # s, input ramp start
+SETTLE = 500e-12  # s after the ramp, before the load's share
+WEAKEST_DRIVE = 50e3  # ohm, the load's share of the window
+SLEW_LOW = 0.2  # of VDD
+SLEW_HIGH = 0.8  # of VDD
+RAIL_MARGIN = 0.1  # of VDD, an output level counts as a rail within this
+EDGES = ("rise", "fall")
+SUPPLY_PORTS = ("VDD", "VSS")
+
+DECK_FILE = "arc.sp"
+MEASURES_FILE = "measures.txt"
+TABLE_FILE = "table.json"
+MEASURES = ("t_in", "t_mid", "t_low", "t_high", "v_start", "v_end")
+
+
+@dataclass
+class Corner:
+    name: str
+    section: str  # of the kit's MOS model library
+    vdd: float  # V
+    temperature: float  # C
+
+
+@dataclass
+class Subcircuit:
+    name: str
+    ports: list[str]
+    path: Path
+    line: int
+
+
+@dataclass
+class Arc:
+    related: str
+    output: str
+    edge: str  # of the related input
+    sides: dict[str, int] = field(default_factory=dict)
+    other_outputs: tuple[str, ...] = ()  # left unloaded
+
+    @property
+    def name(self):
+        sides = "".join(f"_{port}{bit}" for port, bit in self.sides.items())
+        return f"{self.related}_{self.edge}_{self.output}{sides}"
+
+
+@dataclass
+class Table:
+    cell: str
+    corner: Corner
+    arc: Arc
+    slews: list[float]  # s, rows
+    loads: list[float]  # F, columns
+    output_edge: str
+    delay: list[list[float]]  # s
+    slew: list[list[float]]  # s
+    folder: Path
+
+    def as_json(self):
+        return {
+            "cell": self.cell,
+            "corner": {"name": self.corner.name, "section": self.corner.section,
+                       "vdd": self.corner.vdd, "temperature": self.corner.temperature},
+            "arc": {"related": self.arc.related, "output": self.arc.output, "input_edge": self.arc.edge,
+                    "output_edge": self.output_edge, "sides": self.arc.sides,
+                    "other_outputs": list(self.arc.other_outputs)},
+            "input_slew_s": self.slews,
+            "load_f": self.loads,
+            "delay_s": self.delay,
+            "slew_s": self.slew,
+        }
+
+
+# CORNER
+
+def read_corner(name, limits=LIMITS):
+    limits = Path(limits)
+    try:
+        with limits.open("rb") as stream:
+            tables = tomllib.load(stream).get("corner", [])
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise bench.BenchError(f"{limits}: cannot read the corner tables: {error}") from None
+
+    found = [table for table in tables if table.get("name") == name]
+    if len(found) != 1:
+        known = " ".join(str(table.get("name")) for table in tables)
+        raise bench.BenchError(f"{limits}: {len(found)} [[corner]] tables named '{name}' (corners: {known})")
+    table = found[0]
+    for key in ("process", "vdd", "temp"):
+        if key not in table:
+            raise bench.BenchError(f"{limits}: [[corner]] '{name}' has no {key}")
+    return Corner(name, f"mos_{table['process']}", float(table["vdd"]), float(table["temp"]))
+
+
+# NETLIST READING
+
+NUMBER = re.compile(r"[-+]?(\d+\.?\d*|\.\d+)(e[-+]?\d+)?[a-z]*", re.IGNORECASE)
+PARAMETER = re.compile(r"[A-Za-z_]\w*=\S+")
+
+
+def read_netlist(path, cell):
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except (OSError, UnicodeDecodeError) as error:
+        raise bench.BenchError(f"{path}: cannot read the extracted netlist: {error}") from None
+
+    def fail(line, message):
+        raise bench.BenchError(f"{path}:{line}: {message}")
+
+    statements = bench.spice_statements(text, path, comments=False)
+
+    found = {}
+    inside = None
+    for number, statement in statements:
+        words = statement.split()
+        head = words[0].lower()
+
+        if head == ".subckt":
+            if inside:
+                fail(number, f".subckt inside .subckt {inside.name}")
+            if len(words) < 2 or "=" in words[1]:
+                fail(number, ".subckt without a name")
+            if any("=" in word for word in words[2:]):
+                fail(number, f"parameters on .subckt {words[1]} are not supported")
+            if words[1].lower() in found:
+                fail(number, f".subckt {words[1]} is defined twice")
+            inside = Subcircuit(words[1], words[2:], path, number)
+            continue
+        if head == ".ends":
+            if not inside:
+                fail(number, ".ends without .subckt")
+            found[inside.name.lower()] = inside
+            inside = None
+            continue
+        if head == ".end":
+            break
+        if not inside:
+            fail(number, f"statement outside .subckt: '{statement}'")
+
+        positional = []
+        for index, word in enumerate(words[1:], start=1):
+            if "=" not in word:
+                positional.append(word)
+                continue
+            if not all(PARAMETER.fullmatch(rest) for rest in words[index:]):
+                fail(number, f"garbled parameters on {words[0]}: '{' '.join(words[index:])}'")
+            break
+        kind = head[0]
+        if kind == "x" and len(positional) < 2:
+            fail(number, f"instance {words[0]} needs nodes and a subcircuit name")
+        elif kind == "m" and len(positional) != 5:
+            fail(number, f"device {words[0]} needs drain, gate, source, bulk and a model")
+        elif kind in "cr" and (len(positional) != 3 or not NUMBER.fullmatch(positional[2])):
+            fail(number, f"{words[0]} needs two nodes and a value, not '{' '.join(positional)}'")
+        elif kind not in "xmcr":
+            fail(number, f"unexpected element or directive '{words[0]}' in .subckt {inside.name}")
+
+    if inside:
+        raise bench.BenchError(f"{path}:{inside.line}: .subckt {inside.name} has no .ends")
+    if cell.lower() not in found:
+        names = " ".join(subcircuit.name for subcircuit in found.values()) or "none"
+        raise bench.BenchError(f"{path}: no .subckt {cell} (subcircuits: {names})")
+    return found[cell.lower()]
+
+
+# ARC AND GRID
+
+def check_arc(arc, subcircuit):
+    where = f"{subcircuit.path}:{subcircuit.line}"
+    ports = {port.upper(): port for port in subcircuit.ports}
+    if arc.edge not in EDGES:
+        raise bench.BenchError(f"arc {arc.name}: input edge '{arc.edge}' is neither rise nor fall")
+
+    signals = [arc.related, arc.output, *arc.sides, *arc.other_outputs]
+    for port in signals:
+        if port.upper() not in ports:
+            raise bench.BenchError(f"{where}: {port} is no port of {subcircuit.name}")
+        if port.upper() in SUPPLY_PORTS:
+            raise bench.BenchError(f"arc {arc.name}: {port} is a supply of {subcircuit.name}")
+    if len({port.upper() for port in signals}) != len(signals):
+        raise bench.BenchError(f"arc {arc.name}: a port is named twice among related, output, "
+                               f"side and other outputs")
+    for port, bit in arc.sides.items():
+        if bit not in (0, 1):
+            raise bench.BenchError(f"arc {arc.name}: side input {port} is {bit}, not 0 or 1")
+
+    named = {port.upper() for port in signals} | set(SUPPLY_PORTS)
+    for port in subcircuit.ports:
+        if port.upper() not in named:
+            raise bench.BenchError(f"{where}: port {port} of {subcircuit.name} is not in arc {arc.name}; "
+                                   f"give it a side value or list it as another output")
+
+
+def check_grid(slews, loads):
+    for label, values in (("input slews", slews), ("loads", loads)):
+        if len(values) != GRID:
+            raise bench.BenchError(f"{len(values)} {label} given, the tables are {GRID} by {GRID}")
+        if not all(math.isfinite(value) and value > 0 for value in values):
+            raise bench.BenchError(f"{label} must be positive: {values}")
+        if any(later <= earlier for earlier, later in zip(values, values[1:])):
+            raise bench.BenchError(f"{label} must increase: {values}")
+
+
+def point_text(slews, loads, row, column):
+    return (f"grid point slew {row} ({slews[row] * 1e12:g} ps), "
+            f"load {column} ({loads[column] * 1e15:g} fF)")
+
+
+# DECK WRITING
+
+# The ramp is straight, so its 20 to 80 % time is 0.6 of the full swing.
+def ramp_time(slew):
+    return slew / (SLEW_HIGH - SLEW_LOW)
+
+
+# The window after the ramp grows with the load at a resistance well above our X1 outputs'.
+# An output that has not reached its rail by the end fails the point instead of giving a short slew.
+def stop_time(slew, load):
+    return STEP * math.ceil((START + ramp_time(slew) + SETTLE + load * WEAKEST_DRIVE) / STEP)
+
+
+def measure_name(measure, row, column):
+    return f"{measure}_{row}_{column}"
+
+
+def model_section(pdk_root, section):
+    library = bench.kit_file(pdk_root, bench.MODEL_LIBRARY)
+    pattern = re.compile(rf"\s*\.lib\s+{re.escape(section)}\s*$", re.IGNORECASE)
+    if not any(pattern.match(line) for line in library.read_text().splitlines()):
+        raise bench.BenchError(f"{library}: no section {section}")
+    return library
+
+
+def write_deck(subcircuit, corner, arc, slews, loads, folder, pdk_root):
+    library = model_section(pdk_root, corner.section)
+    vdd = corner.vdd
+    supplies = {"VDD": vdd, "VSS": 0.0}
+    first, last = (0.0, vdd) if arc.edge == "rise" else (vdd, 0.0)
+    ramp = f"PWL(0 {first:g} {START:g} {first:g} {{{START:g}+slew/{SLEW_HIGH - SLEW_LOW:g}}} {last:g})"
+
+    lines = [
+        f"* {subcircuit.name} {corner.name} {arc.name} timing arc",
+        f".lib {library} {corner.section}",
+        f".temp {corner.temperature:g}",
+        f".include {subcircuit.path.resolve()}",
+        "",
+        f".param slew={slews[0]:g} load={loads[0]:g}",
+        f"XDUT {' '.join(subcircuit.ports)} {subcircuit.name}",
+    ]
+    for port in subcircuit.ports:
+        if port.upper() in supplies:
+            lines.append(f"VSUPPLY_{port} {port} 0 {supplies[port.upper()]:g}")
+    lines.append(f"VIN_{arc.related} {arc.related} 0 {ramp}")
+    for port, bit in arc.sides.items():
+        lines.append(f"VSIDE_{port} {port} 0 {bit * vdd:g}")
+    lines += [f"CLOAD_{arc.output} {arc.output} 0 {{load}}", ""]
+
+    half, low, high = 0.5 * vdd, SLEW_LOW * vdd, SLEW_HIGH * vdd
+    lines += [".control", "set num_threads=1", "set numdgt=8"]
+    for row, slew in enumerate(slews):
+        for column, load in enumerate(loads):
+            stop = stop_time(slew, load)
+            names = {measure: measure_name(measure, row, column) for measure in MEASURES}
+            lines += [
+                "",
+                f"* POINT {row} {column}",
+                f"alterparam slew={slew:.9g}",
+                f"alterparam load={load:.9g}",
+                "reset",
+                f"tran {STEP:g} {stop:.9g} 0 {STEP:g}",
+                f"meas tran {names['t_in']} when v({arc.related})={half:g} {arc.edge}=1",
+                f"meas tran {names['t_mid']} when v({arc.output})={half:g} cross=last",
+                f"meas tran {names['t_low']} when v({arc.output})={low:g} cross=last",
+                f"meas tran {names['t_high']} when v({arc.output})={high:g} cross=last",
+                f"meas tran {names['v_start']} find v({arc.output}) at={START:g}",
+                f"meas tran {names['v_end']} find v({arc.output}) at={stop - STEP:.6g}",
+            ]
+            # one print for each, so a failed measure leaves only its own line out
+            lines += [f"print {name} >> {MEASURES_FILE}" for name in names.values()]
+    lines += [".endc", ".end", ""]
+    return bench.save_deck(lines, folder, DECK_FILE, MEASURES_FILE)
+
+
+# NGSPICE RUNNING
+
+def run_ngspice(deck, pdk_root):
+    deck = Path(deck)
+    program = shutil.which("ngspice")
+    if not program:
+        raise bench.BenchError("ngspice is not on PATH")
+
+    # ngspice reads .spiceinit from its working folder, and the kit's copy loads the PSP model.
+    shutil.copyfile(bench.kit_file(pdk_root, bench.SPICEINIT), deck.parent / ".spiceinit")
+    environment = dict(os.environ, PDK=bench.KIT, PDK_ROOT=str(pdk_root))
+    result = subprocess.run([program, "-b", deck.name], cwd=deck.parent, env=environment,
+                            capture_output=True, text=True)
+
+    log = deck.with_suffix(".log")
+    log.write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise bench.BenchError(f"{deck}: ngspice exited with status {result.returncode}, see {log}")
+    return log
+
+
+# A failed measurement leaves the exit status at 0, so the log is searched for error lines.
+def check_log(deck, log):
+    lines = Path(log).read_text().splitlines()
+    errors = list(dict.fromkeys(line.strip() for line in lines if re.match(r"\s*error\b", line, re.I)))
+    if errors:
+        raise bench.BenchError(f"{deck}: ngspice reported errors, see {log}: " + "; ".join(errors))
+
+
+# MEASURE READING
+
+def read_points(path, log, slews, loads):
+    path = Path(path)
+    points = [[{} for _ in loads] for _ in slews]
+    pattern = rf"({'|'.join(MEASURES)})_(\d+)_(\d+)"
+    for number, match, value in bench.printed_values(path, pattern, "measure", "measures"):
+        measure, row, column = match.group(1), int(match.group(2)), int(match.group(3))
+        if row >= len(slews) or column >= len(loads):
+            raise bench.BenchError(f"{path}:{number}: no grid point {row} {column} in this job")
+        if measure in points[row][column]:
+            raise bench.BenchError(f"{path}:{number}: {measure} of grid point {row} {column} given twice")
+        points[row][column][measure] = value
+
+    log_lines = Path(log).read_text().splitlines() if log and Path(log).is_file() else []
+    for row in range(len(slews)):
+        for column in range(len(loads)):
+            for measure in MEASURES:
+                if measure in points[row][column]:
+                    continue
+                name = measure_name(measure, row, column)
+                said = [line.strip() for line in log_lines if re.search(rf"\b{name}\b", line)]
+                detail = f"; {log}: {' '.join(said)}" if said else ""
+                raise bench.BenchError(f"{path}: no {measure} at {point_text(slews, loads, row, column)}"
+                                       f"{detail}")
+    return points
+
+
+# TABLES
+
+def rail(volts, vdd):
+    if volts <= RAIL_MARGIN * vdd:
+        return 0
+    if volts >= (1 - RAIL_MARGIN) * vdd:
+        return 1
+    return None
+
+
+def tables(points, corner, arc, slews, loads):
+    vdd = corner.vdd
+    output_edge = None
+    delay = [[0.0] * len(loads) for _ in slews]
+    slew = [[0.0] * len(loads) for _ in slews]
+    for row, input_slew in enumerate(slews):
+        for column in range(len(loads)):
+            point = points[row][column]
+            where = point_text(slews, loads, row, column)
+
+            # input
+            expected = START + ramp_time(input_slew) / 2
+            if abs(point["t_in"] - expected) > STEP:
+                raise bench.BenchError(f"{where}: {arc.related} crosses 50 % at {point['t_in'] * 1e12:.3f} ps, "
+                                       f"its ramp puts that at {expected * 1e12:.3f} ps")
+
+            # output edge
+            start, end = rail(point["v_start"], vdd), rail(point["v_end"], vdd)
+            if start is None or end is None or start == end:
+                raise bench.BenchError(f"{where}: {arc.output} goes from {point['v_start']:.4g} V "
+                                       f"to {point['v_end']:.4g} V, not from one rail to the other")
+            edge = "rise" if end == 1 else "fall"
+            if output_edge is None:
+                output_edge = edge
+            elif edge != output_edge:
+                raise bench.BenchError(f"{where}: {arc.output} makes a {edge}, "
+                                       f"the grid's first point a {output_edge}")
+
+            # delay and slew
+            delay[row][column] = point["t_mid"] - point["t_in"]
+            if edge == "rise":
+                slew[row][column] = point["t_high"] - point["t_low"]
+            else:
+                slew[row][column] = point["t_low"] - point["t_high"]
+            if slew[row][column] <= 0:
+                raise bench.BenchError(f"{where}: {arc.output} last crosses 20 % and 80 % in the wrong "
+                                       f"order for a {edge}, so it is not monotonic")
+    return output_edge, delay, slew
+
+
+def write_table(table):
+    path = table.folder / TABLE_FILE
+    partial = path.with_name(path.name + ".partial")
+    try:
+        partial.write_text(json.dumps(table.as_json(), indent=2) + "\n")
+        os.replace(partial, path)
+    finally:
+        partial.unlink(missing_ok=True)
+    return path
+
+
+# JOB
+
+def job_folder(root, cell, corner, arc):
+    return Path(root) / cell / corner / arc.name
+
+
+def characterize(netlist, cell, corner_name, arc, slews, loads, pdk_root, root=ROOT, limits=LIMITS):
+    slews, loads = [float(value) for value in slews], [float(value) for value in loads]
+    corner = read_corner(corner_name, limits)
+    subcircuit = read_netlist(netlist, cell)
+    check_arc(arc, subcircuit)
+    check_grid(slews, loads)
+
+    # A failed rerun must not leave the previous table in place.
+    folder = job_folder(root, subcircuit.name, corner.name, arc)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / TABLE_FILE).unlink(missing_ok=True)
+
+    deck = write_deck(subcircuit, corner, arc, slews, loads, folder, pdk_root)
+    log = run_ngspice(deck, pdk_root)
+    points = read_points(folder / MEASURES_FILE, log, slews, loads)
+    check_log(deck, log)
+
+    output_edge, delay, slew = tables(points, corner, arc, slews, loads)
+    table = Table(subcircuit.name, corner, arc, slews, loads, output_edge, delay, slew, folder)
+    write_table(table)
+    return table
+
+
+# COMMAND LINE
+
+def side_bits(texts):
+    sides = {}
+    for text in texts:
+        match = re.fullmatch(r"(\w+)=([01])", text)
+        if not match:
+            raise bench.BenchError(f"side input '{text}' is not PORT=0 or PORT=1")
+        sides[match.group(1)] = int(match.group(2))
+    return sides
+
+
+def values(text, label):
+    try:
+        return [float(word) for word in text.split(",")]
+    except ValueError:
+        raise bench.BenchError(f"{label} '{text}' is not a comma-separated list of numbers") from None
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Characterise one timing arc of one cell at one corner.")
+    parser.add_argument("netlist", type=Path, help="netlist written by signoff extract")
+    parser.add_argument("cell")
+    parser.add_argument("corner", help="name of a [[corner]] in the limits file")
+    parser.add_argument("--related", required=True, help="input pin that switches")
+    parser.add_argument("--output", required=True, help="output pin that is measured and loaded")
+    parser.add_argument("--edge", required=True, choices=EDGES, help="edge of the related input")
+    parser.add_argument("--side", action="append", default=[], metavar="PORT=BIT", help="held input")
+    parser.add_argument("--other-output", action="append", default=[], metavar="PORT", help="left unloaded")
+    parser.add_argument("--slews", required=True, help=f"{GRID} input slews in s, 20 to 80 %%, comma-separated")
+    parser.add_argument("--loads", required=True, help=f"{GRID} loads in F, comma-separated")
+    parser.add_argument("--root", type=Path, default=ROOT)
+    parser.add_argument("--limits", type=Path, default=LIMITS)
+    options = parser.parse_args(argv)
+
+    pdk_root = os.environ.get("PDK_ROOT")
+    if not pdk_root:
+        print("characterize: PDK_ROOT is not set", file=sys.stderr)
+        return 1
+    try:
+        arc = Arc(options.related, options.output, options.edge, side_bits(options.side),
+                  tuple(options.other_output))
+        table = characterize(options.netlist, options.cell, options.corner, arc,
+                             values(options.slews, "--slews"), values(options.loads, "--loads"),
+                             pdk_root, options.root, options.limits)
+    except bench.BenchError as error:
+        print(f"characterize: {error}", file=sys.stderr)
+        return 1
+    print(f"{table.folder / TABLE_FILE}: {table.output_edge} on {arc.output}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

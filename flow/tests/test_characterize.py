@@ -1,0 +1,223 @@
+import json
+import os
+import re
+import shutil
+import subprocess
+import time
+from pathlib import Path
+
+import pytest
+
+import characterize
+import schematic_bench as bench
+
+REPO = Path(__file__).resolve().parents[2]
+CASES = REPO / "tests" / "cases" / "characterize"
+NETLIST = REPO / "build" / "extracted" / "INV_X1.spice"  # signoff extract writes it from the built GDS
+
+SLEWS = [10e-12 * 2 ** index for index in range(7)]  # s
+LOADS = [1e-15 * 2 ** index for index in range(7)]  # F, each the double of the last
+SMALL_LOADS = [0.1e-15 * (index + 1) for index in range(7)]  # F
+MIDDLE = 3
+TOLERANCE = 0.02
+
+# tt, typed here so that the corner reading is checked too
+TT_SECTION = "mos_tt"
+TT_VDD = 1.2  # V
+TT_TEMPERATURE = 25  # C
+DIRECT_STEP = 0.5e-12  # s
+DIRECT_START = 100e-12  # s
+
+
+# EXTRACTED INV_X1
+# Extraction output is never committed, so the netlist is extracted from the GDS that make built
+
+@pytest.fixture(scope="session", autouse=True)
+def extracted():
+    gds = REPO / "build" / "gds" / "INV_X1.gds"
+    if not gds.exists():
+        pytest.fail(f"{gds} is missing; run make first")
+    result = subprocess.run(["signoff", "extract", "signoff/omnislice.toml", "INV_X1"], cwd=REPO,
+                            capture_output=True, text=True)
+    if result.returncode != 0 or not NETLIST.exists():
+        pytest.fail(f"signoff extract of INV_X1 failed: {result.stdout}{result.stderr}")
+
+
+# INV_X1, A RISE TO Y
+
+@pytest.fixture(scope="module")
+def inverter(tmp_path_factory, pdk_root):
+    root = tmp_path_factory.mktemp("char")
+    started = time.perf_counter()
+    table = characterize.characterize(NETLIST, "INV_X1", "tt", characterize.Arc("A", "Y", "rise"),
+                                      SLEWS, LOADS, pdk_root, root)
+    elapsed = time.perf_counter() - started
+
+    print()
+    for label, values in (("delay", table.delay), ("slew", table.slew)):
+        print(f"INV_X1 tt A rise to Y {label}, ps (rows 10 to 640 ps input slew, columns 1 to 64 fF)")
+        for row in values:
+            print("  " + " ".join(f"{value * 1e12:8.2f}" for value in row))
+    print(f"INV_X1 tt A_rise_Y, 49 points: {elapsed:.2f} s")
+    return table
+
+
+def direct_run(folder, pdk_root, slew, load):
+    ramp_end = DIRECT_START + slew / 0.6
+    stop = ramp_end + 2e-9
+    high, middle, low = 0.8 * TT_VDD, 0.5 * TT_VDD, 0.2 * TT_VDD
+    deck = folder / "direct.sp"
+    deck.write_text("\n".join([
+        "* INV_X1 A rise to Y, one point",
+        f".lib {bench.kit_file(pdk_root, bench.MODEL_LIBRARY)} {TT_SECTION}",
+        f".temp {TT_TEMPERATURE}",
+        f".include {NETLIST}",
+        "XDUT A Y VDD VSS INV_X1",
+        f"VPOWER VDD 0 {TT_VDD}",
+        "VGROUND VSS 0 0",
+        f"VA A 0 PWL(0 0 {DIRECT_START} 0 {ramp_end} {TT_VDD})",
+        f"CY Y 0 {load}",
+        f".tran {DIRECT_STEP} {stop}",
+        f".meas tran delay TRIG v(A) VAL={middle} RISE=1 TARG v(Y) VAL={middle} FALL=1",
+        f".meas tran slew TRIG v(Y) VAL={high} FALL=1 TARG v(Y) VAL={low} FALL=1",
+        ".control",
+        "set num_threads=1",
+        ".endc",
+        ".end",
+        "",
+    ]))
+
+    # Batch mode runs the .tran itself after the control block, so the block holds no run.
+    shutil.copyfile(bench.kit_file(pdk_root, bench.SPICEINIT), folder / ".spiceinit")
+    environment = dict(os.environ, PDK=bench.KIT, PDK_ROOT=str(pdk_root))
+    result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, env=environment,
+                            capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout + result.stderr
+    found = dict(re.findall(r"^(delay|slew)\s*=\s*(\S+)", result.stdout, re.MULTILINE))
+    assert sorted(found) == ["delay", "slew"], result.stdout
+    return float(found["delay"]), float(found["slew"])
+
+
+def test_inverter_matches_direct_run(inverter, tmp_path, pdk_root):
+    delay, slew = direct_run(tmp_path, pdk_root, SLEWS[MIDDLE], LOADS[MIDDLE])
+    table_delay, table_slew = inverter.delay[MIDDLE][MIDDLE], inverter.slew[MIDDLE][MIDDLE]
+    print(f"\nINV_X1 {SLEWS[MIDDLE] * 1e12:g} ps, {LOADS[MIDDLE] * 1e15:g} fF: "
+          f"delay {table_delay * 1e12:.3f} ps, direct {delay * 1e12:.3f} ps; "
+          f"slew {table_slew * 1e12:.3f} ps, direct {slew * 1e12:.3f} ps")
+    assert table_delay == pytest.approx(delay, rel=TOLERANCE)
+    assert table_slew == pytest.approx(slew, rel=TOLERANCE)
+
+
+def test_inverter_output_falls(inverter):
+    assert inverter.output_edge == "fall"
+    assert inverter.corner == characterize.Corner("tt", TT_SECTION, TT_VDD, TT_TEMPERATURE)
+
+
+def test_double_load_is_slower(inverter):
+    for row in range(len(SLEWS)):
+        for column in range(1, len(LOADS)):
+            assert inverter.delay[row][column] > inverter.delay[row][column - 1], (row, column)
+            assert inverter.slew[row][column] > inverter.slew[row][column - 1], (row, column)
+
+
+def test_inverter_table_file(inverter):
+    folder = inverter.folder
+    assert folder.parts[-3:] == ("INV_X1", "tt", "A_rise_Y")
+    written = json.loads((folder / characterize.TABLE_FILE).read_text())
+    assert written["arc"]["output_edge"] == "fall"
+    assert written["delay_s"] == inverter.delay
+    assert written["slew_s"] == inverter.slew
+    assert written["input_slew_s"] == SLEWS and written["load_f"] == LOADS
+    assert not list(folder.glob("*.partial"))
+
+
+# FAILURES THAT MUST BE REPORTED
+
+# The deck's measure of Y's middle at one point asks for a level above VDD, which Y never reaches.
+def test_missing_measure_fails_and_leaves_no_table(tmp_path, pdk_root, monkeypatch):
+    arc = characterize.Arc("A", "Y", "rise")
+    folder = characterize.job_folder(tmp_path, "INV_X1", "tt", arc)
+    folder.mkdir(parents=True)
+    (folder / characterize.TABLE_FILE).write_text("{}\n")
+    write_deck = characterize.write_deck
+
+    def patched(*arguments):
+        deck = write_deck(*arguments)
+        text = deck.read_text()
+        line = "meas tran t_mid_3_3 when v(Y)=0.6 cross=last"
+        assert line in text
+        deck.write_text(text.replace(line, "meas tran t_mid_3_3 when v(Y)=2.4 cross=last"))
+        return deck
+
+    monkeypatch.setattr(characterize, "write_deck", patched)
+    with pytest.raises(bench.BenchError, match=r"no t_mid at grid point slew 3 \(80 ps\), load 3") as caught:
+        characterize.characterize(NETLIST, "INV_X1", "tt", arc, SLEWS, SMALL_LOADS, pdk_root, tmp_path)
+    assert "failed" in str(caught.value)
+    assert not (folder / characterize.TABLE_FILE).exists()
+    assert not list(folder.glob("*.partial"))
+
+
+def test_ngspice_exit_status_fails(tmp_path, pdk_root):
+    deck = tmp_path / "broken.sp"
+    deck.write_text("* broken\n.include nowhere.spice\n.end\n")
+    with pytest.raises(bench.BenchError, match=f"{re.escape(str(deck))}: ngspice exited with status 1"):
+        characterize.run_ngspice(deck, pdk_root)
+
+
+def test_garbled_netlist_names_file_and_line():
+    path = CASES / "garbled.spice"
+    with pytest.raises(bench.BenchError) as caught:
+        characterize.read_netlist(path, "INV_X1")
+    assert f"{path}:9:" in str(caught.value)
+    assert "Cw4" in str(caught.value)
+
+
+def test_missing_netlist_fails(tmp_path):
+    with pytest.raises(bench.BenchError, match="cannot read the extracted netlist"):
+        characterize.read_netlist(tmp_path / "INV_X1.spice", "INV_X1")
+
+
+def test_other_cell_name_fails():
+    with pytest.raises(bench.BenchError, match=rf"{re.escape(str(NETLIST))}: no .subckt INV_X4"):
+        characterize.read_netlist(NETLIST, "INV_X4")
+
+
+@pytest.mark.parametrize("text, message", [
+    ("t_in_0_0 = 1.0e-10\nt_mid_0_0 = soon\n", r"measures.txt:2: unparsed measure line"),
+    ("t_in_0_0 = 1.0e-10\nError: no such vector t_mid_0_0\n", r"measures.txt:2: unparsed measure line"),
+    ("t_in_0_0 = nan\n", r"measures.txt:1: measure is not a number"),
+    ("t_in_0_0 = 1.0e-10\nt_in_0_0 = 1.0e-10\n", r"measures.txt:2: t_in of grid point 0 0 given twice"),
+    ("t_in_7_0 = 1.0e-10\n", r"measures.txt:1: no grid point 7 0"),
+    ("t_in_0_0 = 1.0e-10\n", r"no t_mid at grid point slew 0 \(10 ps\), load 0 \(1 fF\)"),
+], ids=["garbled value", "error line", "nan", "twice", "outside grid", "missing measure"])
+def test_bad_measures_file_fails(tmp_path, text, message):
+    path = tmp_path / characterize.MEASURES_FILE
+    path.write_text(text)
+    with pytest.raises(bench.BenchError, match=message):
+        characterize.read_points(path, None, SLEWS, LOADS)
+
+
+@pytest.mark.parametrize("arc, message", [
+    (characterize.Arc("A", "Y", "up"), "neither rise nor fall"),
+    (characterize.Arc("A", "Y", "rise", {"B": 0}), "B is no port of INV_X1"),
+    (characterize.Arc("VDD", "Y", "rise"), "VDD is a supply"),
+], ids=["edge", "side", "supply"])
+def test_bad_arc_fails(arc, message):
+    with pytest.raises(bench.BenchError, match=message):
+        characterize.check_arc(arc, characterize.read_netlist(NETLIST, "INV_X1"))
+
+
+def test_six_slews_fail():
+    with pytest.raises(bench.BenchError, match="6 input slews given"):
+        characterize.check_grid(SLEWS[:6], LOADS)
+
+
+def test_unknown_corner_fails():
+    with pytest.raises(bench.BenchError, match="0 \\[\\[corner\\]\\] tables named 'ff'"):
+        characterize.read_corner("ff")
+
+
+def test_wrong_kit_fails(tmp_path):
+    with pytest.raises(bench.BenchError, match="kit file not found"):
+        characterize.characterize(NETLIST, "INV_X1", "tt", characterize.Arc("A", "Y", "rise"),
+                                  SLEWS, LOADS, tmp_path / "nokit", tmp_path / "char")

@@ -44,7 +44,7 @@ In a fresh clone on 2026-12-23, with no `.venv`, `HOME` set to an empty folder, 
 | `template/` | the bit-slice template |
 | `cells/` | one CDL per cell and `widths.toml` |
 | `generator/` | `slicegen` sources, CMake and GoogleTest tests |
-| `flow/` | Python: GDS readback, the schematic truth-table bench, their pytest tests, and the cell drawing script |
+| `flow/` | Python: GDS readback, the schematic truth-table bench, the CI charge bench, the characterisation runner for one arc (`flow/characterize.py`, no Liberty yet), their pytest tests, and the cell drawing script |
 | `lef/` | committed LEF written by `slicegen` |
 | `signoff/` | the configuration, the locked limits and the pending list |
 | `doc/` | template notes, placer and router notes, and the design review table |
