@@ -15,8 +15,9 @@ DEB_PACKAGES ?= cmake g++ make pkg-config libtomlplusplus-dev libgtest-dev googl
 DEVICE_CELLS = INV_X1 MUX2_TG_X1 FA_HYB22_X1 FA_MIR28_X1
 CELLS ?= $(DEVICE_CELLS) TAP FILL1 FILL2 FILL4
 GDS = $(CELLS:%=build/gds/%.gds)
+LOGIC_CELLS = INV_X1 MUX2_TG_X1 FA_HYB22_X1 FA_MIR28_X1
 
-.PHONY: all packages venv generator cells readback views widths ctest pytest test signoff clean drawing
+.PHONY: all packages venv generator cells readback extract char lib views widths ctest pytest test signoff clean drawing
 
 all: cells readback
 
@@ -77,9 +78,32 @@ cells: generator
 readback: cells
 	$(PYTHON) flow/readback.py $(GDS)
 
+# CHARACTERISATION
+# the netlists that signoff simulates, then one make job for each arc of each cell and corner
+extract: cells
+	for cell in $(LOGIC_CELLS); do signoff extract signoff/omnislice.toml $$cell || exit 1; done
+
+build/char/jobs.mk: cells/functions.toml flow/char_jobs.py flow/characterize.py signoff/omnislice.limits.toml | venv
+	mkdir -p build/char
+	$(PYTHON) flow/char_jobs.py --python $(PYTHON) $(LOGIC_CELLS) > $@.partial
+	mv $@.partial $@
+
+# prints its wall time, then the shell's and its children's CPU time (user and system)
+char: extract build/char/jobs.mk
+	@start=$$(date +%s); $(MAKE) -f build/char/jobs.mk -j $(JOBS) tables || exit 1; \
+	echo "characterisation: wall $$(( $$(date +%s) - start )) s; CPU, shell then children:"; times
+
+# LIBERTY AND VERILOG
+lib: char
+	$(PYTHON) flow/liberty.py --out build/lib
+	$(PYTHON) flow/verilog.py --out build/verilog
+
 # committed views are refreshed from build/ on purpose, never by the test target
-views: cells
+views: cells lib
 	cp build/lef/*.lef lef/
+	mkdir -p lib verilog
+	cp build/lib/*.lib lib/
+	cp build/verilog/*.v verilog/
 
 # WIDTH SEARCH, OUTSIDE CI
 # from each cell's odd-degree bound up to the first width that places and routes, JOBS widths at once; rewrites cells/widths.toml
@@ -93,10 +117,10 @@ ctest: generator
 pytest: venv
 	$(PYTHON) -m pytest -q flow/tests
 
-signoff: all
+signoff: all lib
 	signoff run signoff/omnislice.toml
 
-test: all ctest pytest
+test: all lib ctest pytest
 	signoff run signoff/omnislice.toml
 
 clean:

@@ -31,12 +31,12 @@ The plan was read by three reviewers before any cell was drawn, and a scratch pr
      - CI capacitance measured at the lightest load is far below the figure at rated load, so a datasheet value would fail the arcs check.
      - high
      - CI, the MUX data inputs and the XOR pass inputs are stated as signoff measures them, max_capacitance bounds S, and the datasheet gives CI against the S load.
-     - the second simulation of CI charge at 1 fF and 6 fF on S is in ``doc/fa_hyb22.md`` (schematic level, tt); the arcs check waits under ``todo:cell:FA_HYB22_X1`` and ``todo:view:liberty``
+     - signoff arcs (capacitance within a factor of 1.35) on FA_HYB22_X1 and MUX2_TG_X1 at tt and ss in every run; ``flow/tests/test_pin_measures.py`` compares the extracted CI with the schematic-level figure of ``doc/fa_hyb22.md`` plus its wiring (12.69 against 12.35 fF); the datasheet's CI against the S load waits under ``todo:view:datasheets``
    * - 5
      - Layout faults cannot be planted through the CDL, because the layout is drawn from the same CDL, and a copied CMake folder keeps its old source path.
      - high
      - Faults patch the generator or the CDL as the plan lists; each fault build configures a new build folder inside the copy.
-     - ``solver_drop_spacing`` and ``solver_drop_spacing_readback`` in every signoff run; the others wait under ``todo:fault:*``
+     - ``solver_drop_spacing``, ``solver_drop_spacing_readback``, ``hyb_cut_carry_node`` and ``mux_swap_s_d0`` in every signoff run
    * - 6
      - The first budget overran 60 minutes of CI on two cores.
      - high

@@ -1,4 +1,6 @@
 import os
+import shutil
+import subprocess
 import sys
 from pathlib import Path
 
@@ -17,3 +19,15 @@ def pdk_root():
     if not (Path(root) / "ihp-sg13g2").is_dir():
         pytest.fail(f"{root}: no ihp-sg13g2 kit here")
     return root
+
+
+# A second simulation written in a test: the deck in folder, run in batch mode with the kit's
+# .spiceinit, must exit cleanly; its standard output is returned
+def run_direct(folder, deck_name, pdk_root):
+    import schematic_bench as bench
+
+    shutil.copyfile(bench.kit_file(pdk_root, bench.SPICEINIT), Path(folder) / ".spiceinit")
+    environment = dict(os.environ, PDK=bench.KIT, PDK_ROOT=str(pdk_root))
+    result = subprocess.run(["ngspice", "-b", deck_name], cwd=folder, env=environment, capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout + result.stderr
+    return result.stdout

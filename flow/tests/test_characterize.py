@@ -7,6 +7,7 @@ import time
 from pathlib import Path
 
 import pytest
+from conftest import run_direct
 
 import characterize
 import schematic_bench as bench
@@ -88,13 +89,9 @@ def direct_run(folder, pdk_root, slew, load):
     ]))
 
     # Batch mode runs the .tran itself after the control block, so the block holds no run.
-    shutil.copyfile(bench.kit_file(pdk_root, bench.SPICEINIT), folder / ".spiceinit")
-    environment = dict(os.environ, PDK=bench.KIT, PDK_ROOT=str(pdk_root))
-    result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, env=environment,
-                            capture_output=True, text=True)
-    assert result.returncode == 0, result.stdout + result.stderr
-    found = dict(re.findall(r"^(delay|slew)\s*=\s*(\S+)", result.stdout, re.MULTILINE))
-    assert sorted(found) == ["delay", "slew"], result.stdout
+    output = run_direct(folder, deck.name, pdk_root)
+    found = dict(re.findall(r"^(delay|slew)\s*=\s*(\S+)", output, re.MULTILINE))
+    assert sorted(found) == ["delay", "slew"], output
     return float(found["delay"]), float(found["slew"])
 
 

@@ -1,0 +1,361 @@
+import json
+import math
+import os
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+from conftest import run_direct
+
+import characterize
+import schematic_bench as bench
+
+REPO = Path(__file__).resolve().parents[2]
+CASES = REPO / "tests" / "cases" / "characterize"
+EXTRACTED = REPO / "build" / "extracted"  # signoff extract writes it from the built GDS
+CELLS = ("INV_X1", "FA_HYB22_X1")
+FA_DOC = REPO / "doc" / "fa_hyb22.md"
+MOS_PARAMETERS = "libs.tech/ngspice/models/sg13g2_moslv_parm.lib"
+
+SLEW = 40e-12  # s
+LIGHTEST_LOAD = 1e-15  # F
+TT_VDD = 1.2  # V
+EPSILON_0 = 8.8541878e-12  # F/m
+
+CAPACITANCE_TOLERANCE = 0.35  # of the hand figure
+ENERGY_FACTOR = 1.5  # either way, so that a doubled figure fails
+LEAKAGE_TOLERANCE = 0.02
+
+# The schematic figure has no wiring and the extracted S, CIN and X nodes add their own. Coupling
+# to a net that moves against CI (CIN, S with A = B) counts up to twice, and CI's couplings to
+# those nets come to about 1.1 fF, so 15 % of the expected 12 fF covers them and still fails a
+# lost wiring share or a doubled figure.
+CI_TOLERANCE = 0.15
+
+
+# EXTRACTED CELLS
+# Extraction output is never committed, so the netlists are extracted from the GDS that make built
+
+def netlist(cell):
+    return EXTRACTED / f"{cell}.spice"
+
+
+@pytest.fixture(scope="session", autouse=True)
+def extracted():
+    for cell in CELLS:
+        gds = REPO / "build" / "gds" / f"{cell}.gds"
+        if not gds.exists():
+            pytest.fail(f"{gds} is missing; run make first")
+        result = subprocess.run(["signoff", "extract", "signoff/omnislice.toml", cell], cwd=REPO,
+                                capture_output=True, text=True)
+        if result.returncode != 0 or not netlist(cell).exists():
+            pytest.fail(f"signoff extract of {cell} failed: {result.stdout}{result.stderr}")
+
+
+def wiring_on(path, net):
+    total = 0.0
+    for line in Path(path).read_text().splitlines():
+        words = line.split()
+        if words and words[0].upper().startswith("CW") and net in words[1:3]:
+            total += float(words[3])
+    return total
+
+
+def devices(path):
+    found = []
+    for line in Path(path).read_text().splitlines():
+        words = line.split()
+        if words and words[0].startswith("X") and len(words) > 5 and words[5].startswith("sg13_lv_"):
+            values = dict(word.split("=") for word in words[6:])
+            found.append((words[5], {key: characterize.NUMBER.match(value).group(0) for key, value in values.items()}))
+    return found
+
+
+def si(text):
+    scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
+    text = text.lower()
+    return float(text[:-1]) * scale[text[-1]] if text[-1] in scale else float(text)
+
+
+def kit_parameter(pdk_root, device, name):
+    text = bench.kit_file(pdk_root, MOS_PARAMETERS).read_text()
+    match = re.search(rf"\b{name}\s*=\s*'([-+.\deE]+)\*sg13g2_lv_{device}_{name}'", text)
+    assert match, f"{name} of sg13g2_lv_{device} not found in {MOS_PARAMETERS}"
+    return float(match.group(1))
+
+
+# The kit shortens the overlap of a drawn device (pre_layout = 1) for extracted ones.
+def overlap_length(pdk_root, device, pre_layout):
+    text = bench.kit_file(pdk_root, MOS_PARAMETERS).read_text()
+    start = re.search(rf"toxo\s*=\s*'[^']*sg13g2_lv_{device}_toxo'", text).start()
+    match = re.compile(r"\blov\s*=\s*'([-+.\deE]+)\s*-\(\(1-pre_layout\)\*([-+.\deE]+)\s*\)\s*'").search(text, start)
+    assert match, f"lov of sg13g2_lv_{device} not found in {MOS_PARAMETERS}"
+    return float(match.group(1)) - (1 - pre_layout) * float(match.group(2))
+
+
+# oxide capacitance per area, F/m2
+def oxide(pdk_root, device):
+    return 3.9 * EPSILON_0 / kit_parameter(pdk_root, device, "toxo")
+
+
+# ARCS
+
+def test_inverter_arcs():
+    arcs = characterize.arcs_of("INV_X1")
+    assert [(arc.related, arc.output, arc.edge, arc.sides, arc.other_outputs) for arc in arcs] == [
+        ("A", "Y", "rise", {}, ()), ("A", "Y", "fall", {}, ())]
+
+
+def test_mux_arcs():
+    arcs = characterize.arcs_of("MUX2_TG_X1")
+    select = [arc.sides for arc in arcs if arc.related == "S" and arc.edge == "rise"]
+    assert select == [{"D0": 0, "D1": 1}, {"D0": 1, "D1": 0}]
+    data = [arc.sides for arc in arcs if arc.related == "D0" and arc.edge == "fall"]
+    assert data == [{"D1": 0, "S": 0}, {"D1": 1, "S": 0}]
+    assert len(arcs) == 12
+
+
+def test_adder_arcs():
+    arcs = characterize.arcs_of("FA_HYB22_X1")
+    sum_sides = [arc.sides for arc in arcs if (arc.related, arc.output, arc.edge) == ("A", "S", "rise")]
+    assert sum_sides == [{"B": 0, "CI": 0}, {"B": 0, "CI": 1}, {"B": 1, "CI": 0}, {"B": 1, "CI": 1}]
+    carry_sides = [arc.sides for arc in arcs if (arc.related, arc.output, arc.edge) == ("A", "CO", "fall")]
+    assert carry_sides == [{"B": 0, "CI": 1}, {"B": 1, "CI": 0}]
+    assert {arc.other_outputs for arc in arcs if arc.output == "S"} == {("CO",)}
+    assert len(arcs) == 36
+
+
+@pytest.mark.parametrize("text, bits, value", [
+    ("A|B&C", {"A": 1, "B": 0, "C": 0}, 1),
+    ("(A|B)&C", {"A": 1, "B": 0, "C": 0}, 0),
+    ("!A^B", {"A": 0, "B": 1}, 0),
+    ("A&B^C", {"A": 1, "B": 1, "C": 1}, 0),
+    ("!(A&B)", {"A": 1, "B": 1}, 0),
+], ids=["or below and", "parentheses", "not binds first", "xor above and", "not of group"])
+def test_function_precedence(text, bits, value):
+    assert characterize.Function(text, characterize.FunctionParser(text).parse()).value(bits) == value
+
+
+@pytest.mark.parametrize("function", ["A&|B", "(A&B", "A&B)", "A+B", ""],
+                         ids=["two operators", "open", "close", "plus", "empty"])
+def test_garbled_function_names_file_and_cell(tmp_path, function):
+    path = tmp_path / "functions.toml"
+    path.write_text(f'[INV_X1]\nY = "!A"\n\n[BAD_X1]\nY = "{function}"\n')
+    assert len(characterize.arcs_of("INV_X1", path)) == 2
+    with pytest.raises(bench.BenchError, match=rf"{re.escape(str(path))}: \[BAD_X1\] Y ="):
+        characterize.arcs_of("BAD_X1", path)
+
+
+# INV_X1, ALL PIN MEASURES
+
+@pytest.fixture(scope="module")
+def inverter(tmp_path_factory, pdk_root):
+    root = tmp_path_factory.mktemp("char")
+    pins = characterize.measure_cell(netlist("INV_X1"), "INV_X1", "tt", characterize.FUNCTIONS, SLEW,
+                                     LIGHTEST_LOAD, root, pdk_root)
+    print(f"\nINV_X1 tt: {json.dumps(pins)}")
+    return root, pins
+
+
+def test_pins_file(inverter):
+    root, pins = inverter
+    path = root / "INV_X1" / "tt" / characterize.PINS_FILE
+    written = json.loads(path.read_text())
+    assert written == pins
+    assert sorted(written) == ["capacitance_f", "cell", "corner", "energy_j", "energy_load_f", "energy_slew_s",
+                               "leakage_w"]
+    assert written["corner"] == {"name": "tt", "section": "mos_tt", "vdd": TT_VDD, "temperature": 25}
+    assert list(written["capacitance_f"]) == ["A"]
+    assert [state["when"] for state in written["leakage_w"]] == ["!A", "A"]
+    assert sorted(written["energy_j"]["A"]["Y"]) == ["fall", "rise"]
+    assert written["energy_slew_s"] == SLEW and written["energy_load_f"] == LIGHTEST_LOAD
+    assert not list(path.parent.glob("*.partial"))
+
+
+# gate area times the oxide capacitance, and the wiring on A
+def test_inverter_capacitance_against_hand_figure(inverter, pdk_root):
+    _, pins = inverter
+    gates = 0.0
+    for model, values in devices(netlist("INV_X1")):
+        device = "nmos" if model.endswith("nmos") else "pmos"
+        gates += si(values["w"]) * si(values["l"]) * oxide(pdk_root, device)
+    wiring = wiring_on(netlist("INV_X1"), "A")
+    hand = gates + wiring
+    measured = pins["capacitance_f"]["A"]
+    print(f"\nINV_X1 A: {measured * 1e15:.3f} fF measured, hand {hand * 1e15:.3f} fF "
+          f"(gates {gates * 1e15:.3f}, wiring {wiring * 1e15:.3f})")
+    assert measured == pytest.approx(hand, rel=CAPACITANCE_TOLERANCE)
+
+
+def direct_leakage(folder, pdk_root):
+    deck = folder / "leakage.sp"
+    deck.write_text("\n".join([
+        "* INV_X1 leakage, both input levels",
+        f".lib {bench.kit_file(pdk_root, bench.MODEL_LIBRARY)} mos_tt",
+        ".temp 25",
+        f".include {netlist('INV_X1')}",
+        "XLOW LOWIN LOWOUT LOWVDD 0 INV_X1",
+        "XHIGH HIGHIN HIGHOUT HIGHVDD 0 INV_X1",
+        f"VLOWVDD LOWVDD 0 {TT_VDD}",
+        f"VHIGHVDD HIGHVDD 0 {TT_VDD}",
+        "VLOWIN LOWIN 0 0",
+        f"VHIGHIN HIGHIN 0 {TT_VDD}",
+        ".control",
+        "set num_threads=1",
+        "op",
+        "print -i(VLOWVDD)",
+        "print -i(VHIGHVDD)",
+        ".endc",
+        ".end",
+        "",
+    ]))
+    output = run_direct(folder, deck.name, pdk_root)
+    found = dict(re.findall(r"^-i\((vlowvdd|vhighvdd)\)\s*=\s*(\S+)", output, re.MULTILINE | re.I))
+    assert len(found) == 2, output
+    return {"!A": TT_VDD * float(found["vlowvdd"]), "A": TT_VDD * float(found["vhighvdd"])}
+
+
+def test_inverter_leakage_against_direct_run(inverter, tmp_path, pdk_root):
+    _, pins = inverter
+    direct = direct_leakage(tmp_path, pdk_root)
+    for state in pins["leakage_w"]:
+        print(f"\nINV_X1 leakage {state['when']}: {state['value'] * 1e12:.3f} pW, "
+              f"direct {direct[state['when']] * 1e12:.3f} pW")
+        assert state["value"] > 0
+        assert state["value"] == pytest.approx(direct[state["when"]], rel=LEAKAGE_TOLERANCE)
+
+
+# The supply charges Y's own capacitance once a cycle: its wiring, the drain junctions at zero
+# bias and the gate-drain overlap. Short-circuit current comes on top.
+def test_inverter_energy_against_switched_capacitance(inverter, pdk_root):
+    _, pins = inverter
+    device_capacitance = 0.0
+    for model, values in devices(netlist("INV_X1")):
+        device = "nmos" if model.endswith("nmos") else "pmos"
+        bottom = kit_parameter(pdk_root, device, "cjorbot")  # F/m2
+        wall = kit_parameter(pdk_root, device, "cjorsti")  # F/m
+        overlap_oxide = 3.9 * EPSILON_0 / kit_parameter(pdk_root, device, "toxovo")
+        overlap = overlap_length(pdk_root, device, float(values["pre_layout"]))
+        device_capacitance += si(values["ad"]) * bottom + si(values["pd"]) * wall
+        device_capacitance += overlap * si(values["w"]) * overlap_oxide
+    wiring = wiring_on(netlist("INV_X1"), "Y")
+    hand = (device_capacitance + wiring) * TT_VDD ** 2
+    energy = pins["energy_j"]["A"]["Y"]
+    measured = energy["rise"] + energy["fall"]
+    print(f"\nINV_X1 A to Y energy: rise {energy['rise'] * 1e15:.3f} fJ, fall {energy['fall'] * 1e15:.3f} fJ, "
+          f"sum {measured * 1e15:.3f} fJ; hand {hand * 1e15:.3f} fJ (devices {device_capacitance * 1e15:.3f} fF, "
+          f"wiring {wiring * 1e15:.3f} fF)")
+    assert hand / ENERGY_FACTOR < measured < hand * ENERGY_FACTOR
+
+
+# FA_HYB22_X1, CI AGAINST THE SCHEMATIC CHARGE TABLE
+
+def schematic_ci_largest():
+    lines = FA_DOC.read_text().splitlines()
+    start = next(number for number, line in enumerate(lines) if "S 1 fF, rise (fF)" in line)
+    figures = []
+    for line in lines[start + 2:]:
+        cells = [cell.strip() for cell in line.strip().strip("|").split("|")]
+        if len(cells) != 6:
+            break
+        figures += [float(cells[2]) * 1e-15, float(cells[3]) * 1e-15]
+    assert len(figures) == 8, f"{FA_DOC}: the CI charge table has {len(figures) // 2} rows"
+    return max(figures)
+
+
+def test_adder_ci_against_schematic_table(tmp_path, pdk_root):
+    subcircuit = characterize.read_netlist(netlist("FA_HYB22_X1"), "FA_HYB22_X1")
+    functions = characterize.read_functions(characterize.FUNCTIONS, "FA_HYB22_X1")
+    corner = characterize.read_corner("tt")
+    capacitance, figures = characterize.measure_capacitance(subcircuit, functions, corner, SLEW, LIGHTEST_LOAD,
+                                                           tmp_path, pdk_root)
+
+    schematic = schematic_ci_largest()
+    wiring = wiring_on(netlist("FA_HYB22_X1"), "CI")
+    expected = schematic + wiring
+    (state, edge), measured = characterize.largest(figures["CI"])
+    print(f"\nFA_HYB22_X1 CI, S at 1 fF: {measured * 1e15:.3f} fF at A={state['A']} B={state['B']} {edge}; "
+          f"schematic {schematic * 1e15:.3f} fF plus wiring {wiring * 1e15:.3f} fF")
+    for (sides, input_edge), farads in figures["CI"]:
+        print(f"  A={sides['A']} B={sides['B']} {input_edge}: {farads * 1e15:.3f} fF")
+    assert capacitance["CI"] == measured
+    assert state["A"] == state["B"] and edge == "rise"
+    assert measured == pytest.approx(expected, rel=CI_TOLERANCE)
+
+
+# PICK OF THE LARGEST
+
+@pytest.mark.parametrize("entries", [
+    [("A=0", 1.0e-15), ("A=1", 3.0e-15)],
+    [("A=1", 3.0e-15), ("A=0", 1.0e-15)],
+], ids=["ascending", "descending"])
+def test_largest_over_side_states(entries):
+    assert characterize.largest(entries) == ("A=1", 3.0e-15)
+
+
+def test_largest_of_nothing_fails():
+    with pytest.raises(bench.BenchError, match="no side state"):
+        characterize.largest([])
+
+
+# FAILURES THAT MUST BE REPORTED
+
+# The charge measure of the falling edge integrates the current of a source that is not there.
+def test_missing_measure_fails_and_leaves_no_pins(tmp_path, pdk_root, monkeypatch):
+    folder = tmp_path / "INV_X1" / "tt"
+    folder.mkdir(parents=True)
+    (folder / characterize.PINS_FILE).write_text("{}\n")
+    transient_control = characterize.transient_control
+
+    def patched(names, measures, results):
+        measures = [re.sub(r"i\(\w+\)", "i(VNOWHERE)", line) if " q_0_fall " in line else line for line in measures]
+        return transient_control(names, measures, results)
+
+    monkeypatch.setattr(characterize, "transient_control", patched)
+    with pytest.raises(bench.BenchError, match=r"capacitance.txt: no q_0_fall"):
+        characterize.measure_cell(netlist("INV_X1"), "INV_X1", "tt", characterize.FUNCTIONS, SLEW,
+                                  LIGHTEST_LOAD, tmp_path, pdk_root)
+    assert not (folder / characterize.PINS_FILE).exists()
+    assert not list(folder.glob("*.partial"))
+
+
+def test_garbled_netlist_fails(tmp_path, pdk_root):
+    path = CASES / "garbled.spice"
+    with pytest.raises(bench.BenchError, match=rf"{re.escape(str(path))}:9:"):
+        characterize.measure_cell(path, "INV_X1", "tt", characterize.FUNCTIONS, SLEW, LIGHTEST_LOAD,
+                                  tmp_path, pdk_root)
+
+
+@pytest.mark.parametrize("text, message", [
+    ("q_0_rise = -3.4e-15\nq_0_fall = soon\n", r"energy.txt:2: unparsed measure line"),
+    ("q_0_rise = -3.4e-15\nError: no such vector q_0_fall\n", r"energy.txt:2: unparsed measure line"),
+    ("q_0_rise = nan\n", r"energy.txt:1: measure is not a number"),
+    ("q_0_rise = -3.4e-15\nq_0_rise = -3.4e-15\n", r"energy.txt:2: q_0_rise given twice"),
+    ("q_9_rise = -3.4e-15\n", r"energy.txt:1: q_9_rise is no measure of this deck"),
+    ("q_0_rise = -3.4e-15\n", r"energy.txt: no q_0_fall"),
+], ids=["garbled value", "error line", "nan", "twice", "unknown", "missing"])
+def test_bad_measures_file_fails(tmp_path, text, message):
+    path = tmp_path / "energy.txt"
+    path.write_text(text)
+    with pytest.raises(bench.BenchError, match=message):
+        characterize.read_measures(path, None, ["q_0_rise", "q_0_fall"])
+
+
+
+# COMMAND LINE
+
+def test_command_line_measure(tmp_path, pdk_root, capsys):
+    status = characterize.main([str(netlist("INV_X1")), "INV_X1", "tt", "--measure", "--slew", str(SLEW),
+                                "--lightest-load", str(LIGHTEST_LOAD), "--root", str(tmp_path)])
+    path = tmp_path / "INV_X1" / "tt" / characterize.PINS_FILE
+    assert status == 0
+    assert capsys.readouterr().out.strip() == str(path)
+    assert json.loads(path.read_text())["cell"] == "INV_X1"
+
+
+def test_command_line_measure_needs_slew_and_load(tmp_path, capsys):
+    with pytest.raises(SystemExit):
+        characterize.main([str(netlist("INV_X1")), "INV_X1", "tt", "--measure", "--root", str(tmp_path)])
+    assert "--slew --lightest-load required with --measure" in capsys.readouterr().err
