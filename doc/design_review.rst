@@ -41,7 +41,7 @@ The plan was read by three reviewers before any cell was drawn, and a scratch pr
      - The first budget overran 60 minutes of CI on two cores.
      - high
      - Work budgeted in core-minutes, one characterisation job per arc, short mismatch benches, long runs outside CI.
-     - ``.ci/run`` prints the wall and CPU time of each step; ``taskset -c 0,1 bash .ci/run`` in a clean clone took 347 s on 2026-12-23 with eight cells, three faults and no characterisation
+     - ``.ci/run`` prints the wall and CPU time of each step; ``taskset -c 0,1 bash .ci/run`` in a clean clone took 944 s on 2026-12-23 with eight cells, their characterisation at two corners (630 s, 20.5 CPU minutes against the budget's 20, pending under ``todo:budget:characterisation``) and four faults
    * - 7
      - Proving the least width of an adder row inside the build would run out of rlimit and stop it.
      - high

@@ -15,7 +15,7 @@ make test
 
 The first call checks the Debian packages that the build needs with `dpkg-query` and installs the missing ones with `apt-get` when it runs as root (otherwise it stops with one message that names them and the `apt-get install` line). It then creates `.venv` from `requirements.txt` with `/usr/bin/python3.11`, which takes the z3 headers and libz3 from the z3-solver wheel. The environment is made again only when `requirements.txt` is newer than it. `make` stops at once when `PDK_ROOT` is unset or holds no `ihp-sg13g2`, and `make test` stops at once when `signoff` is not on `PATH`.
 
-In a fresh clone on 2026-12-23, with no `.venv`, `HOME` set to an empty folder, every Debian package already installed and `.ci/run` held to two cores with `taskset -c 0,1`, the Python environment took 27 s of wall time and `make test` took 319 s (the generator build, eight cells and their readback, ctest, pytest and `signoff run`, of which the three planted faults take about 160 s). The whole `.ci/run` took 347 s. Generating FA_MIR28_X1 took 32 s of that, most of it in the router, and FA_HYB22_X1 took 12 s.
+In a fresh clone on 2026-12-23, with no `.venv`, `HOME` set to an empty folder, every Debian package already installed and `.ci/run` held to two cores with `taskset -c 0,1`, the Python environment took 18 s of wall time and `make test` took 925 s: the generator build, eight cells and their readback, 630 s of characterisation (20.5 CPU minutes), ctest, pytest and `signoff run`, whose four planted faults took 143 s. The whole `.ci/run` took 944 s. Generating FA_MIR28_X1 took 24 s of that, most of it in the router, and FA_HYB22_X1 took 11 s.
 
 | command | what it does |
 |---|---|

@@ -40,7 +40,7 @@ These figures come from `pytest flow/tests/test_characterize.py flow/tests/test_
 
 ## Results
 
-The run of `make char` on 2026-12-23 took 2 min 31 s on eight cores and 18.4 core-minutes for 180 jobs. signoff's logic, liberty, arcs and rebuilt checks then passed for every cell at both corners.
+The run of `make char` on 2026-12-23 took 2 min 31 s on eight cores and 18.4 core-minutes for 180 jobs; in the two-core CI run it took 630 s and 20.5 CPU minutes. signoff's logic, liberty, arcs and rebuilt checks then passed for every cell at both corners.
 
 | cell | slowest centre delay, tt (ss) | pin capacitance, tt |
 |---|---|---|
