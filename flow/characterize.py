@@ -3,8 +3,6 @@ import json
 import math
 import os
 import re
-import shutil
-import subprocess
 import sys
 import tomllib
 from dataclasses import dataclass, field
@@ -310,35 +308,6 @@ def write_deck(subcircuit, corner, arc, slews, loads, folder, pdk_root):
     return bench.save_deck(lines, folder, DECK_FILE, MEASURES_FILE)
 
 
-# NGSPICE RUNNING
-
-def run_ngspice(deck, pdk_root):
-    deck = Path(deck)
-    program = shutil.which("ngspice")
-    if not program:
-        raise bench.BenchError("ngspice is not on PATH")
-
-    # ngspice reads .spiceinit from its working folder, and the kit's copy loads the PSP model.
-    shutil.copyfile(bench.kit_file(pdk_root, bench.SPICEINIT), deck.parent / ".spiceinit")
-    environment = dict(os.environ, PDK=bench.KIT, PDK_ROOT=str(pdk_root))
-    result = subprocess.run([program, "-b", deck.name], cwd=deck.parent, env=environment,
-                            capture_output=True, text=True)
-
-    log = deck.with_suffix(".log")
-    log.write_text(result.stdout + result.stderr)
-    if result.returncode != 0:
-        raise bench.BenchError(f"{deck}: ngspice exited with status {result.returncode}, see {log}")
-    return log
-
-
-# A failed measurement leaves the exit status at 0, so the log is searched for error lines.
-def check_log(deck, log):
-    lines = Path(log).read_text().splitlines()
-    errors = list(dict.fromkeys(line.strip() for line in lines if re.match(r"\s*error\b", line, re.I)))
-    if errors:
-        raise bench.BenchError(f"{deck}: ngspice reported errors, see {log}: " + "; ".join(errors))
-
-
 # MEASURE READING
 
 def read_points(path, log, slews, loads):
@@ -418,14 +387,7 @@ def tables(points, corner, arc, slews, loads):
 
 
 def write_json(path, data):
-    path = Path(path)
-    partial = path.with_name(path.name + ".partial")
-    try:
-        partial.write_text(json.dumps(data, indent=2) + "\n")
-        os.replace(partial, path)
-    finally:
-        partial.unlink(missing_ok=True)
-    return path
+    return bench.write_whole(path, json.dumps(data, indent=2) + "\n")
 
 
 def write_table(table):
@@ -451,9 +413,9 @@ def characterize(netlist, cell, corner_name, arc, slews, loads, pdk_root, root=R
     (folder / TABLE_FILE).unlink(missing_ok=True)
 
     deck = write_deck(subcircuit, corner, arc, slews, loads, folder, pdk_root)
-    log = run_ngspice(deck, pdk_root)
+    log = bench.run_deck(deck, pdk_root)
     points = read_points(folder / MEASURES_FILE, log, slews, loads)
-    check_log(deck, log)
+    bench.check_log(deck, log)
 
     output_edge, delay, slew = tables(points, corner, arc, slews, loads)
     table = Table(subcircuit.name, corner, arc, slews, loads, output_edge, delay, slew, folder)
@@ -731,9 +693,9 @@ def read_measures(path, log, names):
 def simulate_measures(folder, kind, lines, names, pdk_root):
     results = f"{kind}.txt"
     deck = bench.save_deck(lines, folder, f"{kind}.sp", results)
-    log = run_ngspice(deck, pdk_root)
+    log = bench.run_deck(deck, pdk_root)
     found = read_measures(folder / results, log, names)
-    check_log(deck, log)
+    bench.check_log(deck, log)
     return found
 
 

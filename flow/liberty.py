@@ -1,7 +1,6 @@
 import argparse
 import json
 import math
-import os
 import re
 import sys
 import tomllib
@@ -102,17 +101,12 @@ def read_toml(path, what):
 
 def read_functions(path=FUNCTIONS):
     functions = {}
-    for cell, outputs in read_toml(path, "the cell functions").items():
-        if not isinstance(outputs, dict) or not outputs:
-            raise LibraryError(f"{path}: [{cell}] lists no output functions")
-        functions[cell] = {}
-        for output, text in outputs.items():
-            if not isinstance(text, str):
-                raise LibraryError(f"{path}: [{cell}] {output} is not a string")
-            try:
-                functions[cell][output] = (text, parse_function(text))
-            except LibraryError as error:
-                raise LibraryError(f"{path}: [{cell}] {output}: {error}") from None
+    for cell in read_toml(path, "the cell functions"):
+        try:
+            found = characterize.read_functions(path, cell)
+        except bench.BenchError as error:
+            raise LibraryError(str(error)) from None
+        functions[cell] = {output: (function.text, function.tree) for output, function in found.outputs.items()}
     return functions
 
 
@@ -655,15 +649,7 @@ def library_text(name, corner, results):
 
 
 def write_file(path, text):
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    partial = path.with_name(path.name + ".partial")
-    try:
-        partial.write_text(text)
-        os.replace(partial, path)
-    finally:
-        partial.unlink(missing_ok=True)
-    return path
+    return bench.write_whole(path, text)
 
 
 def build(corner_name, path, cell_names, root=ROOT, limits=LIMITS, functions=FUNCTIONS, cells=CELLS,

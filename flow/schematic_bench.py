@@ -20,7 +20,6 @@ HOLD = 2e-9  # s per input code
 EDGE = 20e-12  # s, input rise and fall
 STEP = 20e-12  # s, largest time step
 LOAD = 1e-15  # F on every output
-TIMEOUT = 300  # s per ngspice run
 
 SUPPLIES = {"VDD": VDD, "VSS": 0.0}
 LEVELS_FILE = "levels.txt"
@@ -289,7 +288,22 @@ def save_deck(lines, folder, name, results):
 
 # NGSPICE RUNNING
 
-def run_ngspice(deck, pdk_root):
+# the whole file or nothing: a failed write leaves no part of it behind
+def write_whole(path, text):
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    partial = path.with_name(path.name + ".partial")
+    try:
+        partial.write_text(text)
+        os.replace(partial, path)
+    finally:
+        partial.unlink(missing_ok=True)
+    return path
+
+
+# runs the deck and keeps its log; a measure that failed is left to check_log, so that the
+# caller can first name the missing point
+def run_deck(deck, pdk_root):
     deck = Path(deck)
     program = shutil.which("ngspice")
     if not program:
@@ -298,21 +312,27 @@ def run_ngspice(deck, pdk_root):
     # ngspice reads .spiceinit from its working folder, and the kit's copy loads the PSP model.
     shutil.copyfile(kit_file(pdk_root, SPICEINIT), deck.parent / ".spiceinit")
     environment = dict(os.environ, PDK=KIT, PDK_ROOT=str(pdk_root))
-    try:
-        result = subprocess.run([program, "-b", deck.name], cwd=deck.parent, env=environment,
-                                capture_output=True, text=True, timeout=TIMEOUT)
-    except subprocess.TimeoutExpired:
-        raise BenchError(f"{deck}: ngspice did not finish within {TIMEOUT} s") from None
+    result = subprocess.run([program, "-b", deck.name], cwd=deck.parent, env=environment,
+                            capture_output=True, text=True)
 
     log = deck.with_suffix(".log")
     log.write_text(result.stdout + result.stderr)
     if result.returncode != 0:
         raise BenchError(f"{deck}: ngspice exited with status {result.returncode}, see {log}")
+    return log
 
-    # A failed measurement leaves the exit status at 0, so its error lines are looked for.
-    errors = [line.strip() for line in log.read_text().splitlines() if re.match(r"\s*error\b", line, re.I)]
+
+# A failed measurement leaves the exit status at 0, so its error lines are looked for.
+def check_log(deck, log):
+    lines = Path(log).read_text().splitlines()
+    errors = list(dict.fromkeys(line.strip() for line in lines if re.match(r"\s*error\b", line, re.I)))
     if errors:
         raise BenchError(f"{deck}: ngspice reported errors, see {log}: " + "; ".join(errors))
+
+
+def run_ngspice(deck, pdk_root):
+    log = run_deck(deck, pdk_root)
+    check_log(deck, log)
     return log
 
 

@@ -1,7 +1,5 @@
 import json
-import os
 import re
-import shutil
 import subprocess
 import time
 from pathlib import Path
@@ -158,7 +156,7 @@ def test_ngspice_exit_status_fails(tmp_path, pdk_root):
     deck = tmp_path / "broken.sp"
     deck.write_text("* broken\n.include nowhere.spice\n.end\n")
     with pytest.raises(bench.BenchError, match=f"{re.escape(str(deck))}: ngspice exited with status 1"):
-        characterize.run_ngspice(deck, pdk_root)
+        bench.run_deck(deck, pdk_root)
 
 
 def test_garbled_netlist_names_file_and_line():

@@ -1,8 +1,5 @@
 import json
-import math
-import os
 import re
-import shutil
 import subprocess
 from pathlib import Path
 

@@ -1,8 +1,7 @@
-#include <iostream>
-#include <cstdlib>
 #include "cells.hpp"
 
 #include <chrono>
+#include <iostream>
 #include <regex>
 
 #include "error.hpp"
@@ -170,14 +169,7 @@ CellLayout build_devices(const Subckt& circuit, int sites, const SliceTemplate& 
             fail(last_failure + " (no further placement after " + std::to_string(failed.size()) + ": " + error.what() + ")");
         }
         auto placed = std::chrono::steady_clock::now();
-        if (limits.trace) {
-            for (std::size_t j = 0; j < placement.gate_x.size(); ++j) {
-                const Slot& n = placement.nmos[j];
-                const Slot& p = placement.pmos[j];
-                std::cerr << "  column " << j << " x " << placement.gate_x[j] << "  p " << (p.device ? p.left + " [" + p.device->gate + "] " + p.right : "-")
-                          << "  n " << (n.device ? n.left + " [" + n.device->gate + "] " + n.right : "-") << "\n";
-            }
-        }
+        if (limits.trace) std::cerr << describe(placement);
         report.place_seconds += std::chrono::duration<double>(placed - start).count();
         try {
             routed = route_cell(circuit, placement, sites, slice, kit, limits);

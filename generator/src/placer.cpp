@@ -1,7 +1,6 @@
 #include "placer.hpp"
 
 #include <algorithm>
-#include <cstdlib>
 #include <iostream>
 #include <map>
 #include <set>
@@ -40,6 +39,16 @@ RowPitch RowPitch::from(const Kit& kit, const SliceTemplate& slice)
                          &pitch.broken, &pitch.edge})
         *value = ceil_to(*value, grid);
     return pitch;
+}
+
+std::string describe(const Placement& placement)
+{
+    auto band = [](const Slot& slot) { return slot.device ? slot.left + " [" + slot.device->gate + "] " + slot.right : std::string("-"); };
+    std::string text;
+    for (std::size_t j = 0; j < placement.gate_x.size(); ++j)
+        text += "  column " + std::to_string(j) + " x " + std::to_string(placement.gate_x[j]) + "  p " + band(placement.pmos[j]) +
+                "  n " + band(placement.nmos[j]) + "\n";
+    return text;
 }
 
 unsigned rlimit_count(const z3::solver& solver)

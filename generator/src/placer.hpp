@@ -44,6 +44,9 @@ struct Placement {
     unsigned rlimit_used = 0;
 };
 
+// One line for each column: its x, and each band's left net, gate and right net
+std::string describe(const Placement& placement);
+
 // What a solver has spent of its rlimit so far
 unsigned rlimit_count(const z3::solver& solver);
 

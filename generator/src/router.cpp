@@ -2,9 +2,9 @@
 
 #include <algorithm>
 #include <array>
-#include <cstdlib>
-#include <iostream>
 #include <functional>
+#include <iostream>
+#include <limits>
 #include <map>
 #include <numeric>
 #include <set>
@@ -81,27 +81,36 @@ Box bounds_of(const std::vector<Piece>& pieces)
     return box;
 }
 
-// Whether the union of the boxes covers the box
-bool covered_by(const Box& box, const std::vector<Box>& boxes)
+// Area of the union of the boxes, counted on the grid of their edges
+Coord union_area(const std::vector<Box>& boxes)
 {
-    std::vector<Coord> xs{box.x0, box.x1}, ys{box.y0, box.y1};
+    std::vector<Coord> xs, ys;
     for (const Box& b : boxes) {
-        if (!b.overlaps(box)) continue;
-        for (Coord x : {b.x0, b.x1})
-            if (x > box.x0 && x < box.x1) xs.push_back(x);
-        for (Coord y : {b.y0, b.y1})
-            if (y > box.y0 && y < box.y1) ys.push_back(y);
+        xs.insert(xs.end(), {b.x0, b.x1});
+        ys.insert(ys.end(), {b.y0, b.y1});
     }
     std::sort(xs.begin(), xs.end());
     xs.erase(std::unique(xs.begin(), xs.end()), xs.end());
     std::sort(ys.begin(), ys.end());
     ys.erase(std::unique(ys.begin(), ys.end()), ys.end());
+    Coord area = 0;
     for (std::size_t i = 0; i + 1 < xs.size(); ++i)
         for (std::size_t j = 0; j + 1 < ys.size(); ++j) {
             const Box cell{xs[i], ys[j], xs[i + 1], ys[j + 1]};
-            if (std::none_of(boxes.begin(), boxes.end(), [&](const Box& b) { return b.contains(cell); })) return false;
+            if (std::any_of(boxes.begin(), boxes.end(), [&](const Box& b) { return b.contains(cell); }))
+                area += cell.width() * cell.height();
         }
-    return true;
+    return area;
+}
+
+// Whether the union of the boxes covers the box
+bool covered_by(const Box& box, const std::vector<Box>& boxes)
+{
+    std::vector<Box> inside;
+    for (const Box& b : boxes)
+        if (b.overlaps(box))
+            inside.push_back({std::max(b.x0, box.x0), std::max(b.y0, box.y0), std::min(b.x1, box.x1), std::min(b.y1, box.y1)});
+    return union_area(inside) == box.width() * box.height();
 }
 
 // A place a net must reach: a diffusion contact, or a gate of one or both bands
@@ -210,7 +219,7 @@ private:
     std::vector<Use> uses_;
     std::map<int, Box> carry_box_;  // carry net to its Metal2 pin
     std::vector<int> routed_;       // nets that the graph connects
-    std::vector<Box> window_;       // x range each net may use
+    std::vector<Span> window_;      // x range of each net's terminals
 };
 
 int Router::net(const std::string& name)
@@ -436,7 +445,7 @@ void Router::build_graph()
     };
 
     required_.assign(nets_.size(), {});
-    window_.assign(nets_.size(), Box{});
+    window_.assign(nets_.size(), Span{std::numeric_limits<Coord>::max(), std::numeric_limits<Coord>::min()});
     auto new_node = [&]() { return node_count_++; };
 
     // ELEMENTS ANY NET MAY USE
@@ -458,10 +467,8 @@ void Router::build_graph()
 
     // TERMINALS
     auto widen = [&](int id, Coord x) {
-        Box& w = window_[id];
-        if (w.empty()) w = {x, 0, x + 1, 1};
-        w.x0 = std::min(w.x0, x);
-        w.x1 = std::max(w.x1, x);
+        window_[id].low = std::min(window_[id].low, x);
+        window_[id].high = std::max(window_[id].high, x);
     };
     const Coord endcap = kit_.rule("Gat.c");
     const Coord half_gate = slice_.gate_length / 2;
@@ -542,11 +549,11 @@ void Router::build_graph()
         if (!circuit_.has_port(nets_[id]) || carry_box_.count(id)) continue;
         const int pin_node = new_node();
         required_[id].push_back(pin_node);
-        node_x_[pin_node] = (window_[id].x0 + window_[id].x1) / 2;  // the pad may stand anywhere along the net
+        node_x_[pin_node] = (window_[id].low + window_[id].high) / 2;  // the pad may stand anywhere along the net
         pin_nodes_.insert(pin_node);
         std::vector<int> group;
         for (int c = 0; c < static_cast<int>(columns_.size()); ++c) {
-            if (columns_[c] < window_[id].x0 - margin || columns_[c] > window_[id].x1 + margin) continue;
+            if (columns_[c] < window_[id].low - margin || columns_[c] > window_[id].high + margin) continue;
             for (int k = 0; k < tracks; ++k) {
                 std::vector<Piece> pieces{{Metal1, {columns_[c] - via_side_, tracks_[k] - via_end_, columns_[c] + via_side_, tracks_[k] + via_end_}, id}};
                 group.push_back(add_element(Kind::PinPad, pin_node, m1_node(column_line_[c], k), id, pieces));
@@ -574,7 +581,7 @@ void Router::build_graph()
             continue;
         }
         for (int id : routed_) {
-            if (element.bounds.x1 < window_[id].x0 - margin || element.bounds.x0 > window_[id].x1 + margin) continue;
+            if (element.bounds.x1 < window_[id].low - margin || element.bounds.x0 > window_[id].high + margin) continue;
             uses_of_net_[id].push_back(static_cast<int>(uses_.size()));
             uses_.push_back({id, e});
         }
@@ -639,29 +646,13 @@ bool Router::grow_small_islands(std::vector<Piece>& pieces, std::set<int>& fault
         std::map<std::size_t, std::vector<std::size_t>> islands;
         for (std::size_t a = 0; a < mine.size(); ++a) islands[root(a)].push_back(mine[a]);
         for (auto& [key, members] : islands) {
-            // area of the union, counted on the grid of the members' edges
-            std::vector<Coord> xs, ys;
+            std::vector<Box> boxes;
             Box all = pieces[members.front()].box;
-            for (std::size_t s : members) {
-                const Box& b = pieces[s].box;
-                xs.insert(xs.end(), {b.x0, b.x1});
-                ys.insert(ys.end(), {b.y0, b.y1});
-                all = bound(all, b);
+            for (std::size_t m : members) {
+                boxes.push_back(pieces[m].box);
+                all = bound(all, pieces[m].box);
             }
-            std::sort(xs.begin(), xs.end());
-            xs.erase(std::unique(xs.begin(), xs.end()), xs.end());
-            std::sort(ys.begin(), ys.end());
-            ys.erase(std::unique(ys.begin(), ys.end()), ys.end());
-            Coord area = 0;
-            for (std::size_t i = 0; i + 1 < xs.size(); ++i)
-                for (std::size_t j = 0; j + 1 < ys.size(); ++j) {
-                    Box cell{xs[i], ys[j], xs[i + 1], ys[j + 1]};
-                    for (std::size_t s : members)
-                        if (pieces[s].box.contains(cell)) {
-                            area += cell.width() * cell.height();
-                            break;
-                        }
-                }
+            const Coord area = union_area(boxes);
             if (area >= least) continue;
             // lengthen the island along its own direction: both ways, else one way only
             const int owner = pieces[members.front()].net;
@@ -806,8 +797,8 @@ RoutedCell Router::solve()
     for (int id : routed_) routed_net(id);
 
     // SPACING BETWEEN NETS
-    // an element is someone's when any net uses it; where two elements clash, a net that uses
-    // one may see the other used only by itself
+    // an element is taken when any net uses it; where two elements clash, a net that uses one
+    // may find the other taken only by itself
     std::vector<z3::expr> taken;
     taken.reserve(elements_.size());
     for (std::size_t e = 0; e < elements_.size(); ++e) {
@@ -834,8 +825,6 @@ RoutedCell Router::solve()
             }
         return false;
     };
-    auto clash_between_nets = [&](const Element& a, const Element& b) { return clash(a, b, false); };
-    auto clash_within_net = [&](const Element& a, const Element& b) { return clash(a, b, true); };
     for (std::size_t a = 0; a < order.size(); ++a) {
         const int e = order[a];
         if (users[e].empty()) continue;
@@ -843,7 +832,7 @@ RoutedCell Router::solve()
             const int f = order[b];
             if (elements_[f].bounds.x0 >= elements_[e].bounds.x1 + reach) break;
             if (users[f].empty() || !too_close(elements_[e].bounds, elements_[f].bounds, reach)) continue;
-            if (clash_between_nets(elements_[e], elements_[f])) {
+            if (clash(elements_[e], elements_[f], false)) {
                 ++clashes;
                 for (auto [first, second] : {std::make_pair(e, f), std::make_pair(f, e)})
                     for (int u : users[first]) {
@@ -854,7 +843,7 @@ RoutedCell Router::solve()
                             solver.add(!used[u] || !taken[second]);
                     }
             }
-            if (clash_within_net(elements_[e], elements_[f]))
+            if (clash(elements_[e], elements_[f], true))
                 for (int u : users[e]) {
                     auto mine = use_by_net[f].find(uses_[u].net);
                     if (mine != use_by_net[f].end() && legal[mine->second]) solver.add(!used[u] || !used[mine->second]);
@@ -953,8 +942,8 @@ RoutedCell Router::solve()
             Coord low = std::min(node_x_.at(first), node_x_.at(end)) - slice_.site_width / 2;
             Coord high = std::max(node_x_.at(first), node_x_.at(end)) + slice_.site_width / 2;
             if (pin_nodes_.count(first) || pin_nodes_.count(end)) {
-                low = window_[id].x0 - slice_.site_width;
-                high = window_[id].x1 + slice_.site_width;
+                low = window_[id].low - slice_.site_width;
+                high = window_[id].high + slice_.site_width;
             }
             std::map<int, z3::expr> path;  // use to its step on this path
             for (int u : uses_of_net_[id]) {
