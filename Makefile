@@ -10,12 +10,12 @@ JOBS ?= $(shell nproc)
 
 # Debian packages the build needs; make installs the missing ones when it runs as root
 DEB_PACKAGES ?= cmake g++ make pkg-config libtomlplusplus-dev libgtest-dev googletest \
-                nlohmann-json3-dev python3.11 python3.11-venv
+                nlohmann-json3-dev python3.11 python3.11-venv iverilog
 
-DEVICE_CELLS = INV_X1 MUX2_TG_X1 FA_HYB22_X1 FA_MIR28_X1
+DEVICE_CELLS = INV_X1 INV_X4 BUF_X2 TIEHI TIELO MUX2_TG_X1 FA_HYB22_X1 FA_MIR28_X1
 CELLS ?= $(DEVICE_CELLS) TAP FILL1 FILL2 FILL4
 GDS = $(CELLS:%=build/gds/%.gds)
-LOGIC_CELLS = INV_X1 MUX2_TG_X1 FA_HYB22_X1 FA_MIR28_X1
+LOGIC_CELLS = $(DEVICE_CELLS)
 
 .PHONY: all packages venv generator cells readback extract char lib views widths ctest pytest test signoff clean drawing
 

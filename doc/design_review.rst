@@ -147,5 +147,10 @@ The plan was read by three reviewers before any cell was drawn, and a scratch pr
      - low
      - The notes say what the code checks and that Metal1 islands grow in x and Metal2 islands in y.
      - read against ``router.cpp`` for this pass
+   * - 28
+     - ``slicegen --prove-widths`` on the four support cells rewrote ``cells/widths.toml`` with the notes of those four only, so the search notes of every other cell were lost.
+     - low
+     - The width search reads the notes already in the file and keeps those of the cells it does not search.
+     - GoogleTest ``Widths.WrittenFileReadsBack`` and ``Widths.MissingFileForNotesFails``
 
 No case of rows 11 to 18 was simulated here, because the adders and arrays they concern are not drawn yet.

@@ -871,9 +871,12 @@ def measure_cell(netlist, cell, corner, functions, slew, lightest_load, root, pd
     folder.mkdir(parents=True, exist_ok=True)
     (cell_folder / PINS_FILE).unlink(missing_ok=True)
 
-    capacitance, _ = measure_capacitance(subcircuit, functions, corner, slew, lightest_load, folder, pdk_root)
+    # a tie cell has no input to charge or switch, so it has leakage alone
+    capacitance, energy = {}, {}
+    if functions.inputs:
+        capacitance, _ = measure_capacitance(subcircuit, functions, corner, slew, lightest_load, folder, pdk_root)
+        energy, _ = measure_energy(subcircuit, functions, corner, slew, lightest_load, folder, pdk_root)
     leakage = measure_leakage(subcircuit, functions, corner, folder, pdk_root)
-    energy, _ = measure_energy(subcircuit, functions, corner, slew, lightest_load, folder, pdk_root)
 
     pins = {
         "cell": subcircuit.name,

@@ -363,6 +363,9 @@ def read_measures(cell, corner, relations, root=ROOT):
         if not isinstance(entry, dict) or not isinstance(entry.get("when"), str) or not positive_number(
                 entry.get("value")):
             raise LibraryError(f"{path}: garbled leakage_w entry {entry!r}")
+        if entry["when"] == "" and not cell.inputs:
+            leakage.append(("", entry["value"]))  # a tie cell's one state
+            continue
         try:
             unknown = names(parse_function(entry["when"])) - set(cell.ports)
         except LibraryError as error:
@@ -553,6 +556,8 @@ def write_logic_cell(out, cell, arcs, measures):
         out.attribute("cell_leakage_power", number(sum(leakage) / len(leakage), LEAKAGE_UNIT))
         write_supplies(out)
         for when, value in measures.leakage:
+            if not when:
+                continue
             with out.group("leakage_power ()"):
                 out.attribute("value", number(value, LEAKAGE_UNIT))
                 out.attribute("when", when, quoted=True)
@@ -580,8 +585,9 @@ def write_output(out, cell, port, arcs, measures):
     out.attribute("direction", "output")
     write_signal_supplies(out)
     out.attribute("function", text, quoted=True)
-    largest = min(arc.loads[-1] for arc in own)  # the largest load every table holds
-    out.attribute("max_capacitance", number(largest, CAPACITANCE_UNIT))
+    if own:
+        largest = min(arc.loads[-1] for arc in own)  # the largest load every table holds
+        out.attribute("max_capacitance", number(largest, CAPACITANCE_UNIT))
 
     for group in timing_groups(cell, port, own):
         with out.group("timing ()"):

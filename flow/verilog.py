@@ -42,10 +42,10 @@ def module_text(cell, arcs):
     lines.append("")
     for output, (_, node) in cell.functions.items():
         lines.append(f"  assign {output} = {liberty.verilog_expression(node)};")
-    lines += ["", "  specify"]
-    for output in cell.outputs:
-        lines += [f"    {line}" for line in path_lines(cell, output, arcs)]
-    lines += ["  endspecify", "endmodule", "`endcelldefine", ""]
+    paths = [line for output in cell.outputs for line in path_lines(cell, output, arcs)]
+    if paths:
+        lines += ["", "  specify", *(f"    {line}" for line in paths), "  endspecify"]
+    lines += ["endmodule", "`endcelldefine", ""]
     return "\n".join(lines)
 
 

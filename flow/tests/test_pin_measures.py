@@ -12,7 +12,7 @@ import schematic_bench as bench
 REPO = Path(__file__).resolve().parents[2]
 CASES = REPO / "tests" / "cases" / "characterize"
 EXTRACTED = REPO / "build" / "extracted"  # signoff extract writes it from the built GDS
-CELLS = ("INV_X1", "FA_HYB22_X1")
+CELLS = ("INV_X1", "FA_HYB22_X1", "TIEHI")
 FA_DOC = REPO / "doc" / "fa_hyb22.md"
 MOS_PARAMETERS = "libs.tech/ngspice/models/sg13g2_moslv_parm.lib"
 
@@ -169,6 +169,17 @@ def test_pins_file(inverter):
     assert sorted(written["energy_j"]["A"]["Y"]) == ["fall", "rise"]
     assert written["energy_slew_s"] == SLEW and written["energy_load_f"] == LIGHTEST_LOAD
     assert not list(path.parent.glob("*.partial"))
+
+
+def test_tie_cell_has_leakage_alone(tmp_path, pdk_root):
+    pins = characterize.measure_cell(netlist("TIEHI"), "TIEHI", "tt", characterize.FUNCTIONS, SLEW,
+                                     LIGHTEST_LOAD, tmp_path, pdk_root)
+    print(f"\nTIEHI tt: {json.dumps(pins)}")
+    assert pins["capacitance_f"] == {} and pins["energy_j"] == {}
+    assert [state["when"] for state in pins["leakage_w"]] == [""]
+    assert pins["leakage_w"][0]["value"] > 0
+    assert sorted(path.name for path in (tmp_path / "TIEHI" / "tt" / characterize.PINS_FOLDER).glob("*.sp")) == [
+        "leakage.sp"]
 
 
 # gate area times the oxide capacitance, and the wiring on A

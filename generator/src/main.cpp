@@ -35,13 +35,13 @@ unsigned parse_count(const std::string& option, const std::string& text)
 
 // WIDTH SEARCH
 // From the odd-degree bound upward, the first width at which the placer and router finish;
-// every cell not named keeps its committed width
+// every cell not named keeps its committed width and its note
 int prove_widths(const std::vector<std::string>& cells, std::map<std::string, int> widths,
                  std::map<std::string, std::string>& options, const slice::SliceTemplate& slice, const slice::Kit& kit,
                  const slice::SolverLimits& limits)
 {
     const int tries = 16;
-    std::map<std::string, std::string> notes;
+    std::map<std::string, std::string> notes = slice::read_width_notes(options["--widths"]);
     for (const std::string& name : cells) {
         std::string cdl = options["--cells"] + "/" + name + ".cdl";
         slice::Subckt circuit = slice::read_cdl(cdl, slice.nmos_model, slice.pmos_model);

@@ -6,6 +6,7 @@
 #include "placer.hpp"
 
 #include <algorithm>
+#include <fstream>
 #include <sstream>
 #include <functional>
 #include <set>
@@ -33,6 +34,25 @@ std::map<std::string, int> read_widths(const std::string& path)
         result[std::string(key.str())] = static_cast<int>(*sites);
     }
     return result;
+}
+
+std::map<std::string, std::string> read_width_notes(const std::string& path)
+{
+    std::ifstream in(path);
+    if (!in) fail(path + ": cannot be read");
+    std::map<std::string, std::string> notes;
+    std::string line, note;
+    while (std::getline(in, line)) {
+        if (line.rfind("# ", 0) == 0) {
+            note = line.substr(2);
+            continue;
+        }
+        auto equals = line.find(" = ");
+        if (equals != std::string::npos && !note.empty() && line.find('#') == std::string::npos)
+            notes[line.substr(0, equals)] = note;
+        note.clear();
+    }
+    return notes;
 }
 
 int least_sites(const Subckt& circuit, const SliceTemplate& slice, const Kit& kit)

@@ -13,6 +13,9 @@ namespace slice {
 // Committed cell widths in sites, by cell name
 std::map<std::string, int> read_widths(const std::string& path);
 
+// The comment line written directly above each cell's width, by cell name
+std::map<std::string, std::string> read_width_notes(const std::string& path);
+
 // Least sites that a row of these devices can take: each band needs one diffusion strip for
 // every two odd-degree nets of its diffusion graph, and every break between strips costs Act.b
 int least_sites(const Subckt& circuit, const SliceTemplate& slice, const Kit& kit);

@@ -205,7 +205,15 @@ TEST(Widths, WrittenFileReadsBack)
     auto widths = slice::read_widths(path);
     EXPECT_EQ(widths.at("INV_X1"), 3);
     EXPECT_EQ(widths.at("TAP"), 2);
+    auto notes = slice::read_width_notes(path);
+    EXPECT_EQ(notes.at("INV_X1"), "a note");
+    EXPECT_EQ(notes.count("TAP"), 0u);
     std::remove(path.c_str());
+}
+
+TEST(Widths, MissingFileForNotesFails)
+{
+    EXPECT_THROW(slice::read_width_notes(testing::TempDir() + "/no_such_widths.toml"), slice::Error);
 }
 
 // WIDTHS FILE

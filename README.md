@@ -2,7 +2,7 @@
 
 Omnislice is a datapath cell library for the IHP SG13G2 process. Its cells are pitch-matched bit slices (ripple and carry-select adders and their support cells) that are placed beside sg13g2_stdcell logic. Every cell is drawn by our own generator, `slicegen`, on one bit-slice template (`template/slice.toml`), and every cell must be clean in the kit's DRC and LVS, abut its neighbours and route in an OpenROAD block.
 
-The library holds the template, the generator with its z3 placer and router, INV_X1, MUX2_TG_X1, the hybrid adder FA_HYB22_X1, the mirror adder FA_MIR28_X1, TAP and the fills FILL1, FILL2 and FILL4. Both adders have schematic-level truth-table tests, and `doc/fa_hyb22.md` holds the hybrid's module map and CI charge. Every cell with logic is characterised at tt and ss into `lib/` and `verilog/` (see `doc/characterisation.md`). Neither adder meets its area goal of 23 sites yet. What the plan still needs is listed in `signoff/pending`.
+The library holds the template, the generator with its z3 placer and router, the central cells INV_X1, MUX2_TG_X1, the hybrid adder FA_HYB22_X1 and the mirror adder FA_MIR28_X1, the support cells INV_X4, BUF_X2, TIEHI and TIELO, TAP and the fills FILL1, FILL2 and FILL4. Both adders have schematic-level truth-table tests, and `doc/fa_hyb22.md` holds the hybrid's module map and CI charge. Every cell with logic is characterised at tt and ss into `lib/` and `verilog/` (see `doc/characterisation.md`). Neither adder meets its area goal of 23 sites yet. What the plan still needs is listed in `signoff/pending`.
 
 ## Set-up and commands
 
@@ -35,7 +35,7 @@ In a fresh clone on 2026-12-23, with no `.venv`, `HOME` set to an empty folder, 
 - the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`
 - `signoff`, Magic, Netgen, KLayout and ngspice (the drawn checks)
 - OpenROAD and OpenROAD-flow-scripts (`$FLOW_HOME`), Yosys
-- cmake, g++, pkg-config, libtomlplusplus-dev, libgtest-dev, googletest, nlohmann-json3-dev, python3.11 and python3.11-venv, which `make packages` installs (the list is `DEB_PACKAGES` in the Makefile)
+- cmake, g++, pkg-config, libtomlplusplus-dev, libgtest-dev, googletest, nlohmann-json3-dev, python3.11, python3.11-venv and iverilog (the gate-level test of add8), which `make packages` installs (the list is `DEB_PACKAGES` in the Makefile)
 - from PyPI, into `.venv`: z3-solver (headers and libz3 for `slicegen`), klayout, pytest and liberty-parser (`requirements.txt`)
 
 ## Layout
@@ -43,7 +43,7 @@ In a fresh clone on 2026-12-23, with no `.venv`, `HOME` set to an empty folder, 
 | folder | holds |
 |---|---|
 | `template/` | the bit-slice template |
-| `cells/` | one CDL per cell and `widths.toml` |
+| `cells/` | one CDL per cell, `widths.toml` and `functions.toml` |
 | `generator/` | `slicegen` sources, CMake and GoogleTest tests |
 | `flow/` | Python: GDS readback, the schematic truth-table bench, the CI charge bench, characterisation with its job list, the Liberty and Verilog writers, their pytest tests, and the cell drawing script |
 | `lef/` | committed LEF written by `slicegen` |

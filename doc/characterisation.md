@@ -14,7 +14,7 @@ We characterise the netlist that `signoff extract` writes from each built GDS (`
 
 A job is one arc of one cell at one corner. It runs one ngspice process with `set num_threads=1` and sweeps the 7 by 7 grid inside it with `alterparam`, so the models load once. Input slews run from 10 to 640 ps and loads from 1 to 64 fF, each the double of the last. The input is a straight ramp whose 20 to 80 % time is the table's slew, delay is taken at 50 % and output slew at 20 to 80 %. The print step is 1 ps and the largest internal step 4 ps. On two arcs tried against a fixed 1 ps step (INV_X1 A rise at tt, FA_HYB22_X1 A rise to S at ss), no table entry moved by more than 0.34 ps. Each point runs until its output must have settled (ramp, 0.5 ns and 30 kohm times the load), and a point whose output has not reached the other rail within 10 % of VDD stops the job.
 
-Arcs come from the functions. Every input, every output and every state of the other inputs in which the output depends on that input is an arc, for both input edges. That is 2 arcs a corner for INV_X1, 12 for MUX2_TG_X1 and 36 for each adder. The Liberty has one timing group for each state with `when`, and a default group that carries the state with the largest delay at the table centre.
+Arcs come from the functions. Every input, every output and every state of the other inputs in which the output depends on that input is an arc, for both input edges. That is 2 arcs a corner for INV_X1, INV_X4 and BUF_X2, 12 for MUX2_TG_X1 and 36 for each adder. TIEHI and TIELO have no input, so they have no arcs, and their only figure is leakage in their one state. The Liberty has one timing group for each state with `when`, and a default group that carries the state with the largest delay at the table centre.
 
 ## Pin measures
 
@@ -40,14 +40,18 @@ These figures come from `pytest flow/tests/test_characterize.py flow/tests/test_
 
 ## Results
 
-The run of `make char` on 2026-12-23 took 2 min 31 s on eight cores and 18.4 core-minutes for 180 jobs; in the two-core CI run it took 630 s and 20.5 CPU minutes. signoff's logic, liberty, arcs and rebuilt checks then passed for every cell at both corners.
+With the four support cells, `make char` has 196 jobs. Its run on 2026-12-23 with `JOBS=5`, beside two other flows on the same machine, took 258 s and 20.4 CPU minutes, of which the support cells' 16 jobs are a small share. signoff's logic, liberty, arcs and rebuilt checks then passed for every cell at both corners (`signoff run signoff/omnislice.toml --only logic,liberty,arcs,rebuilt`).
 
 | cell | slowest centre delay, tt (ss) | pin capacitance, tt |
 |---|---|---|
 | INV_X1 | 79 ps (106 ps), A fall to Y | A 2.82 fF |
+| INV_X4 | 51 ps (67 ps), A fall to Y | A 10.6 fF |
+| BUF_X2 | 103 ps (146 ps), A fall to Y | A 2.52 fF |
 | MUX2_TG_X1 | 100 ps (142 ps), S fall to Y | D0 5.71, D1 4.94, S 6.75 fF |
 | FA_HYB22_X1 | 264 ps (429 ps), A rise to S with B = 1, CI = 0 | A 20.8, B 24.7, CI 12.8 fF |
 | FA_MIR28_X1 | 300 ps (471 ps), B fall to S with A = 0, CI = 1 | A 12.9, B 14.7, CI 13.3 fF |
+
+TIEHI and TIELO leak 25.4 pW at tt and 5.7 pW at ss. In their one state no device has a drain-source voltage, so we read the figure as gate current, which would explain why it falls at the ss corner's lower supply despite the higher temperature. No run separates the two.
 
 The centre point is 80 ps of input slew and 8 fF of load. The hybrid's A and B draw more than the mirror's because they reach the outputs through pass devices, which is what the plan's FA_HYB22_X1 section expects.
 
