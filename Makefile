@@ -17,7 +17,7 @@ CELLS ?= $(DEVICE_CELLS) TAP FILL1 FILL2 FILL4
 GDS = $(CELLS:%=build/gds/%.gds)
 LOGIC_CELLS = $(DEVICE_CELLS)
 
-.PHONY: all packages venv generator cells readback extract char lib views widths ctest pytest test signoff clean drawing
+.PHONY: all packages venv generator cells readback extract char lib views platform block widths ctest pytest test signoff clean drawing
 
 all: cells readback
 
@@ -105,6 +105,32 @@ views: cells lib
 	cp build/lib/*.lib lib/
 	cp build/verilog/*.v verilog/
 
+# PLATFORM
+# the OpenROAD platform: our scripts, the template's numbers, and the cell views just built
+PLATFORM_BUILD = build/platform/omnislice
+PLATFORM_LIBS = build/lib/omnislice_typ_1p20V_25C.lib build/lib/omnislice_slow_1p08V_125C.lib
+
+platform: cells lib
+	rm -rf $(PLATFORM_BUILD)
+	mkdir -p $(PLATFORM_BUILD)/lef $(PLATFORM_BUILD)/lib $(PLATFORM_BUILD)/gds
+	$(PYTHON) flow/platform.py --out $(PLATFORM_BUILD)
+	cp platform/omnislice/config.mk platform/omnislice/*.tcl $(PLATFORM_BUILD)/
+	cp -p build/lef/omnislice_site.lef $(CELLS:%=build/lef/%.lef) $(PLATFORM_BUILD)/lef/
+	cp -p $(PLATFORM_LIBS) $(PLATFORM_BUILD)/lib/
+	cp -p $(GDS) $(PLATFORM_BUILD)/gds/
+
+# BLOCK
+# add8 through OpenROAD-flow-scripts; prints its wall time, then the shell's and its children's CPU time
+BLOCK_WORK = build/add8
+BLOCK_RESULTS = $(BLOCK_WORK)/results/omnislice/add8/base
+
+block: platform
+	@start=$$(date +%s); \
+	$(MAKE) -C $(FLOW_HOME) DESIGN_CONFIG=$(CURDIR)/blocks/add8/config.mk WORK_HOME=$(CURDIR)/$(BLOCK_WORK) \
+	    NUM_CORES=$(JOBS) || exit 1; \
+	echo "add8 flow: wall $$(( $$(date +%s) - start )) s; CPU, shell then children:"; times
+	cp $(BLOCK_RESULTS)/6_final.odb $(BLOCK_RESULTS)/6_final.gds $(BLOCK_WORK)/
+
 # WIDTH SEARCH, OUTSIDE CI
 # from each cell's odd-degree bound up to the first width that places and routes, JOBS widths at once; rewrites cells/widths.toml
 widths: generator
@@ -117,10 +143,10 @@ ctest: generator
 pytest: venv
 	$(PYTHON) -m pytest -q flow/tests
 
-signoff: all lib
+signoff: all lib block
 	signoff run signoff/omnislice.toml
 
-test: all lib ctest pytest
+test: all lib ctest pytest block
 	signoff run signoff/omnislice.toml
 
 clean:

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was read by three reviewers before any cell was drawn, and a scratch probe on the fixed template found three more faults. A second review of the plan added rows 11 to 18, most of which wait for parts not built yet, the review of the first landing added rows 19 and 20, row 21 records why the router was rewritten, and one reviewer's pass on the grid router and the placer's start added rows 22 to 27. The table gives each case in our words, the fix or the reason for none, and what covers it now. A row that names a pending key has no cover yet.
+The plan was read by three reviewers before any cell was drawn, and a scratch probe on the fixed template found three more faults. A second review of the plan added rows 11 to 18, most of which wait for parts not built yet, the review of the first landing added rows 19 and 20, row 21 records why the router was rewritten, and one reviewer's pass on the grid router and the placer's start added rows 22 to 27. Row 28 came with the support cells and row 29 with the add8 block. The table gives each case in our words, the fix or the reason for none, and what covers it now. A row that names a pending key has no cover yet.
 
 .. list-table::
    :header-rows: 1
@@ -21,12 +21,12 @@ The plan was read by three reviewers before any cell was drawn, and a scratch pr
      - NWell and pSD stopped at the cell sides, so a pMOS near a row end broke NW.c and pSD.c, and an array one slice wide had no TAP.
      - high
      - NWell 0.24 um and pSD 0.07 um past both sides; TAP at both row ends, every 40 sites and at the start of each array bit row.
-     - signoff drc and abutment on the drawn cells; rows and arrays wait under ``todo:cell:add8`` and ``todo:view:tiler``
+     - signoff drc and abutment on the drawn cells; signoff routed on add8, whose 10 rows each hold a TAP at both ends and one every 40 sites along each well-sharing pair (``doc/block.md``); arrays wait under ``todo:view:tiler``
    * - 3
      - The TAP's diffusion under VSS had no pSD, so it was N+ and no block had a substrate tie.
      - medium
      - The TAP carries its own ptap pSD from y = -0.18 to 0.18 um.
-     - signoff drc and abutment on TAP; routed waits under ``omnislice:routed:run``
+     - signoff drc and abutment on TAP; signoff routed on add8 with its 32 TAPs
    * - 4
      - CI capacitance measured at the lightest load is far below the figure at rated load, so a datasheet value would fail the arcs check.
      - high
@@ -152,5 +152,10 @@ The plan was read by three reviewers before any cell was drawn, and a scratch pr
      - low
      - The width search reads the notes already in the file and keeps those of the cells it does not search.
      - GoogleTest ``Widths.WrittenFileReadsBack`` and ``Widths.MissingFileForNotesFails``
+   * - 29
+     - Holding every instance of add8 with ``set_dont_touch`` to keep the netlist as written leaves their VDD and VSS pins on no net, because ``global_connect`` skips a held instance (ODB-0383).
+     - high
+     - ``blocks/add8/keep_nets.tcl`` holds the nets only, and the repair steps, port buffers and tie cloning are switched off in the block's ``config.mk``.
+     - signoff routed (LVS of add8, 654 devices) in every run; an OpenROAD run on add8's first database with one held instance gave ODB-0383 and no VDD net on it, and VDD on its free neighbour
 
 No case of rows 11 to 18 was simulated here, because the adders and arrays they concern are not drawn yet.

@@ -1,0 +1,52 @@
+# The add8 block and the OpenROAD platform
+
+add8 is the block in which our cells first route. It adds two 8-bit operands and a carry in with two ripple chains that run side by side. FA_HYB22_X1 computes A + B with its carry in tied low through TIELO, FA_MIR28_X1 computes A + B + 1 with its carry in tied high through TIEHI, and one MUX2_TG_X1 per sum bit and one for the carry out pick the chain by the real CI. Every input enters through BUF_X2, and every output leaves through INV_X1 and then INV_X4. The flow adds the TAPs and the fills, so the block holds every row cell of the library.
+
+| port | width | direction | meaning |
+|---|---|---|---|
+| A, B | 8 | in | operands |
+| CI | 1 | in | carry in, the select of the nine multiplexers |
+| S | 8 | out | sum |
+| CO | 1 | out | carry out |
+
+The netlist `blocks/add8/add8.v` is structural and reaches the flow as `SYNTH_NETLIST_FILES`, so Yosys never rewrites it. Every net is held with `set_dont_touch` before the first database is written, and port buffering, tie cloning and the timing repairs are switched off, so the 62 logic instances of the netlist are the 62 in the routed block.
+
+## Platform
+
+`make platform` assembles `build/platform/omnislice/` from the scripts in `platform/omnislice/`, the LEF, Liberty and GDS just built, and two files that `flow/platform.py` writes from `template/slice.toml`. The kit's technology LEF, its KLayout technology and its layer map are read where they lie under `PDK_ROOT`.
+
+| item | value | from |
+|---|---|---|
+| site | SliceSite, 0.48 by 4.20 um | template `[site]` |
+| horizontal tracks | Metal1, Metal3, Metal5 at 0.42 um, first at 0.21 um in each row | template `[tracks.horizontal]` |
+| vertical tracks | Metal2, Metal4 at 0.48 um on site centres | template `[tracks.vertical]` |
+| rails | Metal1 followpins 0.44 um wide | template `[rails]` |
+| taps | TAP as tap cell and endcap, every 40 sites along each pair of rows that share a well | template `[tap]` |
+| straps | Metal4, 1.2 um wide in pairs at 19.2 um pitch | `pdn.tcl` |
+| routing layers | Metal2 to Metal5 | `config.mk` |
+| wire RC | per micron of a minimum-width wire, from the kit's Magic extraction rules at the nominal corner | `setRC.tcl` |
+
+`make_tracks` lays tracks from the die origin, so `make_tracks.tcl` takes each offset from the core origin instead. The die edge then need not fall on the track grid. The tapcell script alternates the 40-site taps between neighbouring rows, which puts one every 40 sites along each well-sharing pair of rows, while the endcaps put a TAP at both ends of every row. In the routed block each row holds taps at sites 0 and 94 and at 40 or 80 or both, 32 TAPs in all.
+
+The library has no antenna diode, so antenna repair is skipped. The detailed router runs with `-no_pin_access` and takes the access points that global routing computed, because pin access of the two adders is most of the flow's time.
+
+## Floorplan and results
+
+The die is 55.68 by 50.40 um, and the core starts 10 sites and one row in from each edge, which leaves room for the pins and for the NWell past the row ends. Its 10 rows of 96 sites hold the logic at 65 % and at 72 % with the taps.
+
+These figures come from `make block JOBS=8` on 2026-12-23, on the tt Liberty with the flow's own parasitic estimates.
+
+| figure | value |
+|---|---|
+| instances | 198: 62 logic, 32 TAP, 32 FILL1, 26 FILL2, 46 FILL4 |
+| wire length | 837 um (Metal2 378, Metal3 292, Metal4 166) |
+| detailed-route violations | 1 after the first iteration, 0 after the second |
+| worst path | A[0] to S[7] through eight hybrid carries, 3.03 ns between the 0.5 ns input and output delays |
+| slack against the 5 ns virtual clock | 0.97 ns |
+| flow time | 90 s of wall time, 3.7 CPU minutes, of which pin access took 47 s and 3.1 CPU minutes |
+
+`signoff run signoff/omnislice.toml --only routed` on that build passed: KLayout DRC of the merged GDS with no violation, LVS with 654 devices matched, and each of the 12 row cells found in the block as now drawn. The block's timing, antennas and density are not judged by signoff.
+
+## Gate-level test
+
+`flow/tests/test_add8_gatesim.py` compiles `add8.v` with the cells' Verilog models in Icarus and runs `blocks/add8/add8_tb.v`, which applies 64 fixed operand pairs with each CI and 200 random vectors from seed 1 and compares S and CO with A + B + CI. A netlist with the D0 and D1 inputs of one multiplexer exchanged (`tests/cases/add8/add8_mux_swapped.v`) must fail it.
