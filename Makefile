@@ -120,7 +120,7 @@ platform: cells lib
 	cp -p $(GDS) $(PLATFORM_BUILD)/gds/
 
 # BLOCK
-# add8 through OpenROAD-flow-scripts; prints its wall time, then the shell's and its children's CPU time
+# add8 through OpenROAD-flow-scripts, then its wall time and the shell's and its children's CPU time
 BLOCK_WORK = build/add8
 BLOCK_RESULTS = $(BLOCK_WORK)/results/omnislice/add8/base
 

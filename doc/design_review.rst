@@ -21,7 +21,7 @@ The plan was read by three reviewers before any cell was drawn, and a scratch pr
      - NWell and pSD stopped at the cell sides, so a pMOS near a row end broke NW.c and pSD.c, and an array one slice wide had no TAP.
      - high
      - NWell 0.24 um and pSD 0.07 um past both sides; TAP at both row ends, every 40 sites and at the start of each array bit row.
-     - signoff drc and abutment on the drawn cells; signoff routed on add8, whose 10 rows each hold a TAP at both ends and one every 40 sites along each well-sharing pair (``doc/block.md``); arrays wait under ``todo:view:tiler``
+     - signoff drc and abutment on the drawn cells; signoff routed on add8, whose 10 rows each hold a TAP at both ends and one every 40 sites along each well-sharing pair (The add8 block and the OpenROAD platform, Platform); arrays wait under ``todo:view:tiler``
    * - 3
      - The TAP's diffusion under VSS had no pSD, so it was N+ and no block had a substrate tie.
      - medium
@@ -41,7 +41,7 @@ The plan was read by three reviewers before any cell was drawn, and a scratch pr
      - The first budget overran 60 minutes of CI on two cores.
      - high
      - Work budgeted in core-minutes, one characterisation job per arc, short mismatch benches, long runs outside CI.
-     - ``.ci/run`` prints the wall and CPU time of each step; ``taskset -c 0,1 bash .ci/run`` in a clean clone took 944 s on 2026-12-23 with eight cells, their characterisation at two corners (630 s, 20.5 CPU minutes against the budget's 20, pending under ``todo:budget:characterisation``) and four faults
+     - ``.ci/run`` prints the wall and CPU time of each step; ``taskset -c 0,1 bash .ci/run`` in a clean clone of commit 24b1b14 took 1,537 s on 2026-12-23 with twelve cells, their characterisation at two corners (919 s, 30.4 CPU minutes against the budget's 20, pending under ``todo:budget:characterisation``), the add8 flow (113 s, 3.1 CPU minutes against 4) and four faults
    * - 7
      - Proving the least width of an adder row inside the build would run out of rlimit and stop it.
      - high

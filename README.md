@@ -2,7 +2,7 @@
 
 Omnislice is a datapath cell library for the IHP SG13G2 process. Its cells are pitch-matched bit slices (ripple and carry-select adders and their support cells) that are placed beside sg13g2_stdcell logic. Every cell is drawn by our own generator, `slicegen`, on one bit-slice template (`template/slice.toml`), and every cell must be clean in the kit's DRC and LVS, abut its neighbours and route in an OpenROAD block.
 
-The library holds the template, the generator with its z3 placer and router, the central cells INV_X1, MUX2_TG_X1, the hybrid adder FA_HYB22_X1 and the mirror adder FA_MIR28_X1, the support cells INV_X4, BUF_X2, TIEHI and TIELO, TAP and the fills FILL1, FILL2 and FILL4. Both adders have schematic-level truth-table tests, and `doc/fa_hyb22.md` holds the hybrid's module map and CI charge. Every cell with logic is characterised at tt and ss into `lib/` and `verilog/` (see `doc/characterisation.md`). The block add8, two 8-bit ripple chains of the two adders with a multiplexer per bit, is placed and routed by OpenROAD-flow-scripts on our own platform `platform/omnislice/` and passes signoff's routed check (see `doc/block.md`). Neither adder meets its area goal of 23 sites yet. What the plan still needs is listed in `signoff/pending`.
+The library holds the template, the generator with its z3 placer and router, the central cells INV_X1, MUX2_TG_X1, the hybrid adder FA_HYB22_X1 and the mirror adder FA_MIR28_X1, the support cells INV_X4, BUF_X2, TIEHI and TIELO, TAP and the fills FILL1, FILL2 and FILL4. Both adders have schematic-level truth-table tests, and `doc/fa_hyb22.md` holds the hybrid's module map and CI charge. Every cell with logic is characterised at tt and ss into `lib/` and `verilog/` (see `doc/characterisation.md`). The block add8, two 8-bit ripple chains of the two adders with a multiplexer per bit, is placed and routed by OpenROAD-flow-scripts on our own platform `platform/omnislice/` and passes signoff's routed check (see The add8 block and the OpenROAD platform, in `doc/`). Neither adder meets its area goal of 23 sites yet. What the plan still needs is listed in `signoff/pending`.
 
 ## Set-up and commands
 
@@ -15,7 +15,7 @@ make test
 
 The first call checks the Debian packages that the build needs with `dpkg-query` and installs the missing ones with `apt-get` when it runs as root (otherwise it stops with one message that names them and the `apt-get install` line). It then creates `.venv` from `requirements.txt` with `/usr/bin/python3.11`, which takes the z3 headers and libz3 from the z3-solver wheel. The environment is made again only when `requirements.txt` is newer than it. `make` stops at once when `PDK_ROOT` is unset or holds no `ihp-sg13g2`, and `make test` stops at once when `signoff` is not on `PATH`.
 
-In a fresh clone on 2026-12-23, with no `.venv`, `HOME` set to an empty folder, every Debian package already installed and `.ci/run` held to two cores with `taskset -c 0,1`, the Python environment took 18 s of wall time and `make test` took 925 s: the generator build, eight cells and their readback, 630 s of characterisation (20.5 CPU minutes), ctest, pytest and `signoff run`, whose four planted faults took 143 s. The whole `.ci/run` took 944 s. Generating FA_MIR28_X1 took 24 s of that, most of it in the router, and FA_HYB22_X1 took 11 s.
+In a fresh clone of commit 24b1b14 on 2026-12-23, with no `.venv`, `HOME` set to an empty folder, every Debian package already installed and `.ci/run` held to two cores with `taskset -c 0,1`, the Python environment took 23 s of wall time and `make test` took 1,512 s (46.3 CPU minutes). Within it, by the build files' times, the generator build took 38 s, the twelve cells and their readback and extraction 74 s, characterisation 919 s (30.4 CPU minutes), ctest and pytest 47 s, the platform and the add8 flow 113 s (3.1 CPU minutes) and `signoff run` 321 s, of which the four planted faults took 247 s. The whole `.ci/run` took 1,537 s, against the 50 minutes that the plan allows on two cores.
 
 | command | what it does |
 |---|---|

@@ -47,6 +47,8 @@ These figures come from `make block JOBS=8` on 2026-12-23, on the tt Liberty wit
 
 `signoff run signoff/omnislice.toml --only routed` on that build passed: KLayout DRC of the merged GDS with no violation, LVS with 654 devices matched, and each of the 12 row cells found in the block as now drawn. The block's timing, antennas and density are not judged by signoff.
 
+The flow's final report runs no IR-drop analysis on this platform, because the platform has no OpenRCX rules. A separate `analyze_power_grid` run on the same `6_final.odb`, with the tt Liberty, placement parasitics and the default switching activity (81 uW in all), gave a worst static drop of 55 uV on VDD and 53 uV on VSS. Its script is not kept in the repository, so the figure is a one-off that backs the strap pitch in `pdn.tcl` and is not repeated by CI.
+
 ## Gate-level test
 
 `flow/tests/test_add8_gatesim.py` compiles `add8.v` with the cells' Verilog models in Icarus and runs `blocks/add8/add8_tb.v`, which applies 64 fixed operand pairs with each CI and 200 random vectors from seed 1 and compares S and CO with A + B + CI. A netlist with the D0 and D1 inputs of one multiplexer exchanged (`tests/cases/add8/add8_mux_swapped.v`) must fail it.
