@@ -3,6 +3,8 @@ import sys
 import tomllib
 from pathlib import Path
 
+import schematic_bench as bench
+
 REPO = Path(__file__).resolve().parents[1]
 TEMPLATE = REPO / "template" / "slice.toml"
 
@@ -69,11 +71,8 @@ def main(argv=None):
         print(f"platform.py: {args.template} has no key {error}", file=sys.stderr)
         return 1
 
-    args.out.mkdir(parents=True, exist_ok=True)
-    for name, text in (("slice.tcl", tcl), ("slice.mk", make)):
-        partial = args.out / f"{name}.partial"
-        partial.write_text(text)
-        partial.replace(args.out / name)
+    bench.write_whole(args.out / "slice.tcl", tcl)
+    bench.write_whole(args.out / "slice.mk", make)
     return 0
 
 

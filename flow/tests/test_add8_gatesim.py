@@ -9,9 +9,9 @@ REPO = Path(__file__).resolve().parents[2]
 NETLIST = REPO / "blocks" / "add8" / "add8.v"
 BENCH = REPO / "blocks" / "add8" / "add8_tb.v"
 MODELS = REPO / "verilog"
-CASES = REPO / "tests" / "cases" / "add8"
-SWAPPED = CASES / "add8_mux_swapped.v"  # sel3 with D0 and D1 exchanged, a deliberate test bug
 SWAPPED_BIT = 3
+SEL3 = "  MUX2_TG_X1 sel3 (.D0(s_hyb[3]), .D1(s_mir[3]), .S(ci_in), .Y(s_sel[3]));"
+SEL3_SWAPPED = "  MUX2_TG_X1 sel3 (.D0(s_mir[3]), .D1(s_hyb[3]), .S(ci_in), .Y(s_sel[3]));"  # a deliberate test bug
 
 # the cells that add8 instantiates, each of which needs its model in verilog/
 CELLS = ["BUF_X2", "TIELO", "TIEHI", "FA_HYB22_X1", "FA_MIR28_X1", "MUX2_TG_X1", "INV_X1", "INV_X4"]
@@ -113,15 +113,13 @@ def test_short_settle_reports_errors(tmp_path):
 
 
 def test_swapped_mux_reports_errors_in_its_bit(tmp_path):
-    # the planted netlist is add8.v with one line changed, so it fails for the reason it names
-    original = NETLIST.read_text().splitlines()
-    planted = [line for line in SWAPPED.read_text().splitlines() if "DELIBERATE TEST BUG" not in line]
-    planted = planted[len(planted) - len(original):]
-    changed = [(old, new) for old, new in zip(original, planted) if old != new]
-    assert len(planted) == len(original) and len(changed) == 1, f"{SWAPPED} has drifted from {NETLIST}"
-    assert f"sel{SWAPPED_BIT} " in changed[0][1]
+    # the planted netlist is add8.v with D0 and D1 of sel3 exchanged, so it fails for that reason alone
+    original = NETLIST.read_text()
+    assert original.splitlines().count(SEL3) == 1, f"{NETLIST} no longer wires sel{SWAPPED_BIT} as the test expects"
+    swapped = tmp_path / "add8_mux_swapped.v"
+    swapped.write_text(original.replace(SEL3, SEL3_SWAPPED))
 
-    run = simulate(tmp_path, compiled(tmp_path, SWAPPED))
+    run = simulate(tmp_path, compiled(tmp_path, swapped))
     assert run.returncode != 0
     assert run.summary["errors"] > 0 and len(run.mismatches) == run.summary["errors"]
     assert "add8_tb: FAIL" in run.lines

@@ -51,4 +51,4 @@ The flow's final report runs no IR-drop analysis on this platform, because the p
 
 ## Gate-level test
 
-`flow/tests/test_add8_gatesim.py` compiles `add8.v` with the cells' Verilog models in Icarus and runs `blocks/add8/add8_tb.v`, which applies 64 fixed operand pairs with each CI and 200 random vectors from seed 1 and compares S and CO with A + B + CI. A netlist with the D0 and D1 inputs of one multiplexer exchanged (`tests/cases/add8/add8_mux_swapped.v`) must fail it.
+`flow/tests/test_add8_gatesim.py` compiles `add8.v` with the cells' Verilog models in Icarus and runs `blocks/add8/add8_tb.v`, which applies 64 fixed operand pairs with each CI and 200 random vectors from seed 1 and compares S and CO with A + B + CI. A copy of the netlist with D0 and D1 of the sel3 multiplexer exchanged, which the test writes itself, must fail it with errors in S[3] alone.
