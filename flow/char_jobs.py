@@ -5,7 +5,7 @@ import tomllib
 from pathlib import Path
 
 import characterize
-import schematic_bench as bench
+import ngspice
 
 REPO = Path(__file__).resolve().parents[1]
 
@@ -15,7 +15,7 @@ def corner_names(limits):
         with Path(limits).open("rb") as stream:
             return [table["name"] for table in tomllib.load(stream).get("corner", [])]
     except (OSError, tomllib.TOMLDecodeError, KeyError) as error:
-        raise bench.BenchError(f"{limits}: cannot read the corner names: {error}") from None
+        raise ngspice.SpiceError(f"{limits}: cannot read the corner names: {error}") from None
 
 
 def grid_text(values):
@@ -62,7 +62,7 @@ def main(argv=None):
     options = parser.parse_args(argv)
     try:
         sys.stdout.write(jobs_text(options.cells, corner_names(options.limits), options.python, options.functions))
-    except bench.BenchError as error:
+    except ngspice.SpiceError as error:
         print(f"char_jobs: {error}", file=sys.stderr)
         return 1
     return 0

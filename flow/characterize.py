@@ -9,7 +9,8 @@ from dataclasses import dataclass, field
 from itertools import product
 from pathlib import Path
 
-import schematic_bench as bench
+import ngspice
+from whole_file import write_whole
 
 REPO = Path(__file__).resolve().parents[1]
 LIMITS = REPO / "signoff" / "omnislice.limits.toml"
@@ -38,6 +39,11 @@ MEASURES = ("t_in", "t_mid", "t_low", "t_high", "v_start", "v_end")
 PINS_FILE = "pins.json"
 PINS_FOLDER = "pins"  # beside the arc folders; no arc name can take it
 MEASURE_SETTLE = 1e-9  # s from one input edge to the next, the window of each charge and energy
+
+
+# a cell, corner, arc or grid that cannot be characterised
+class CharacterisationError(ngspice.SpiceError):
+    pass
 
 
 @dataclass
@@ -105,16 +111,16 @@ def read_corner(name, limits=LIMITS):
         with limits.open("rb") as stream:
             tables = tomllib.load(stream).get("corner", [])
     except (OSError, tomllib.TOMLDecodeError) as error:
-        raise bench.BenchError(f"{limits}: cannot read the corner tables: {error}") from None
+        raise CharacterisationError(f"{limits}: cannot read the corner tables: {error}") from None
 
     found = [table for table in tables if table.get("name") == name]
     if len(found) != 1:
         known = " ".join(str(table.get("name")) for table in tables)
-        raise bench.BenchError(f"{limits}: {len(found)} [[corner]] tables named '{name}' (corners: {known})")
+        raise CharacterisationError(f"{limits}: {len(found)} [[corner]] tables named '{name}' (corners: {known})")
     table = found[0]
     for key in ("process", "vdd", "temp"):
         if key not in table:
-            raise bench.BenchError(f"{limits}: [[corner]] '{name}' has no {key}")
+            raise CharacterisationError(f"{limits}: [[corner]] '{name}' has no {key}")
     return Corner(name, f"mos_{table['process']}", float(table["vdd"]), float(table["temp"]))
 
 
@@ -129,12 +135,12 @@ def read_netlist(path, cell):
     try:
         text = path.read_text()
     except (OSError, UnicodeDecodeError) as error:
-        raise bench.BenchError(f"{path}: cannot read the extracted netlist: {error}") from None
+        raise CharacterisationError(f"{path}: cannot read the extracted netlist: {error}") from None
 
     def fail(line, message):
-        raise bench.BenchError(f"{path}:{line}: {message}")
+        raise CharacterisationError(f"{path}:{line}: {message}")
 
-    statements = bench.spice_statements(text, path, comments=False)
+    statements = ngspice.spice_statements(text, path, comments=False)
 
     found = {}
     inside = None
@@ -183,10 +189,10 @@ def read_netlist(path, cell):
             fail(number, f"unexpected element or directive '{words[0]}' in .subckt {inside.name}")
 
     if inside:
-        raise bench.BenchError(f"{path}:{inside.line}: .subckt {inside.name} has no .ends")
+        raise CharacterisationError(f"{path}:{inside.line}: .subckt {inside.name} has no .ends")
     if cell.lower() not in found:
         names = " ".join(subcircuit.name for subcircuit in found.values()) or "none"
-        raise bench.BenchError(f"{path}: no .subckt {cell} (subcircuits: {names})")
+        raise CharacterisationError(f"{path}: no .subckt {cell} (subcircuits: {names})")
     return found[cell.lower()]
 
 
@@ -196,36 +202,36 @@ def check_arc(arc, subcircuit):
     where = f"{subcircuit.path}:{subcircuit.line}"
     ports = {port.upper(): port for port in subcircuit.ports}
     if arc.edge not in EDGES:
-        raise bench.BenchError(f"arc {arc.name}: input edge '{arc.edge}' is neither rise nor fall")
+        raise CharacterisationError(f"arc {arc.name}: input edge '{arc.edge}' is neither rise nor fall")
 
     signals = [arc.related, arc.output, *arc.sides, *arc.other_outputs]
     for port in signals:
         if port.upper() not in ports:
-            raise bench.BenchError(f"{where}: {port} is no port of {subcircuit.name}")
+            raise CharacterisationError(f"{where}: {port} is no port of {subcircuit.name}")
         if port.upper() in SUPPLY_PORTS:
-            raise bench.BenchError(f"arc {arc.name}: {port} is a supply of {subcircuit.name}")
+            raise CharacterisationError(f"arc {arc.name}: {port} is a supply of {subcircuit.name}")
     if len({port.upper() for port in signals}) != len(signals):
-        raise bench.BenchError(f"arc {arc.name}: a port is named twice among related, output, "
+        raise CharacterisationError(f"arc {arc.name}: a port is named twice among related, output, "
                                f"side and other outputs")
     for port, bit in arc.sides.items():
         if bit not in (0, 1):
-            raise bench.BenchError(f"arc {arc.name}: side input {port} is {bit}, not 0 or 1")
+            raise CharacterisationError(f"arc {arc.name}: side input {port} is {bit}, not 0 or 1")
 
     named = {port.upper() for port in signals} | set(SUPPLY_PORTS)
     for port in subcircuit.ports:
         if port.upper() not in named:
-            raise bench.BenchError(f"{where}: port {port} of {subcircuit.name} is not in arc {arc.name}; "
+            raise CharacterisationError(f"{where}: port {port} of {subcircuit.name} is not in arc {arc.name}; "
                                    f"give it a side value or list it as another output")
 
 
 def check_grid(slews, loads):
     for label, values in (("input slews", slews), ("loads", loads)):
         if len(values) != GRID:
-            raise bench.BenchError(f"{len(values)} {label} given, the tables are {GRID} by {GRID}")
+            raise CharacterisationError(f"{len(values)} {label} given, the tables are {GRID} by {GRID}")
         if not all(math.isfinite(value) and value > 0 for value in values):
-            raise bench.BenchError(f"{label} must be positive: {values}")
+            raise CharacterisationError(f"{label} must be positive: {values}")
         if any(later <= earlier for earlier, later in zip(values, values[1:])):
-            raise bench.BenchError(f"{label} must increase: {values}")
+            raise CharacterisationError(f"{label} must increase: {values}")
 
 
 def point_text(slews, loads, row, column):
@@ -251,10 +257,10 @@ def measure_name(measure, row, column):
 
 
 def model_section(pdk_root, section):
-    library = bench.kit_file(pdk_root, bench.MODEL_LIBRARY)
+    library = ngspice.kit_file(pdk_root, ngspice.MODEL_LIBRARY)
     pattern = re.compile(rf"\s*\.lib\s+{re.escape(section)}\s*$", re.IGNORECASE)
     if not any(pattern.match(line) for line in library.read_text().splitlines()):
-        raise bench.BenchError(f"{library}: no section {section}")
+        raise CharacterisationError(f"{library}: no section {section}")
     return library
 
 
@@ -305,7 +311,7 @@ def write_deck(subcircuit, corner, arc, slews, loads, folder, pdk_root):
             # one print for each, so a failed measure leaves only its own line out
             lines += [f"print {name} >> {MEASURES_FILE}" for name in names.values()]
     lines += [".endc", ".end", ""]
-    return bench.save_deck(lines, folder, DECK_FILE, MEASURES_FILE)
+    return ngspice.save_deck(lines, folder, DECK_FILE, MEASURES_FILE)
 
 
 # MEASURE READING
@@ -314,12 +320,12 @@ def read_points(path, log, slews, loads):
     path = Path(path)
     points = [[{} for _ in loads] for _ in slews]
     pattern = rf"({'|'.join(MEASURES)})_(\d+)_(\d+)"
-    for number, match, value in bench.printed_values(path, pattern, "measure", "measures"):
+    for number, match, value in ngspice.printed_values(path, pattern, "measure", "measures"):
         measure, row, column = match.group(1), int(match.group(2)), int(match.group(3))
         if row >= len(slews) or column >= len(loads):
-            raise bench.BenchError(f"{path}:{number}: no grid point {row} {column} in this job")
+            raise CharacterisationError(f"{path}:{number}: no grid point {row} {column} in this job")
         if measure in points[row][column]:
-            raise bench.BenchError(f"{path}:{number}: {measure} of grid point {row} {column} given twice")
+            raise CharacterisationError(f"{path}:{number}: {measure} of grid point {row} {column} given twice")
         points[row][column][measure] = value
 
     log_lines = Path(log).read_text().splitlines() if log and Path(log).is_file() else []
@@ -331,7 +337,7 @@ def read_points(path, log, slews, loads):
                 name = measure_name(measure, row, column)
                 said = [line.strip() for line in log_lines if re.search(rf"\b{name}\b", line)]
                 detail = f"; {log}: {' '.join(said)}" if said else ""
-                raise bench.BenchError(f"{path}: no {measure} at {point_text(slews, loads, row, column)}"
+                raise CharacterisationError(f"{path}: no {measure} at {point_text(slews, loads, row, column)}"
                                        f"{detail}")
     return points
 
@@ -359,19 +365,19 @@ def tables(points, corner, arc, slews, loads):
             # input
             expected = START + ramp_time(input_slew) / 2
             if abs(point["t_in"] - expected) > STEP:
-                raise bench.BenchError(f"{where}: {arc.related} crosses 50 % at {point['t_in'] * 1e12:.3f} ps, "
+                raise CharacterisationError(f"{where}: {arc.related} crosses 50 % at {point['t_in'] * 1e12:.3f} ps, "
                                        f"its ramp puts that at {expected * 1e12:.3f} ps")
 
             # output edge
             start, end = rail(point["v_start"], vdd), rail(point["v_end"], vdd)
             if start is None or end is None or start == end:
-                raise bench.BenchError(f"{where}: {arc.output} goes from {point['v_start']:.4g} V "
+                raise CharacterisationError(f"{where}: {arc.output} goes from {point['v_start']:.4g} V "
                                        f"to {point['v_end']:.4g} V, not from one rail to the other")
             edge = "rise" if end == 1 else "fall"
             if output_edge is None:
                 output_edge = edge
             elif edge != output_edge:
-                raise bench.BenchError(f"{where}: {arc.output} makes a {edge}, "
+                raise CharacterisationError(f"{where}: {arc.output} makes a {edge}, "
                                        f"the grid's first point a {output_edge}")
 
             # delay and slew
@@ -381,13 +387,13 @@ def tables(points, corner, arc, slews, loads):
             else:
                 slew[row][column] = point["t_low"] - point["t_high"]
             if slew[row][column] <= 0:
-                raise bench.BenchError(f"{where}: {arc.output} last crosses 20 % and 80 % in the wrong "
+                raise CharacterisationError(f"{where}: {arc.output} last crosses 20 % and 80 % in the wrong "
                                        f"order for a {edge}, so it is not monotonic")
     return output_edge, delay, slew
 
 
 def write_json(path, data):
-    return bench.write_whole(path, json.dumps(data, indent=2) + "\n")
+    return write_whole(path, json.dumps(data, indent=2) + "\n")
 
 
 def write_table(table):
@@ -413,9 +419,9 @@ def characterize(netlist, cell, corner_name, arc, slews, loads, pdk_root, root=R
     (folder / TABLE_FILE).unlink(missing_ok=True)
 
     deck = write_deck(subcircuit, corner, arc, slews, loads, folder, pdk_root)
-    log = bench.run_deck(deck, pdk_root)
+    log = ngspice.run_deck(deck, pdk_root)
     points = read_points(folder / MEASURES_FILE, log, slews, loads)
-    bench.check_log(deck, log)
+    ngspice.check_log(deck, log)
 
     output_edge, delay, slew = tables(points, corner, arc, slews, loads)
     table = Table(subcircuit.name, corner, arc, slews, loads, output_edge, delay, slew, folder)
@@ -537,25 +543,25 @@ def read_functions(path, cell):
         with path.open("rb") as stream:
             tables = tomllib.load(stream)
     except (OSError, tomllib.TOMLDecodeError) as error:
-        raise bench.BenchError(f"{path}: cannot read the cell functions: {error}") from None
+        raise CharacterisationError(f"{path}: cannot read the cell functions: {error}") from None
     if cell not in tables:
-        raise bench.BenchError(f"{path}: no [{cell}] table")
+        raise CharacterisationError(f"{path}: no [{cell}] table")
 
     outputs = {}
     for output, text in tables[cell].items():
         if not isinstance(text, str):
-            raise bench.BenchError(f"{path}: [{cell}] {output} is not a function string")
+            raise CharacterisationError(f"{path}: [{cell}] {output} is not a function string")
         try:
             outputs[output] = Function(text, FunctionParser(text).parse())
         except FunctionError as error:
-            raise bench.BenchError(f"{path}: [{cell}] {output} = \"{text}\": {error}") from None
+            raise CharacterisationError(f"{path}: [{cell}] {output} = \"{text}\": {error}") from None
     if not outputs:
-        raise bench.BenchError(f"{path}: [{cell}] has no outputs")
+        raise CharacterisationError(f"{path}: [{cell}] has no outputs")
 
     inputs = sorted(set().union(*(names_in(function.tree) for function in outputs.values())))
     feedback = [port for port in inputs if port in outputs]
     if feedback:
-        raise bench.BenchError(f"{path}: [{cell}] output {feedback[0]} appears in a function")
+        raise CharacterisationError(f"{path}: [{cell}] output {feedback[0]} appears in a function")
     return CellFunctions(cell, inputs, outputs, path)
 
 
@@ -621,15 +627,15 @@ def check_ports(subcircuit, functions):
     signals = [*functions.inputs, *functions.outputs]
     for port in signals:
         if port.upper() not in ports:
-            raise bench.BenchError(f"{subcircuit.path}:{subcircuit.line}: {port} of {functions.path} "
+            raise CharacterisationError(f"{subcircuit.path}:{subcircuit.line}: {port} of {functions.path} "
                                    f"is no port of {subcircuit.name}")
     named = {port.upper() for port in signals} | set(SUPPLY_PORTS)
     for port in subcircuit.ports:
         if port.upper() not in named:
-            raise bench.BenchError(f"{subcircuit.path}:{subcircuit.line}: port {port} of {subcircuit.name} "
+            raise CharacterisationError(f"{subcircuit.path}:{subcircuit.line}: port {port} of {subcircuit.name} "
                                    f"is neither an input nor an output in {functions.path}")
     if "VDD" not in ports:
-        raise bench.BenchError(f"{subcircuit.path}:{subcircuit.line}: {subcircuit.name} has no VDD")
+        raise CharacterisationError(f"{subcircuit.path}:{subcircuit.line}: {subcircuit.name} has no VDD")
 
 
 def pulse(vdd, slew):
@@ -673,12 +679,12 @@ def read_measures(path, log, names):
     path = Path(path)
     wanted = set(names)
     found = {}
-    for number, match, value in bench.printed_values(path, r"(\w+)", "measure", "measures"):
+    for number, match, value in ngspice.printed_values(path, r"(\w+)", "measure", "measures"):
         name = match.group(1).lower()
         if name not in wanted:
-            raise bench.BenchError(f"{path}:{number}: {name} is no measure of this deck")
+            raise CharacterisationError(f"{path}:{number}: {name} is no measure of this deck")
         if name in found:
-            raise bench.BenchError(f"{path}:{number}: {name} given twice")
+            raise CharacterisationError(f"{path}:{number}: {name} given twice")
         found[name] = value
 
     log_lines = Path(log).read_text().splitlines() if log and Path(log).is_file() else []
@@ -686,16 +692,16 @@ def read_measures(path, log, names):
         if name not in found:
             said = [line.strip() for line in log_lines if re.search(rf"\b{name}\b", line, re.I)]
             detail = f"; {log}: {' '.join(said)}" if said else ""
-            raise bench.BenchError(f"{path}: no {name}{detail}")
+            raise CharacterisationError(f"{path}: no {name}{detail}")
     return found
 
 
 def simulate_measures(folder, kind, lines, names, pdk_root):
     results = f"{kind}.txt"
-    deck = bench.save_deck(lines, folder, f"{kind}.sp", results)
-    log = bench.run_deck(deck, pdk_root)
+    deck = ngspice.save_deck(lines, folder, f"{kind}.sp", results)
+    log = ngspice.run_deck(deck, pdk_root)
     found = read_measures(folder / results, log, names)
-    bench.check_log(deck, log)
+    ngspice.check_log(deck, log)
     return found
 
 
@@ -703,7 +709,7 @@ def simulate_measures(folder, kind, lines, names, pdk_root):
 def largest(entries):
     entries = list(entries)
     if not entries:
-        raise bench.BenchError("no side state to take the largest from")
+        raise CharacterisationError("no side state to take the largest from")
     return max(entries, key=lambda entry: entry[1])
 
 
@@ -834,7 +840,7 @@ def measure_energy(subcircuit, functions, corner, slew, load, folder, pdk_root):
                 begin = rail(found[f"vbegin_{index}_{edge}"], vdd)
                 end = rail(found[f"vend_{index}_{edge}"], vdd)
                 if (begin, end) != ((0, 1) if expected == "rise" else (1, 0)):
-                    raise bench.BenchError(
+                    raise CharacterisationError(
                         f"{subcircuit.name} {corner.name} {energy.case.label}, {arc.related} {edge}: "
                         f"{arc.output} goes from {found[f'vbegin_{index}_{edge}']:.4g} V to "
                         f"{found[f'vend_{index}_{edge}']:.4g} V, its function makes a {expected}")
@@ -863,7 +869,7 @@ def measure_cell(netlist, cell, corner, functions, slew, lightest_load, root, pd
     check_ports(subcircuit, functions)
     slew, lightest_load = float(slew), float(lightest_load)
     if not (math.isfinite(slew) and slew > 0 and math.isfinite(lightest_load) and lightest_load > 0):
-        raise bench.BenchError(f"slew {slew:g} s and load {lightest_load:g} F must be positive")
+        raise CharacterisationError(f"slew {slew:g} s and load {lightest_load:g} F must be positive")
 
     # A failed rerun must not leave the previous figures in place.
     cell_folder = Path(root) / subcircuit.name / corner.name
@@ -899,7 +905,7 @@ def side_bits(texts):
     for text in texts:
         match = re.fullmatch(r"(\w+)=([01])", text)
         if not match:
-            raise bench.BenchError(f"side input '{text}' is not PORT=0 or PORT=1")
+            raise CharacterisationError(f"side input '{text}' is not PORT=0 or PORT=1")
         sides[match.group(1)] = int(match.group(2))
     return sides
 
@@ -908,7 +914,7 @@ def values(text, label):
     try:
         return [float(word) for word in text.split(",")]
     except ValueError:
-        raise bench.BenchError(f"{label} '{text}' is not a comma-separated list of numbers") from None
+        raise CharacterisationError(f"{label} '{text}' is not a comma-separated list of numbers") from None
 
 
 def main(argv=None):
@@ -952,7 +958,7 @@ def main(argv=None):
         table = characterize(options.netlist, options.cell, options.corner, arc,
                              values(options.slews, "--slews"), values(options.loads, "--loads"),
                              pdk_root, options.root, options.limits)
-    except bench.BenchError as error:
+    except ngspice.SpiceError as error:
         print(f"characterize: {error}", file=sys.stderr)
         return 1
     print(f"{table.folder / TABLE_FILE}: {table.output_edge} on {arc.output}")

@@ -1,6 +1,7 @@
 import itertools
 from dataclasses import dataclass
 
+import ngspice
 import schematic_bench as bench
 
 START = 0.5e-9  # s, first edge
@@ -117,14 +118,14 @@ def write_deck(title, cases, folder, pdk_root, cell=None):
                          f"from={begin:.6g} to={end:.6g}")
     names = [measure_name(index, edge) for index in range(len(cases)) for edge in EDGES]
     name = cell.name if cell is not None else "reference"
-    return bench.save_deck(lines + bench.print_lines(names, CHARGES_FILE), folder, f"{name}_charge.sp", CHARGES_FILE)
+    return ngspice.save_deck(lines + bench.print_lines(names, CHARGES_FILE), folder, f"{name}_charge.sp", CHARGES_FILE)
 
 
 # CHARGE PARSING
 
 def read_charges(path, count):
     charges = [{} for _ in range(count)]
-    for number, match, coulombs in bench.printed_values(path, r"q_(\d+)_(rise|fall)", "charge", "charges"):
+    for number, match, coulombs in ngspice.printed_values(path, r"q_(\d+)_(rise|fall)", "charge", "charges"):
         index, edge = int(match.group(1)), match.group(2)
         if index >= count:
             raise bench.BenchError(f"{path}:{number}: no case {index} in this deck")
@@ -143,7 +144,7 @@ def read_charges(path, count):
 
 def simulate(title, cases, folder, pdk_root, cell=None):
     deck = write_deck(title, cases, folder, pdk_root, cell)
-    bench.run_ngspice(deck, pdk_root)
+    ngspice.run(deck, pdk_root)
     charges = read_charges(deck.parent / CHARGES_FILE, len(cases))
 
     # ngspice gives a source's current as flowing into its positive terminal, so the charge

@@ -10,7 +10,9 @@ from itertools import product
 from pathlib import Path
 
 import characterize
+import ngspice
 import schematic_bench as bench
+from whole_file import write_whole
 
 REPO = Path(__file__).resolve().parents[1]
 CONFIG = REPO / "signoff" / "omnislice.toml"
@@ -104,7 +106,7 @@ def read_functions(path=FUNCTIONS):
     for cell in read_toml(path, "the cell functions"):
         try:
             found = characterize.read_functions(path, cell)
-        except bench.BenchError as error:
+        except ngspice.SpiceError as error:
             raise LibraryError(str(error)) from None
         functions[cell] = {output: (function.text, function.tree) for output, function in found.outputs.items()}
     return functions
@@ -134,7 +136,7 @@ def read_cell(name, functions, cells=CELLS, lefs=LEFS):
     path = Path(cells) / f"{name}.cdl"
     try:
         netlist = bench.read_cdl(path)
-    except bench.BenchError as error:
+    except ngspice.SpiceError as error:
         raise LibraryError(str(error)) from None
     if netlist.name != name:
         raise LibraryError(f"{path}: .SUBCKT {netlist.name}, not {name}")
@@ -177,7 +179,7 @@ def read_config(path=CONFIG):
 def read_corner(name, limits=LIMITS):
     try:
         return characterize.read_corner(name, limits)
-    except bench.BenchError as error:
+    except ngspice.SpiceError as error:
         raise LibraryError(str(error)) from None
 
 
@@ -655,7 +657,7 @@ def library_text(name, corner, results):
 
 
 def write_file(path, text):
-    return bench.write_whole(path, text)
+    return write_whole(path, text)
 
 
 def build(corner_name, path, cell_names, root=ROOT, limits=LIMITS, functions=FUNCTIONS, cells=CELLS,

@@ -3,7 +3,7 @@ import sys
 import tomllib
 from pathlib import Path
 
-import schematic_bench as bench
+from whole_file import write_whole
 
 REPO = Path(__file__).resolve().parents[1]
 TEMPLATE = REPO / "template" / "slice.toml"
@@ -71,8 +71,8 @@ def main(argv=None):
         print(f"platform.py: {args.template} has no key {error}", file=sys.stderr)
         return 1
 
-    bench.write_whole(args.out / "slice.tcl", tcl)
-    bench.write_whole(args.out / "slice.mk", make)
+    write_whole(args.out / "slice.tcl", tcl)
+    write_whole(args.out / "slice.mk", make)
     return 0
 
 

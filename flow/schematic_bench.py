@@ -1,15 +1,9 @@
 import itertools
-import math
-import os
 import re
-import shutil
-import subprocess
 from dataclasses import dataclass, field
 from pathlib import Path
 
-KIT = "ihp-sg13g2"
-MODEL_LIBRARY = "libs.tech/ngspice/models/cornerMOSlv.lib"
-SPICEINIT = "libs.tech/ngspice/.spiceinit"
+import ngspice
 
 CORNER = "mos_tt"
 TEMPERATURE = 25  # C
@@ -25,7 +19,7 @@ SUPPLIES = {"VDD": VDD, "VSS": 0.0}
 LEVELS_FILE = "levels.txt"
 
 
-class BenchError(Exception):
+class BenchError(ngspice.SpiceError):
     pass
 
 
@@ -109,22 +103,6 @@ def code_text(order, code):
 
 # CDL READING
 
-def spice_statements(text, path, comments=True):
-    """Lines of a SPICE file with their continuations joined, each with its first line number."""
-    statements = []
-    for number, line in enumerate(text.splitlines(), start=1):
-        line = line.strip()
-        if not line or (not comments and line.startswith("*")):
-            continue
-        if line.startswith("+"):
-            if not statements:
-                raise BenchError(f"{path}:{number}: continuation line with nothing to continue")
-            statements[-1][1] += " " + line[1:]
-        else:
-            statements.append([number, line])
-    return statements
-
-
 def read_cdl(path):
     path = Path(path)
     try:
@@ -135,7 +113,7 @@ def read_cdl(path):
     def fail(line, message):
         raise BenchError(f"{path}:{line}: {message}")
 
-    statements = spice_statements(text, path)
+    statements = ngspice.spice_statements(text, path)
 
     name = None
     ports = []
@@ -210,13 +188,6 @@ def input_codes(cell, order=None):
 
 # DECK WRITING
 
-def kit_file(pdk_root, relative):
-    path = Path(pdk_root) / KIT / relative
-    if not path.is_file():
-        raise BenchError(f"{path}: kit file not found")
-    return path
-
-
 def measure_name(port, index):
     return f"m_{port.lower()}_{index}"
 
@@ -231,7 +202,7 @@ def source_waveform(port, codes):
 
 
 def deck_header(title, pdk_root):
-    return [f"* {title}", f".lib {kit_file(pdk_root, MODEL_LIBRARY)} {CORNER}", f".temp {TEMPERATURE}", ""]
+    return [f"* {title}", f".lib {ngspice.kit_file(pdk_root, ngspice.MODEL_LIBRARY)} {CORNER}", f".temp {TEMPERATURE}", ""]
 
 
 # The kit's MOS models are subcircuits, so every CDL device becomes an X instance.
@@ -266,7 +237,7 @@ def write_deck(cell, codes, folder, pdk_root):
         for port in cell.outputs:
             lines.append(f"meas tran {measure_name(port, index)} find v({port}) at={sample:.6g}")
     names = [measure_name(port, index) for index in range(len(codes)) for port in cell.outputs]
-    return save_deck(lines + print_lines(names, LEVELS_FILE), folder, f"{cell.name}.sp", LEVELS_FILE)
+    return ngspice.save_deck(lines + print_lines(names, LEVELS_FILE), folder, f"{cell.name}.sp", LEVELS_FILE)
 
 
 # print keeps eight digits where echo rounds to six
@@ -277,91 +248,12 @@ def print_lines(names, results):
     return lines + [".endc", ".end", ""]
 
 
-def save_deck(lines, folder, name, results):
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    deck = folder / name
-    deck.write_text("\n".join(lines))
-    (folder / results).unlink(missing_ok=True)
-    return deck
-
-
-# NGSPICE RUNNING
-
-# the whole file or nothing: a failed write leaves no part of it behind
-def write_whole(path, text):
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    partial = path.with_name(path.name + ".partial")
-    try:
-        partial.write_text(text)
-        os.replace(partial, path)
-    finally:
-        partial.unlink(missing_ok=True)
-    return path
-
-
-# runs the deck and keeps its log; a measure that failed is left to check_log, so that the
-# caller can first name the missing point
-def run_deck(deck, pdk_root):
-    deck = Path(deck)
-    program = shutil.which("ngspice")
-    if not program:
-        raise BenchError("ngspice is not on PATH")
-
-    # ngspice reads .spiceinit from its working folder, and the kit's copy loads the PSP model.
-    shutil.copyfile(kit_file(pdk_root, SPICEINIT), deck.parent / ".spiceinit")
-    environment = dict(os.environ, PDK=KIT, PDK_ROOT=str(pdk_root))
-    result = subprocess.run([program, "-b", deck.name], cwd=deck.parent, env=environment,
-                            capture_output=True, text=True)
-
-    log = deck.with_suffix(".log")
-    log.write_text(result.stdout + result.stderr)
-    if result.returncode != 0:
-        raise BenchError(f"{deck}: ngspice exited with status {result.returncode}, see {log}")
-    return log
-
-
-# A failed measurement leaves the exit status at 0, so its error lines are looked for.
-def check_log(deck, log):
-    lines = Path(log).read_text().splitlines()
-    errors = list(dict.fromkeys(line.strip() for line in lines if re.match(r"\s*error\b", line, re.I)))
-    if errors:
-        raise BenchError(f"{deck}: ngspice reported errors, see {log}: " + "; ".join(errors))
-
-
-def run_ngspice(deck, pdk_root):
-    log = run_deck(deck, pdk_root)
-    check_log(deck, log)
-    return log
-
-
 # LEVEL PARSING
-
-# each line that ngspice's print wrote, as its number, the name's match and the value
-def printed_values(path, pattern, what, missing):
-    path = Path(path)
-    if not path.is_file():
-        raise BenchError(f"{path}: ngspice wrote no {missing}")
-    for number, line in enumerate(path.read_text().splitlines(), start=1):
-        if not line.strip():
-            continue
-        match = re.fullmatch(rf"\s*{pattern}\s*=\s*(\S+)\s*", line)
-        try:
-            value = float(match.group(match.lastindex)) if match else None
-        except ValueError:
-            value = None
-        if value is None:
-            raise BenchError(f"{path}:{number}: unparsed {what} line '{line}'")
-        if not math.isfinite(value):
-            raise BenchError(f"{path}:{number}: {what} is not a number '{line}'")
-        yield number, match, value
-
 
 def read_levels(path, outputs, count):
     ports = {port.lower(): port for port in outputs}
     levels = [{} for _ in range(count)]
-    for number, match, volts in printed_values(path, r"m_(\w+)_(\d+)", "value", "output levels"):
+    for number, match, volts in ngspice.printed_values(path, r"m_(\w+)_(\d+)", "value", "output levels"):
         port, index = ports.get(match.group(1).lower()), int(match.group(2))
         if port is None or index >= count:
             raise BenchError(f"{path}:{number}: no output {match.group(1)} or code {index} in this bench")
@@ -380,7 +272,7 @@ def read_levels(path, outputs, count):
 
 def simulate(cell, codes, folder, pdk_root):
     deck = write_deck(cell, codes, folder, pdk_root)
-    run_ngspice(deck, pdk_root)
+    ngspice.run(deck, pdk_root)
     return read_levels(deck.parent / LEVELS_FILE, cell.outputs, len(codes))
 
 

@@ -24,10 +24,10 @@ def pdk_root():
 # A second simulation written in a test: the deck in folder, run in batch mode with the kit's
 # .spiceinit, must exit cleanly; its standard output is returned
 def run_direct(folder, deck_name, pdk_root):
-    import schematic_bench as bench
+    import ngspice
 
-    shutil.copyfile(bench.kit_file(pdk_root, bench.SPICEINIT), Path(folder) / ".spiceinit")
-    environment = dict(os.environ, PDK=bench.KIT, PDK_ROOT=str(pdk_root))
+    shutil.copyfile(ngspice.kit_file(pdk_root, ngspice.SPICEINIT), Path(folder) / ".spiceinit")
+    environment = dict(os.environ, PDK=ngspice.KIT, PDK_ROOT=str(pdk_root))
     result = subprocess.run(["ngspice", "-b", deck_name], cwd=folder, env=environment, capture_output=True, text=True)
     assert result.returncode == 0, result.stdout + result.stderr
     return result.stdout

@@ -8,7 +8,7 @@ import pytest
 from conftest import run_direct
 
 import characterize
-import schematic_bench as bench
+import ngspice
 
 REPO = Path(__file__).resolve().parents[2]
 CASES = REPO / "tests" / "cases" / "characterize"
@@ -68,7 +68,7 @@ def direct_run(folder, pdk_root, slew, load):
     deck = folder / "direct.sp"
     deck.write_text("\n".join([
         "* INV_X1 A rise to Y, one point",
-        f".lib {bench.kit_file(pdk_root, bench.MODEL_LIBRARY)} {TT_SECTION}",
+        f".lib {ngspice.kit_file(pdk_root, ngspice.MODEL_LIBRARY)} {TT_SECTION}",
         f".temp {TT_TEMPERATURE}",
         f".include {NETLIST}",
         "XDUT A Y VDD VSS INV_X1",
@@ -145,7 +145,7 @@ def test_missing_measure_fails_and_leaves_no_table(tmp_path, pdk_root, monkeypat
         return deck
 
     monkeypatch.setattr(characterize, "write_deck", patched)
-    with pytest.raises(bench.BenchError, match=r"no t_mid at grid point slew 3 \(80 ps\), load 3") as caught:
+    with pytest.raises(ngspice.SpiceError, match=r"no t_mid at grid point slew 3 \(80 ps\), load 3") as caught:
         characterize.characterize(NETLIST, "INV_X1", "tt", arc, SLEWS, SMALL_LOADS, pdk_root, tmp_path)
     assert "failed" in str(caught.value)
     assert not (folder / characterize.TABLE_FILE).exists()
@@ -155,25 +155,25 @@ def test_missing_measure_fails_and_leaves_no_table(tmp_path, pdk_root, monkeypat
 def test_ngspice_exit_status_fails(tmp_path, pdk_root):
     deck = tmp_path / "broken.sp"
     deck.write_text("* broken\n.include nowhere.spice\n.end\n")
-    with pytest.raises(bench.BenchError, match=f"{re.escape(str(deck))}: ngspice exited with status 1"):
-        bench.run_deck(deck, pdk_root)
+    with pytest.raises(ngspice.SpiceError, match=f"{re.escape(str(deck))}: ngspice exited with status 1"):
+        ngspice.run_deck(deck, pdk_root)
 
 
 def test_garbled_netlist_names_file_and_line():
     path = CASES / "garbled.spice"
-    with pytest.raises(bench.BenchError) as caught:
+    with pytest.raises(ngspice.SpiceError) as caught:
         characterize.read_netlist(path, "INV_X1")
     assert f"{path}:9:" in str(caught.value)
     assert "Cw4" in str(caught.value)
 
 
 def test_missing_netlist_fails(tmp_path):
-    with pytest.raises(bench.BenchError, match="cannot read the extracted netlist"):
+    with pytest.raises(ngspice.SpiceError, match="cannot read the extracted netlist"):
         characterize.read_netlist(tmp_path / "INV_X1.spice", "INV_X1")
 
 
 def test_other_cell_name_fails():
-    with pytest.raises(bench.BenchError, match=rf"{re.escape(str(NETLIST))}: no .subckt INV_X4"):
+    with pytest.raises(ngspice.SpiceError, match=rf"{re.escape(str(NETLIST))}: no .subckt INV_X4"):
         characterize.read_netlist(NETLIST, "INV_X4")
 
 
@@ -188,7 +188,7 @@ def test_other_cell_name_fails():
 def test_bad_measures_file_fails(tmp_path, text, message):
     path = tmp_path / characterize.MEASURES_FILE
     path.write_text(text)
-    with pytest.raises(bench.BenchError, match=message):
+    with pytest.raises(ngspice.SpiceError, match=message):
         characterize.read_points(path, None, SLEWS, LOADS)
 
 
@@ -198,21 +198,21 @@ def test_bad_measures_file_fails(tmp_path, text, message):
     (characterize.Arc("VDD", "Y", "rise"), "VDD is a supply"),
 ], ids=["edge", "side", "supply"])
 def test_bad_arc_fails(arc, message):
-    with pytest.raises(bench.BenchError, match=message):
+    with pytest.raises(ngspice.SpiceError, match=message):
         characterize.check_arc(arc, characterize.read_netlist(NETLIST, "INV_X1"))
 
 
 def test_six_slews_fail():
-    with pytest.raises(bench.BenchError, match="6 input slews given"):
+    with pytest.raises(ngspice.SpiceError, match="6 input slews given"):
         characterize.check_grid(SLEWS[:6], LOADS)
 
 
 def test_unknown_corner_fails():
-    with pytest.raises(bench.BenchError, match="0 \\[\\[corner\\]\\] tables named 'ff'"):
+    with pytest.raises(ngspice.SpiceError, match="0 \\[\\[corner\\]\\] tables named 'ff'"):
         characterize.read_corner("ff")
 
 
 def test_wrong_kit_fails(tmp_path):
-    with pytest.raises(bench.BenchError, match="kit file not found"):
+    with pytest.raises(ngspice.SpiceError, match="kit file not found"):
         characterize.characterize(NETLIST, "INV_X1", "tt", characterize.Arc("A", "Y", "rise"),
                                   SLEWS, LOADS, tmp_path / "nokit", tmp_path / "char")

@@ -4,6 +4,7 @@ from pathlib import Path
 import pytest
 
 import ci_charge
+import ngspice
 import schematic_bench as bench
 
 REPO = Path(__file__).resolve().parents[2]
@@ -66,15 +67,15 @@ def test_fa_hyb22_ci_charge(tmp_path, pdk_root):
 def test_bad_charges_file_fails(tmp_path, text, message):
     path = tmp_path / ci_charge.CHARGES_FILE
     path.write_text(text)
-    with pytest.raises(bench.BenchError, match=message):
+    with pytest.raises(ngspice.SpiceError, match=message):
         ci_charge.read_charges(path, 1)
 
 
 def test_missing_charges_file_fails(tmp_path):
-    with pytest.raises(bench.BenchError, match="ngspice wrote no charges"):
+    with pytest.raises(ngspice.SpiceError, match="ngspice wrote no charges"):
         ci_charge.read_charges(tmp_path / ci_charge.CHARGES_FILE, 1)
 
 
 def test_wrong_kit_fails(tmp_path):
-    with pytest.raises(bench.BenchError, match="kit file not found"):
+    with pytest.raises(ngspice.SpiceError, match="kit file not found"):
         ci_charge.reference(REFERENCE, tmp_path / "run", tmp_path / "nokit")

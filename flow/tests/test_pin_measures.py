@@ -7,7 +7,7 @@ import pytest
 from conftest import run_direct
 
 import characterize
-import schematic_bench as bench
+import ngspice
 
 REPO = Path(__file__).resolve().parents[2]
 CASES = REPO / "tests" / "cases" / "characterize"
@@ -77,7 +77,7 @@ def si(text):
 
 
 def kit_parameter(pdk_root, device, name):
-    text = bench.kit_file(pdk_root, MOS_PARAMETERS).read_text()
+    text = ngspice.kit_file(pdk_root, MOS_PARAMETERS).read_text()
     match = re.search(rf"\b{name}\s*=\s*'([-+.\deE]+)\*sg13g2_lv_{device}_{name}'", text)
     assert match, f"{name} of sg13g2_lv_{device} not found in {MOS_PARAMETERS}"
     return float(match.group(1))
@@ -85,7 +85,7 @@ def kit_parameter(pdk_root, device, name):
 
 # The kit shortens the overlap of a drawn device (pre_layout = 1) for extracted ones.
 def overlap_length(pdk_root, device, pre_layout):
-    text = bench.kit_file(pdk_root, MOS_PARAMETERS).read_text()
+    text = ngspice.kit_file(pdk_root, MOS_PARAMETERS).read_text()
     start = re.search(rf"toxo\s*=\s*'[^']*sg13g2_lv_{device}_toxo'", text).start()
     match = re.compile(r"\blov\s*=\s*'([-+.\deE]+)\s*-\(\(1-pre_layout\)\*([-+.\deE]+)\s*\)\s*'").search(text, start)
     assert match, f"lov of sg13g2_lv_{device} not found in {MOS_PARAMETERS}"
@@ -141,7 +141,7 @@ def test_garbled_function_names_file_and_cell(tmp_path, function):
     path = tmp_path / "functions.toml"
     path.write_text(f'[INV_X1]\nY = "!A"\n\n[BAD_X1]\nY = "{function}"\n')
     assert len(characterize.arcs_of("INV_X1", path)) == 2
-    with pytest.raises(bench.BenchError, match=rf"{re.escape(str(path))}: \[BAD_X1\] Y ="):
+    with pytest.raises(ngspice.SpiceError, match=rf"{re.escape(str(path))}: \[BAD_X1\] Y ="):
         characterize.arcs_of("BAD_X1", path)
 
 
@@ -201,7 +201,7 @@ def direct_leakage(folder, pdk_root):
     deck = folder / "leakage.sp"
     deck.write_text("\n".join([
         "* INV_X1 leakage, both input levels",
-        f".lib {bench.kit_file(pdk_root, bench.MODEL_LIBRARY)} mos_tt",
+        f".lib {ngspice.kit_file(pdk_root, ngspice.MODEL_LIBRARY)} mos_tt",
         ".temp 25",
         f".include {netlist('INV_X1')}",
         "XLOW LOWIN LOWOUT LOWVDD 0 INV_X1",
@@ -304,7 +304,7 @@ def test_largest_over_side_states(entries):
 
 
 def test_largest_of_nothing_fails():
-    with pytest.raises(bench.BenchError, match="no side state"):
+    with pytest.raises(ngspice.SpiceError, match="no side state"):
         characterize.largest([])
 
 
@@ -322,7 +322,7 @@ def test_missing_measure_fails_and_leaves_no_pins(tmp_path, pdk_root, monkeypatc
         return transient_control(names, measures, results)
 
     monkeypatch.setattr(characterize, "transient_control", patched)
-    with pytest.raises(bench.BenchError, match=r"capacitance.txt: no q_0_fall"):
+    with pytest.raises(ngspice.SpiceError, match=r"capacitance.txt: no q_0_fall"):
         characterize.measure_cell(netlist("INV_X1"), "INV_X1", "tt", characterize.FUNCTIONS, SLEW,
                                   LIGHTEST_LOAD, tmp_path, pdk_root)
     assert not (folder / characterize.PINS_FILE).exists()
@@ -331,7 +331,7 @@ def test_missing_measure_fails_and_leaves_no_pins(tmp_path, pdk_root, monkeypatc
 
 def test_garbled_netlist_fails(tmp_path, pdk_root):
     path = CASES / "garbled.spice"
-    with pytest.raises(bench.BenchError, match=rf"{re.escape(str(path))}:9:"):
+    with pytest.raises(ngspice.SpiceError, match=rf"{re.escape(str(path))}:9:"):
         characterize.measure_cell(path, "INV_X1", "tt", characterize.FUNCTIONS, SLEW, LIGHTEST_LOAD,
                                   tmp_path, pdk_root)
 
@@ -347,7 +347,7 @@ def test_garbled_netlist_fails(tmp_path, pdk_root):
 def test_bad_measures_file_fails(tmp_path, text, message):
     path = tmp_path / "energy.txt"
     path.write_text(text)
-    with pytest.raises(bench.BenchError, match=message):
+    with pytest.raises(ngspice.SpiceError, match=message):
         characterize.read_measures(path, None, ["q_0_rise", "q_0_fall"])
 
 

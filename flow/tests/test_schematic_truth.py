@@ -3,6 +3,7 @@ from pathlib import Path
 
 import pytest
 
+import ngspice
 import schematic_bench as bench
 
 REPO = Path(__file__).resolve().parents[2]
@@ -66,7 +67,7 @@ def test_truth_table(name, tmp_path, pdk_root):
 
 def test_garbled_cdl_names_file_and_line():
     path = CASES / "garbled_device.cdl"
-    with pytest.raises(bench.BenchError) as caught:
+    with pytest.raises(ngspice.SpiceError) as caught:
         bench.read_cdl(path)
     assert f"{path}:4:" in str(caught.value)
     assert "MN0" in str(caught.value)
@@ -92,5 +93,5 @@ def test_wrong_function_is_a_mismatch(tmp_path, pdk_root):
 def test_bad_levels_file_fails(tmp_path, text, message):
     path = tmp_path / bench.LEVELS_FILE
     path.write_text(text)
-    with pytest.raises(bench.BenchError, match=message):
+    with pytest.raises(ngspice.SpiceError, match=message):
         bench.read_levels(path, ["Y"], 2)
