@@ -19,27 +19,38 @@ ROOT = REPO / "build" / "char"
 
 GRID = 7  # input slews, and loads
 TABLE_SLEWS = [10e-12 * 2 ** index for index in range(GRID)]  # s, 20 to 80 %, of every library table
-TABLE_LOADS = [1e-15 * 2 ** index for index in range(GRID)]  # F
+LIGHTEST_LOAD = 1e-15  # F, first load of every output's index
 STEP = 1e-12  # s, transient print step of every job
 MAX_STEP = 4e-12  # s, largest internal step; on two arcs tried against a fixed 1 ps step, no entry moved by 0.4 ps
 START = 50e-12  # s, input ramp start
 SETTLE = 500e-12  # s after the ramp, before the load's share; 300 ps left FA_HYB22_X1 A to S at ss unsettled
 WEAKEST_DRIVE = 30e3  # ohm, the load's share of the window; FA_HYB22_X1 A to S at ss needs about 22 kohm
+SETTLED = 0.05  # of VDD from the final rail, where a point may end
+SUPPLY_SETTLED = 10e-6  # A either way on VDD, where a point may end; an X4 output still draws about this at 98 %
 SLEW_LOW = 0.2  # of VDD
 SLEW_HIGH = 0.8  # of VDD
 RAIL_MARGIN = 0.1  # of VDD, an output level counts as a rail within this
 EDGES = ("rise", "fall")
 SUPPLY_PORTS = ("VDD", "VSS")
 
+# DRIVE
+MAX_TRANSITION = TABLE_SLEWS[-1]  # s, also each input's max_transition
+DRIVE_SLEW = 80e-12  # s, input slew at which max_capacitance is found
+DRIVE_FIRST_LOADS = (16e-15, 64e-15)  # F, the secant's first two points
+DRIVE_ROUNDS = 8  # decks after the first, before the search gives up
+DRIVE_BAND = 0.01  # of max_transition below it, where a load is taken
+DRIVE_DIGITS = 2  # significant digits kept, rounded down
+
 DECK_FILE = "arc.sp"
 MEASURES_FILE = "measures.txt"
 TABLE_FILE = "table.json"
-MEASURES = ("t_in", "t_mid", "t_low", "t_high", "v_start", "v_end")
+DRIVE_FILE = "drive.json"
+DRIVE_FOLDER = "drive"  # beside the arc folders; no arc name can take it
+MEASURES = ("t_in", "t_mid", "t_low", "t_high", "v_start", "v_end", "t_end", "i_start", "q_vdd")
 
 PINS_FILE = "pins.json"
 PINS_FOLDER = "pins"  # beside the arc folders; no arc name can take it
-MEASURE_SETTLE = 1e-9  # s from one input edge to the next, the window of each charge and energy
-
+MEASURE_SETTLE = 1e-9  # s from one input edge to the next, the window of each charge
 
 # a cell, corner, arc or grid that cannot be characterised
 class CharacterisationError(ngspice.SpiceError):
@@ -86,13 +97,13 @@ class Table:
     output_edge: str
     delay: list[list[float]]  # s
     slew: list[list[float]]  # s
+    energy: list[list[float]]  # J, internal
     folder: Path
 
     def as_json(self):
         return {
             "cell": self.cell,
-            "corner": {"name": self.corner.name, "section": self.corner.section,
-                       "vdd": self.corner.vdd, "temperature": self.corner.temperature},
+            "corner": corner_json(self.corner),
             "arc": {"related": self.arc.related, "output": self.arc.output, "input_edge": self.arc.edge,
                     "output_edge": self.output_edge, "sides": self.arc.sides,
                     "other_outputs": list(self.arc.other_outputs)},
@@ -100,7 +111,12 @@ class Table:
             "load_f": self.loads,
             "delay_s": self.delay,
             "slew_s": self.slew,
+            "energy_j": self.energy,
         }
+
+
+def corner_json(corner):
+    return {"name": corner.name, "section": corner.section, "vdd": corner.vdd, "temperature": corner.temperature}
 
 
 # CORNER
@@ -234,12 +250,17 @@ def check_grid(slews, loads):
             raise CharacterisationError(f"{label} must increase: {values}")
 
 
-def point_text(slews, loads, row, column):
-    return (f"grid point slew {row} ({slews[row] * 1e12:g} ps), "
-            f"load {column} ({loads[column] * 1e15:g} fF)")
-
-
 # DECK WRITING
+
+@dataclass
+class Point:
+    name: str  # row_column of a table, or arc_round of the drive search
+    arc: Arc
+    output_edge: str
+    slew: float  # s
+    load: float  # F
+    where: str  # for messages
+
 
 # The ramp is straight, so its 20 to 80 % time is 0.6 of the full swing.
 def ramp_time(slew):
@@ -247,13 +268,14 @@ def ramp_time(slew):
 
 
 # The window after the ramp grows with the load at a resistance well above our X1 outputs'.
-# An output that has not reached its rail by the end fails the point instead of giving a short slew.
+# A point ends earlier once its output has settled, and one that has not reached its rail
+# by the end of the window fails instead of giving a short slew.
 def stop_time(slew, load):
     return STEP * math.ceil((START + ramp_time(slew) + SETTLE + load * WEAKEST_DRIVE) / STEP)
 
 
-def measure_name(measure, row, column):
-    return f"{measure}_{row}_{column}"
+def measure_name(measure, point):
+    return f"{measure}_{point}"
 
 
 def model_section(pdk_root, section):
@@ -264,85 +286,116 @@ def model_section(pdk_root, section):
     return library
 
 
-def write_deck(subcircuit, corner, arc, slews, loads, folder, pdk_root):
+# One circuit serves every point of a deck. Each point alters the loads and the input
+# waveforms in place, because a reset would read the netlist and the models again.
+def write_deck(subcircuit, corner, title, points, folder, pdk_root):
     library = model_section(pdk_root, corner.section)
-    vdd = corner.vdd
-    supplies = {"VDD": vdd, "VSS": 0.0}
-    first, last = (0.0, vdd) if arc.edge == "rise" else (vdd, 0.0)
-    ramp = f"PWL(0 {first:g} {START:g} {first:g} {{{START:g}+slew/{SLEW_HIGH - SLEW_LOW:g}}} {last:g})"
+    supplies = {"VDD": corner.vdd, "VSS": 0.0}
+    inputs = list(dict.fromkeys(port for point in points for port in (point.arc.related, *point.arc.sides)))
+    outputs = list(dict.fromkeys(port for point in points for port in (point.arc.output, *point.arc.other_outputs)))
+    first = points[0]
 
     lines = [
-        f"* {subcircuit.name} {corner.name} {arc.name} timing arc",
+        f"* {subcircuit.name} {corner.name} {title}",
         f".lib {library} {corner.section}",
         f".temp {corner.temperature:g}",
         f".include {subcircuit.path.resolve()}",
         "",
-        f".param slew={slews[0]:g} load={loads[0]:g}",
         f"XDUT {' '.join(subcircuit.ports)} {subcircuit.name}",
     ]
     for port in subcircuit.ports:
         if port.upper() in supplies:
             lines.append(f"VSUPPLY_{port} {port} 0 {supplies[port.upper()]:g}")
-    lines.append(f"VIN_{arc.related} {arc.related} 0 {ramp}")
-    for port, bit in arc.sides.items():
-        lines.append(f"VSIDE_{port} {port} 0 {bit * vdd:g}")
-    lines += [f"CLOAD_{arc.output} {arc.output} 0 {{load}}", ""]
+    for port in inputs:
+        lines.append(f"VIN_{port} {port} 0 PWL({' '.join(waveform(first, port, corner.vdd))})")
+    lines += [f"CLOAD_{port} {port} 0 {load_on(first, port):.9g}" for port in outputs]
+    lines.append("")
 
-    half, low, high = 0.5 * vdd, SLEW_LOW * vdd, SLEW_HIGH * vdd
     lines += [".control", "set num_threads=1", "set numdgt=8"]
-    for row, slew in enumerate(slews):
-        for column, load in enumerate(loads):
-            stop = stop_time(slew, load)
-            names = {measure: measure_name(measure, row, column) for measure in MEASURES}
-            lines += [
-                "",
-                f"* POINT {row} {column}",
-                f"alterparam slew={slew:.9g}",
-                f"alterparam load={load:.9g}",
-                "reset",
-                f"tran {STEP:g} {stop:.9g} 0 {MAX_STEP:g}",
-                f"meas tran {names['t_in']} when v({arc.related})={half:g} {arc.edge}=1",
-                f"meas tran {names['t_mid']} when v({arc.output})={half:g} cross=last",
-                f"meas tran {names['t_low']} when v({arc.output})={low:g} cross=last",
-                f"meas tran {names['t_high']} when v({arc.output})={high:g} cross=last",
-                f"meas tran {names['v_start']} find v({arc.output}) at={START:g}",
-                f"meas tran {names['v_end']} find v({arc.output}) at={stop - STEP:.6g}",
-            ]
-            # one print for each, so a failed measure leaves only its own line out
-            lines += [f"print {name} >> {MEASURES_FILE}" for name in names.values()]
+    for point in points:
+        lines += point_lines(subcircuit, corner, point, inputs, outputs)
     lines += [".endc", ".end", ""]
     return ngspice.save_deck(lines, folder, DECK_FILE, MEASURES_FILE)
 
 
+def waveform(point, port, vdd):
+    arc = point.arc
+    if port == arc.related:
+        begin, end = (0.0, vdd) if arc.edge == "rise" else (vdd, 0.0)
+    else:
+        begin = end = arc.sides.get(port, 0) * vdd
+    times = (0.0, START, START + ramp_time(point.slew))
+    return [f"{time:.9g} {volts:g}" for time, volts in zip(times, (begin, begin, end))]
+
+
+def load_on(point, port):
+    return point.load if port == point.arc.output else 0.0
+
+
+def point_lines(subcircuit, corner, point, inputs, outputs):
+    arc, vdd = point.arc, corner.vdd
+    supply = next(f"VSUPPLY_{port}" for port in subcircuit.ports if port.upper() == "VDD")
+    half, low, high = 0.5 * vdd, SLEW_LOW * vdd, SLEW_HIGH * vdd
+    stop = stop_time(point.slew, point.load)
+    settled = f"> {(1 - SETTLED) * vdd:g}" if point.output_edge == "rise" else f"< {SETTLED * vdd:g}"
+    names = {measure: measure_name(measure, point.name) for measure in MEASURES}
+    output = arc.output
+
+    lines = ["", f"* POINT {point.name}", "delete all"]
+    lines += [f"alter CLOAD_{port} {load_on(point, port):.9g}" for port in outputs]
+    lines += [f"alter @VIN_{port}[pwl] = [ {' '.join(waveform(point, port, vdd))} ]" for port in inputs]
+
+    # The conditions of a stop must all hold: the output near its final rail and the supply
+    # current small, so that late internal nodes still count in the energy. A stop met on the
+    # window's last step leaves ngspice paused, and the next point's run then ends at once,
+    # so the stop ends two steps before the window does.
+    branch = f"{supply.lower()}#branch"
+    lines += [
+        f"stop when v({output}) {settled} when {branch} > {-SUPPLY_SETTLED:g} when {branch} < {SUPPLY_SETTLED:g} "
+        f"when time < {stop - 2 * STEP:.9g}",
+        f"tran {STEP:g} {stop:.9g} 0 {MAX_STEP:g}",
+        f"meas tran {names['t_in']} when v({arc.related})={half:g} {arc.edge}=1",
+        f"meas tran {names['t_mid']} when v({output})={half:g} cross=last",
+        f"meas tran {names['t_low']} when v({output})={low:g} cross=last",
+        f"meas tran {names['t_high']} when v({output})={high:g} cross=last",
+        f"meas tran {names['v_start']} find v({output}) at={START:g}",
+        f"meas tran {names['i_start']} find i({supply}) at={START:g}",
+        f"meas tran {names['q_vdd']} integ i({supply}) from={START:g}",
+        "let last = length(time) - 1",
+        f"let {names['t_end']} = time[last]",
+        f"let {names['v_end']} = v({output})[last]",
+    ]
+    # one print for each, so a failed measure leaves only its own line out
+    return lines + [f"print {name} >> {MEASURES_FILE}" for name in names.values()]
+
+
 # MEASURE READING
 
-def read_points(path, log, slews, loads):
+def read_points(path, log, points):
     path = Path(path)
-    points = [[{} for _ in loads] for _ in slews]
-    pattern = rf"({'|'.join(MEASURES)})_(\d+)_(\d+)"
+    found = {point.name: {} for point in points}
+    pattern = rf"({'|'.join(MEASURES)})_(\w+?)"
     for number, match, value in ngspice.printed_values(path, pattern, "measure", "measures"):
-        measure, row, column = match.group(1), int(match.group(2)), int(match.group(3))
-        if row >= len(slews) or column >= len(loads):
-            raise CharacterisationError(f"{path}:{number}: no grid point {row} {column} in this job")
-        if measure in points[row][column]:
-            raise CharacterisationError(f"{path}:{number}: {measure} of grid point {row} {column} given twice")
-        points[row][column][measure] = value
+        measure, name = match.group(1), match.group(2)
+        if name not in found:
+            raise CharacterisationError(f"{path}:{number}: no point {name} in this job")
+        if measure in found[name]:
+            raise CharacterisationError(f"{path}:{number}: {measure} of point {name} given twice")
+        found[name][measure] = value
 
     log_lines = Path(log).read_text().splitlines() if log and Path(log).is_file() else []
-    for row in range(len(slews)):
-        for column in range(len(loads)):
-            for measure in MEASURES:
-                if measure in points[row][column]:
-                    continue
-                name = measure_name(measure, row, column)
-                said = [line.strip() for line in log_lines if re.search(rf"\b{name}\b", line)]
-                detail = f"; {log}: {' '.join(said)}" if said else ""
-                raise CharacterisationError(f"{path}: no {measure} at {point_text(slews, loads, row, column)}"
-                                       f"{detail}")
-    return points
+    for point in points:
+        for measure in MEASURES:
+            if measure in found[point.name]:
+                continue
+            name = measure_name(measure, point.name)
+            said = [line.strip() for line in log_lines if re.search(rf"\b{name}\b", line)]
+            detail = f"; {log}: {' '.join(said)}" if said else ""
+            raise CharacterisationError(f"{path}: no {measure} at {point.where}{detail}")
+    return found
 
 
-# TABLES
+# POINT FIGURES
 
 def rail(volts, vdd):
     if volts <= RAIL_MARGIN * vdd:
@@ -352,44 +405,79 @@ def rail(volts, vdd):
     return None
 
 
-def tables(points, corner, arc, slews, loads):
+@dataclass
+class Figures:
+    delay: float  # s
+    slew: float  # s
+    drawn: float  # C from VDD after the input edge, less the leakage of the first state
+    swing: float  # V on the output up to the point's end
+
+
+def point_figures(point, measured, vdd):
+    where, arc = point.where, point.arc
+
+    # input
+    expected = START + ramp_time(point.slew) / 2
+    if abs(measured["t_in"] - expected) > STEP:
+        raise CharacterisationError(f"{where}: {arc.related} crosses 50 % at {measured['t_in'] * 1e12:.3f} ps, "
+                                    f"its ramp puts that at {expected * 1e12:.3f} ps")
+
+    # output edge
+    start, end = rail(measured["v_start"], vdd), rail(measured["v_end"], vdd)
+    if start is None or end is None or start == end:
+        raise CharacterisationError(f"{where}: {arc.output} goes from {measured['v_start']:.4g} V "
+                                    f"to {measured['v_end']:.4g} V, not from one rail to the other")
+    edge = "rise" if end == 1 else "fall"
+    if edge != point.output_edge:
+        raise CharacterisationError(f"{where}: {arc.output} makes a {edge}, its function a {point.output_edge}")
+
+    # delay and slew
+    delay = measured["t_mid"] - measured["t_in"]
+    slew = measured["t_high"] - measured["t_low"] if edge == "rise" else measured["t_low"] - measured["t_high"]
+    if slew <= 0:
+        raise CharacterisationError(f"{where}: {arc.output} last crosses 20 % and 80 % in the wrong order "
+                                    f"for a {edge}, so it is not monotonic")
+
+    # ngspice gives a source's current into its positive node, so the supply's charge is the negative
+    drawn = -measured["q_vdd"] + measured["i_start"] * (measured["t_end"] - START)
+    return Figures(delay, slew, drawn, measured["v_end"] - measured["v_start"])
+
+
+def run_points(subcircuit, corner, title, points, folder, pdk_root):
+    deck = write_deck(subcircuit, corner, title, points, folder, pdk_root)
+    log = ngspice.run_deck(deck, pdk_root)
+    measured = read_points(folder / MEASURES_FILE, log, points)
+    ngspice.check_log(deck, log)
+    return {point.name: point_figures(point, measured[point.name], corner.vdd) for point in points}
+
+
+# TABLES
+
+def point_text(slews, loads, row, column):
+    return (f"grid point slew {row} ({slews[row] * 1e12:g} ps), "
+            f"load {column} ({loads[column] * 1e15:g} fF)")
+
+
+def grid_points(arc, output_edge, slews, loads):
+    return [Point(f"{row}_{column}", arc, output_edge, slew, load, point_text(slews, loads, row, column))
+            for row, slew in enumerate(slews) for column, load in enumerate(loads)]
+
+
+# Internal energy is the supply's energy less the share that charged the load. The supply charges
+# the load where loading the output raises its charge by more than half of C*VDD along the centre
+# row; a pass output is charged by its input's source instead.
+def tables(figures, corner, output_edge, slews, loads):
     vdd = corner.vdd
-    output_edge = None
-    delay = [[0.0] * len(loads) for _ in slews]
-    slew = [[0.0] * len(loads) for _ in slews]
-    for row, input_slew in enumerate(slews):
-        for column in range(len(loads)):
-            point = points[row][column]
-            where = point_text(slews, loads, row, column)
+    grid = [[figures[f"{row}_{column}"] for column in range(len(loads))] for row in range(len(slews))]
+    delay = [[point.delay for point in row] for row in grid]
+    slew = [[point.slew for point in row] for row in grid]
 
-            # input
-            expected = START + ramp_time(input_slew) / 2
-            if abs(point["t_in"] - expected) > STEP:
-                raise CharacterisationError(f"{where}: {arc.related} crosses 50 % at {point['t_in'] * 1e12:.3f} ps, "
-                                       f"its ramp puts that at {expected * 1e12:.3f} ps")
-
-            # output edge
-            start, end = rail(point["v_start"], vdd), rail(point["v_end"], vdd)
-            if start is None or end is None or start == end:
-                raise CharacterisationError(f"{where}: {arc.output} goes from {point['v_start']:.4g} V "
-                                       f"to {point['v_end']:.4g} V, not from one rail to the other")
-            edge = "rise" if end == 1 else "fall"
-            if output_edge is None:
-                output_edge = edge
-            elif edge != output_edge:
-                raise CharacterisationError(f"{where}: {arc.output} makes a {edge}, "
-                                       f"the grid's first point a {output_edge}")
-
-            # delay and slew
-            delay[row][column] = point["t_mid"] - point["t_in"]
-            if edge == "rise":
-                slew[row][column] = point["t_high"] - point["t_low"]
-            else:
-                slew[row][column] = point["t_low"] - point["t_high"]
-            if slew[row][column] <= 0:
-                raise CharacterisationError(f"{where}: {arc.output} last crosses 20 % and 80 % in the wrong "
-                                       f"order for a {edge}, so it is not monotonic")
-    return output_edge, delay, slew
+    centre = grid[len(slews) // 2]
+    slope = (centre[-1].drawn - centre[0].drawn) / (loads[-1] - loads[0])
+    charges_load = output_edge == "rise" and slope > 0.5 * vdd
+    energy = [[vdd * point.drawn - (load * vdd * point.swing if charges_load else 0.0)
+               for point, load in zip(row, loads)] for row in grid]
+    return delay, slew, energy
 
 
 def write_json(path, data):
@@ -406,27 +494,140 @@ def job_folder(root, cell, corner, arc):
     return Path(root) / cell / corner / arc.name
 
 
-def characterize(netlist, cell, corner_name, arc, slews, loads, pdk_root, root=ROOT, limits=LIMITS):
+def characterize(netlist, cell, corner_name, arc, slews, loads, pdk_root, root=ROOT, limits=LIMITS,
+                 functions=FUNCTIONS):
     slews, loads = [float(value) for value in slews], [float(value) for value in loads]
     corner = read_corner(corner_name, limits)
     subcircuit = read_netlist(netlist, cell)
     check_arc(arc, subcircuit)
     check_grid(slews, loads)
+    output_edge = arc_output_edge(functions, subcircuit.name, arc)
 
     # A failed rerun must not leave the previous table in place.
     folder = job_folder(root, subcircuit.name, corner.name, arc)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / TABLE_FILE).unlink(missing_ok=True)
 
-    deck = write_deck(subcircuit, corner, arc, slews, loads, folder, pdk_root)
-    log = ngspice.run_deck(deck, pdk_root)
-    points = read_points(folder / MEASURES_FILE, log, slews, loads)
-    ngspice.check_log(deck, log)
-
-    output_edge, delay, slew = tables(points, corner, arc, slews, loads)
-    table = Table(subcircuit.name, corner, arc, slews, loads, output_edge, delay, slew, folder)
+    points = grid_points(arc, output_edge, slews, loads)
+    figures = run_points(subcircuit, corner, f"{arc.name} timing arc", points, folder, pdk_root)
+    delay, slew, energy = tables(figures, corner, output_edge, slews, loads)
+    table = Table(subcircuit.name, corner, arc, slews, loads, output_edge, delay, slew, energy, folder)
     write_table(table)
     return table
+
+
+# DRIVE
+
+# The largest load at which, with a DRIVE_SLEW input, the slew that the stage adds stays within
+# max_transition, for each output: a secant search on every arc at once, one deck a round.
+def find_drive(subcircuit, functions, corner, folder, pdk_root):
+    arcs = arcs_of_functions(functions)
+    target = MAX_TRANSITION
+    tried = {index: [] for index in range(len(arcs))}  # (load, added slew) of each arc
+    found = {}
+
+    def point(index, load, round_number):
+        arc = arcs[index]
+        return Point(f"{index}_{round_number}", arc, output_edge(functions.outputs[arc.output], arc),
+                     DRIVE_SLEW, load, f"drive search of {arc.name}, round {round_number}, {load * 1e15:.4g} fF")
+
+    first, second = DRIVE_FIRST_LOADS
+    points = [point(index, first, 0) for index in tried] + [point(index, second, 1) for index in tried]
+    for round_number in range(1, DRIVE_ROUNDS + 2):
+        round_folder = folder / f"round{round_number}"
+        figures = run_points(subcircuit, corner, f"drive search round {round_number}", points, round_folder,
+                             pdk_root)
+        for each in points:
+            index = int(each.name.split("_")[0])
+            tried[index].append((each.load, figures[each.name].slew - DRIVE_SLEW))
+
+        points = []
+        for index, history in tried.items():
+            if index in found or len(history) < 2:
+                continue
+            load, added = history[-1]
+            if target * (1 - DRIVE_BAND) <= added <= target:
+                found[index] = (load, added)
+                continue
+            (before, added_before) = history[-2]
+            if added == added_before:
+                raise CharacterisationError(f"drive search of {arcs[index].name}: the added slew "
+                                            f"{added * 1e12:.2f} ps does not change with the load")
+            aim = target * (1 - DRIVE_BAND / 2)
+            estimate = load + (aim - added) * (load - before) / (added - added_before)
+            estimate = min(max(estimate, load / 8), load * 8)
+            points.append(point(index, estimate, round_number + 1))
+        if not points:
+            break
+    missing = [arcs[index].name for index in tried if index not in found]
+    if missing:
+        raise CharacterisationError(f"{subcircuit.name} {corner.name}: the drive search found no load within "
+                                    f"{DRIVE_BAND:.0%} below {target * 1e12:g} ps in {DRIVE_ROUNDS + 1} rounds "
+                                    f"for {' '.join(missing)}")
+
+    return output_limits([(arcs[index], load, added) for index, (load, added) in sorted(found.items())])
+
+
+# The least load over each output's arcs, rounded down; ties keep the first arc.
+def output_limits(found):
+    limits = {}
+    for arc, load, added in found:
+        if arc.output not in limits or load < limits[arc.output]["found_f"]:
+            limits[arc.output] = {"found_f": load, "added_slew_s": added, "arc": arc.name}
+    return {output: {"max_capacitance_f": round_down(entry["found_f"]), **entry} for output, entry in limits.items()}
+
+
+def round_down(value, digits=DRIVE_DIGITS):
+    scale = 10 ** (math.floor(math.log10(value)) - digits + 1)
+    return math.floor(value / scale + 1e-9) * scale
+
+
+# Geometric from the lightest load to max_capacitance, kept to three digits
+def load_index(max_capacitance):
+    if not (math.isfinite(max_capacitance) and max_capacitance > LIGHTEST_LOAD):
+        raise CharacterisationError(f"max_capacitance {max_capacitance:g} F is not above the lightest "
+                                    f"load {LIGHTEST_LOAD:g} F")
+    ratio = (max_capacitance / LIGHTEST_LOAD) ** (1 / (GRID - 1))
+    loads = [float(f"{LIGHTEST_LOAD * ratio ** index:.3g}") for index in range(GRID - 1)]
+    return loads + [max_capacitance]
+
+
+def measure_drive(netlist, cell, corner_name, pdk_root, root=ROOT, limits=LIMITS, functions=FUNCTIONS):
+    corner = read_corner(corner_name, limits)
+    subcircuit = read_netlist(netlist, cell)
+    functions = read_functions(functions, subcircuit.name)
+    check_ports(subcircuit, functions)
+    if not functions.inputs:
+        raise CharacterisationError(f"{cell} has no input, so it has no drive to search")
+
+    # A failed rerun must not leave the previous figures in place.
+    cell_folder = Path(root) / subcircuit.name / corner.name
+    cell_folder.mkdir(parents=True, exist_ok=True)
+    (cell_folder / DRIVE_FILE).unlink(missing_ok=True)
+
+    outputs = find_drive(subcircuit, functions, corner, cell_folder / DRIVE_FOLDER, pdk_root)
+    drive = {"cell": subcircuit.name, "corner": corner_json(corner), "input_slew_s": DRIVE_SLEW,
+             "max_transition_s": MAX_TRANSITION, "outputs": outputs}
+    write_json(cell_folder / DRIVE_FILE, drive)
+    return drive
+
+
+def read_drive(path, cell, corner_name, output):
+    path = Path(path)
+    try:
+        drive = json.loads(path.read_text())
+    except (OSError, UnicodeDecodeError, json.JSONDecodeError) as error:
+        raise CharacterisationError(f"{path}: cannot read the drive figures: {error}") from None
+    try:
+        if drive["cell"] != cell or drive["corner"]["name"] != corner_name:
+            raise CharacterisationError(f"{path}: drive of {drive['cell']} at {drive['corner']['name']}, "
+                                        f"not {cell} at {corner_name}")
+        value = drive["outputs"][output]["max_capacitance_f"]
+    except (KeyError, TypeError) as error:
+        raise CharacterisationError(f"{path}: garbled drive figures, no {error}") from None
+    if isinstance(value, bool) or not isinstance(value, (int, float)):
+        raise CharacterisationError(f"{path}: max_capacitance_f of {output} is {value!r}, not a number")
+    return float(value)
 
 
 # FUNCTIONS
@@ -581,7 +782,10 @@ def output_edge(function, arc):
 
 
 def arcs_of(cell, functions_file=FUNCTIONS):
-    functions = read_functions(functions_file, cell)
+    return arcs_of_functions(read_functions(functions_file, cell))
+
+
+def arcs_of_functions(functions):
     arcs = []
     for output, function in functions.outputs.items():
         others = tuple(port for port in functions.outputs if port != output)
@@ -592,6 +796,18 @@ def arcs_of(cell, functions_file=FUNCTIONS):
                     continue
                 arcs += [Arc(related, output, edge, state, others) for edge in EDGES]
     return arcs
+
+
+def arc_output_edge(functions_file, cell, arc):
+    functions = read_functions(functions_file, cell)
+    if arc.output not in functions.outputs:
+        raise CharacterisationError(f"{functions.path}: [{cell}] gives no function for {arc.output}")
+    function = functions.outputs[arc.output]
+    bits = {**arc.sides, arc.related: 0}
+    if sorted(bits) != sorted(functions.inputs) or not sensitive(function, arc.related, arc.sides):
+        raise CharacterisationError(f"arc {arc.name}: {arc.output} = {function.text} does not follow "
+                                    f"{arc.related} with these side inputs")
+    return output_edge(function, arc)
 
 
 # PIN MEASURES
@@ -747,7 +963,9 @@ def measure_capacitance(subcircuit, functions, corner, slew, lightest_load, fold
         for edge in EDGES:
             swing = corner.vdd if edge == "rise" else -corner.vdd
             figures[related].append(((state, edge), -found[f"q_{case.index}_{edge}"] / swing))
-    return {port: largest(entries)[1] for port, entries in figures.items()}, figures
+    capacitance = {port: {edge: largest(entry for entry in entries if entry[0][1] == edge)[1] for edge in EDGES}
+                   for port, entries in figures.items()}
+    return capacitance, figures
 
 
 # LEAKAGE
@@ -768,98 +986,6 @@ def measure_leakage(subcircuit, functions, corner, folder, pdk_root):
             for index, code in enumerate(codes)]
 
 
-# ENERGY
-
-@dataclass
-class EnergyCase:
-    related: str
-    output: str
-    sides: dict[str, int]
-    load: float  # F on the output, 0 for the twin that shows whether the supply charges the load
-    case: Instance
-
-
-def energy_cases(subcircuit, functions, corner, slew, load):
-    cases = []
-    for output, function in functions.outputs.items():
-        for related in functions.inputs:
-            sides = [port for port in functions.inputs if port != related]
-            for state in states(sides):
-                if not sensitive(function, related, state):
-                    continue
-                for farads in (load, 0.0):
-                    drives = {related: pulse(corner.vdd, slew)}
-                    drives.update({port: level(bit, corner.vdd) for port, bit in state.items()})
-                    label = " ".join([f"{related} to {output}", *(f"{port}={bit}" for port, bit in state.items()),
-                                      f"{farads * 1e15:g} fF"])
-                    case = instance(subcircuit, len(cases), label, drives, {output: farads})
-                    cases.append(EnergyCase(related, output, state, farads, case))
-    return cases
-
-
-def energy_measures(cases):
-    names, measures = [], []
-    for energy in cases:
-        index = energy.case.index
-        supply = f"VSUPPLY_{index}"
-        node = energy.case.nodes[energy.output]
-        for edge, (begin, end) in measure_windows().items():
-            group = {f"qdd_{index}_{edge}": f"integ i({supply}) from={begin:.9g} to={end:.9g}",
-                     f"idd_{index}_{edge}": f"find i({supply}) at={end - STEP:.9g}",
-                     f"vbegin_{index}_{edge}": f"find v({node}) at={begin:.9g}",
-                     f"vend_{index}_{edge}": f"find v({node}) at={end - STEP:.9g}"}
-            for name, measure in group.items():
-                names.append(name)
-                measures.append(f"meas tran {name} {measure}")
-    return names, measures
-
-
-def measure_energy(subcircuit, functions, corner, slew, load, folder, pdk_root):
-    cases = energy_cases(subcircuit, functions, corner, slew, load)
-    names, measures = energy_measures(cases)
-    lines = deck_lines(subcircuit, corner, "switching energy", [energy.case for energy in cases],
-                       transient_control(names, measures, "energy.txt"), pdk_root)
-    found = simulate_measures(folder, "energy", lines, names, pdk_root)
-
-    vdd = corner.vdd
-    window = MEASURE_SETTLE
-
-    # charge from VDD over the window, less the leakage that the settled state draws over it
-    def drawn(index, edge):
-        return -found[f"qdd_{index}_{edge}"] + found[f"idd_{index}_{edge}"] * window
-
-    # each loaded case is followed by its unloaded twin
-    figures = {}
-    for loaded, twin in zip(cases[0::2], cases[1::2]):
-        function = functions.outputs[loaded.output]
-        for edge in EDGES:
-            arc = Arc(loaded.related, loaded.output, edge, loaded.sides)
-            expected = output_edge(function, arc)
-            for energy in (loaded, twin):
-                index = energy.case.index
-                begin = rail(found[f"vbegin_{index}_{edge}"], vdd)
-                end = rail(found[f"vend_{index}_{edge}"], vdd)
-                if (begin, end) != ((0, 1) if expected == "rise" else (1, 0)):
-                    raise CharacterisationError(
-                        f"{subcircuit.name} {corner.name} {energy.case.label}, {arc.related} {edge}: "
-                        f"{arc.output} goes from {found[f'vbegin_{index}_{edge}']:.4g} V to "
-                        f"{found[f'vend_{index}_{edge}']:.4g} V, its function makes a {expected}")
-
-            # The supply charges the load where loading the output raises the supply's charge by
-            # more than half of C*VDD; a pass output is charged by the input source instead.
-            joules = vdd * drawn(loaded.case.index, edge)
-            extra = drawn(loaded.case.index, edge) - drawn(twin.case.index, edge)
-            if expected == "rise" and extra > 0.5 * loaded.load * vdd:
-                joules -= loaded.load * vdd ** 2
-            entries = figures.setdefault(arc.related, {}).setdefault(arc.output, {}).setdefault(expected, [])
-            entries.append(((loaded.sides, edge), joules))
-
-    energy = {related: {output: {edge: largest(entries)[1] for edge, entries in sorted(edges.items())}
-                        for output, edges in outputs.items()}
-              for related, outputs in figures.items()}
-    return energy, figures
-
-
 # CELL
 
 def measure_cell(netlist, cell, corner, functions, slew, lightest_load, root, pdk_root, limits=LIMITS):
@@ -877,22 +1003,19 @@ def measure_cell(netlist, cell, corner, functions, slew, lightest_load, root, pd
     folder.mkdir(parents=True, exist_ok=True)
     (cell_folder / PINS_FILE).unlink(missing_ok=True)
 
-    # a tie cell has no input to charge or switch, so it has leakage alone
-    capacitance, energy = {}, {}
+    # a tie cell has no input to charge, so it has leakage alone
+    capacitance = {}
     if functions.inputs:
         capacitance, _ = measure_capacitance(subcircuit, functions, corner, slew, lightest_load, folder, pdk_root)
-        energy, _ = measure_energy(subcircuit, functions, corner, slew, lightest_load, folder, pdk_root)
     leakage = measure_leakage(subcircuit, functions, corner, folder, pdk_root)
 
     pins = {
         "cell": subcircuit.name,
-        "corner": {"name": corner.name, "section": corner.section, "vdd": corner.vdd,
-                   "temperature": corner.temperature},
+        "corner": corner_json(corner),
         "capacitance_f": capacitance,
         "leakage_w": leakage,
-        "energy_j": energy,
-        "energy_slew_s": slew,
-        "energy_load_f": lightest_load,
+        "slew_s": slew,
+        "load_f": lightest_load,
     }
     write_json(cell_folder / PINS_FILE, pins)
     return pins
@@ -919,11 +1042,13 @@ def values(text, label):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Characterise one timing arc of one cell at one corner, "
-                                                 "or with --measure its pin capacitance, leakage and energy.")
+                                                 "with --measure its pin capacitance and leakage, or with "
+                                                 "--drive the max_capacitance of its outputs.")
     parser.add_argument("netlist", type=Path, help="netlist written by signoff extract")
     parser.add_argument("cell")
     parser.add_argument("corner", help="name of a [[corner]] in the limits file")
     parser.add_argument("--measure", action="store_true", help="pin measures instead of a timing arc")
+    parser.add_argument("--drive", action="store_true", help="the outputs' max_capacitance instead of a timing arc")
     parser.add_argument("--related", help="input pin that switches")
     parser.add_argument("--output", help="output pin that is measured and loaded")
     parser.add_argument("--edge", choices=EDGES, help="edge of the related input")
@@ -931,6 +1056,7 @@ def main(argv=None):
     parser.add_argument("--other-output", action="append", default=[], metavar="PORT", help="left unloaded")
     parser.add_argument("--slews", help=f"{GRID} input slews in s, 20 to 80 %%, comma-separated")
     parser.add_argument("--loads", help=f"{GRID} loads in F, comma-separated")
+    parser.add_argument("--drive-file", type=Path, help="loads from the output's max_capacitance in this file")
     parser.add_argument("--slew", type=float, help="input slew in s of the pin measures, 20 to 80 %%")
     parser.add_argument("--lightest-load", type=float, help="lightest table load in F, on every output")
     parser.add_argument("--functions", type=Path, default=FUNCTIONS)
@@ -938,10 +1064,17 @@ def main(argv=None):
     parser.add_argument("--limits", type=Path, default=LIMITS)
     options = parser.parse_args(argv)
 
-    needed = ("slew", "lightest_load") if options.measure else ("related", "output", "edge", "slews", "loads")
+    if options.measure and options.drive:
+        parser.error("--measure and --drive are two jobs; give one")
+    if options.measure or options.drive:
+        needed = ("slew", "lightest_load") if options.measure else ()
+    else:
+        needed = ("related", "output", "edge", "slews")
+        if (options.loads is None) == (options.drive_file is None):
+            parser.error("a timing arc takes either --loads or --drive-file")
     missing = [f"--{name.replace('_', '-')}" for name in needed if getattr(options, name) is None]
     if missing:
-        parser.error(f"{' '.join(missing)} required {'with' if options.measure else 'without'} --measure")
+        parser.error(f"{' '.join(missing)} required {'with --measure' if options.measure else 'for a timing arc'}")
 
     pdk_root = os.environ.get("PDK_ROOT")
     if not pdk_root:
@@ -953,11 +1086,22 @@ def main(argv=None):
                                 options.lightest_load, options.root, pdk_root, options.limits)
             print(f"{Path(options.root) / pins['cell'] / options.corner / PINS_FILE}")
             return 0
+        if options.drive:
+            drive = measure_drive(options.netlist, options.cell, options.corner, pdk_root, options.root,
+                                  options.limits, options.functions)
+            for output, entry in drive["outputs"].items():
+                print(f"{options.cell} {options.corner} {output}: max_capacitance "
+                      f"{entry['max_capacitance_f'] * 1e15:g} fF, set by {entry['arc']}")
+            return 0
         arc = Arc(options.related, options.output, options.edge, side_bits(options.side),
                   tuple(options.other_output))
+        if options.drive_file:
+            loads = load_index(read_drive(options.drive_file, options.cell, options.corner, arc.output))
+        else:
+            loads = values(options.loads, "--loads")
         table = characterize(options.netlist, options.cell, options.corner, arc,
-                             values(options.slews, "--slews"), values(options.loads, "--loads"),
-                             pdk_root, options.root, options.limits)
+                             values(options.slews, "--slews"), loads, pdk_root, options.root, options.limits,
+                             options.functions)
     except ngspice.SpiceError as error:
         print(f"characterize: {error}", file=sys.stderr)
         return 1

@@ -8,7 +8,7 @@ module BUF_X2 (A, Y);
   assign Y = A;
 
   specify
-    (A => Y) = (98, 103);
+    (A => Y) = (113, 116);
   endspecify
 endmodule
 `endcelldefine

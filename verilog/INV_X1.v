@@ -8,7 +8,7 @@ module INV_X1 (A, Y);
   assign Y = ~A;
 
   specify
-    (A => Y) = (79, 73);
+    (A => Y) = (90, 81);
   endspecify
 endmodule
 `endcelldefine

@@ -8,7 +8,7 @@ module INV_X4 (A, Y);
   assign Y = ~A;
 
   specify
-    (A => Y) = (51, 48);
+    (A => Y) = (69, 64);
   endspecify
 endmodule
 `endcelldefine

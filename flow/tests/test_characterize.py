@@ -26,6 +26,9 @@ TT_VDD = 1.2  # V
 TT_TEMPERATURE = 25  # C
 DIRECT_STEP = 0.5e-12  # s
 DIRECT_START = 100e-12  # s
+ENERGY_TOLERANCE = 0.05
+ENERGY_FLOOR = 0.05e-15  # J, the fall of an inverter's output draws almost nothing from VDD
+DRIVE_PAST = 1.25  # on max_capacitance, which is rounded down to two digits
 
 
 # EXTRACTED INV_X1
@@ -123,6 +126,7 @@ def test_inverter_table_file(inverter):
     assert written["delay_s"] == inverter.delay
     assert written["slew_s"] == inverter.slew
     assert written["input_slew_s"] == SLEWS and written["load_f"] == LOADS
+    assert written["energy_j"] == inverter.energy
     assert not list(folder.glob("*.partial"))
 
 
@@ -181,15 +185,16 @@ def test_other_cell_name_fails():
     ("t_in_0_0 = 1.0e-10\nt_mid_0_0 = soon\n", r"measures.txt:2: unparsed measure line"),
     ("t_in_0_0 = 1.0e-10\nError: no such vector t_mid_0_0\n", r"measures.txt:2: unparsed measure line"),
     ("t_in_0_0 = nan\n", r"measures.txt:1: measure is not a number"),
-    ("t_in_0_0 = 1.0e-10\nt_in_0_0 = 1.0e-10\n", r"measures.txt:2: t_in of grid point 0 0 given twice"),
-    ("t_in_7_0 = 1.0e-10\n", r"measures.txt:1: no grid point 7 0"),
+    ("t_in_0_0 = 1.0e-10\nt_in_0_0 = 1.0e-10\n", r"measures.txt:2: t_in of point 0_0 given twice"),
+    ("t_in_7_0 = 1.0e-10\n", r"measures.txt:1: no point 7_0 in this job"),
     ("t_in_0_0 = 1.0e-10\n", r"no t_mid at grid point slew 0 \(10 ps\), load 0 \(1 fF\)"),
 ], ids=["garbled value", "error line", "nan", "twice", "outside grid", "missing measure"])
 def test_bad_measures_file_fails(tmp_path, text, message):
     path = tmp_path / characterize.MEASURES_FILE
     path.write_text(text)
     with pytest.raises(ngspice.SpiceError, match=message):
-        characterize.read_points(path, None, SLEWS, LOADS)
+        characterize.read_points(path, None, characterize.grid_points(characterize.Arc("A", "Y", "rise"), "fall",
+                                                                      SLEWS, LOADS))
 
 
 @pytest.mark.parametrize("arc, message", [
@@ -216,3 +221,177 @@ def test_wrong_kit_fails(tmp_path):
     with pytest.raises(ngspice.SpiceError, match="kit file not found"):
         characterize.characterize(NETLIST, "INV_X1", "tt", characterize.Arc("A", "Y", "rise"),
                                   SLEWS, LOADS, tmp_path / "nokit", tmp_path / "char")
+
+
+# INTERNAL ENERGY AGAINST A SECOND SIMULATION
+# A fixed 2 ns window after the ramp, with the energy that charged the load taken off where the
+# supply charged it, on both output edges so that a swapped edge or a doubled figure fails.
+
+def direct_energy(folder, pdk_root, edge, slew, load):
+    ramp_end = DIRECT_START + slew / 0.6
+    stop = ramp_end + 2e-9
+    begin, end = (0, TT_VDD) if edge == "rise" else (TT_VDD, 0)
+    deck = folder / f"energy_{edge}.sp"
+    deck.write_text("\n".join([
+        f"* INV_X1 A {edge}, supply energy over a fixed window",
+        f".lib {ngspice.kit_file(pdk_root, ngspice.MODEL_LIBRARY)} {TT_SECTION}",
+        f".temp {TT_TEMPERATURE}",
+        f".include {NETLIST}",
+        "XDUT A Y VDD VSS INV_X1",
+        f"VPOWER VDD 0 {TT_VDD}",
+        "VGROUND VSS 0 0",
+        f"VA A 0 PWL(0 {begin} {DIRECT_START} {begin} {ramp_end} {end})",
+        f"CY Y 0 {load}",
+        f".tran {DIRECT_STEP} {stop}",
+        f".meas tran charge INTEG i(VPOWER) FROM={DIRECT_START} TO={stop}",
+        f".meas tran settled FIND i(VPOWER) AT={stop}",
+        ".control",
+        "set num_threads=1",
+        ".endc",
+        ".end",
+        "",
+    ]))
+    output = run_direct(folder, deck.name, pdk_root)
+    found = dict(re.findall(r"^(charge|settled)\s*=\s*(\S+)", output, re.MULTILINE))
+    assert sorted(found) == ["charge", "settled"], output
+    drawn = -float(found["charge"]) + float(found["settled"]) * (stop - DIRECT_START)
+    joules = TT_VDD * drawn
+    return joules - load * TT_VDD ** 2 if edge == "fall" else joules  # the output rises on a falling A
+
+
+@pytest.fixture(scope="module")
+def inverter_rise(tmp_path_factory, pdk_root):
+    root = tmp_path_factory.mktemp("char_fall")
+    return characterize.characterize(NETLIST, "INV_X1", "tt", characterize.Arc("A", "Y", "fall"),
+                                     SLEWS, LOADS, pdk_root, root)
+
+
+@pytest.mark.parametrize("column", [0, MIDDLE, 6], ids=["1 fF", "8 fF", "64 fF"])
+def test_energy_against_direct_run(inverter, inverter_rise, tmp_path, pdk_root, column):
+    for edge, table in (("rise", inverter), ("fall", inverter_rise)):
+        direct = direct_energy(tmp_path, pdk_root, edge, SLEWS[MIDDLE], LOADS[column])
+        measured = table.energy[MIDDLE][column]
+        print(f"\nINV_X1 A {edge}, {SLEWS[MIDDLE] * 1e12:g} ps, {LOADS[column] * 1e15:g} fF: internal energy "
+              f"{measured * 1e15:.3f} fJ, fixed window {direct * 1e15:.3f} fJ")
+        assert measured == pytest.approx(direct, rel=ENERGY_TOLERANCE, abs=ENERGY_FLOOR)
+
+
+# DRIVE AGAINST A SECOND SIMULATION
+# At max_capacitance the stage adds at most max_transition to an 80 ps input, and a quarter more
+# load takes it past.
+
+@pytest.fixture(scope="module")
+def inverter_drive(tmp_path_factory, pdk_root):
+    root = tmp_path_factory.mktemp("drive")
+    drive = characterize.measure_drive(NETLIST, "INV_X1", "tt", pdk_root, root)
+    print(f"\nINV_X1 tt drive: {json.dumps(drive['outputs'])}")
+    return root, drive
+
+
+def direct_slew(folder, pdk_root, edge, slew, load):
+    ramp_end = DIRECT_START + slew / 0.6
+    stop = ramp_end + 6e-9
+    begin, end = (0, TT_VDD) if edge == "rise" else (TT_VDD, 0)
+    output_edge = "FALL" if edge == "rise" else "RISE"
+    first, second = (0.8, 0.2) if output_edge == "FALL" else (0.2, 0.8)
+    deck = folder / f"slew_{edge}.sp"
+    deck.write_text("\n".join([
+        f"* INV_X1 A {edge}, output slew at one load",
+        f".lib {ngspice.kit_file(pdk_root, ngspice.MODEL_LIBRARY)} {TT_SECTION}",
+        f".temp {TT_TEMPERATURE}",
+        f".include {NETLIST}",
+        "XDUT A Y VDD VSS INV_X1",
+        f"VPOWER VDD 0 {TT_VDD}",
+        "VGROUND VSS 0 0",
+        f"VA A 0 PWL(0 {begin} {DIRECT_START} {begin} {ramp_end} {end})",
+        f"CY Y 0 {load}",
+        f".tran {DIRECT_STEP} {stop}",
+        f".meas tran slew TRIG v(Y) VAL={first * TT_VDD} {output_edge}=1 TARG v(Y) VAL={second * TT_VDD} "
+        f"{output_edge}=1",
+        ".control",
+        "set num_threads=1",
+        ".endc",
+        ".end",
+        "",
+    ]))
+    output = run_direct(folder, deck.name, pdk_root)
+    found = re.findall(r"^slew\s*=\s*(\S+)", output, re.MULTILINE)
+    assert len(found) == 1, output
+    return float(found[0])
+
+
+def test_drive_against_direct_run(inverter_drive, tmp_path, pdk_root):
+    root, drive = inverter_drive
+    limit = drive["outputs"]["Y"]["max_capacitance_f"]
+    added = {}
+    for load in (limit, limit * DRIVE_PAST):
+        added[load] = max(direct_slew(tmp_path, pdk_root, edge, characterize.DRIVE_SLEW, load)
+                          for edge in ("rise", "fall")) - characterize.DRIVE_SLEW
+        print(f"\nINV_X1 {load * 1e15:.1f} fF: the stage adds {added[load] * 1e12:.1f} ps to an 80 ps input")
+    assert added[limit] <= characterize.MAX_TRANSITION
+    assert added[limit * DRIVE_PAST] > characterize.MAX_TRANSITION
+    assert json.loads((root / "INV_X1" / "tt" / characterize.DRIVE_FILE).read_text()) == drive
+
+
+def test_table_loads_from_drive(inverter_drive, tmp_path, pdk_root):
+    root, drive = inverter_drive
+    status = characterize.main([str(NETLIST), "INV_X1", "tt", "--related", "A", "--output", "Y", "--edge", "fall",
+                                "--slews", ",".join(f"{slew:g}" for slew in SLEWS),
+                                "--drive-file", str(root / "INV_X1" / "tt" / characterize.DRIVE_FILE),
+                                "--root", str(tmp_path)])
+    assert status == 0
+    written = json.loads((tmp_path / "INV_X1" / "tt" / "A_fall_Y" / characterize.TABLE_FILE).read_text())
+    limit = drive["outputs"]["Y"]["max_capacitance_f"]
+    assert written["load_f"] == characterize.load_index(limit) and written["load_f"][-1] == limit
+    assert written["slew_s"][MIDDLE][-1] - SLEWS[MIDDLE] <= characterize.MAX_TRANSITION
+
+
+# The search stops after its count of rounds and names the arcs it did not settle.
+def test_drive_search_gives_up(tmp_path, pdk_root, monkeypatch):
+    monkeypatch.setattr(characterize, "DRIVE_ROUNDS", 0)
+    with pytest.raises(ngspice.SpiceError, match="INV_X1 tt: the drive search found no load .* in 1 rounds for A_"):
+        characterize.measure_drive(NETLIST, "INV_X1", "tt", pdk_root, tmp_path)
+    assert not (tmp_path / "INV_X1" / "tt" / characterize.DRIVE_FILE).exists()
+
+
+@pytest.mark.parametrize("loads", [(90e-15, 70e-15), (70e-15, 90e-15)], ids=["second least", "first least"])
+def test_drive_takes_least_arc(loads):
+    arcs = [characterize.Arc("A", "Y", "rise"), characterize.Arc("A", "Y", "fall")]
+    limits = characterize.output_limits([(arc, load, 6.35e-10) for arc, load in zip(arcs, loads)])
+    least = loads.index(min(loads))
+    assert limits["Y"]["arc"] == arcs[least].name
+    assert limits["Y"]["max_capacitance_f"] == pytest.approx(70e-15)
+
+
+@pytest.mark.parametrize("value, rounded", [(118.2e-15, 110e-15), (99.99e-15, 99e-15), (100e-15, 100e-15),
+                                            (8.27e-15, 8.2e-15)])
+def test_round_down(value, rounded):
+    assert characterize.round_down(value) == pytest.approx(rounded)
+    assert characterize.round_down(value) <= value
+
+
+def test_load_index():
+    loads = characterize.load_index(64e-15)
+    assert loads == pytest.approx(LOADS) and loads[-1] == 64e-15
+    assert characterize.load_index(1.1e-15)[-1] == 1.1e-15
+    with pytest.raises(ngspice.SpiceError, match="is not above the lightest load"):
+        characterize.load_index(1e-15)
+
+
+@pytest.mark.parametrize("text, message", [
+    ("", "cannot read the drive figures"),
+    ('{"cell": "INV_X1", "corner": {"name": "tt"}, "outputs": {}}', "garbled drive figures, no 'Y'"),
+    ('{"cell": "INV_X4", "corner": {"name": "tt"}, "outputs": {}}', "drive of INV_X4 at tt, not INV_X1 at tt"),
+    ('{"cell": "INV_X1", "corner": {"name": "tt"}, "outputs": {"Y": {"max_capacitance_f": "big"}}}',
+     "max_capacitance_f of Y is 'big'"),
+], ids=["empty", "no output", "other cell", "not a number"])
+def test_bad_drive_file_fails(tmp_path, text, message):
+    path = tmp_path / characterize.DRIVE_FILE
+    path.write_text(text)
+    with pytest.raises(ngspice.SpiceError, match=re.escape(f"{path}: {message}")):
+        characterize.read_drive(path, "INV_X1", "tt", "Y")
+
+
+def test_missing_drive_file_fails(tmp_path):
+    with pytest.raises(ngspice.SpiceError, match="cannot read the drive figures"):
+        characterize.read_drive(tmp_path / characterize.DRIVE_FILE, "INV_X1", "tt", "Y")

@@ -86,9 +86,12 @@ def test_library_reads_back(results, tmp_path):
     assert text(library["time_unit"]) == "1ns"
     assert library["slew_lower_threshold_pct_rise"] == 20 and library["slew_upper_threshold_pct_fall"] == 80
     assert library["input_threshold_pct_rise"] == 50 and library["output_threshold_pct_fall"] == 50
+    assert library["default_max_transition"] == pytest.approx(0.64)
     template = library.get_group("lu_table_template", "delay_7x7")
     assert text(template["variable_1"]) == "input_net_transition"
     assert text(template["variable_2"]) == "total_output_net_capacitance"
+    template = library.get_group("power_lut_template", "energy_7x7")
+    assert text(template["variable_1"]) == "input_transition_time"
 
     # cells
     assert [cell.args[0] for cell in library.get_groups("cell")] == CELLS
@@ -98,12 +101,15 @@ def test_library_reads_back(results, tmp_path):
     assert sorted(text(group["when"]) for group in inverter.get_groups("leakage_power")) == ["!A", "A"]
     assert [pin.args[0] for pin in inverter.get_groups("pin")] == ["A", "Y"]
     assert [pin.args[0] for pin in inverter.get_groups("pg_pin")] == ["VDD", "VSS"]
-    assert inverter.get_group("pin", "A")["capacitance"] == pytest.approx(0.0019)
+    pin = inverter.get_group("pin", "A")
+    assert pin["capacitance"] == pytest.approx(0.0019)
+    assert pin["rise_capacitance"] == pytest.approx(0.0019) and pin["fall_capacitance"] == pytest.approx(0.00171)
     output = inverter.get_group("pin", "Y")
     assert text(output["function"]) == "!A"
     assert output["max_capacitance"] == pytest.approx(0.064)
     power = output.get_group("internal_power")
     assert power.get_group("rise_power").get_array("values")[0][0] == pytest.approx(0.0011)
+    assert power.get_group("fall_power").get_array("values")[6][6] == pytest.approx(0.0009 * 1.6 * 1.06, rel=1e-3)
     groups = timing(library, "INV_X1", "Y", "A")
     assert list(groups) == [None]
     assert text(groups[None]["timing_sense"]) == "negative_unate"
@@ -168,8 +174,7 @@ def test_missing_table(results, tmp_path):
 
 @pytest.mark.parametrize("remove, says", [
     (lambda data: data["capacitance_f"].pop("S"), "capacitance_f for S"),
-    (lambda data: data["energy_j"].pop("D1"), "energy_j for D1 to Y"),
-    (lambda data: data["energy_j"]["S"]["Y"].pop("fall"), "energy_j fall for S to Y"),
+    (lambda data: data["capacitance_f"]["D1"].pop("fall"), "capacitance_f fall for D1"),
     (lambda data: data.pop("leakage_w"), "leakage_w"),
 ])
 def test_missing_measure(results, tmp_path, remove, says):
@@ -178,6 +183,82 @@ def test_missing_measure(results, tmp_path, remove, says):
     remove(data)
     path.write_text(json.dumps(data))
     with pytest.raises(liberty.LibraryError, match=re.escape(f"{path}: no {says}")):
+        build(results, tmp_path)
+
+
+# INTERNAL POWER
+
+# S switches Y from two side states, so each power table is the larger of the two, in either order.
+@pytest.mark.parametrize("larger", sorted(SELECT_STATES))
+def test_power_is_largest_state(results, tmp_path, larger):
+    def raise_energy(data):
+        arc = data["arc"]
+        state = SELECT_STATES[larger]
+        if arc["related"] == "S" and all(arc["sides"][port] == bit for port, bit in state.items()):
+            data["energy_j"] = [[value * SLOWER for value in row] for row in data["energy_j"]]
+
+    edit_tables(results, MUX, raise_energy)
+    _, library = build(results, tmp_path)
+    power = [group for group in library.get_group("cell", MUX).get_group("pin", "Y").get_groups("internal_power")
+             if text(group["related_pin"]) == "S"]
+    assert len(power) == 1
+    for edge in ("rise", "fall"):
+        expected = max(json.loads(path.read_text())["energy_j"][0][0]
+                       for path in (results / MUX / "tt").glob(f"S_*/{liberty.TABLE_FILE}")
+                       if json.loads(path.read_text())["arc"]["output_edge"] == edge)
+        assert power[0].get_group(f"{edge}_power").get_array("values")[0][0] == pytest.approx(expected * 1e12)
+
+
+def test_garbled_energy(results, tmp_path):
+    path = results / MUX / "tt" / "S_rise_Y_D01_D10" / liberty.TABLE_FILE
+    data = json.loads(path.read_text())
+    data["energy_j"][2][2] = "soon"
+    path.write_text(json.dumps(data))
+    with pytest.raises(liberty.LibraryError, match=re.escape(f"{path}: energy_j must be 7 by 7 numbers")):
+        build(results, tmp_path)
+
+
+# DRIVE
+
+def test_missing_drive_file(results, tmp_path):
+    path = results / MUX / "tt" / liberty.DRIVE_FILE
+    path.unlink()
+    with pytest.raises(liberty.LibraryError, match=re.escape(f"{path}: missing")):
+        build(results, tmp_path)
+    assert not (tmp_path / LIBRARY).exists()
+
+
+def test_drive_without_output(results, tmp_path):
+    path = results / "INV_X1" / "tt" / liberty.DRIVE_FILE
+    data = json.loads(path.read_text())
+    data["outputs"] = {"Z": data["outputs"]["Y"]}
+    path.write_text(json.dumps(data))
+    with pytest.raises(liberty.LibraryError, match=re.escape(f"{path}: no max_capacitance_f for Y")):
+        build(results, tmp_path)
+
+
+def test_table_top_other_than_max_capacitance(results, tmp_path):
+    path = results / "INV_X1" / "tt" / liberty.DRIVE_FILE
+    data = json.loads(path.read_text())
+    data["outputs"]["Y"]["max_capacitance_f"] = 7.0e-14
+    path.write_text(json.dumps(data))
+    with pytest.raises(liberty.LibraryError, match="its largest load is 64 fF, the max_capacitance of Y 70 fF"):
+        build(results, tmp_path)
+
+
+# The stage may add max_transition exactly, and not a picosecond more.
+@pytest.mark.parametrize("added, passes", [(640e-12, True), (641e-12, False)], ids=["at", "past"])
+def test_added_slew_at_max_capacitance(results, tmp_path, added, passes):
+    path = results / "INV_X1" / "tt" / "A_rise_Y" / liberty.TABLE_FILE
+    data = json.loads(path.read_text())
+    data["slew_s"][3][6] = data["input_slew_s"][3] + added
+    for row in range(4, 7):
+        data["slew_s"][row][6] = max(data["slew_s"][row][6], data["slew_s"][3][6])
+    path.write_text(json.dumps(data))
+    if passes:
+        build(results, tmp_path)
+        return
+    with pytest.raises(liberty.LibraryError, match=re.escape(f"{path}: at 64 fF the stage adds 641.0 ps")):
         build(results, tmp_path)
 
 

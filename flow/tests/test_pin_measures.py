@@ -22,6 +22,7 @@ TT_VDD = 1.2  # V
 EPSILON_0 = 8.8541878e-12  # F/m
 
 CAPACITANCE_TOLERANCE = 0.35  # of the hand figure
+EDGE_TOLERANCE = 0.01
 ENERGY_FACTOR = 1.5  # either way, so that a doubled figure fails
 LEAKAGE_TOLERANCE = 0.02
 
@@ -161,13 +162,11 @@ def test_pins_file(inverter):
     path = root / "INV_X1" / "tt" / characterize.PINS_FILE
     written = json.loads(path.read_text())
     assert written == pins
-    assert sorted(written) == ["capacitance_f", "cell", "corner", "energy_j", "energy_load_f", "energy_slew_s",
-                               "leakage_w"]
+    assert sorted(written) == ["capacitance_f", "cell", "corner", "leakage_w", "load_f", "slew_s"]
     assert written["corner"] == {"name": "tt", "section": "mos_tt", "vdd": TT_VDD, "temperature": 25}
-    assert list(written["capacitance_f"]) == ["A"]
+    assert list(written["capacitance_f"]) == ["A"] and sorted(written["capacitance_f"]["A"]) == ["fall", "rise"]
     assert [state["when"] for state in written["leakage_w"]] == ["!A", "A"]
-    assert sorted(written["energy_j"]["A"]["Y"]) == ["fall", "rise"]
-    assert written["energy_slew_s"] == SLEW and written["energy_load_f"] == LIGHTEST_LOAD
+    assert written["slew_s"] == SLEW and written["load_f"] == LIGHTEST_LOAD
     assert not list(path.parent.glob("*.partial"))
 
 
@@ -175,7 +174,7 @@ def test_tie_cell_has_leakage_alone(tmp_path, pdk_root):
     pins = characterize.measure_cell(netlist("TIEHI"), "TIEHI", "tt", characterize.FUNCTIONS, SLEW,
                                      LIGHTEST_LOAD, tmp_path, pdk_root)
     print(f"\nTIEHI tt: {json.dumps(pins)}")
-    assert pins["capacitance_f"] == {} and pins["energy_j"] == {}
+    assert pins["capacitance_f"] == {}
     assert [state["when"] for state in pins["leakage_w"]] == [""]
     assert pins["leakage_w"][0]["value"] > 0
     assert sorted(path.name for path in (tmp_path / "TIEHI" / "tt" / characterize.PINS_FOLDER).glob("*.sp")) == [
@@ -191,7 +190,7 @@ def test_inverter_capacitance_against_hand_figure(inverter, pdk_root):
         gates += si(values["w"]) * si(values["l"]) * oxide(pdk_root, device)
     wiring = wiring_on(netlist("INV_X1"), "A")
     hand = gates + wiring
-    measured = pins["capacitance_f"]["A"]
+    measured = max(pins["capacitance_f"]["A"].values())
     print(f"\nINV_X1 A: {measured * 1e15:.3f} fF measured, hand {hand * 1e15:.3f} fF "
           f"(gates {gates * 1e15:.3f}, wiring {wiring * 1e15:.3f})")
     assert measured == pytest.approx(hand, rel=CAPACITANCE_TOLERANCE)
@@ -235,10 +234,62 @@ def test_inverter_leakage_against_direct_run(inverter, tmp_path, pdk_root):
         assert state["value"] == pytest.approx(direct[state["when"]], rel=LEAKAGE_TOLERANCE)
 
 
+# A second simulation of each edge's charge alone: one ramp, its source's charge over a 1 ns window.
+def direct_charge(folder, pdk_root, edge):
+    begin, end = (0, TT_VDD) if edge == "rise" else (TT_VDD, 0)
+    start, ramp_end = 100e-12, 100e-12 + SLEW / 0.6
+    deck = folder / f"charge_{edge}.sp"
+    deck.write_text("\n".join([
+        f"* INV_X1 A {edge}, charge from the input source",
+        f".lib {ngspice.kit_file(pdk_root, ngspice.MODEL_LIBRARY)} mos_tt",
+        ".temp 25",
+        f".include {netlist('INV_X1')}",
+        "XDUT A Y VDD 0 INV_X1",
+        f"VPOWER VDD 0 {TT_VDD}",
+        f"VA A 0 PWL(0 {begin} {start} {begin} {ramp_end} {end})",
+        f"CY Y 0 {LIGHTEST_LOAD}",
+        f".tran 0.5p {start + 1e-9}",
+        f".meas tran charge INTEG i(VA) FROM={start} TO={start + 1e-9}",
+        ".control",
+        "set num_threads=1",
+        ".endc",
+        ".end",
+        "",
+    ]))
+    output = run_direct(folder, deck.name, pdk_root)
+    found = re.findall(r"^charge\s*=\s*(\S+)", output, re.MULTILINE)
+    assert len(found) == 1, output
+    return -float(found[0]) / (end - begin)
+
+
+def test_inverter_capacitance_by_edge_against_direct_run(inverter, tmp_path, pdk_root):
+    _, pins = inverter
+    for edge in ("rise", "fall"):
+        direct = direct_charge(tmp_path, pdk_root, edge)
+        measured = pins["capacitance_f"]["A"][edge]
+        print(f"\nINV_X1 A {edge}: {measured * 1e15:.4f} fF, direct {direct * 1e15:.4f} fF")
+        assert measured == pytest.approx(direct, rel=EDGE_TOLERANCE)
+
+
+# INV_X1 INTERNAL ENERGY AGAINST ITS SWITCHED CAPACITANCE
 # The supply charges Y's own capacitance once a cycle: its wiring, the drain junctions at zero
 # bias and the gate-drain overlap. Short-circuit current comes on top.
-def test_inverter_energy_against_switched_capacitance(inverter, pdk_root):
-    _, pins = inverter
+
+@pytest.fixture(scope="module")
+def inverter_energy(tmp_path_factory, pdk_root):
+    root = tmp_path_factory.mktemp("energy")
+    slews = [10e-12 * 2 ** index for index in range(7)]
+    loads = [LIGHTEST_LOAD * 2 ** index for index in range(7)]
+    row = slews.index(SLEW)
+    energy = {}
+    for edge in ("rise", "fall"):
+        table = characterize.characterize(netlist("INV_X1"), "INV_X1", "tt", characterize.Arc("A", "Y", edge),
+                                          slews, loads, pdk_root, root)
+        energy[table.output_edge] = table.energy[row][0]
+    return energy
+
+
+def test_inverter_energy_against_switched_capacitance(inverter_energy, pdk_root):
     device_capacitance = 0.0
     for model, values in devices(netlist("INV_X1")):
         device = "nmos" if model.endswith("nmos") else "pmos"
@@ -250,9 +301,9 @@ def test_inverter_energy_against_switched_capacitance(inverter, pdk_root):
         device_capacitance += overlap * si(values["w"]) * overlap_oxide
     wiring = wiring_on(netlist("INV_X1"), "Y")
     hand = (device_capacitance + wiring) * TT_VDD ** 2
-    energy = pins["energy_j"]["A"]["Y"]
-    measured = energy["rise"] + energy["fall"]
-    print(f"\nINV_X1 A to Y energy: rise {energy['rise'] * 1e15:.3f} fJ, fall {energy['fall'] * 1e15:.3f} fJ, "
+    measured = inverter_energy["rise"] + inverter_energy["fall"]
+    print(f"\nINV_X1 A to Y energy at {SLEW * 1e12:g} ps and {LIGHTEST_LOAD * 1e15:g} fF: "
+          f"rise {inverter_energy['rise'] * 1e15:.3f} fJ, fall {inverter_energy['fall'] * 1e15:.3f} fJ, "
           f"sum {measured * 1e15:.3f} fJ; hand {hand * 1e15:.3f} fJ (devices {device_capacitance * 1e15:.3f} fF, "
           f"wiring {wiring * 1e15:.3f} fF)")
     assert hand / ENERGY_FACTOR < measured < hand * ENERGY_FACTOR
@@ -260,19 +311,22 @@ def test_inverter_energy_against_switched_capacitance(inverter, pdk_root):
 
 # FA_HYB22_X1, CI AGAINST THE SCHEMATIC CHARGE TABLE
 
+# the largest figure of each edge, with S at 1 fF
 def schematic_ci_largest():
     lines = FA_DOC.read_text().splitlines()
     start = next(number for number, line in enumerate(lines) if "S 1 fF, rise (fF)" in line)
-    figures = []
+    figures = {"rise": [], "fall": []}
     for line in lines[start + 2:]:
         cells = [cell.strip() for cell in line.strip().strip("|").split("|")]
         if len(cells) != 6:
             break
-        figures += [float(cells[2]) * 1e-15, float(cells[3]) * 1e-15]
-    assert len(figures) == 8, f"{FA_DOC}: the CI charge table has {len(figures) // 2} rows"
-    return max(figures)
+        figures["rise"].append(float(cells[2]) * 1e-15)
+        figures["fall"].append(float(cells[3]) * 1e-15)
+    assert len(figures["rise"]) == 4, f"{FA_DOC}: the CI charge table has {len(figures['rise'])} rows"
+    return {edge: max(values) for edge, values in figures.items()}
 
 
+# The rising edge draws more than the falling one, so a swapped edge fails too.
 def test_adder_ci_against_schematic_table(tmp_path, pdk_root):
     subcircuit = characterize.read_netlist(netlist("FA_HYB22_X1"), "FA_HYB22_X1")
     functions = characterize.read_functions(characterize.FUNCTIONS, "FA_HYB22_X1")
@@ -282,15 +336,17 @@ def test_adder_ci_against_schematic_table(tmp_path, pdk_root):
 
     schematic = schematic_ci_largest()
     wiring = wiring_on(netlist("FA_HYB22_X1"), "CI")
-    expected = schematic + wiring
     (state, edge), measured = characterize.largest(figures["CI"])
     print(f"\nFA_HYB22_X1 CI, S at 1 fF: {measured * 1e15:.3f} fF at A={state['A']} B={state['B']} {edge}; "
-          f"schematic {schematic * 1e15:.3f} fF plus wiring {wiring * 1e15:.3f} fF")
+          f"schematic {schematic['rise'] * 1e15:.3f} fF plus wiring {wiring * 1e15:.3f} fF")
     for (sides, input_edge), farads in figures["CI"]:
         print(f"  A={sides['A']} B={sides['B']} {input_edge}: {farads * 1e15:.3f} fF")
-    assert capacitance["CI"] == measured
+    assert max(capacitance["CI"].values()) == measured
     assert state["A"] == state["B"] and edge == "rise"
-    assert measured == pytest.approx(expected, rel=CI_TOLERANCE)
+    for edge in ("rise", "fall"):
+        expected = schematic[edge] + wiring
+        print(f"  {edge}: {capacitance['CI'][edge] * 1e15:.3f} fF, schematic plus wiring {expected * 1e15:.3f} fF")
+        assert capacitance["CI"][edge] == pytest.approx(expected, rel=CI_TOLERANCE)
 
 
 # PICK OF THE LARGEST
@@ -337,15 +393,15 @@ def test_garbled_netlist_fails(tmp_path, pdk_root):
 
 
 @pytest.mark.parametrize("text, message", [
-    ("q_0_rise = -3.4e-15\nq_0_fall = soon\n", r"energy.txt:2: unparsed measure line"),
-    ("q_0_rise = -3.4e-15\nError: no such vector q_0_fall\n", r"energy.txt:2: unparsed measure line"),
-    ("q_0_rise = nan\n", r"energy.txt:1: measure is not a number"),
-    ("q_0_rise = -3.4e-15\nq_0_rise = -3.4e-15\n", r"energy.txt:2: q_0_rise given twice"),
-    ("q_9_rise = -3.4e-15\n", r"energy.txt:1: q_9_rise is no measure of this deck"),
-    ("q_0_rise = -3.4e-15\n", r"energy.txt: no q_0_fall"),
+    ("q_0_rise = -3.4e-15\nq_0_fall = soon\n", r"capacitance.txt:2: unparsed measure line"),
+    ("q_0_rise = -3.4e-15\nError: no such vector q_0_fall\n", r"capacitance.txt:2: unparsed measure line"),
+    ("q_0_rise = nan\n", r"capacitance.txt:1: measure is not a number"),
+    ("q_0_rise = -3.4e-15\nq_0_rise = -3.4e-15\n", r"capacitance.txt:2: q_0_rise given twice"),
+    ("q_9_rise = -3.4e-15\n", r"capacitance.txt:1: q_9_rise is no measure of this deck"),
+    ("q_0_rise = -3.4e-15\n", r"capacitance.txt: no q_0_fall"),
 ], ids=["garbled value", "error line", "nan", "twice", "unknown", "missing"])
 def test_bad_measures_file_fails(tmp_path, text, message):
-    path = tmp_path / "energy.txt"
+    path = tmp_path / "capacitance.txt"
     path.write_text(text)
     with pytest.raises(ngspice.SpiceError, match=message):
         characterize.read_measures(path, None, ["q_0_rise", "q_0_fall"])

@@ -2,6 +2,7 @@
 
 #include <filesystem>
 #include <fstream>
+#include <iterator>
 
 namespace slice {
 
@@ -17,6 +18,13 @@ void write_whole_file(const std::string& path, const std::string& bytes)
     namespace fs = std::filesystem;
     fs::path target(path);
     if (target.has_parent_path()) fs::create_directories(target.parent_path());
+
+    // An unchanged file keeps its time, so make redoes nothing that is built from it.
+    {
+        std::ifstream in(target, std::ios::binary);
+        if (in && std::string(std::istreambuf_iterator<char>(in), {}) == bytes) return;
+    }
+
     fs::path partial = target;
     partial += ".partial";
     {

@@ -1,3 +1,4 @@
+#include <chrono>
 #include <filesystem>
 #include <fstream>
 #include <iterator>
@@ -80,6 +81,22 @@ TEST(Gds, SameCellGivesSameBytes)
     slice::write_gds(cell, (scratch.path / "a.gds").string());
     slice::write_gds(cell, (scratch.path / "b.gds").string());
     EXPECT_EQ(bytes_of(scratch.path / "a.gds"), bytes_of(scratch.path / "b.gds"));
+}
+
+// make rebuilds from a file's time, so a rewrite with the same bytes must leave the time alone
+TEST(WholeFile, SameBytesKeepTheTime)
+{
+    Scratch scratch;
+    fs::path path = scratch.path / "same.txt";
+    slice::write_whole_file(path.string(), "one");
+    auto old_time = fs::file_time_type::clock::now() - std::chrono::hours(1);
+    fs::last_write_time(path, old_time);
+    slice::write_whole_file(path.string(), "one");
+    EXPECT_EQ(fs::last_write_time(path), old_time);
+    slice::write_whole_file(path.string(), "two");
+    EXPECT_NE(fs::last_write_time(path), old_time);
+    EXPECT_EQ(text_of(path), "two");
+    EXPECT_FALSE(fs::exists(scratch.path / "same.txt.partial"));
 }
 
 TEST(Gds, UnwritableFolderFailsAndLeavesNothing)
