@@ -17,7 +17,7 @@ CELLS ?= $(DEVICE_CELLS) TAP FILL1 FILL2 FILL4
 GDS = $(CELLS:%=build/gds/%.gds)
 LOGIC_CELLS = $(DEVICE_CELLS)
 
-.PHONY: all packages venv generator cells readback extract char lib views platform block widths ctest pytest test signoff clean drawing
+.PHONY: all packages venv generator cells readback extract char lib views platform block block-report widths ctest pytest test signoff clean drawing
 
 all: cells readback
 
@@ -79,9 +79,17 @@ readback: cells
 	$(PYTHON) flow/readback.py $(GDS)
 
 # CHARACTERISATION
-# the netlists that signoff simulates, then one make job for each arc of each cell and corner
-extract: cells
-	for cell in $(LOGIC_CELLS); do signoff extract signoff/omnislice.toml $$cell || exit 1; done
+# The netlists that signoff simulates, then one make job for each arc of each cell and corner.
+# slicegen leaves an unchanged GDS with its old time, so only a redrawn cell is extracted and
+# characterised again.
+EXTRACTED = $(LOGIC_CELLS:%=build/extracted/%.spice)
+
+$(GDS): cells
+
+build/extracted/%.spice: build/gds/%.gds cells/%.cdl
+	signoff extract signoff/omnislice.toml $*
+
+extract: $(EXTRACTED)
 
 build/char/jobs.mk: cells/functions.toml flow/char_jobs.py flow/characterize.py signoff/omnislice.limits.toml | venv
 	mkdir -p build/char
@@ -131,6 +139,15 @@ block: platform
 	echo "add8 flow: wall $$(( $$(date +%s) - start )) s; CPU, shell then children:"; times
 	cp $(BLOCK_RESULTS)/6_final.odb $(BLOCK_RESULTS)/6_final.gds $(BLOCK_WORK)/
 
+# each corner's section of the final report that make block left, read against signoff/pending,
+# and every instance of the netlist kept with the master it was written with
+BLOCK_CORNERS = $(shell sed -n 's/^export CORNERS *= *//p' platform/omnislice/config.mk)
+
+block-report: venv
+	$(PYTHON) flow/block_report.py $(BLOCK_WORK)/reports/omnislice/add8/base/6_finish.rpt \
+	    --corners $(BLOCK_CORNERS) --pending signoff/pending --block add8 \
+	    --netlist blocks/add8/add8.v --final $(BLOCK_RESULTS)/6_final.v
+
 # WIDTH SEARCH, OUTSIDE CI
 # from each cell's odd-degree bound up to the first width that places and routes, JOBS widths at once; rewrites cells/widths.toml
 widths: generator
@@ -140,13 +157,13 @@ widths: generator
 ctest: generator
 	ctest --test-dir $(GENERATOR_BUILD) --output-on-failure
 
-pytest: venv
+pytest: venv extract
 	$(PYTHON) -m pytest -q flow/tests
 
 signoff: all lib block
 	signoff run signoff/omnislice.toml
 
-test: all lib ctest pytest block
+test: all lib ctest pytest block block-report
 	signoff run signoff/omnislice.toml
 
 clean:

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was read by three reviewers before any cell was drawn, and a scratch probe on the fixed template found three more faults. A second review of the plan added rows 11 to 18, most of which wait for parts not built yet, the review of the first landing added rows 19 and 20, row 21 records why the router was rewritten, and one reviewer's pass on the grid router and the placer's start added rows 22 to 27. Row 28 came with the support cells and row 29 with the add8 block. The table gives each case in our words, the fix or the reason for none, and what covers it now. A row that names a pending key has no cover yet.
+The plan was read by three reviewers before any cell was drawn, and a scratch probe on the fixed template found three more faults. A second review of the plan added rows 11 to 18, most of which wait for parts not built yet, the review of the first landing added rows 19 and 20, row 21 records why the router was rewritten, and one reviewer's pass on the grid router and the placer's start added rows 22 to 27. Row 28 came with the support cells and row 29 with the add8 block. Rows 30 to 38 are the findings of the review of the add8 landing, measured on the landed main in a fresh clone, and row 39 came with the ss corner in add8's flow. The table gives each case in our words, the fix or the reason for none, and what covers it now. A row that names a pending key has no cover yet.
 
 .. list-table::
    :header-rows: 1
@@ -157,5 +157,55 @@ The plan was read by three reviewers before any cell was drawn, and a scratch pr
      - high
      - ``blocks/add8/keep_nets.tcl`` holds the nets only, and the repair steps, port buffers and tie cloning are switched off in the block's ``config.mk``.
      - signoff routed (LVS of add8, 654 devices) in every run; an OpenROAD run on add8's first database with one held instance gave ODB-0383 and no VDD net on it, and VDD on its free neighbour
+   * - 30
+     - On the paper bench at tt the extracted FA_HYB22_X1 took 260 ps of worst delay against 172 ps for its CDL and the 220 ps row, and its 16-bit chain 3416 ps against 2175 ps and the 3000 ps row. Its 20.8 fF of wiring is 0.43 fF per um2, where the kit's xor2_1 and mux2_1 carry 0.23 and 0.28.
+     - high
+     - Not built yet. The router minimises each net's wiring capacitance, both adders have wiring goals of 15 fF, and the hybrid is sized on extracted netlists.
+     - waits under ``omnislice:goals:FA_HYB22_X1.wiring_fF``, ``todo:view:wiring_cost``, ``todo:study:sizing`` and the paper and cascade rows of ``signoff/pending``
+   * - 31
+     - The placer alone fits FA_HYB22_X1 in 16 sites and FA_MIR28_X1 in 17, but the router needed 24 and 26. Every unsat core at 23 sites named CI with CO or CIN beside the carry pins, whose Via1 could only take tracks 4 and 5, and a column whose two bands have different gate nets stacked two gate pads.
+     - high
+     - Not built yet. Carry pins cover tracks 2 to 7 with their Via1 on any free track, and the two bands of a column may place their gates at different x where their gate nets differ.
+     - waits under ``omnislice:goals:FA_HYB22_X1.area_um2``, ``omnislice:goals:FA_MIR28_X1.area_um2``, ``todo:view:long_carry_pins`` and ``todo:view:gate_columns``
+   * - 32
+     - The hybrid was sized at schematic level. Its extracted devices alone give 146 ps, and the worst arc (011 to 111, S rising through INA, AN, N3, X and P4) gained 52 ps from twice INA's width in scaled copies of the extracted netlist.
+     - medium
+     - Not built yet. ``make sizing`` benches each candidate on its extracted netlist, and the chosen sizes are committed in the CDL.
+     - waits under ``todo:study:sizing``
+   * - 33
+     - add8 closed its flow with one max-capacitance violation: BUF_X2 on CI drove the nine MUX2_TG_X1 selects, 72.7 fF with extracted wiring against the 64 fF at the edge of every cell's table, so INV_X4 and BUF_X2 were held to what INV_X1 can drive.
+     - medium
+     - Each output's load index and max_capacitance come from its own drive (row 37), the header states default_max_transition, and a check of ours reads the block's final report and fails on any max-slew or max-capacitance violation. BUF_X2 now takes 230 fF at tt and 150 fF at ss.
+     - ``flow/block_report.py`` on add8 in every ``make test``, with ``flow/tests/test_block_report.py`` (one violation of each kind, a missing corner and a garbled line must fail); the final report of add8 in this landing's run holds no max-slew or max-capacitance violation at tt or ss
+   * - 34
+     - With A = B = 0 at bit 7 of add8, P4 passes CI to S, so the previous carry drives the S load. ngspice gave 237 ps where OpenSTA gave 187 ps, 27 to 32 % short, and a carry fed from B was 8 % short because B was an ideal source in characterisation.
+     - medium
+     - Not built yet. The pass-chain study adds this stage as a case, and the datasheets state the derate.
+     - waits under ``todo:study:pass_chain``
+   * - 35
+     - internal_power was one number for each edge, measured at 80 ps and 1 fF, so OpenSTA's power report used that energy at every slew and load.
+     - medium
+     - Internal power is a table on each output's slew and load grid, taken from the timing runs themselves, the largest over side states for each output edge.
+     - ``flow/tests/test_characterize.py`` compares INV_X1's tables on both output edges at 1, 8 and 64 fF with a direct run over a fixed window (within 5 %), ``flow/tests/test_pin_measures.py`` compares them with C VDD^2 of its switched capacitance, and signoff arcs simulates each cell's energy again at tt and ss in every run
+   * - 36
+     - A wiring descent inside the build could not take a step. The placer's rounds had 1.56 M of rlimit, while one routing of the hybrid takes 18 to 24 M and one of the mirror 86 M, so the wiring would have stayed at 20.8 and 19.5 fF.
+     - high
+     - Not built yet. The descent runs outside CI beside ``make widths`` with a whole routing each round, the least cost is committed for each cell, and CI routes once under that bound as a hard constraint.
+     - waits under ``todo:study:wiring_descent`` and the two wiring goals
+   * - 37
+     - With a 640 ps input, the slew of FA_HYB22_X1 CO was 0.700 ns at 1 fF (tt), S 0.669 ns and MUX2_TG_X1 Y 0.646 ns, all above a 0.64 ns max_transition. A limit set on the whole output slew would give these pass outputs no load at all, and every such net in add8 would be flagged.
+     - medium
+     - max_capacitance is the load at which, with an 80 ps input, the slew that the stage adds stays within max_transition, and max_transition stays at the top of the slew index. FA_HYB22_X1 S and CO now take 56 fF at tt and 30 and 32 fF at ss.
+     - the Liberty writer fails a table whose largest load is not the max_capacitance or whose 80 ps row adds more than 640 ps there (``flow/tests/test_liberty.py``, at the limit and 1 ps past it); ``flow/tests/test_characterize.py`` runs INV_X1 directly at its max_capacitance and at 1.25 times it; signoff liberty and arcs in every run
+   * - 38
+     - The platform read the typical Liberty alone, so the final report of add8 held tt only. OpenSTA on its final database with the slow Liberty gave -0.55 ns of setup slack at ss, from A[0] through seven hybrid carries to S[7].
+     - medium
+     - The platform sets ``CORNERS`` to tt and ss with each corner's Liberty, a platform script appends a section for each corner to the final report, the check of row 33 fails on a missing corner, and a negative setup slack stands in ``signoff/pending`` with its figure. add8 keeps its 5 ns clock.
+     - ``flow/block_report.py`` in every ``make test``, which also fails when a corner's negative slack has no pending row or a pending row stands over a positive slack; this landing's add8 gives +0.98 ns at tt and -1.02 ns at ss, pending as ``todo:timing:add8:ss``
+   * - 39
+     - With the ss corner's negative slack, the floorplan step's own timing repair swapped the hybrid adder hyb6 of add8 for FA_MIR28_X1, whose function is the same, and the routed block still passed signoff's routed check. With that swap refused, its pin swapping tried to exchange an adder's inputs on held nets and stopped the flow (ODB-0372). The floorplan step sets no dont-use cells of its own.
+     - high
+     - add8 lists every cell that has another of the same function as ``DONT_USE_CELLS``, sets them dont-use itself before the floorplan (``blocks/add8/dont_use.tcl``), and skips pin swapping. BUF_X2 stays usable, because ``repair_design`` stops when the library has no buffer.
+     - ``flow/block_report.py`` fails on an instance of ``add8.v`` that is missing from ``6_final.v`` or has another master there, in every ``make test``, with ``flow/tests/test_block_report.py`` (a swapped and a missing instance must fail)
 
-No case of rows 11 to 18 was simulated here, because the adders and arrays they concern are not drawn yet.
+No case of rows 11 to 18 was simulated here, because the arrays and benches they concern are not built yet.

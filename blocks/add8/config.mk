@@ -16,6 +16,16 @@ export GPL_TIMING_DRIVEN = 0
 export SKIP_CTS_REPAIR_TIMING = 1
 export SKIP_INCREMENTAL_REPAIR = 1
 
+# The floorplan's timing repair still runs, and with the ss corner's negative slack it swapped
+# a hybrid adder for the mirror adder, whose function is the same. No cell that has another of
+# the same function may be chosen by a repair step, so every instance keeps its master. BUF_X2
+# stays usable, because repair_design stops when the library has no buffer, and no other cell
+# of ours can take its place.
+export DONT_USE_CELLS = INV_X1 INV_X4 TIEHI TIELO MUX2_TG_X1 FA_HYB22_X1 FA_MIR28_X1
+export PRE_FLOORPLAN_TCL = $(BLOCK_ROOT)/blocks/add8/dont_use.tcl
+# Pin swapping would exchange an adder's A, B and CI, which the held nets refuse with an error.
+export SKIP_PIN_SWAP = 1
+
 # FLOORPLAN
 # 10 rows of 96 sites hold the 628 sites of logic and the taps at about 70 % use.
 # The core starts 10 sites and one row in from the die, which leaves room for the pins

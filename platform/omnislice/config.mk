@@ -8,10 +8,16 @@ export TECH_LEF = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech
 export SC_LEF = $(PLATFORM_DIR)/lef/omnislice_site.lef
 export ADDITIONAL_LEFS += $(filter-out $(SC_LEF),$(sort $(wildcard $(PLATFORM_DIR)/lef/*.lef)))
 
-export TYP_LIB_FILES = $(PLATFORM_DIR)/lib/omnislice_typ_1p20V_25C.lib
-export SLOW_LIB_FILES = $(PLATFORM_DIR)/lib/omnislice_slow_1p08V_125C.lib
-export LIB_FILES ?= $(TYP_LIB_FILES)
 export GDS_FILES = $(sort $(wildcard $(PLATFORM_DIR)/gds/*.gds))
+
+# CORNERS
+# The OpenROAD steps read each corner's Liberty from TT_LIB_FILES and SS_LIB_FILES, while
+# synthesis still reads LIB_FILES. The flow's steps depend on LIB_FILES alone, so a new ss
+# Liberty with an unchanged tt one leaves a built block as it was.
+export CORNERS = tt ss
+export TT_LIB_FILES = $(PLATFORM_DIR)/lib/omnislice_typ_1p20V_25C.lib
+export SS_LIB_FILES = $(PLATFORM_DIR)/lib/omnislice_slow_1p08V_125C.lib
+export LIB_FILES ?= $(TT_LIB_FILES)
 
 # CELLS
 export FILL_CELLS = FILL1 FILL2 FILL4
@@ -37,6 +43,11 @@ export FASTROUTE_TCL = $(PLATFORM_DIR)/fastroute.tcl
 
 # The library has no antenna diode, so antenna repair has nothing to insert.
 export SKIP_ANTENNA_REPAIR ?= 1
+
+# FINAL REPORT
+# The report's own timing sections give the worst over all corners, so one section per
+# corner is appended after them.
+export POST_FINAL_REPORT_TCL = $(PLATFORM_DIR)/corner_report.tcl
 
 # STREAM OUT
 # The kit's KLayout technology and its LEF/DEF layer map are used where they lie.

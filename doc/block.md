@@ -9,7 +9,7 @@ add8 is the block in which our cells first route. It adds two 8-bit operands and
 | S | 8 | out | sum |
 | CO | 1 | out | carry out |
 
-The netlist `blocks/add8/add8.v` is structural and reaches the flow as `SYNTH_NETLIST_FILES`, so Yosys never rewrites it. Every net is held with `set_dont_touch` before the first database is written, and port buffering, tie cloning and the timing repairs are switched off, so the 62 logic instances of the netlist are the 62 in the routed block.
+The netlist `blocks/add8/add8.v` is structural and reaches the flow as `SYNTH_NETLIST_FILES`, so Yosys never rewrites it. Every net is held with `set_dont_touch` before the first database is written, port buffering, tie cloning and the later timing repairs are switched off, and every library cell is `DONT_USE_CELLS` for the block. The floorplan's own timing repair cannot be switched off, and with the ss corner's negative slack it once swapped the hybrid adder hyb6 for FA_MIR28_X1, whose function is the same. With no cell to choose, the 62 logic instances of the netlist are the 62 in the routed block, each with the master it was written with, and `make block-report` fails when one is missing or changed.
 
 ## Platform
 
@@ -24,6 +24,8 @@ The netlist `blocks/add8/add8.v` is structural and reaches the flow as `SYNTH_NE
 | taps | TAP as tap cell and endcap, every 40 sites along each pair of rows that share a well | template `[tap]` |
 | straps | Metal4, 1.2 um wide in pairs at 19.2 um pitch | `pdn.tcl` |
 | routing layers | Metal2 to Metal5 | `config.mk` |
+| corners | tt and ss, each with its own Liberty (`CORNERS`, `TT_LIB_FILES`, `SS_LIB_FILES`) | `config.mk` |
+| final report | a section for each corner appended to `6_finish.rpt` | `corner_report.tcl` |
 | wire RC | per micron of a minimum-width wire, from the kit's Magic extraction rules at the nominal corner | `setRC.tcl` |
 
 `make_tracks` lays tracks from the die origin, so `make_tracks.tcl` takes each offset from the core origin instead. The die edge then need not fall on the track grid. The tapcell script alternates the 40-site taps between neighbouring rows, which puts one every 40 sites along each well-sharing pair of rows, while the endcaps put a TAP at both ends of every row. In the routed block each row holds taps at sites 0 and 94 and at 40 or 80 or both, 32 TAPs in all.
@@ -34,18 +36,28 @@ The library has no antenna diode, so antenna repair is skipped. The detailed rou
 
 The die is 55.68 by 50.40 um, and the core starts 10 sites and one row in from each edge, which leaves room for the pins and for the NWell past the row ends. Its 10 rows of 96 sites hold the logic at 65 % and at 72 % with the taps.
 
-These figures come from `make block JOBS=8` on 2026-12-23, on the tt Liberty with the flow's own parasitic estimates.
+These figures come from `make block JOBS=3` on 2026-12-23, with the tt and ss Liberty of this landing and the flow's own parasitic estimates, and the slack and checks from that run's final report as `make block-report` read it.
 
 | figure | value |
 |---|---|
-| instances | 198: 62 logic, 32 TAP, 32 FILL1, 26 FILL2, 46 FILL4 |
-| wire length | 837 um (Metal2 378, Metal3 292, Metal4 166) |
+| instances | 198: 62 logic, 32 TAP and 104 fills |
+| wire length | 838 um (Metal2 384, Metal3 287, Metal4 167) |
 | detailed-route violations | 1 after the first iteration, 0 after the second |
-| worst path | A[0] to S[7] through eight hybrid carries, 3.03 ns between the 0.5 ns input and output delays |
-| slack against the 5 ns virtual clock | 0.97 ns |
-| flow time | 90 s of wall time, 3.7 CPU minutes, of which pin access took 47 s and 3.1 CPU minutes |
+| worst setup slack, tt | +0.98 ns against the 5 ns virtual clock |
+| worst setup slack, ss | -1.02 ns: A[0] through seven hybrid carries of about 0.5 ns each and hyb7's sum reaches S[7] at 5.52 ns against 4.50 ns |
+| worst hold slack, tt and ss | +1.42 and +1.70 ns |
+| max-slew and max-capacitance violations | none at tt or ss |
+| flow time | 82 s of wall time and 2.3 CPU minutes with three cores |
 
-`signoff run signoff/omnislice.toml --only routed` on that build passed: KLayout DRC of the merged GDS with no violation, LVS with 654 devices matched, and each of the 12 row cells found in the block as now drawn. The block's timing, antennas and density are not judged by signoff.
+The ss slack stands in `signoff/pending` as `todo:timing:add8:ss`. add8 keeps its 5 ns clock, and the pass-chain derate is not in its SDC yet, so the real ss figure is worse still (design review row 34). BUF_X2 on CI drives the nine multiplexer selects within the 230 fF (tt) and 150 fF (ss) that its own drive allows.
+
+## Final report
+
+`corner_report.tcl` runs after the flow's own final report and appends one section for each corner in `CORNERS`: the worst setup and hold slack in ns, the max-slew and max-capacitance violation counts, and the violator tables that OpenSTA's `report_check_types` gives for that corner alone. The flow's own sections give the worse of the two corners. `flow/block_report.py` reads those sections and fails on any violation, on a missing corner or a line it cannot read, on a negative setup slack without its `todo:timing:add8:CORNER` row in `signoff/pending` (or such a row over a slack that is not negative), and on an instance of `add8.v` that is missing from `6_final.v` or has another master there. `make test` runs it right after `make block`.
+
+The report's `report_power` gives zero for ss. OpenSTA does the same with the kit's own typical and slow libraries read as two corners on a two-inverter netlist, while our slow Liberty read alone gives 56 uW for add8, so we take it as OpenSTA's handling of the second corner and not as a fault of the Liberty.
+
+`signoff run signoff/omnislice.toml` on that build passed the routed check: KLayout DRC of the merged GDS with no violation, LVS with 654 devices matched, and each of the 12 row cells found in the block as now drawn. The block's timing, antennas and density are not judged by signoff.
 
 The flow's final report runs no IR-drop analysis on this platform, because the platform has no OpenRCX rules. A separate `analyze_power_grid` run on the same `6_final.odb`, with the tt Liberty, placement parasitics and the default switching activity (81 uW in all), gave a worst static drop of 55 uV on VDD and 53 uV on VSS. Its script is not kept in the repository, so the figure is a one-off that backs the strap pitch in `pdn.tcl` and is not repeated by CI.
 
