@@ -31,3 +31,14 @@ def run_direct(folder, deck_name, pdk_root):
     result = subprocess.run(["ngspice", "-b", deck_name], cwd=folder, env=environment, capture_output=True, text=True)
     assert result.returncode == 0, result.stdout + result.stderr
     return result.stdout
+
+
+# EXTRACTED NETLISTS
+# make extract writes them as file targets before pytest runs, so a test never extracts again:
+# a newer netlist would make the next make characterise the cell once more.
+def require_extracted(repo, cells):
+    for cell in cells:
+        gds = Path(repo) / "build" / "gds" / f"{cell}.gds"
+        netlist = Path(repo) / "build" / "extracted" / f"{cell}.spice"
+        if not netlist.exists() or not gds.exists() or netlist.stat().st_mtime < gds.stat().st_mtime:
+            pytest.fail(f"{netlist} is missing or older than {gds}; run make extract first")

@@ -1,11 +1,10 @@
 import json
 import re
-import subprocess
 import time
 from pathlib import Path
 
 import pytest
-from conftest import run_direct
+from conftest import require_extracted, run_direct
 
 import characterize
 import ngspice
@@ -32,17 +31,10 @@ DRIVE_PAST = 1.25  # on max_capacitance, which is rounded down to two digits
 
 
 # EXTRACTED INV_X1
-# Extraction output is never committed, so the netlist is extracted from the GDS that make built
 
 @pytest.fixture(scope="session", autouse=True)
 def extracted():
-    gds = REPO / "build" / "gds" / "INV_X1.gds"
-    if not gds.exists():
-        pytest.fail(f"{gds} is missing; run make first")
-    result = subprocess.run(["signoff", "extract", "signoff/omnislice.toml", "INV_X1"], cwd=REPO,
-                            capture_output=True, text=True)
-    if result.returncode != 0 or not NETLIST.exists():
-        pytest.fail(f"signoff extract of INV_X1 failed: {result.stdout}{result.stderr}")
+    require_extracted(REPO, ["INV_X1"])
 
 
 # INV_X1, A RISE TO Y

@@ -1,10 +1,9 @@
 import json
 import re
-import subprocess
 from pathlib import Path
 
 import pytest
-from conftest import run_direct
+from conftest import require_extracted, run_direct
 
 import characterize
 import ngspice
@@ -34,7 +33,6 @@ CI_TOLERANCE = 0.15
 
 
 # EXTRACTED CELLS
-# Extraction output is never committed, so the netlists are extracted from the GDS that make built
 
 def netlist(cell):
     return EXTRACTED / f"{cell}.spice"
@@ -42,14 +40,7 @@ def netlist(cell):
 
 @pytest.fixture(scope="session", autouse=True)
 def extracted():
-    for cell in CELLS:
-        gds = REPO / "build" / "gds" / f"{cell}.gds"
-        if not gds.exists():
-            pytest.fail(f"{gds} is missing; run make first")
-        result = subprocess.run(["signoff", "extract", "signoff/omnislice.toml", cell], cwd=REPO,
-                                capture_output=True, text=True)
-        if result.returncode != 0 or not netlist(cell).exists():
-            pytest.fail(f"signoff extract of {cell} failed: {result.stdout}{result.stderr}")
+    require_extracted(REPO, CELLS)
 
 
 def wiring_on(path, net):
