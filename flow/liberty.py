@@ -341,14 +341,20 @@ def read_arcs(cell, corner, root=ROOT):
 
 # DRIVE
 
-def read_drive(cell, corner, root=ROOT):
-    path = Path(root) / cell.name / corner.name / DRIVE_FILE
-    data = read_json(path, "drive figures")
+# one cell's file of figures at one corner
+def read_cell_file(cell, corner, root, name, what):
+    path = Path(root) / cell.name / corner.name / name
+    data = read_json(path, what)
     if not isinstance(data, dict):
-        raise LibraryError(f"{path}: garbled drive figures, not an object")
+        raise LibraryError(f"{path}: garbled {what}, not an object")
     if data.get("cell") != cell.name:
         raise LibraryError(f"{path}: cell {data.get('cell')}, not {cell.name}")
     check_corner(path, data.get("corner"), corner)
+    return path, data
+
+
+def read_drive(cell, corner, root=ROOT):
+    path, data = read_cell_file(cell, corner, root, DRIVE_FILE, "drive figures")
     for key, value in (("input_slew_s", characterize.DRIVE_SLEW), ("max_transition_s", characterize.MAX_TRANSITION)):
         if not positive_number(data.get(key)) or not math.isclose(data[key], value, rel_tol=1e-9):
             raise LibraryError(f"{path}: {key} is {data.get(key)!r}, the characterisation takes {value:g}")
@@ -396,13 +402,7 @@ def measure_error(path, what):
 
 
 def read_measures(cell, corner, root=ROOT):
-    path = Path(root) / cell.name / corner.name / PINS_FILE
-    data = read_json(path, "pin measures")
-    if not isinstance(data, dict):
-        raise LibraryError(f"{path}: garbled pin measures, not an object")
-    if data.get("cell") != cell.name:
-        raise LibraryError(f"{path}: cell {data.get('cell')}, not {cell.name}")
-    check_corner(path, data.get("corner"), corner)
+    path, data = read_cell_file(cell, corner, root, PINS_FILE, "pin measures")
 
     capacitance = {}
     given = data.get("capacitance_f")

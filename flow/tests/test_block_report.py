@@ -58,26 +58,45 @@ def test_worst_violator_in_either_order(report, line):
 
 
 # INSTANCES KEPT AS WRITTEN
+# The failing netlists are written from the kept one, so that only the one instance differs.
 
 def run_netlist(final):
     return subprocess.run([sys.executable, str(SCRIPT), str(CASES / "clean.rpt"), "--corners", "tt", "ss",
                            "--pending", str(CASES / "pending_none"), "--block", "add8",
-                           "--netlist", str(CASES / "written.v"), "--final", str(CASES / final)],
+                           "--netlist", str(CASES / "written.v"), "--final", str(final)],
                           capture_output=True, text=True)
 
 
+def swapped(text):
+    line = " FA_HYB22_X1 hyb1 (.A(A[1]),\n"
+    assert text.count(line) == 1
+    return text.replace(line, " FA_MIR28_X1 hyb1 (.A(A[1]),\n")
+
+
+def missing(text):
+    start = text.index(" FA_HYB22_X1 hyb1 ")
+    return text[:start] + text[text.index(" TIELO", start):]
+
+
 def test_instances_kept_pass():
-    result = run_netlist("final_kept.v")
+    result = run_netlist(CASES / "final_kept.v")
     assert result.returncode == 0, result.stderr
 
 
-@pytest.mark.parametrize("final, expected", [
-    ("final_swapped.v", "final_swapped.v:18: instance hyb1 is a FA_MIR28_X1, written as a FA_HYB22_X1 at "),
-    ("final_missing.v", "written.v:12: instance hyb1 (FA_HYB22_X1) is not in "),
-    ("absent.v", "absent.v: cannot read the netlist"),
-    ("no_ss.rpt", "no_ss.rpt: no instance found"),
-], ids=["swapped", "missing", "absent", "no instance"])
-def test_changed_instance_fails(final, expected):
+@pytest.mark.parametrize("edit, expected", [
+    (swapped, "final.v:18: instance hyb1 is a FA_MIR28_X1, written as a FA_HYB22_X1 at "),
+    (missing, "written.v:12: instance hyb1 (FA_HYB22_X1) is not in "),
+    (lambda text: "", "final.v: no instance found"),
+], ids=["swapped", "missing", "no instance"])
+def test_changed_instance_fails(tmp_path, edit, expected):
+    final = tmp_path / "final.v"
+    final.write_text(edit((CASES / "final_kept.v").read_text()))
     result = run_netlist(final)
     assert result.returncode == 1
     assert expected in result.stderr
+
+
+def test_missing_final_netlist_fails(tmp_path):
+    result = run_netlist(tmp_path / "absent.v")
+    assert result.returncode == 1
+    assert "absent.v: cannot read the netlist" in result.stderr

@@ -4,7 +4,7 @@ import time
 from pathlib import Path
 
 import pytest
-from conftest import require_extracted, run_direct
+from conftest import inverter_edge_run, require_extracted
 
 import characterize
 import ngspice
@@ -57,32 +57,12 @@ def inverter(tmp_path_factory, pdk_root):
 
 
 def direct_run(folder, pdk_root, slew, load):
-    ramp_end = DIRECT_START + slew / 0.6
-    stop = ramp_end + 2e-9
+    stop = DIRECT_START + slew / 0.6 + 2e-9
     high, middle, low = 0.8 * TT_VDD, 0.5 * TT_VDD, 0.2 * TT_VDD
-    deck = folder / "direct.sp"
-    deck.write_text("\n".join([
-        "* INV_X1 A rise to Y, one point",
-        f".lib {ngspice.kit_file(pdk_root, ngspice.MODEL_LIBRARY)} {TT_SECTION}",
-        f".temp {TT_TEMPERATURE}",
-        f".include {NETLIST}",
-        "XDUT A Y VDD VSS INV_X1",
-        f"VPOWER VDD 0 {TT_VDD}",
-        "VGROUND VSS 0 0",
-        f"VA A 0 PWL(0 0 {DIRECT_START} 0 {ramp_end} {TT_VDD})",
-        f"CY Y 0 {load}",
-        f".tran {DIRECT_STEP} {stop}",
-        f".meas tran delay TRIG v(A) VAL={middle} RISE=1 TARG v(Y) VAL={middle} FALL=1",
-        f".meas tran slew TRIG v(Y) VAL={high} FALL=1 TARG v(Y) VAL={low} FALL=1",
-        ".control",
-        "set num_threads=1",
-        ".endc",
-        ".end",
-        "",
-    ]))
-
-    # Batch mode runs the .tran itself after the control block, so the block holds no run.
-    output = run_direct(folder, deck.name, pdk_root)
+    output = inverter_edge_run(folder, "direct.sp", pdk_root, NETLIST, "rise", DIRECT_START, slew, load, stop,
+                               DIRECT_STEP, [
+                                   f".meas tran delay TRIG v(A) VAL={middle} RISE=1 TARG v(Y) VAL={middle} FALL=1",
+                                   f".meas tran slew TRIG v(Y) VAL={high} FALL=1 TARG v(Y) VAL={low} FALL=1"])
     found = dict(re.findall(r"^(delay|slew)\s*=\s*(\S+)", output, re.MULTILINE))
     assert sorted(found) == ["delay", "slew"], output
     return float(found["delay"]), float(found["slew"])
@@ -220,30 +200,10 @@ def test_wrong_kit_fails(tmp_path):
 # supply charged it, on both output edges so that a swapped edge or a doubled figure fails.
 
 def direct_energy(folder, pdk_root, edge, slew, load):
-    ramp_end = DIRECT_START + slew / 0.6
-    stop = ramp_end + 2e-9
-    begin, end = (0, TT_VDD) if edge == "rise" else (TT_VDD, 0)
-    deck = folder / f"energy_{edge}.sp"
-    deck.write_text("\n".join([
-        f"* INV_X1 A {edge}, supply energy over a fixed window",
-        f".lib {ngspice.kit_file(pdk_root, ngspice.MODEL_LIBRARY)} {TT_SECTION}",
-        f".temp {TT_TEMPERATURE}",
-        f".include {NETLIST}",
-        "XDUT A Y VDD VSS INV_X1",
-        f"VPOWER VDD 0 {TT_VDD}",
-        "VGROUND VSS 0 0",
-        f"VA A 0 PWL(0 {begin} {DIRECT_START} {begin} {ramp_end} {end})",
-        f"CY Y 0 {load}",
-        f".tran {DIRECT_STEP} {stop}",
-        f".meas tran charge INTEG i(VPOWER) FROM={DIRECT_START} TO={stop}",
-        f".meas tran settled FIND i(VPOWER) AT={stop}",
-        ".control",
-        "set num_threads=1",
-        ".endc",
-        ".end",
-        "",
-    ]))
-    output = run_direct(folder, deck.name, pdk_root)
+    stop = DIRECT_START + slew / 0.6 + 2e-9
+    output = inverter_edge_run(folder, f"energy_{edge}.sp", pdk_root, NETLIST, edge, DIRECT_START, slew, load, stop,
+                               DIRECT_STEP, [f".meas tran charge INTEG i(VPOWER) FROM={DIRECT_START} TO={stop}",
+                                             f".meas tran settled FIND i(VPOWER) AT={stop}"])
     found = dict(re.findall(r"^(charge|settled)\s*=\s*(\S+)", output, re.MULTILINE))
     assert sorted(found) == ["charge", "settled"], output
     drawn = -float(found["charge"]) + float(found["settled"]) * (stop - DIRECT_START)
@@ -281,32 +241,12 @@ def inverter_drive(tmp_path_factory, pdk_root):
 
 
 def direct_slew(folder, pdk_root, edge, slew, load):
-    ramp_end = DIRECT_START + slew / 0.6
-    stop = ramp_end + 6e-9
-    begin, end = (0, TT_VDD) if edge == "rise" else (TT_VDD, 0)
+    stop = DIRECT_START + slew / 0.6 + 6e-9
     output_edge = "FALL" if edge == "rise" else "RISE"
     first, second = (0.8, 0.2) if output_edge == "FALL" else (0.2, 0.8)
-    deck = folder / f"slew_{edge}.sp"
-    deck.write_text("\n".join([
-        f"* INV_X1 A {edge}, output slew at one load",
-        f".lib {ngspice.kit_file(pdk_root, ngspice.MODEL_LIBRARY)} {TT_SECTION}",
-        f".temp {TT_TEMPERATURE}",
-        f".include {NETLIST}",
-        "XDUT A Y VDD VSS INV_X1",
-        f"VPOWER VDD 0 {TT_VDD}",
-        "VGROUND VSS 0 0",
-        f"VA A 0 PWL(0 {begin} {DIRECT_START} {begin} {ramp_end} {end})",
-        f"CY Y 0 {load}",
-        f".tran {DIRECT_STEP} {stop}",
-        f".meas tran slew TRIG v(Y) VAL={first * TT_VDD} {output_edge}=1 TARG v(Y) VAL={second * TT_VDD} "
-        f"{output_edge}=1",
-        ".control",
-        "set num_threads=1",
-        ".endc",
-        ".end",
-        "",
-    ]))
-    output = run_direct(folder, deck.name, pdk_root)
+    output = inverter_edge_run(folder, f"slew_{edge}.sp", pdk_root, NETLIST, edge, DIRECT_START, slew, load, stop,
+                               DIRECT_STEP, [f".meas tran slew TRIG v(Y) VAL={first * TT_VDD} {output_edge}=1 "
+                                             f"TARG v(Y) VAL={second * TT_VDD} {output_edge}=1"])
     found = re.findall(r"^slew\s*=\s*(\S+)", output, re.MULTILINE)
     assert len(found) == 1, output
     return float(found[0])

@@ -3,7 +3,7 @@ import re
 from pathlib import Path
 
 import pytest
-from conftest import require_extracted, run_direct
+from conftest import inverter_edge_run, require_extracted, run_direct
 
 import characterize
 import ngspice
@@ -227,30 +227,13 @@ def test_inverter_leakage_against_direct_run(inverter, tmp_path, pdk_root):
 
 # A second simulation of each edge's charge alone: one ramp, its source's charge over a 1 ns window.
 def direct_charge(folder, pdk_root, edge):
-    begin, end = (0, TT_VDD) if edge == "rise" else (TT_VDD, 0)
-    start, ramp_end = 100e-12, 100e-12 + SLEW / 0.6
-    deck = folder / f"charge_{edge}.sp"
-    deck.write_text("\n".join([
-        f"* INV_X1 A {edge}, charge from the input source",
-        f".lib {ngspice.kit_file(pdk_root, ngspice.MODEL_LIBRARY)} mos_tt",
-        ".temp 25",
-        f".include {netlist('INV_X1')}",
-        "XDUT A Y VDD 0 INV_X1",
-        f"VPOWER VDD 0 {TT_VDD}",
-        f"VA A 0 PWL(0 {begin} {start} {begin} {ramp_end} {end})",
-        f"CY Y 0 {LIGHTEST_LOAD}",
-        f".tran 0.5p {start + 1e-9}",
-        f".meas tran charge INTEG i(VA) FROM={start} TO={start + 1e-9}",
-        ".control",
-        "set num_threads=1",
-        ".endc",
-        ".end",
-        "",
-    ]))
-    output = run_direct(folder, deck.name, pdk_root)
+    start = 100e-12
+    output = inverter_edge_run(folder, f"charge_{edge}.sp", pdk_root, netlist("INV_X1"), edge, start, SLEW,
+                               LIGHTEST_LOAD, start + 1e-9, 0.5e-12,
+                               [f".meas tran charge INTEG i(VA) FROM={start} TO={start + 1e-9}"])
     found = re.findall(r"^charge\s*=\s*(\S+)", output, re.MULTILINE)
     assert len(found) == 1, output
-    return -float(found[0]) / (end - begin)
+    return -float(found[0]) / (TT_VDD if edge == "rise" else -TT_VDD)
 
 
 def test_inverter_capacitance_by_edge_against_direct_run(inverter, tmp_path, pdk_root):
