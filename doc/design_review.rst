@@ -41,7 +41,7 @@ The plan was read by three reviewers before any cell was drawn, and a scratch pr
      - The first budget overran 60 minutes of CI on two cores.
      - high
      - Work budgeted in core-minutes, one characterisation job per arc, short mismatch benches, long runs outside CI.
-     - ``.ci/run`` prints the wall and CPU time of each step; ``taskset -c 0,1 bash .ci/run`` in a clean clone of commit 24b1b14 took 1,537 s on 2026-12-23 with twelve cells, their characterisation at two corners (919 s, 30.4 CPU minutes against the budget's 20, pending under ``todo:budget:characterisation``), the add8 flow (113 s, 3.1 CPU minutes against 4) and four faults
+     - ``.ci/run`` prints the wall and CPU time of each step; ``taskset -c 0,1 bash .ci/run`` in a clean clone of commit 0930a1a took 808 s on 2026-12-23 with twelve cells, their characterisation at two corners (369 s, 12.2 CPU minutes against the budget's 20), the add8 flow at tt and ss (77 s, 2.1 CPU minutes against 4) and four faults
    * - 7
      - Proving the least width of an adder row inside the build would run out of rlimit and stop it.
      - high

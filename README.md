@@ -15,7 +15,7 @@ make test
 
 The first call checks the Debian packages that the build needs with `dpkg-query` and installs the missing ones with `apt-get` when it runs as root (otherwise it stops with one message that names them and the `apt-get install` line). It then creates `.venv` from `requirements.txt` with `/usr/bin/python3.11`, which takes the z3 headers and libz3 from the z3-solver wheel. The environment is made again only when `requirements.txt` is newer than it. `make` stops at once when `PDK_ROOT` is unset or holds no `ihp-sg13g2`, and `make test` stops at once when `signoff` is not on `PATH`.
 
-In a fresh clone of commit 24b1b14 on 2026-12-23, with no `.venv`, `HOME` set to an empty folder, every Debian package already installed and `.ci/run` held to two cores with `taskset -c 0,1`, the Python environment took 23 s of wall time and `make test` took 1,512 s (46.3 CPU minutes). Within it, by the build files' times, the generator build took 38 s, the twelve cells and their readback and extraction 74 s, characterisation 919 s (30.4 CPU minutes), ctest and pytest 47 s, the platform and the add8 flow 113 s (3.1 CPU minutes) and `signoff run` 321 s, of which the four planted faults took 247 s. The whole `.ci/run` took 1,537 s, against the 50 minutes that the plan allows on two cores.
+In a fresh clone of commit 0930a1a on 2026-12-23, with no `.venv`, `HOME` set to an empty folder, every Debian package already installed and `.ci/run` held to two cores with `taskset -c 0,1`, the Python environment took 15 s of wall time and `make test` took 792 s (23.7 CPU minutes). Within it, by the build files' times, the generator build and the twelve cells with their readback took 61 s, extraction 8 s, characterisation 369 s (12.2 CPU minutes against the plan's 20), ctest and pytest 32 s, the platform and the add8 flow 77 s (2.1 CPU minutes) and `signoff run` 246 s, of which the four planted faults took 185 s. The whole `.ci/run` took 808 s, against the 50 minutes that the plan allows on two cores.
 
 | command | what it does |
 |---|---|

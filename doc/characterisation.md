@@ -71,7 +71,7 @@ These figures come from `pytest flow/tests/test_characterize.py flow/tests/test_
 
 ## Results
 
-`make lib JOBS=8` on 2026-12-23 in `/work/main` ran 196 jobs and 16 drive searches in 112 s of wall time and 14.0 CPU minutes. The landed method took 201 s and 24.5 CPU minutes for the same cells on the same machine that day. Its two-core figure is in the README.
+`make lib JOBS=8` on 2026-12-23 in `/work/main` ran 196 jobs and 16 drive searches in 112 s of wall time and 14.0 CPU minutes. The landed method took 201 s and 24.5 CPU minutes for the same cells on the same machine that day. In the two-core `.ci/run` of commit 0930a1a, characterisation took 369 s and 12.2 CPU minutes, against 919 s and 30.4 CPU minutes for the landed method in the two-core run of commit 24b1b14.
 
 | cell | slowest centre delay, tt (ss) | pin capacitance rise / fall, tt |
 |---|---|---|
