@@ -1,6 +1,4 @@
 import os
-import shutil
-import subprocess
 import sys
 from pathlib import Path
 
@@ -21,16 +19,12 @@ def pdk_root():
     return root
 
 
-# A second simulation written in a test: the deck in folder, run in batch mode with the kit's
-# .spiceinit, must exit cleanly; its standard output is returned
+# A second simulation written in a test: the deck in folder, run in batch mode through the
+# project's runner, must exit cleanly with no error line; its log is returned
 def run_direct(folder, deck_name, pdk_root):
     import ngspice
 
-    shutil.copyfile(ngspice.kit_file(pdk_root, ngspice.SPICEINIT), Path(folder) / ".spiceinit")
-    environment = dict(os.environ, PDK=ngspice.KIT, PDK_ROOT=str(pdk_root))
-    result = subprocess.run(["ngspice", "-b", deck_name], cwd=folder, env=environment, capture_output=True, text=True)
-    assert result.returncode == 0, result.stdout + result.stderr
-    return result.stdout
+    return ngspice.run(Path(folder) / deck_name, pdk_root).read_text()
 
 
 # One edge on INV_X1's A at tt, for a second simulation written in a test. The ramp starts at
