@@ -72,6 +72,16 @@ def edit_tables(root, cell, edit):
         path.write_text(json.dumps(data))
 
 
+# the select arcs of one side state get SLOWER times the table named key
+def scale_select_state(name, key):
+    def scale(data):
+        arc = data["arc"]
+        state = SELECT_STATES[name]
+        if arc["related"] == "S" and all(arc["sides"][port] == bit for port, bit in state.items()):
+            data[key] = [[value * SLOWER for value in row] for row in data[key]]
+    return scale
+
+
 # READ BACK
 
 def test_library_reads_back(results, tmp_path):
@@ -147,13 +157,7 @@ def test_library_reads_back(results, tmp_path):
 
 @pytest.mark.parametrize("slowest", sorted(SELECT_STATES))
 def test_default_is_slowest_state(results, tmp_path, slowest):
-    def slow_down(data):
-        arc = data["arc"]
-        state = SELECT_STATES[slowest]
-        if arc["related"] == "S" and all(arc["sides"][port] == bit for port, bit in state.items()):
-            data["delay_s"] = [[value * SLOWER for value in row] for row in data["delay_s"]]
-
-    edit_tables(results, MUX, slow_down)
+    edit_tables(results, MUX, scale_select_state(slowest, "delay_s"))
     _, library = build(results, tmp_path)
     select = timing(library, MUX, "Y", "S")
     other = next(state for state in SELECT_STATES if state != slowest)
@@ -191,13 +195,7 @@ def test_missing_measure(results, tmp_path, remove, says):
 # S switches Y from two side states, so each power table is the larger of the two, in either order.
 @pytest.mark.parametrize("larger", sorted(SELECT_STATES))
 def test_power_is_largest_state(results, tmp_path, larger):
-    def raise_energy(data):
-        arc = data["arc"]
-        state = SELECT_STATES[larger]
-        if arc["related"] == "S" and all(arc["sides"][port] == bit for port, bit in state.items()):
-            data["energy_j"] = [[value * SLOWER for value in row] for row in data["energy_j"]]
-
-    edit_tables(results, MUX, raise_energy)
+    edit_tables(results, MUX, scale_select_state(larger, "energy_j"))
     _, library = build(results, tmp_path)
     power = [group for group in library.get_group("cell", MUX).get_group("pin", "Y").get_groups("internal_power")
              if text(group["related_pin"]) == "S"]
