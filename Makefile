@@ -17,7 +17,7 @@ CELLS ?= $(DEVICE_CELLS) TAP FILL1 FILL2 FILL4
 GDS = $(CELLS:%=build/gds/%.gds)
 LOGIC_CELLS = $(DEVICE_CELLS)
 
-.PHONY: all packages venv generator cells readback extract char lib views platform block block-report widths ctest pytest test signoff clean drawing
+.PHONY: all packages venv generator cells readback extract char lib views platform block block-report widths ctest pytest test signoff bench-time clean drawing
 
 all: cells readback
 
@@ -89,7 +89,15 @@ $(GDS): cells
 build/extracted/%.spice: build/gds/%.gds cells/%.cdl
 	signoff extract signoff/omnislice.toml $*
 
-extract: $(EXTRACTED)
+# the kit cells of the reference chain in the paper and fanout benches, from the kit's own GDS
+KIT_BENCH_CELLS = sg13g2_xor2_1 sg13g2_mux2_1
+KIT_GDS = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds
+KIT_EXTRACTED = $(KIT_BENCH_CELLS:%=build/extracted/%.spice)
+
+$(KIT_EXTRACTED): build/extracted/%.spice: $(KIT_GDS)
+	signoff extract signoff/omnislice.toml $*
+
+extract: $(EXTRACTED) $(KIT_EXTRACTED)
 
 build/char/jobs.mk: cells/functions.toml flow/char_jobs.py flow/characterize.py signoff/omnislice.limits.toml | venv
 	mkdir -p build/char
@@ -162,6 +170,10 @@ pytest: venv extract
 
 signoff: all lib block
 	signoff run signoff/omnislice.toml
+
+# the CPU time of the spec benches in the last signoff run
+bench-time: venv
+	$(PYTHON) flow/bench_time.py build/signoff/omnislice/spec --config signoff/omnislice.toml
 
 test: all lib ctest pytest block block-report
 	signoff run signoff/omnislice.toml

@@ -1,0 +1,306 @@
+import bisect
+import itertools
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+import bench_figures
+import bench_sequence
+from bench_sequence import VECTOR, full_adder
+
+REPO = Path(__file__).resolve().parents[2]
+SCRIPT = REPO / "flow" / "bench_figures.py"
+CASES = REPO / "tests" / "cases" / "benches"
+CODES = bench_sequence.eulerian_codes()
+VDD = 1.2
+BUFFER = 30e-12  # s from a vector's start to its inputs' 50 % crossing
+RAMP = 20e-12
+
+
+# SYNTHETIC WAVEFORMS
+# Ideal ramps centred on each crossing, written as ngspice's wrdata would with wr_singlescale
+# and wr_vecnames. delays maps (vector, output) to a delay other than the default, and a
+# delay of None leaves that output at its old level until the next vector; levels maps
+# (vector, output) to the voltage that the output settles at instead of its rail.
+
+def ramps(levels, crossings):
+    points = [(0.0, levels[0])]
+    for index in range(1, len(levels)):
+        if levels[index] != levels[index - 1]:
+            points.append((crossings[index] - RAMP / 2, levels[index - 1]))
+            points.append((crossings[index] + RAMP / 2, levels[index]))
+    points.append((len(levels) * VECTOR, levels[-1]))
+    return points
+
+
+def value(points, time):
+    times = [point[0] for point in points]
+    index = bisect.bisect_right(times, time)
+    if index == 0:
+        return points[0][1]
+    if index >= len(points):
+        return points[-1][1]
+    (time0, value0), (time1, value1) = points[index - 1], points[index]
+    return value0 + (value1 - value0) * (time - time0) / (time1 - time0)
+
+
+def adder_signals(codes, suffix, delay, delays, levels, vdd):
+    signals = {}
+    starts = [index * VECTOR + BUFFER for index in range(len(codes))]
+    for name in bench_sequence.INPUTS:
+        volts = [bench_sequence.bits(code)[name] * vdd for code in codes]
+        signals[f"v({name.lower()}{suffix})"] = ramps(volts, starts)
+    for name in bench_figures.OUTPUTS:
+        volts, crossings = [], []
+        for index, code in enumerate(codes):
+            late = delays.get((index + 1, name), delay)
+            if late is None:
+                volts.append(volts[-1] if volts else full_adder(code)[name] * vdd)
+                crossings.append(starts[index])
+            else:
+                volts.append(levels.get((index + 1, name), full_adder(code)[name] * vdd))
+                crossings.append(starts[index] + late)
+        signals[f"v({name.lower()}{suffix})"] = ramps(volts, crossings)
+    return signals
+
+
+def write_waveforms(path, codes=CODES, delay=100e-12, delays=None, levels=None, suffixes=("",),
+                    vdd=VDD, currents=None, stop=None):
+    signals = {"v(vdd_dut)": [(0.0, vdd), (len(codes) * VECTOR, vdd)]}
+    for suffix in suffixes:
+        signals.update(adder_signals(codes, suffix, delay, delays or {}, levels or {}, vdd))
+    for name, current in (currents or {}).items():
+        signals[name] = [(0.0, current), (len(codes) * VECTOR, current)]
+    times = sorted({time for points in signals.values() for time, _ in points}
+                   | {index * VECTOR for index in range(len(codes) + 1)})
+    if stop is not None:
+        times = [time for time in times if time <= stop]
+    names = list(signals)
+    lines = [" ".join(["time"] + names)]
+    for time in times:
+        lines.append(" ".join(f"{number:.10e}" for number in
+                              [time] + [value(signals[name], time) for name in names]))
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+# one column of a written file, each value replaced by new(time, old)
+def rewrite_column(path, name, new):
+    lines = path.read_text().splitlines()
+    column = lines[0].split().index(name)
+    rows = []
+    for line in lines[1:]:
+        numbers = [float(word) for word in line.split()]
+        numbers[column] = new(numbers[0], numbers[column])
+        rows.append(" ".join(f"{number:.10e}" for number in numbers))
+    path.write_text("\n".join([lines[0]] + rows) + "\n")
+
+
+PAPER_CURRENTS = {"i(vdut)": -10e-6, "i(vbuf)": -5e-6, "i(vref)": -2e-6}
+FANOUT_SUFFIXES = tuple(f"_fo{fanout}" for fanout in bench_figures.FANOUTS)
+
+
+def run(bench, data, *extra):
+    return subprocess.run([sys.executable, str(SCRIPT), bench, "--data", str(data), *extra],
+                          capture_output=True, text=True)
+
+
+def printed(result):
+    assert result.returncode == 0, result.stderr
+    return {name.strip(): float(number) for name, number in
+            (line.split("=") for line in result.stdout.splitlines())}
+
+
+# SEQUENCE
+
+def test_sequence_walks_every_transition_once():
+    pairs = list(zip(CODES, CODES[1:]))
+    assert len(CODES) == 57
+    assert CODES[0] == CODES[-1] == 0
+    assert sorted(pairs) == [pair for pair in itertools.product(range(8), repeat=2)
+                             if pair[0] != pair[1]]
+
+
+def test_committed_sequence_is_the_generators():
+    expected = "\n".join(bench_sequence.deck_lines(CODES)) + "\n"
+    assert (REPO / bench_sequence.SEQUENCE_FILE).read_text() == expected
+    assert bench_sequence.read_codes(REPO / bench_sequence.SEQUENCE_FILE) == CODES
+
+
+@pytest.mark.parametrize("case, expected", [
+    ("absent.inc", "absent.inc: sequence file not found"),
+    ("bad_code.inc", "bad_code.inc:2: '012' is not a code of 3 bits"),
+    ("no_codes.inc", "no_codes.inc: no '* codes:' line"),
+])
+def test_unreadable_sequence_fails(tmp_path, case, expected):
+    data = write_waveforms(tmp_path / "paper.dat", currents=PAPER_CURRENTS)
+    result = run("paper", data, "--sequence", str(CASES / case))
+    assert result.returncode == 1
+    assert expected in result.stderr
+
+
+# PAPER FIGURES
+
+def test_paper_figures_of_a_clean_run(tmp_path):
+    data = write_waveforms(tmp_path / "paper.dat", currents=PAPER_CURRENTS)
+    figures = printed(run("paper", data))
+    assert list(figures) == ["errors", "delay_max_ps", "delay_mean_ps", "high_min_pct",
+                             "low_max_pct", "energy_fj", "power_uw"]
+    assert figures["errors"] == 0
+    assert figures["delay_max_ps"] == pytest.approx(100, abs=0.01)
+    assert figures["delay_mean_ps"] == pytest.approx(100, abs=0.01)
+    assert figures["high_min_pct"] == pytest.approx(100)
+    assert figures["low_max_pct"] == pytest.approx(0, abs=1e-6)
+
+
+# 13 uA net (10 uA adder, 5 loaded buffers, 2 unloaded taken off) for 10 ns at 1.2 V
+def test_energy_adds_buffers_and_takes_off_the_unloaded_set(tmp_path):
+    data = write_waveforms(tmp_path / "paper.dat", currents=PAPER_CURRENTS)
+    figures = printed(run("paper", data))
+    assert figures["energy_fj"] == pytest.approx(156, rel=1e-4)
+    assert figures["power_uw"] == pytest.approx(15.6, rel=1e-4)
+
+
+@pytest.mark.parametrize("slow, fast", [(3, 20), (20, 3)])
+def test_worst_delay_in_either_order(tmp_path, slow, fast):
+    changed = [(index + 1, "S") for index in range(1, len(CODES))
+               if full_adder(CODES[index])["S"] != full_adder(CODES[index - 1])["S"]]
+    first, second = changed[slow], changed[fast]
+    data = write_waveforms(tmp_path / "paper.dat", currents=PAPER_CURRENTS,
+                           delays={first: 250e-12, second: 150e-12})
+    waveforms = bench_figures.read_waveforms(data)
+    figures = bench_figures.adder_figures(waveforms, CODES, VDD)
+    assert figures.delays[first] == pytest.approx(250e-12, abs=1e-15)
+    assert figures.delays[second] == pytest.approx(150e-12, abs=1e-15)
+    assert figures.delay_max == pytest.approx(250e-12, abs=1e-15)
+
+    count = len(figures.delays)
+    result = printed(run("paper", data))
+    assert result["delay_mean_ps"] == pytest.approx((100 * (count - 2) + 400) / count, rel=1e-4)
+
+
+def test_delay_runs_from_the_earliest_switching_input(tmp_path):
+    index = next(index for index in range(1, len(CODES)) if CODES[index - 1] == 0
+                 and CODES[index] == 7)
+    data = write_waveforms(tmp_path / "paper.dat", currents=PAPER_CURRENTS)
+    start = index * VECTOR
+    late = [(start + BUFFER - RAMP / 2 + 8e-12, 0), (start + BUFFER + RAMP / 2 + 8e-12, VDD)]
+
+    # B crosses 8 ps late in this vector, so the delay stays measured from A and CI
+    rewrite_column(data, "v(b)", lambda time, old: value(late, time)
+                   if start <= time < start + VECTOR else old)
+    figures = bench_figures.adder_figures(bench_figures.read_waveforms(data), CODES, VDD)
+    assert figures.delays[index + 1, "S"] == pytest.approx(100e-12, abs=1e-15)
+
+
+def test_output_that_never_crosses_is_an_error(tmp_path):
+    vector = next(index + 1 for index in range(1, len(CODES))
+                  if full_adder(CODES[index])["CO"] != full_adder(CODES[index - 1])["CO"])
+    data = write_waveforms(tmp_path / "paper.dat", currents=PAPER_CURRENTS,
+                           delays={(vector, "CO"): None})
+    result = run("paper", data)
+    figures = printed(result)
+    assert figures["errors"] == 1
+    assert f"vectors that settle wrong: {vector}" in result.stderr
+    assert figures["high_min_pct"] < 5 or figures["low_max_pct"] > 95
+
+
+def test_input_that_never_crosses_fails(tmp_path):
+    vector = next(index + 1 for index in range(1, len(CODES))
+                  if bench_sequence.bits(CODES[index])["A"] != bench_sequence.bits(CODES[index - 1])["A"])
+    data = write_waveforms(tmp_path / "paper.dat", currents=PAPER_CURRENTS)
+    rewrite_column(data, "v(a)", lambda time, old: 0.0)
+    result = run("paper", data)
+    assert result.returncode == 1
+    assert f"paper.dat: input A never crosses 50 % in vector {vector}" in result.stderr
+
+
+@pytest.mark.parametrize("high, low", [((1.10, 1.14), (0.10, 0.04)), ((1.14, 1.10), (0.04, 0.10))])
+def test_levels_take_the_lowest_high_and_highest_low(tmp_path, high, low):
+    highs = [index + 1 for index, code in enumerate(CODES) if full_adder(code)["S"]][:2]
+    lows = [index + 1 for index, code in enumerate(CODES) if not full_adder(code)["CO"]][1:3]
+    levels = {(highs[0], "S"): high[0], (highs[1], "S"): high[1],
+              (lows[0], "CO"): low[0], (lows[1], "CO"): low[1]}
+    data = write_waveforms(tmp_path / "paper.dat", currents=PAPER_CURRENTS, levels=levels)
+    figures = printed(run("paper", data))
+    assert figures["errors"] == 0
+    assert figures["high_min_pct"] == pytest.approx(100 * 1.10 / VDD, rel=1e-6)
+    assert figures["low_max_pct"] == pytest.approx(100 * 0.10 / VDD, rel=1e-6)
+
+
+# FANOUT FIGURES
+
+def test_fanout_figures_take_each_load_apart(tmp_path):
+    data = write_waveforms(tmp_path / "fanout.dat", suffixes=FANOUT_SUFFIXES)
+    text = data.read_text()
+    figures = printed(run("fanout", data))
+    assert list(figures) == ["delay_fo4_ps", "delay_fo8_ps", "delay_fo16_ps", "high_min_pct",
+                             "low_max_pct"]
+    assert figures["delay_fo16_ps"] == pytest.approx(100, abs=0.01)
+    assert "v(s_fo16)" in text
+
+
+# one load misses, the others switch
+def test_fanout_output_that_never_crosses_fails(tmp_path):
+    vector = next(index + 1 for index in range(1, len(CODES))
+                  if full_adder(CODES[index])["S"] != full_adder(CODES[index - 1])["S"])
+    data = write_waveforms(tmp_path / "fanout.dat", suffixes=("_fo4", "_fo16"))
+    missed = write_waveforms(tmp_path / "fo8.dat", suffixes=("_fo8",), delays={(vector, "S"): None})
+    merge_columns(data, missed)
+    result = run("fanout", data)
+    assert result.returncode == 1
+    assert f"at FO-8 vectors {vector} settle wrong" in result.stderr
+
+
+def merge_columns(target, source):
+    target_lines = target.read_text().splitlines()
+    source_lines = source.read_text().splitlines()
+    target_times = [float(line.split()[0]) for line in target_lines[1:]]
+    source_rows = [[float(word) for word in line.split()] for line in source_lines[1:]]
+    source_names = source_lines[0].split()
+    keep = [index for index, name in enumerate(source_names) if name not in ("time", "v(vdd_dut)")]
+    points = {index: [(row[0], row[index]) for row in source_rows] for index in keep}
+    header = target_lines[0] + " " + " ".join(source_names[index] for index in keep)
+    merged = [header]
+    for time, line in zip(target_times, target_lines[1:]):
+        merged.append(line + " " + " ".join(f"{value(points[index], time):.10e}"
+                                            for index in keep))
+    target.write_text("\n".join(merged) + "\n")
+
+
+# DATA FILES THAT CANNOT BE READ
+
+@pytest.mark.parametrize("case, expected", [
+    ("absent.dat", "absent.dat: waveform file not found"),
+    ("empty.dat", "empty.dat: empty waveform file"),
+    ("no_header.dat", "no_header.dat:1: header does not start with 'time'"),
+    ("garbled.dat", "garbled.dat:3: a value is not a number"),
+    ("short_row.dat", "short_row.dat:4: 9 values where the header names 10"),
+    ("backwards.dat", "backwards.dat:4: time does not increase"),
+])
+def test_unreadable_data_fails(case, expected):
+    result = run("paper", CASES / case)
+    assert result.returncode == 1
+    assert expected in result.stderr
+
+
+def test_data_that_ends_early_fails(tmp_path):
+    data = write_waveforms(tmp_path / "paper.dat", currents=PAPER_CURRENTS, stop=300e-9)
+    result = run("paper", data)
+    assert result.returncode == 1
+    assert "paper.dat: data end at 300.00 ns, before the end of vector 57" in result.stderr
+
+
+def test_data_is_found_in_the_run_folder(tmp_path):
+    write_waveforms(tmp_path / "paper.dat", currents=PAPER_CURRENTS)
+    result = subprocess.run([sys.executable, str(SCRIPT), "paper"], capture_output=True,
+                            text=True, env={"SIGNOFF_DIR": str(tmp_path), "PATH": ""},
+                            cwd=REPO)
+    assert printed(result)["errors"] == 0
+
+    result = subprocess.run([sys.executable, str(SCRIPT), "paper"], capture_output=True,
+                            text=True, env={"PATH": ""}, cwd=REPO)
+    assert result.returncode == 2
+    assert "give --data or set SIGNOFF_DIR" in result.stderr

@@ -1,0 +1,1 @@
+* run of paper_two at tt
