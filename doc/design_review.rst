@@ -161,7 +161,7 @@ The plan was read by three reviewers before any cell was drawn, and a scratch pr
      - On the paper bench at tt the extracted FA_HYB22_X1 took 260 ps of worst delay against 172 ps for its CDL and the 220 ps row, and its 16-bit chain 3416 ps against 2175 ps and the 3000 ps row. Its 20.8 fF of wiring is 0.43 fF per um2, where the kit's xor2_1 and mux2_1 carry 0.23 and 0.28.
      - high
      - Not built yet. The router minimises each net's wiring capacitance, both adders have wiring goals of 15 fF, and the hybrid is sized on extracted netlists.
-     - waits under ``omnislice:goals:FA_HYB22_X1.wiring_fF``, ``todo:view:wiring_cost``, ``todo:study:sizing`` and the paper and cascade rows of ``signoff/pending``
+     - paper_hyb in every signoff run, on the extracted netlist at tt and ss (``doc/benches.md``), which gave 277 ps at tt and 460 ps at ss in this landing's run, pending as ``omnislice:spec:hyb_delay_tt`` and ``omnislice:spec:hyb_delay_ss``; the rest waits under ``omnislice:goals:FA_HYB22_X1.wiring_fF``, ``todo:view:wiring_cost``, ``todo:study:sizing`` and the cascade rows of ``signoff/pending``
    * - 31
      - The placer alone fits FA_HYB22_X1 in 16 sites and FA_MIR28_X1 in 17, but the router needed 24 and 26. Every unsat core at 23 sites named CI with CO or CIN beside the carry pins, whose Via1 could only take tracks 4 and 5, and a column whose two bands have different gate nets stacked two gate pads.
      - high
@@ -171,7 +171,7 @@ The plan was read by three reviewers before any cell was drawn, and a scratch pr
      - The hybrid was sized at schematic level. Its extracted devices alone give 146 ps, and the worst arc (011 to 111, S rising through INA, AN, N3, X and P4) gained 52 ps from twice INA's width in scaled copies of the extracted netlist.
      - medium
      - Not built yet. ``make sizing`` benches each candidate on its extracted netlist, and the chosen sizes are committed in the CDL.
-     - waits under ``todo:study:sizing``
+     - waits under ``todo:study:sizing``; paper_hyb finds the same worst transition, 011 to 111 with S rising, at tt and ss
    * - 33
      - add8 closed its flow with one max-capacitance violation: BUF_X2 on CI drove the nine MUX2_TG_X1 selects, 72.7 fF with extracted wiring against the 64 fF at the edge of every cell's table, so INV_X4 and BUF_X2 were held to what INV_X1 can drive.
      - medium

@@ -76,7 +76,7 @@ def write_waveforms(path, codes=CODES, delay=100e-12, delays=None, levels=None, 
     times = sorted({time for points in signals.values() for time, _ in points}
                    | {index * VECTOR for index in range(len(codes) + 1)})
     if stop is not None:
-        times = [time for time in times if time <= stop]
+        times = [time for time in times if time < stop] + [stop]
     names = list(signals)
     lines = [" ".join(["time"] + names)]
     for time in times:
@@ -230,6 +230,17 @@ def test_levels_take_the_lowest_high_and_highest_low(tmp_path, high, low):
     assert figures["low_max_pct"] == pytest.approx(100 * 0.10 / VDD, rel=1e-6)
 
 
+# a sampled high just under and just over 50 % of VDD
+@pytest.mark.parametrize("level, errors", [(0.599, 1), (0.601, 0)])
+def test_error_threshold_is_half_of_vdd(tmp_path, level, errors):
+    vector = next(index + 1 for index, code in enumerate(CODES) if full_adder(code)["S"])
+    data = write_waveforms(tmp_path / "paper.dat", currents=PAPER_CURRENTS,
+                           levels={(vector, "S"): level})
+    figures = printed(run("paper", data))
+    assert figures["errors"] == errors
+    assert figures["high_min_pct"] == pytest.approx(100 * level / VDD, rel=1e-6)
+
+
 # FANOUT FIGURES
 
 def test_fanout_figures_take_each_load_apart(tmp_path):
@@ -291,6 +302,17 @@ def test_data_that_ends_early_fails(tmp_path):
     result = run("paper", data)
     assert result.returncode == 1
     assert "paper.dat: data end at 300.00 ns, before the end of vector 57" in result.stderr
+
+
+# data that stop 1 ps short of the last sample, and data that reach it
+@pytest.mark.parametrize("short, fails", [(1e-12, True), (0.0, False)])
+def test_data_must_reach_the_last_sample(tmp_path, short, fails):
+    stop = len(CODES) * VECTOR - bench_figures.SAMPLE_BEFORE - short
+    data = write_waveforms(tmp_path / "paper.dat", currents=PAPER_CURRENTS, stop=stop)
+    result = run("paper", data)
+    assert (result.returncode == 1) == fails, result.stderr
+    if fails:
+        assert "before the end of vector 57" in result.stderr
 
 
 def test_data_is_found_in_the_run_folder(tmp_path):

@@ -2,7 +2,7 @@
 
 Omnislice is a datapath cell library for the IHP SG13G2 process. Its cells are pitch-matched bit slices (ripple and carry-select adders and their support cells) that are placed beside sg13g2_stdcell logic. Every cell is drawn by our own generator, `slicegen`, on one bit-slice template (`template/slice.toml`), and every cell must be clean in the kit's DRC and LVS, abut its neighbours and route in an OpenROAD block.
 
-The library holds the template, the generator with its z3 placer and router, the central cells INV_X1, MUX2_TG_X1, the hybrid adder FA_HYB22_X1 and the mirror adder FA_MIR28_X1, the support cells INV_X4, BUF_X2, TIEHI and TIELO, TAP and the fills FILL1, FILL2 and FILL4. Both adders have schematic-level truth-table tests, and `doc/fa_hyb22.md` holds the hybrid's module map and CI charge. Every cell with logic is characterised at tt and ss into `lib/` and `verilog/`, with each output's load index and max_capacitance set by its own drive and internal power as tables (see `doc/characterisation.md`). The block add8, two 8-bit ripple chains of the two adders with a multiplexer per bit, is placed and routed by OpenROAD-flow-scripts on our own platform `platform/omnislice/` and passes signoff's routed check. Its final report holds a section for each corner, which `make block-report` reads (see The add8 block and the OpenROAD platform, in `doc/`). Neither adder meets its area goal of 23 sites yet. What the plan still needs is listed in `signoff/pending`.
+The library holds the template, the generator with its z3 placer and router, the central cells INV_X1, MUX2_TG_X1, the hybrid adder FA_HYB22_X1 and the mirror adder FA_MIR28_X1, the support cells INV_X4, BUF_X2, TIEHI and TIELO, TAP and the fills FILL1, FILL2 and FILL4. Both adders have schematic-level truth-table tests, and `doc/fa_hyb22.md` holds the hybrid's module map and CI charge. Every cell with logic is characterised at tt and ss into `lib/` and `verilog/`, with each output's load index and max_capacitance set by its own drive and internal power as tables (see `doc/characterisation.md`). The block add8, two 8-bit ripple chains of the two adders with a multiplexer per bit, is placed and routed by OpenROAD-flow-scripts on our own platform `platform/omnislice/` and passes signoff's routed check. Its final report holds a section for each corner, which `make block-report` reads (see The add8 block and the OpenROAD platform, in `doc/`). The paper and fanout benches in `benches/` measure both adders and the kit chain of sg13g2_xor2_1 and sg13g2_mux2_1 on extracted netlists at tt and ss, and `signoff` judges their figures against the specification (see Paper and fanout benches, in `doc/`). The hybrid misses its worst-delay rows (277 ps against 220 ps at tt), and neither adder meets its area goal of 23 sites yet. What the plan still needs is listed in `signoff/pending`.
 
 ## Set-up and commands
 
@@ -21,9 +21,10 @@ In a fresh clone of commit 0930a1a on 2026-12-23, with no `.venv`, `HOME` set to
 |---|---|
 | `make` | installs what is missing, builds `slicegen`, draws every cell into `build/gds/` and `build/lef/`, and reads every GDS back against the kit's rule tables (`flow/readback.py`) |
 | `make test` | builds the cells, the Liberty and the add8 block, runs ctest and pytest, checks add8's final report, then `signoff run signoff/omnislice.toml` whole |
-| `make lib` | extracts each redrawn cell with `signoff extract`, runs each corner's drive search and every arc as make jobs, and writes `build/lib/` and `build/verilog/`; what is up to date is not simulated again |
+| `make lib` | extracts each redrawn cell, and the kit's sg13g2_xor2_1 and sg13g2_mux2_1 for the benches, with `signoff extract`, runs each corner's drive search and every arc as make jobs, and writes `build/lib/` and `build/verilog/`; what is up to date is not simulated again |
 | `make platform` | assembles the OpenROAD platform in `build/platform/omnislice/` from `platform/omnislice/`, the template's site, tracks, rails and tap distance, and the views just built |
 | `make block` | runs add8 through OpenROAD-flow-scripts into `build/add8/` and copies `6_final.odb` and `6_final.gds` there for signoff's routed check |
+| `make bench-time` | adds up the ngspice CPU time of the spec bench runs that the last `signoff run` left (`flow/bench_time.py`); `.ci/run` calls it after `make test` |
 | `make block-report` | reads each corner's section of add8's final report (`flow/block_report.py`), prints its slack and fails on a max-slew or max-capacitance violation, a missing corner, or a negative slack without its pending row |
 | `make views` | copies the LEF, Liberty and Verilog just built into the committed `lef/`, `lib/` and `verilog/` |
 | `make widths` | searches each cell's least width from its odd-degree bound, `JOBS` widths at once, and rewrites `cells/widths.toml` (outside CI, several minutes) |
@@ -48,10 +49,11 @@ In a fresh clone of commit 0930a1a on 2026-12-23, with no `.venv`, `HOME` set to
 | `template/` | the bit-slice template |
 | `cells/` | one CDL per cell, `widths.toml` and `functions.toml` |
 | `generator/` | `slicegen` sources, CMake and GoogleTest tests |
-| `flow/` | Python: GDS readback, the ngspice runner and the whole-file writer, the schematic truth-table bench, the CI charge bench, characterisation with its job list, the Liberty and Verilog writers, the platform writer, the block report check, their pytest tests with add8's gate-level test, and the cell drawing script |
+| `flow/` | Python: GDS readback, the ngspice runner and the whole-file writer, the schematic truth-table bench, the CI charge bench, characterisation with its job list, the Liberty and Verilog writers, the platform writer, the block report check, the bench sequence writer, the bench figures and the bench CPU time, their pytest tests with add8's gate-level test, and the cell drawing script |
 | `lef/`, `lib/`, `verilog/` | committed LEF written by `slicegen`, and the Liberty and Verilog models from characterisation |
 | `platform/omnislice/` | the OpenROAD platform's scripts; `flow/platform.py` adds the template's numbers when `make platform` assembles it |
 | `blocks/add8/` | the add8 netlist, its testbench, SDC and flow settings |
+| `benches/` | the paper and fanout decks that `signoff` runs, and the input sequence that they share |
 | `signoff/` | the configuration, the locked limits and the pending list |
-| `doc/` | template notes, placer and router notes, characterisation and block notes, and the design review table |
+| `doc/` | template notes, placer and router notes, characterisation, block and bench notes, and the design review table |
 | `tests/cases/`, `tests/faults/` | our own test inputs and the planted faults |
