@@ -1,4 +1,5 @@
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -65,3 +66,35 @@ def require_extracted(repo, cells):
         netlist = Path(repo) / "build" / "extracted" / f"{cell}.spice"
         if not netlist.exists() or not gds.exists() or netlist.stat().st_mtime < gds.stat().st_mtime:
             pytest.fail(f"{netlist} is missing or older than {gds}; run make extract first")
+
+
+# KIT MOS PARAMETERS FOR HAND FIGURES
+
+MOS_PARAMETERS = "libs.tech/ngspice/models/sg13g2_moslv_parm.lib"
+EPSILON_0 = 8.8541878e-12  # F/m
+
+
+def si(text):
+    scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
+    text = text.lower()
+    return float(text[:-1]) * scale[text[-1]] if text[-1] in scale else float(text)
+
+
+def kit_parameter(pdk_root, device, name):
+    import ngspice
+
+    text = ngspice.kit_file(pdk_root, MOS_PARAMETERS).read_text()
+    match = re.search(rf"\b{name}\s*=\s*'([-+.\deE]+)\*sg13g2_lv_{device}_{name}'", text)
+    assert match, f"{name} of sg13g2_lv_{device} not found in {MOS_PARAMETERS}"
+    return float(match.group(1))
+
+
+# The kit shortens the overlap of a drawn device (pre_layout = 1) for extracted ones.
+def overlap_length(pdk_root, device, pre_layout):
+    import ngspice
+
+    text = ngspice.kit_file(pdk_root, MOS_PARAMETERS).read_text()
+    start = re.search(rf"toxo\s*=\s*'[^']*sg13g2_lv_{device}_toxo'", text).start()
+    match = re.compile(r"\blov\s*=\s*'([-+.\deE]+)\s*-\(\(1-pre_layout\)\*([-+.\deE]+)\s*\)\s*'").search(text, start)
+    assert match, f"lov of sg13g2_lv_{device} not found in {MOS_PARAMETERS}"
+    return float(match.group(1)) - (1 - pre_layout) * float(match.group(2))

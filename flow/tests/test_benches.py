@@ -9,7 +9,7 @@ import bench_figures
 import bench_sequence
 import ngspice
 from bench_sequence import VECTOR
-from conftest import require_extracted
+from conftest import EPSILON_0, kit_parameter, overlap_length, require_extracted, si
 
 REPO = Path(__file__).resolve().parents[1].parent
 BENCHES = REPO / "benches"
@@ -114,15 +114,9 @@ def test_delay_matches_a_direct_measure(runs, bench):
 # ENERGY AGAINST SWITCHED CAPACITANCE
 # Every capacitor whose plates end high draws its change of charge from a supply, from the
 # adder's own or through a pass device from an input buffer. Device capacitance is estimated
-# from the kit's lv MOS parameters at zero bias: oxide thickness (toxo), gate overlap (lov with
-# pre_layout = 0), bottom and edge junction capacitance (cjorbot, cjorsti).
+# from the kit's lv MOS parameters at zero bias: gate oxide over the channel to the bulk, gate
+# overlap to drain and source, and bottom and edge junction capacitance to the bulk.
 
-OXIDE_PERMITTIVITY = 3.9 * 8.854e-12  # F/m
-DEVICES = {  # toxo m, lov m, cjorbot F/m2, cjorsti F/m
-    "sg13_lv_nmos": (2.2404e-9, 2.9423e-8 - 9e-9, 0.97636e-3, 2.5279e-11),
-    "sg13_lv_pmos": (1.9704e-9, 2.5254e-8 - 8.85e-9, 0.86306e-3, 3.1915e-11),
-}
-SUFFIXES = {"": 1.0, "u": 1e-6, "p": 1e-12, "f": 1e-15}
 LOAD = 6e-15  # F on S and on CO
 
 # the hybrid's nodes before and after 000 to 111, read from its schematic
@@ -133,12 +127,7 @@ AFTER = {"A": 1, "B": 1, "CI": 1, "an": 0, "cin": 0, "and": 1, "or": 1, "x": 0, 
 ENERGY_TOLERANCE = 0.2  # relative
 
 
-def number(text):
-    match = re.fullmatch(r"([-+0-9.eE]+)([a-z]?)", text)
-    return float(match.group(1)) * SUFFIXES[match.group(2)]
-
-
-def capacitors(netlist):
+def capacitors(netlist, pdk_root):
     found = []
     for line in netlist.read_text().splitlines():
         words = line.split()
@@ -148,16 +137,19 @@ def capacitors(netlist):
             found.append((words[1], words[2], float(words[3])))
         elif words[0].startswith("X"):
             drain, gate, source, bulk, model = words[1:6]
-            parameters = {key: number(text) for key, text in
-                          (word.split("=") for word in words[6:] if "=" in word)}
-            oxide, overlap, bottom, edge = DEVICES[model]
-            area = OXIDE_PERMITTIVITY / oxide
-            width = parameters["w"]
-            found.append((gate, bulk, width * parameters["l"] * area))
-            found.append((gate, drain, width * overlap * area))
-            found.append((gate, source, width * overlap * area))
-            found.append((drain, bulk, parameters["ad"] * bottom + parameters["pd"] * edge))
-            found.append((source, bulk, parameters["as"] * bottom + parameters["ps"] * edge))
+            device = model.removeprefix("sg13_lv_")
+            values = dict(word.split("=") for word in words[6:])
+            width = si(values["w"])
+            channel = width * si(values["l"]) * EPSILON_0 * 3.9 / kit_parameter(pdk_root, device, "toxo")
+            overlap = (width * overlap_length(pdk_root, device, float(values["pre_layout"]))
+                       * EPSILON_0 * 3.9 / kit_parameter(pdk_root, device, "toxovo"))
+            bottom = kit_parameter(pdk_root, device, "cjorbot")  # F/m2
+            edge = kit_parameter(pdk_root, device, "cjorsti")  # F/m
+            found.append((gate, bulk, channel))
+            found.append((gate, drain, overlap))
+            found.append((gate, source, overlap))
+            found.append((drain, bulk, si(values["ad"]) * bottom + si(values["pd"]) * edge))
+            found.append((source, bulk, si(values["as"]) * bottom + si(values["ps"]) * edge))
     return found
 
 
@@ -171,9 +163,9 @@ def switched_energy(found, before, after, vdd):
     return charge * vdd
 
 
-def test_energy_of_one_vector_matches_switched_capacitance(runs):
+def test_energy_of_one_vector_matches_switched_capacitance(runs, pdk_root):
     folder, _ = runs["paper_hyb"]
-    found = capacitors(EXTRACTED / "FA_HYB22_X1.spice")
+    found = capacitors(EXTRACTED / "FA_HYB22_X1.spice", pdk_root)
     found += [("S", "VSS", LOAD), ("CO", "VSS", LOAD)]
     nodes = {node for first, second, _ in found for node in (first, second)}
     assert nodes == set(BEFORE), nodes ^ set(BEFORE)

@@ -3,7 +3,8 @@ import re
 from pathlib import Path
 
 import pytest
-from conftest import inverter_edge_run, require_extracted, run_direct
+from conftest import (EPSILON_0, inverter_edge_run, kit_parameter, overlap_length,
+                      require_extracted, run_direct, si)
 
 import characterize
 import ngspice
@@ -13,12 +14,10 @@ CASES = REPO / "tests" / "cases" / "characterize"
 EXTRACTED = REPO / "build" / "extracted"  # signoff extract writes it from the built GDS
 CELLS = ("INV_X1", "FA_HYB22_X1", "TIEHI")
 FA_DOC = REPO / "doc" / "fa_hyb22.md"
-MOS_PARAMETERS = "libs.tech/ngspice/models/sg13g2_moslv_parm.lib"
 
 SLEW = 40e-12  # s
 LIGHTEST_LOAD = 1e-15  # F
 TT_VDD = 1.2  # V
-EPSILON_0 = 8.8541878e-12  # F/m
 
 CAPACITANCE_TOLERANCE = 0.35  # of the hand figure
 EDGE_TOLERANCE = 0.01
@@ -60,28 +59,6 @@ def devices(path):
             values = dict(word.split("=") for word in words[6:])
             found.append((words[5], {key: characterize.NUMBER.match(value).group(0) for key, value in values.items()}))
     return found
-
-
-def si(text):
-    scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
-    text = text.lower()
-    return float(text[:-1]) * scale[text[-1]] if text[-1] in scale else float(text)
-
-
-def kit_parameter(pdk_root, device, name):
-    text = ngspice.kit_file(pdk_root, MOS_PARAMETERS).read_text()
-    match = re.search(rf"\b{name}\s*=\s*'([-+.\deE]+)\*sg13g2_lv_{device}_{name}'", text)
-    assert match, f"{name} of sg13g2_lv_{device} not found in {MOS_PARAMETERS}"
-    return float(match.group(1))
-
-
-# The kit shortens the overlap of a drawn device (pre_layout = 1) for extracted ones.
-def overlap_length(pdk_root, device, pre_layout):
-    text = ngspice.kit_file(pdk_root, MOS_PARAMETERS).read_text()
-    start = re.search(rf"toxo\s*=\s*'[^']*sg13g2_lv_{device}_toxo'", text).start()
-    match = re.compile(r"\blov\s*=\s*'([-+.\deE]+)\s*-\(\(1-pre_layout\)\*([-+.\deE]+)\s*\)\s*'").search(text, start)
-    assert match, f"lov of sg13g2_lv_{device} not found in {MOS_PARAMETERS}"
-    return float(match.group(1)) - (1 - pre_layout) * float(match.group(2))
 
 
 # oxide capacitance per area, F/m2
