@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was read by three reviewers before any cell was drawn, and a scratch probe on the fixed template found three more faults. A second review of the plan added rows 11 to 18, most of which wait for parts not built yet, the review of the first landing added rows 19 and 20, row 21 records why the router was rewritten, and one reviewer's pass on the grid router and the placer's start added rows 22 to 27. Row 28 came with the support cells and row 29 with the add8 block. Rows 30 to 38 are the findings of the review of the add8 landing, measured on the landed main in a fresh clone, and row 39 came with the ss corner in add8's flow. The table gives each case in our words, the fix or the reason for none, and what covers it now. A row that names a pending key has no cover yet.
+The plan was read by three reviewers before any cell was drawn, and a scratch probe on the fixed template found three more faults. A second review of the plan added rows 11 to 18, most of which wait for parts not built yet, the review of the first landing added rows 19 and 20, row 21 records why the router was rewritten, and one reviewer's pass on the grid router and the placer's start added rows 22 to 27. Row 28 came with the support cells and row 29 with the add8 block. Rows 30 to 38 are the findings of the review of the add8 landing, measured on the landed main in a fresh clone, row 39 came with the ss corner in add8's flow, and row 40 with the paper and fanout benches. The table gives each case in our words, the fix or the reason for none, and what covers it now. A row that names a pending key has no cover yet.
 
 .. list-table::
    :header-rows: 1
@@ -207,5 +207,10 @@ The plan was read by three reviewers before any cell was drawn, and a scratch pr
      - high
      - add8 lists every cell that has another of the same function as ``DONT_USE_CELLS``, sets them dont-use itself before the floorplan (``blocks/add8/dont_use.tcl``), and skips pin swapping. BUF_X2 stays usable, because ``repair_design`` stops when the library has no buffer.
      - ``flow/block_report.py`` fails on an instance of ``add8.v`` that is missing from ``6_final.v`` or has another master there, in every ``make test``, with ``flow/tests/test_block_report.py`` (a swapped and a missing instance must fail)
+   * - 40
+     - The twelve paper and fanout runs took 604 s of ngspice CPU time on eight cores (10.1 core-minutes) but 843 s (14.0) in the two-core ``.ci/run``, where they share two cores with signoff's other checks, against the plan's 12 for spec benches. The fanout runs take more than four fifths, nearly all of it device evaluation at the 20 ps largest step through the settled part of each vector. FA_HYB22_X2's two benches would add about 3.3 core-minutes more.
+     - medium
+     - Not built yet. Vectors of their own for the fanout decks, or a step that follows the input edges, would cut the cost, and either changes the plan's bench method, so it waits for a reviewer's pass.
+     - ``make bench-time`` prints the figure in every ``.ci/run``; waits under ``todo:budget:spec_benches``
 
 No case of rows 11 to 18 was simulated here, because the arrays and benches they concern are not built yet.
