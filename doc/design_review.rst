@@ -208,7 +208,7 @@ The plan was read by three reviewers before any cell was drawn, and a scratch pr
      - add8 lists every cell that has another of the same function as ``DONT_USE_CELLS``, sets them dont-use itself before the floorplan (``blocks/add8/dont_use.tcl``), and skips pin swapping. BUF_X2 stays usable, because ``repair_design`` stops when the library has no buffer.
      - ``flow/block_report.py`` fails on an instance of ``add8.v`` that is missing from ``6_final.v`` or has another master there, in every ``make test``, with ``flow/tests/test_block_report.py`` (a swapped and a missing instance must fail)
    * - 40
-     - The twelve paper and fanout runs took 604 s of ngspice CPU time on eight cores (10.1 core-minutes) but 843 s (14.0) in the two-core ``.ci/run``, where they share two cores with signoff's other checks, against the plan's 12 for spec benches. The fanout runs take more than four fifths, nearly all of it device evaluation at the 20 ps largest step through the settled part of each vector. FA_HYB22_X2's two benches would add about 3.3 core-minutes more.
+     - The twelve paper and fanout runs took 604 s of ngspice CPU time in an eight-core ``make test`` (10.1 core-minutes), 711 s (11.8) in the eight-core ``.ci/run`` and 843 s (14.0) in the two-core one, where they share two cores with signoff's other checks, against the plan's 12 for spec benches. The fanout runs take more than four fifths, nearly all of it device evaluation at the 20 ps largest step through the settled part of each vector. FA_HYB22_X2's two benches would add about 3.3 core-minutes more.
      - medium
      - Not built yet. Vectors of their own for the fanout decks, or a step that follows the input edges, would cut the cost, and either changes the plan's bench method, so it waits for a reviewer's pass.
      - ``make bench-time`` prints the figure in every ``.ci/run``; waits under ``todo:budget:spec_benches``

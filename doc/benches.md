@@ -64,6 +64,6 @@ The same run's energy of the hybrid on 000 to 111 is compared with the charge th
 
 ## Cost
 
-Each deck writes ngspice's CPU time for its run, and `make bench-time`, which `.ci/run` calls after `make test`, adds them up. In the eight-core run above the twelve runs took 604 s, 10.1 core-minutes against the plan's 12 for spec benches. A paper run took 17 to 20 s and a fanout run 73 to 87 s, because the fanout deck holds three adders, nine buffers and 56 inverters. In the two-core `.ci/run` of commit c2965fb, where the runs share two cores with signoff's other checks, the same runs took 843 s (14.0 core-minutes), which is over the line and stands in `signoff/pending` as `todo:budget:spec_benches`.
+Each deck writes ngspice's CPU time for its run, and `make bench-time`, which `.ci/run` calls after `make test`, adds them up. In the eight-core run above the twelve runs took 604 s, 10.1 core-minutes against the plan's 12 for spec benches. A paper run took 17 to 20 s and a fanout run 73 to 87 s, because the fanout deck holds three adders, nine buffers and 56 inverters. In the two-core `.ci/run` of commit c2965fb, where the runs share two cores with signoff's other checks, the same runs took 843 s (14.0 core-minutes), which is over the line and stands in `signoff/pending` as `todo:budget:spec_benches`. The eight-core `.ci/run` of commit e10dd21 gave 711 s (11.8 core-minutes).
 
 Almost all of a run is device evaluation. A fanout run at tt takes 28,844 time points, every one at the 20 ps largest step, with 2.2 Newton iterations each, and 78 s of its 87 s go to loading the devices. Most of those points fall in the settled part of each 10 ns vector. A cheaper method would be vectors of their own for the fanout decks, or a step that follows the input edges, and either is a change of the plan's bench method. The paper and fanout benches of FA_HYB22_X2 will add about 3.3 core-minutes on eight cores.
