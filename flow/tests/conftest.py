@@ -1,3 +1,4 @@
+import functools
 import os
 import re
 import sys
@@ -80,20 +81,27 @@ def si(text):
     return float(text[:-1]) * scale[text[-1]] if text[-1] in scale else float(text)
 
 
-def kit_parameter(pdk_root, device, name):
+@functools.cache
+def mos_parameters(pdk_root):
     import ngspice
 
-    text = ngspice.kit_file(pdk_root, MOS_PARAMETERS).read_text()
-    match = re.search(rf"\b{name}\s*=\s*'([-+.\deE]+)\*sg13g2_lv_{device}_{name}'", text)
+    return ngspice.kit_file(pdk_root, MOS_PARAMETERS).read_text()
+
+
+def kit_parameter(pdk_root, device, name):
+    match = re.search(rf"\b{name}\s*=\s*'([-+.\deE]+)\*sg13g2_lv_{device}_{name}'", mos_parameters(pdk_root))
     assert match, f"{name} of sg13g2_lv_{device} not found in {MOS_PARAMETERS}"
     return float(match.group(1))
 
 
+# oxide capacitance per area, F/m2, of the channel (toxo) or of the gate overlap (toxovo)
+def oxide(pdk_root, device, thickness="toxo"):
+    return 3.9 * EPSILON_0 / kit_parameter(pdk_root, device, thickness)
+
+
 # The kit shortens the overlap of a drawn device (pre_layout = 1) for extracted ones.
 def overlap_length(pdk_root, device, pre_layout):
-    import ngspice
-
-    text = ngspice.kit_file(pdk_root, MOS_PARAMETERS).read_text()
+    text = mos_parameters(pdk_root)
     start = re.search(rf"toxo\s*=\s*'[^']*sg13g2_lv_{device}_toxo'", text).start()
     match = re.compile(r"\blov\s*=\s*'([-+.\deE]+)\s*-\(\(1-pre_layout\)\*([-+.\deE]+)\s*\)\s*'").search(text, start)
     assert match, f"lov of sg13g2_lv_{device} not found in {MOS_PARAMETERS}"

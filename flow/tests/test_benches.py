@@ -9,7 +9,7 @@ import bench_figures
 import bench_sequence
 import ngspice
 from bench_sequence import VECTOR
-from conftest import EPSILON_0, kit_parameter, overlap_length, require_extracted, si
+from conftest import kit_parameter, overlap_length, oxide, require_extracted, si
 
 REPO = Path(__file__).resolve().parents[1].parent
 BENCHES = REPO / "benches"
@@ -140,9 +140,9 @@ def capacitors(netlist, pdk_root):
             device = model.removeprefix("sg13_lv_")
             values = dict(word.split("=") for word in words[6:])
             width = si(values["w"])
-            channel = width * si(values["l"]) * EPSILON_0 * 3.9 / kit_parameter(pdk_root, device, "toxo")
+            channel = width * si(values["l"]) * oxide(pdk_root, device)
             overlap = (width * overlap_length(pdk_root, device, float(values["pre_layout"]))
-                       * EPSILON_0 * 3.9 / kit_parameter(pdk_root, device, "toxovo"))
+                       * oxide(pdk_root, device, "toxovo"))
             bottom = kit_parameter(pdk_root, device, "cjorbot")  # F/m2
             edge = kit_parameter(pdk_root, device, "cjorsti")  # F/m
             found.append((gate, bulk, channel))

@@ -3,8 +3,8 @@ import re
 from pathlib import Path
 
 import pytest
-from conftest import (EPSILON_0, inverter_edge_run, kit_parameter, overlap_length,
-                      require_extracted, run_direct, si)
+from conftest import (inverter_edge_run, kit_parameter, overlap_length, oxide, require_extracted,
+                      run_direct, si)
 
 import characterize
 import ngspice
@@ -59,11 +59,6 @@ def devices(path):
             values = dict(word.split("=") for word in words[6:])
             found.append((words[5], {key: characterize.NUMBER.match(value).group(0) for key, value in values.items()}))
     return found
-
-
-# oxide capacitance per area, F/m2
-def oxide(pdk_root, device):
-    return 3.9 * EPSILON_0 / kit_parameter(pdk_root, device, "toxo")
 
 
 # ARCS
@@ -246,7 +241,7 @@ def test_inverter_energy_against_switched_capacitance(inverter_energy, pdk_root)
         device = "nmos" if model.endswith("nmos") else "pmos"
         bottom = kit_parameter(pdk_root, device, "cjorbot")  # F/m2
         wall = kit_parameter(pdk_root, device, "cjorsti")  # F/m
-        overlap_oxide = 3.9 * EPSILON_0 / kit_parameter(pdk_root, device, "toxovo")
+        overlap_oxide = oxide(pdk_root, device, "toxovo")
         overlap = overlap_length(pdk_root, device, float(values["pre_layout"]))
         device_capacitance += si(values["ad"]) * bottom + si(values["pd"]) * wall
         device_capacitance += overlap * si(values["w"]) * overlap_oxide
