@@ -17,7 +17,7 @@ CELLS ?= $(DEVICE_CELLS) TAP FILL1 FILL2 FILL4
 GDS = $(CELLS:%=build/gds/%.gds)
 LOGIC_CELLS = $(DEVICE_CELLS)
 
-.PHONY: all packages venv generator cells readback extract char lib views platform block block-report widths ctest pytest test signoff bench-time clean drawing
+.PHONY: all packages venv generator cells readback extract char lib views platform block block-report widths wiring ctest pytest test signoff bench-time clean drawing
 
 all: cells readback
 
@@ -156,10 +156,15 @@ block-report: venv
 	    --corners $(BLOCK_CORNERS) --pending signoff/pending --block add8 \
 	    --netlist blocks/add8/add8.v --final $(BLOCK_RESULTS)/6_final.v
 
-# WIDTH SEARCH, OUTSIDE CI
-# from each cell's odd-degree bound up to the first width that places and routes, JOBS widths at once; rewrites cells/widths.toml
+# WIDTH SEARCH AND WIRING DESCENT, OUTSIDE CI
+# from each cell's least packing up to the first cell and placement width that place and route, JOBS pairs at once;
+# rewrites cells/widths.toml, after which make wiring must run again
 widths: generator
 	$(SLICEGEN) --prove-widths --jobs $(JOBS) $(DEVICE_CELLS)
+
+# each cell's least wiring cost reached by re-routing a few nets at a time, JOBS cells at once; rewrites cells/wiring.toml
+wiring: generator
+	$(SLICEGEN) --descend --jobs $(JOBS) $(DEVICE_CELLS)
 
 # TESTS
 ctest: generator

@@ -150,9 +150,10 @@ CellLayout build_fill(const Subckt& circuit, int sites, const SliceTemplate& sli
 
 // CELLS WITH DEVICES
 // Every such cell goes through the one placer and router
-CellLayout build_devices(const Subckt& circuit, int sites, const SliceTemplate& slice, const Kit& kit,
+CellLayout build_devices(const Subckt& circuit, const CellRequest& request, const SliceTemplate& slice, const Kit& kit,
                          const SolverLimits& limits, SolveReport& report)
 {
+    const int sites = request.sites, placement_sites = request.placement;
     require_supplies(circuit);
     // a placement the router cannot finish is excluded and the placer asked again, a fixed number of times
     const int attempts = 6;
@@ -163,7 +164,7 @@ CellLayout build_devices(const Subckt& circuit, int sites, const SliceTemplate& 
     for (int attempt = 1;; ++attempt) {
         auto start = std::chrono::steady_clock::now();
         try {
-            placement = place_devices(circuit, sites, slice, kit, limits, failed);
+            placement = place_devices(circuit, sites, placement_sites, slice, kit, limits, failed);
         } catch (const Error& error) {
             if (failed.empty()) throw;
             fail(last_failure + " (no further placement after " + std::to_string(failed.size()) + ": " + error.what() + ")");
@@ -171,14 +172,27 @@ CellLayout build_devices(const Subckt& circuit, int sites, const SliceTemplate& 
         auto placed = std::chrono::steady_clock::now();
         if (limits.trace) std::cerr << describe(placement);
         report.place_seconds += std::chrono::duration<double>(placed - start).count();
+
+        // under a committed bound only the committed placement is routed; the ones before it are
+        // excluded without routing, as the unbounded search excluded them
+        if (request.attempt > 0 && attempt < request.attempt) {
+            failed.push_back(placement);
+            continue;
+        }
+        if (request.attempt > 0 && !request.placement_hash.empty() && placement_hash(placement) != request.placement_hash)
+            fail(circuit.name + ": placement " + std::to_string(attempt) + " differs from the one that make wiring routed (" +
+                 placement_hash(placement) + " against " + request.placement_hash + "); run make wiring");
+        report.descent.attempt = attempt;
+        report.descent.placement_hash = placement_hash(placement);
         try {
-            routed = route_cell(circuit, placement, sites, slice, kit, limits);
+            routed = request.descent ? descend_wiring(circuit, placement, sites, slice, kit, limits, request.wiring, *request.descent, report.descent)
+                                     : route_cell(circuit, placement, sites, slice, kit, limits, request.wiring);
             report.route_seconds += std::chrono::duration<double>(std::chrono::steady_clock::now() - placed).count();
             report.attempts = attempt;
             break;
         } catch (const Error& error) {
             report.route_seconds += std::chrono::duration<double>(std::chrono::steady_clock::now() - placed).count();
-            if (attempt == attempts || std::string(error.what()).find("no routing") == std::string::npos)
+            if (attempt == attempts || request.attempt > 0 || std::string(error.what()).find("no routing") == std::string::npos)
                 fail(std::string(error.what()) + " (placement " + std::to_string(attempt) + " of " + std::to_string(attempts) + ")");
             failed.push_back(placement);
             last_failure = error.what();
@@ -190,6 +204,11 @@ CellLayout build_devices(const Subckt& circuit, int sites, const SliceTemplate& 
     report.candidates = routed.candidates;
     report.conflicts = routed.conflicts;
     report.route_rounds = routed.rounds;
+    report.wiring_cost = routed.cost;
+    report.net_cost = routed.net_cost;
+    report.used = routed.used;
+    report.stale_phases = routed.stale_phases;
+    report.placement_hash = placement_hash(placement);
 
     Layers layers(kit);
     CellLayout cell = frame(circuit, sites, slice, layers);
@@ -204,12 +223,28 @@ CellLayout build_devices(const Subckt& circuit, int sites, const SliceTemplate& 
 CellLayout build_cell(const Subckt& circuit, int sites, const SliceTemplate& slice, const Kit& kit,
                       const SolverLimits& limits, SolveReport& report)
 {
+    return build_cell(circuit, sites, sites, slice, kit, limits, report);
+}
+
+CellLayout build_cell(const Subckt& circuit, int sites, int placement_sites, const SliceTemplate& slice, const Kit& kit,
+                      const SolverLimits& limits, SolveReport& report)
+{
+    CellRequest request;
+    request.sites = sites;
+    request.placement = placement_sites;
+    return build_cell(circuit, request, slice, kit, limits, report);
+}
+
+CellLayout build_cell(const Subckt& circuit, const CellRequest& request, const SliceTemplate& slice, const Kit& kit,
+                      const SolverLimits& limits, SolveReport& report)
+{
+    const int sites = request.sites;
     std::smatch match;
     if (circuit.name == "TAP") return build_tap(circuit, sites, slice, kit);
     if (std::regex_match(circuit.name, match, std::regex(R"(FILL([0-9]+))")))
         return build_fill(circuit, sites, slice, kit, std::stoi(match[1]));
     if (circuit.devices.empty()) fail(circuit.file + ": " + circuit.name + " holds no devices and is neither TAP nor FILLn");
-    return build_devices(circuit, sites, slice, kit, limits, report);
+    return build_devices(circuit, request, slice, kit, limits, report);
 }
 
 }  // namespace slice

@@ -21,7 +21,7 @@ Coord to_nm(double um, const std::string& what)
 }
 
 Kit Kit::load(const std::string& root, const std::string& name, const std::vector<std::string>& rule_tables,
-              const std::string& layer_map)
+              const std::string& layer_map, const std::string& extraction)
 {
     namespace fs = std::filesystem;
     if (root.empty()) fail("PDK_ROOT is not set; the kit " + name + " cannot be found");
@@ -29,7 +29,75 @@ Kit Kit::load(const std::string& root, const std::string& name, const std::vecto
     if (!fs::is_directory(kit_dir)) fail("kit '" + name + "' not found: no folder " + kit_dir.string());
     std::vector<std::string> paths;
     for (const auto& table : rule_tables) paths.push_back((kit_dir / table).string());
-    return load_files(name, paths, (kit_dir / layer_map).string());
+    Kit kit = load_files(name, paths, (kit_dir / layer_map).string());
+    if (!extraction.empty()) kit.wiring_ = read_wiring_capacitance((kit_dir / extraction).string());
+    return kit;
+}
+
+const WiringCapacitance& Kit::wiring() const
+{
+    if (wiring_.path.empty()) fail("kit " + name_ + ": no extraction rules were read, so wiring capacitance is unknown");
+    return wiring_;
+}
+
+// EXTRACTION RULES
+// Magic applies a line to the variants named by the last "variants" line above it; the default
+// variant is "()", and "*" names every variant
+WiringCapacitance read_wiring_capacitance(const std::string& path)
+{
+    std::ifstream in(path);
+    if (!in) fail(path + ": cannot read the kit's extraction rules");
+    WiringCapacitance wiring;
+    wiring.path = path;
+    std::string line;
+    int line_number = 0, styles = 0;
+    bool in_extract = false, applies = true;
+    while (std::getline(in, line)) {
+        ++line_number;
+        std::istringstream words(line);
+        std::string keyword;
+        if (!(words >> keyword) || keyword[0] == '#') continue;
+        if (keyword == "extract" && !in_extract && styles == 0) {
+            in_extract = true;
+            continue;
+        }
+        if (!in_extract) continue;
+        if (keyword == "end") break;
+        if (keyword == "style") {
+            if (++styles > 1) break;  // the first style is Magic's default
+            applies = true;
+            continue;
+        }
+        if (keyword == "variants") {
+            std::string rest;
+            std::getline(words, rest);
+            applies = rest.find('*') != std::string::npos || rest.find("()") != std::string::npos;
+            continue;
+        }
+        if (!applies || (keyword != "defaultareacap" && keyword != "defaultperimeter" && keyword != "defaultsidewall")) continue;
+        std::string types, plane;
+        words >> types >> plane;
+        MetalCapacitance* metal = types == "allm1" && plane == "metal1" ? &wiring.metal1
+                                  : types == "allm2" && plane == "metal2" ? &wiring.metal2
+                                                                          : nullptr;
+        if (!metal) continue;
+        double value = 0, offset = 0;
+        if (!(words >> value) || value <= 0) fail_at(path, line_number, keyword + " of " + types + " has no positive value");
+        bool* found = keyword == "defaultareacap" ? &metal->found_area : keyword == "defaultperimeter" ? &metal->found_perimeter : &metal->found_sidewall;
+        if (*found) fail_at(path, line_number, keyword + " of " + types + " is given twice for the default variant");
+        *found = true;
+        if (keyword == "defaultareacap") metal->area = value;
+        if (keyword == "defaultperimeter") metal->perimeter = value;
+        if (keyword == "defaultsidewall") {
+            if (!(words >> offset)) fail_at(path, line_number, "defaultsidewall of " + types + " has no offset");
+            metal->sidewall = value;
+            metal->offset = offset;
+        }
+    }
+    for (auto [metal, name] : {std::make_pair(&wiring.metal1, "allm1"), std::make_pair(&wiring.metal2, "allm2")})
+        if (!metal->found_area || !metal->found_perimeter || !metal->found_sidewall)
+            fail(path + ": the default extraction style lacks defaultareacap, defaultperimeter or defaultsidewall of " + std::string(name));
+    return wiring;
 }
 
 Kit Kit::load_files(const std::string& name, const std::vector<std::string>& rule_table_paths,

@@ -51,6 +51,19 @@ std::string describe(const Placement& placement)
     return text;
 }
 
+std::string placement_hash(const Placement& placement)
+{
+    uint64_t hash = 14695981039346656037ull;  // FNV-1a
+    for (unsigned char c : describe(placement)) {
+        hash ^= c;
+        hash *= 1099511628211ull;
+    }
+    static const char* digits = "0123456789abcdef";
+    std::string text(16, '0');
+    for (int i = 15; i >= 0; --i, hash >>= 4) text[i] = digits[hash & 15];
+    return text;
+}
+
 unsigned rlimit_count(const z3::solver& solver)
 {
     z3::stats statistics = solver.statistics();
@@ -112,7 +125,7 @@ struct StartColumn {
 };
 
 struct StartCost {
-    int column = 0, contacted = 0, broken = 0, split = 0, swap = 0, facing = 0, wire = 0;
+    int column = 0, contacted = 0, broken = 0, split = 0, swap = 0, facing = 0, wire = 0, wire_contacted = 0, wire_broken = 0;
 };
 
 std::vector<std::vector<StartColumn>> starting_orders(const Subckt& circuit, const std::vector<const Device*>& nmos,
@@ -264,7 +277,8 @@ std::vector<std::vector<StartColumn>> starting_orders(const Subckt& circuit, con
                             if (!routed[k]) continue;
                             bool seen = pinned[k];
                             for (const StartColumn& c : state.order) seen = seen || present_in(c, k);
-                            if (seen && (present_in(column, k) || remaining(grown, k))) grown.cost += weight.wire;
+                            if (seen && (present_in(column, k) || remaining(grown, k)))
+                                grown.cost += weight.wire + (gap == 2 ? weight.wire_contacted : gap == 3 ? weight.wire_broken : 0);
                         }
                     grown.n_right = n >= 0 ? side(n_ends, n, n_flip, true) : -1;
                     grown.p_right = p >= 0 ? side(p_ends, p, p_flip, true) : -1;
@@ -300,11 +314,22 @@ std::vector<std::vector<StartColumn>> starting_orders(const Subckt& circuit, con
 Placement place_devices(const Subckt& circuit, int sites, const SliceTemplate& slice, const Kit& kit,
                         const SolverLimits& limits, const std::vector<Placement>& excluded)
 {
+    return place_devices(circuit, sites, sites, slice, kit, limits, excluded);
+}
+
+Placement place_devices(const Subckt& circuit, int sites, int placement_sites, const SliceTemplate& slice, const Kit& kit,
+                        const SolverLimits& limits, const std::vector<Placement>& excluded)
+{
     const RowPitch pitch = RowPitch::from(kit, slice);
-    const Coord width = sites * slice.site_width;
+    const Coord width = placement_sites * slice.site_width;
+    const Coord cell_room = sites * slice.site_width - 2 * pitch.edge;
     const Coord grid = kit.grid();
-    const std::string tried = " at " + std::to_string(sites) + " sites (rlimit " + std::to_string(limits.rlimit) +
-                              ", seed " + std::to_string(limits.seed) + ")";
+    const std::string tried = " at " + std::to_string(sites) + " sites" +
+                              (placement_sites == sites ? "" : ", packed within " + std::to_string(placement_sites)) +
+                              " (rlimit " + std::to_string(limits.rlimit) + ", seed " + std::to_string(limits.seed) + ")";
+    if (placement_sites < 1 || placement_sites > sites)
+        fail(circuit.name + ": placement width " + std::to_string(placement_sites) + " sites lies outside 1 to the cell's " +
+             std::to_string(sites));
     for (const Device& device : circuit.devices)
         if (device.length != slice.gate_length)
             fail(circuit.file + ":" + std::to_string(device.line) + ": " + device.name + " gate length differs from the template's");
@@ -460,7 +485,10 @@ Placement place_devices(const Subckt& circuit, int sites, const SliceTemplate& s
     // the channel and face each other usually swap sides further along (the data inputs of a
     // mux), which the two metal layers route poorly; one such net facing any other net costs
     // less, so an output stays on one side of its gate.
-    const int wire_weight = 1, column_weight = 2, contacted_weight = 1, broken_weight = 3, split_weight = 2, swap_weight = 4, facing_weight = 1;
+    const int column_weight = 4, contacted_weight = 2, broken_weight = 6, split_weight = 4, swap_weight = 8, facing_weight = 2;
+    // a net's span in steps of about 0.2 um: 2 for a gap of Gat.b alone, 1 more across a contact
+    // (0.51 um) and 3 more across a break (1.02 um)
+    const int wire_weight = 2, wire_contacted_weight = 1, wire_broken_weight = 3;
     z3::expr_vector cost_terms(context);
     std::vector<int> cost_weights;
     // nets whose diffusion lies in both bands have to cross the channel somewhere
@@ -505,9 +533,9 @@ Placement place_devices(const Subckt& circuit, int sites, const SliceTemplate& s
         }
     }
 
-    // WIRE LENGTH
-    // each net counts once in every gap between its first and last column, the channel
-    // density that its trunk adds there
+    // NET SPAN
+    // each net counts in every gap between its first and last column, by the gap's pitch, because
+    // the longest trunks carry the most coupling
     std::set<std::string> anchored;
     if (circuit.has_port("CI") && circuit.has_port("CO")) anchored = {"CI", "CO"};
     std::set<std::string> routed;
@@ -530,8 +558,13 @@ Placement place_devices(const Subckt& circuit, int sites, const SliceTemplate& s
         after[columns - 1] = present[columns - 1];
         for (int j = columns - 2; j >= 0; --j) after[j] = after[j + 1] || present[j];
         for (int j = 0; j + 1 < columns; ++j) {
-            cost_terms.push_back(before[j] && after[j + 1]);
+            z3::expr spans = before[j] && after[j + 1];
+            cost_terms.push_back(spans);
             cost_weights.push_back(wire_weight);
+            cost_terms.push_back(spans && contacted_gap[j]);
+            cost_weights.push_back(wire_contacted_weight);
+            cost_terms.push_back(spans && broken_gap[j]);
+            cost_weights.push_back(wire_broken_weight);
         }
     }
 
@@ -552,7 +585,8 @@ Placement place_devices(const Subckt& circuit, int sites, const SliceTemplate& s
     };
     // the beam's best orders first, each as assumptions that the model itself accepts or refuses;
     // the first accepted one is the start of the descent, and its values guide the solver's phases
-    StartCost weight{column_weight, contacted_weight, broken_weight, split_weight, swap_weight, facing_weight, wire_weight};
+    StartCost weight{column_weight, contacted_weight, broken_weight, split_weight, swap_weight, facing_weight,
+                     wire_weight, wire_contacted_weight, wire_broken_weight};
     const int start_count = 8;
     z3::check_result result = z3::unsat;
     for (const auto& order : starting_orders(circuit, nmos, pmos, columns, pitch, room, weight, anchored, start_count)) {
@@ -619,18 +653,29 @@ Placement place_devices(const Subckt& circuit, int sites, const SliceTemplate& s
         if (truth(used[j])) last = j;
     if (last < 0) fail(circuit.name + ": no device was placed" + tried);
 
-    // packed positions, then the spare width spread over the gaps that hold a contact and the
-    // two ends, so gate pads can step aside from straps and more Metal2 columns fall between contacts
+    // Packed positions, then the spare width spread in equal shares: two to each gap beside a
+    // column whose bands have different gate nets (its two gate pads), two to each gap across a
+    // contact or a break, and one to each end. More room at the carry pins' end made the hybrid
+    // adder harder to route, not easier.
+    auto split = [&](int j) {
+        bool n = false, p = false;
+        std::string n_gate, p_gate;
+        for (std::size_t d = 0; d < nmos_model.devices.size(); ++d)
+            if (truth(nmos_model.at[d][j])) n = true, n_gate = nmos_model.devices[d]->gate;
+        for (std::size_t d = 0; d < pmos_model.devices.size(); ++d)
+            if (truth(pmos_model.at[d][j])) p = true, p_gate = pmos_model.devices[d]->gate;
+        return n && p && n_gate != p_gate;
+    };
     std::vector<Coord> packed{0};
     std::vector<bool> widened;
     int parts = 2;
     for (int j = 0; j < last; ++j) {
         bool contacted = truth(contacted_gap[j]), broken = truth(broken_gap[j]);
         packed.push_back(packed.back() + (broken ? pitch.broken : contacted ? pitch.contacted : pitch.uncontacted));
-        widened.push_back(contacted || broken);
+        widened.push_back(contacted || broken || split(j) || split(j + 1));
         parts += widened.back() ? 2 : 0;
     }
-    const Coord spare = room - packed.back();
+    const Coord spare = cell_room - packed.back();
     const Coord share = floor_to(spare / parts, grid);
     Coord at = pitch.edge + share + floor_to((spare - share * parts) / 2, grid);
     for (int j = 0; j <= last; ++j) {

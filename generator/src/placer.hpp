@@ -47,6 +47,9 @@ struct Placement {
 // One line for each column: its x, and each band's left net, gate and right net
 std::string describe(const Placement& placement);
 
+// A short fingerprint of describe(placement), to tie committed wiring to the placement it was routed on
+std::string placement_hash(const Placement& placement);
+
 // What a solver has spent of its rlimit so far
 unsigned rlimit_count(const z3::solver& solver);
 
@@ -58,8 +61,12 @@ z3::check_result check_within(z3::solver& solver, const z3::expr_vector& assumpt
 // Nets whose only use is the shared diffusion of two devices; they get no contact
 bool is_internal_node(const Subckt& circuit, const std::string& net);
 
-// Orders the devices of each band with flips and shared diffusion, and fixes every gate x;
-// a placement in excluded is never given again
+// Orders the devices of each band with flips and shared diffusion, packed within placement_sites,
+// and spreads them over the cell's sites; a placement in excluded is never given again
+Placement place_devices(const Subckt& circuit, int sites, int placement_sites, const SliceTemplate& slice, const Kit& kit,
+                        const SolverLimits& limits, const std::vector<Placement>& excluded = {});
+
+// The same, packed within the whole cell
 Placement place_devices(const Subckt& circuit, int sites, const SliceTemplate& slice, const Kit& kit,
                         const SolverLimits& limits, const std::vector<Placement>& excluded = {});
 

@@ -2,6 +2,8 @@
 
 #include <algorithm>
 #include <array>
+#include <chrono>
+#include <cmath>
 #include <functional>
 #include <iostream>
 #include <limits>
@@ -147,9 +149,10 @@ struct Use {
 class Router {
 public:
     Router(const Subckt& circuit, const Placement& placement, int sites, const SliceTemplate& slice, const Kit& kit,
-           const SolverLimits& limits)
-        : circuit_(circuit), placement_(placement), slice_(slice), kit_(kit), limits_(limits),
-          width_(sites * slice.site_width), sites_(sites)
+           const SolverLimits& limits, const WiringPlan& plan, const DescentLimits* descent = nullptr,
+           DescentReport* report = nullptr)
+        : circuit_(circuit), placement_(placement), slice_(slice), kit_(kit), limits_(limits), plan_(plan),
+          descent_(descent), report_(report), width_(sites * slice.site_width), sites_(sites)
     {
     }
 
@@ -178,6 +181,10 @@ private:
     std::vector<Piece> fillers_between(const std::vector<Piece>& a, const std::vector<Piece>& b) const;
     bool corner_gap(const std::vector<Piece>& a, const std::vector<Piece>& b) const;
     std::string mask_name(Mask mask) const;
+    std::string element_key(int use) const;
+    double ground_capacitance(const Element& element) const;
+    std::vector<Piece> facing_pieces(const Element& element) const;
+    double coupling(const Piece& a, const Piece& b) const;
 
     int m1_node(int i, int k) const { return i * static_cast<int>(tracks_.size()) + k; }
     int m2_node(int c, int k) const { return m2_base_ + c * static_cast<int>(tracks_.size()) + k; }
@@ -187,6 +194,9 @@ private:
     const SliceTemplate& slice_;
     const Kit& kit_;
     const SolverLimits& limits_;
+    const WiringPlan& plan_;
+    const DescentLimits* descent_;  // set for a descent, null for one routing
+    DescentReport* report_;
     Coord width_ = 0;
     int sites_ = 0;
 
@@ -255,14 +265,7 @@ void Router::load_rules()
     m1_area_ = static_cast<Coord>(kit_.rule_value("M1.d") * 1e6 + 0.5);  // M1.d: Metal1 area, um2 to nm2
     m2_area_ = static_cast<Coord>(kit_.rule_value("M2.d") * 1e6 + 0.5);  // M2.d: Metal2 area
 
-    // tracks whose wire keeps M1.b from both rails
-    const Coord rail = slice_.rail_width / 2;
-    for (int k = 0; k < slice_.horizontal_count; ++k) {
-        Coord y = slice_.horizontal_track(k);
-        if (y - via_end_ - rail >= spacing_.same[Metal1] && slice_.height - rail - (y + via_end_) >= spacing_.same[Metal1])
-            tracks_.push_back(y);
-    }
-    if (tracks_.empty()) fail(slice_.path + ": no Metal1 track clears the rails");
+    tracks_ = signal_tracks(slice_, kit_);
 
     // a gate pad steps aside by up to two Metal1 endcaps to reach a Metal2 column
     reach_ = 2 * wire_end_;
@@ -405,7 +408,7 @@ int Router::add_element(Kind kind, int from, int to, int owner, std::vector<Piec
 void Router::build_graph()
 {
     const bool carry_cell = circuit_.has_port("CI") && circuit_.has_port("CO");
-    const Coord carry_reach = slice_.carry_length / 2 - kit_.rule("M2.c1") - via_half_;  // M2.c1: Metal2 endcap past a Via1
+    const std::vector<Coord> carry_tracks = carry_via_tracks(slice_, kit_);
     const int tracks = static_cast<int>(tracks_.size());
 
     // nets to route and where each is reached
@@ -531,7 +534,7 @@ void Router::build_graph()
         node_x_[pin_node] = carry_x;
         std::vector<int> group;
         for (int k = 0; k < tracks; ++k) {
-            if (std::abs(tracks_[k] - slice_.carry_centre) > carry_reach) continue;
+            if (std::find(carry_tracks.begin(), carry_tracks.end(), tracks_[k]) == carry_tracks.end()) continue;
             std::vector<Piece> pieces = via_pieces(carry_x, tracks_[k], id);
             pieces.pop_back();  // the pin is the Metal2
             group.push_back(add_element(Kind::CarryVia, pin_node, m1_node(line_of(carry_x), k), id, pieces));
@@ -592,6 +595,85 @@ std::string Router::mask_name(Mask mask) const
 {
     static const char* names[] = {"Activ", "GatPoly", "Cont", "Metal1", "Via1", "Metal2"};
     return names[mask];
+}
+
+// One use as a phase line: the net, the element's kind and its bounds in nm
+std::string Router::element_key(int use) const
+{
+    static const char* kinds[] = {"along", "across", "column", "via", "gate_pad", "pin_pad", "carry_via", "rail_pad"};
+    const Element& element = elements_[uses_[use].element];
+    const Box& b = element.bounds;
+    return nets_[uses_[use].net] + " " + kinds[static_cast<int>(element.kind)] + " " + std::to_string(b.x0) + " " +
+           std::to_string(b.y0) + " " + std::to_string(b.x1) + " " + std::to_string(b.y1);
+}
+
+// WIRING CAPACITANCE
+// A wire step counts its length, so the overlap of two steps at a node is not counted twice;
+// a pad counts its area and edges, and a Via1's pads lie on wires, so they count their area only
+double Router::ground_capacitance(const Element& element) const
+{
+    const WiringCapacitance& wiring = kit_.wiring();
+    double total = 0;
+    for (const Piece& piece : element.pieces) {
+        if (piece.mask != Metal1 && piece.mask != Metal2) continue;
+        const MetalCapacitance& metal = piece.mask == Metal1 ? wiring.metal1 : wiring.metal2;
+        const double width = (element.kind == Kind::Across || element.kind == Kind::Column ? piece.box.width() : piece.box.height()) / 1000.0;
+        double length = 0;
+        if (element.kind == Kind::Along) length = (piece.box.width() - 2 * half_wire_) / 1000.0;
+        else if (element.kind == Kind::Across) length = (piece.box.height() - 2 * half_wire_) / 1000.0;
+        else if (element.kind == Kind::Column) length = piece.box.height() / 1000.0;
+        if (length > 0) {
+            total += length * width * metal.area + 2 * length * metal.perimeter;
+            continue;
+        }
+        const double area = piece.box.width() / 1000.0 * (piece.box.height() / 1000.0);
+        total += area * metal.area;
+        if (element.kind != Kind::Via) total += 2 * (piece.box.width() + piece.box.height()) / 1000.0 * metal.perimeter;
+    }
+    return total;
+}
+
+// The metal that an element adds beside its neighbours: a wire step from node to node without
+// its end caps, which the next step covers, a pad whole, and nothing for a Via1, whose pads lie
+// on the wires that it joins
+std::vector<Piece> Router::facing_pieces(const Element& element) const
+{
+    std::vector<Piece> pieces;
+    if (element.kind == Kind::Via) return pieces;
+    for (Piece piece : element.pieces) {
+        if (piece.mask != Metal1 && piece.mask != Metal2) continue;
+        if (element.kind == Kind::Along) {
+            piece.box.x0 += half_wire_;
+            piece.box.x1 -= half_wire_;
+        } else if (element.kind == Kind::Across) {
+            piece.box.y0 += half_wire_;
+            piece.box.y1 -= half_wire_;
+        }
+        pieces.push_back(piece);
+    }
+    return pieces;
+}
+
+// Sidewall coupling of two pieces of one metal whose edges face each other across a gap, in aF;
+// past coupling_reach the next wire between them takes most of it
+double Router::coupling(const Piece& a, const Piece& b) const
+{
+    const Coord coupling_reach = 800;
+    if (a.mask != b.mask || (a.mask != Metal1 && a.mask != Metal2)) return 0;
+    const Coord x_overlap = std::min(a.box.x1, b.box.x1) - std::max(a.box.x0, b.box.x0);
+    const Coord y_overlap = std::min(a.box.y1, b.box.y1) - std::max(a.box.y0, b.box.y0);
+    Coord gap = 0, facing = 0;
+    if (x_overlap > 0 && y_overlap < 0) {
+        gap = -y_overlap;
+        facing = x_overlap;
+    } else if (y_overlap > 0 && x_overlap < 0) {
+        gap = -x_overlap;
+        facing = y_overlap;
+    } else {
+        return 0;
+    }
+    if (gap > coupling_reach) return 0;
+    return sidewall_coupling(a.mask == Metal1 ? kit_.wiring().metal1 : kit_.wiring().metal2, gap, facing);
 }
 
 // Same-net notches between two sets of pieces, each as the piece that would fill it
@@ -738,7 +820,9 @@ RoutedCell Router::solve()
     z3::solver solver(context, "QF_FD");  // clauses and cardinalities only, so the SAT core serves
     z3::params params(context);
     params.set("random_seed", limits_.seed);
-    params.set("phase", context.str_symbol("always_false"));  // decisions leave an element unused, so no spare rings form
+    // decisions leave an element unused, so no spare rings form; committed phases need the solver's
+    // own phase handling, because always_false ignores initial values
+    if (plan_.phases.empty()) params.set("phase", context.str_symbol("always_false"));
     solver.set(params);
     const std::string tried = " at " + std::to_string(sites_) + " sites (rlimit " + std::to_string(limits_.rlimit) +
                               ", seed " + std::to_string(limits_.seed) + ")";
@@ -1002,149 +1086,406 @@ RoutedCell Router::solve()
         if (element.kind == Kind::Via) solver.add(column.empty() ? !used[u] : (!used[u] || z3::mk_or(column)));
     }
 
+    // WIRING COST
+    // Each use costs the capacitance of its metal to the substrate and its coupling to fixed
+    // metal of other nets; two elements that face each other add their coupling where two
+    // different nets use them. Values in aF, from the kit's extraction rules.
+    // An unbounded routing counts its cost from the model alone, because the coupling clauses
+    // would only slow its solve
+    const bool costed = plan_.bounded || descent_;
+    std::vector<std::vector<Piece>> facing(elements_.size());
+    for (std::size_t e = 0; e < elements_.size(); ++e) facing[e] = facing_pieces(elements_[e]);
+    std::vector<int64_t> use_weight(uses_.size(), 0), use_ground(uses_.size(), 0);
+    for (std::size_t u = 0; u < uses_.size(); ++u) {
+        if (!legal[u]) continue;
+        const Element& element = elements_[uses_[u].element];
+        const double ground = ground_capacitance(element);
+        double total = ground;
+        for (const Piece& fixed : fixed_) {
+            if (fixed.net == uses_[u].net || fixed.net < 0 || !too_close(element.bounds, fixed.box, 1000)) continue;
+            for (const Piece& piece : facing[uses_[u].element]) total += coupling(piece, fixed);
+        }
+        use_weight[u] = std::llround(total);
+        use_ground[u] = std::llround(ground);
+    }
+    struct Facing {
+        int first, second;  // elements
+        int64_t weight;
+        z3::expr coupled;
+    };
+    std::vector<Facing> facings;
+    for (std::size_t a = 0; a < order.size(); ++a) {
+        const int e = order[a];
+        if (users[e].empty()) continue;
+        for (std::size_t b = a + 1; b < order.size(); ++b) {
+            const int f = order[b];
+            if (elements_[f].bounds.x0 >= elements_[e].bounds.x1 + 1000) break;
+            if (users[f].empty() || !too_close(elements_[e].bounds, elements_[f].bounds, 1000)) continue;
+            if (clash(elements_[e], elements_[f], false)) continue;  // never used by two nets at once
+            double total = 0;
+            for (const Piece& p : facing[e])
+                for (const Piece& q : facing[f]) total += coupling(p, q);
+            const int64_t weight = std::llround(total);
+            if (weight < 1) continue;
+            z3::expr coupled = context.bool_const(("coupled e" + std::to_string(e) + " e" + std::to_string(f)).c_str());
+            if (costed)
+                for (int u : users[e])
+                    for (int v : users[f])
+                        if (uses_[u].net != uses_[v].net) solver.add(coupled || !used[u] || !used[v]);
+            facings.push_back({e, f, weight, coupled});
+        }
+    }
+    z3::expr_vector cost_terms(context);
+    std::vector<int> cost_weights;
+    for (std::size_t u = 0; u < uses_.size(); ++u)
+        if (legal[u] && use_weight[u] > 0) {
+            cost_terms.push_back(used[u]);
+            cost_weights.push_back(static_cast<int>(use_weight[u]));
+        }
+    for (const Facing& facing : facings) {
+        cost_terms.push_back(facing.coupled);
+        cost_weights.push_back(static_cast<int>(facing.weight));
+    }
+    // the cost of a model from its uses alone, each net's share with coupling split in half
+    auto cost_of = [&](const z3::model& model, std::map<std::string, int64_t>* shares) {
+        std::vector<int> owner(elements_.size(), -1);
+        int64_t total = 0;
+        for (std::size_t u = 0; u < uses_.size(); ++u)
+            if (legal[u] && model.eval(used[u], true).is_true()) {
+                owner[uses_[u].element] = uses_[u].net;
+                total += use_weight[u];
+                if (shares) (*shares)["(ground)"] += use_ground[u];
+                if (shares) (*shares)["(fixed)"] += use_weight[u] - use_ground[u];
+                if (shares) (*shares)[nets_[uses_[u].net]] += use_weight[u];
+            }
+        for (const Facing& facing : facings) {
+            const int n = owner[facing.first], m = owner[facing.second];
+            if (n < 0 || m < 0 || n == m) continue;
+            total += facing.weight;
+            if (shares) (*shares)["(facing)"] += facing.weight;
+            if (shares) {
+                (*shares)[nets_[n]] += facing.weight / 2;
+                (*shares)[nets_[m]] += facing.weight - facing.weight / 2;
+            }
+        }
+        return total;
+    };
+    auto bound_literal = [&](int64_t bound) {
+        z3::expr literal = context.bool_const(("cost at most " + std::to_string(bound)).c_str());
+        solver.add(z3::implies(literal, z3::pble(cost_terms, cost_weights.data(), static_cast<int>(bound))));
+        return literal;
+    };
+
+    // PHASES
+    // the elements of a committed routing start true and every other use false; a line that
+    // names no element of this graph is counted, and the solve goes on without it
+    int stale = 0;
+    std::vector<bool> start(uses_.size(), false);
+    if (!plan_.phases.empty()) {
+        std::map<std::string, int> by_key;
+        for (std::size_t u = 0; u < uses_.size(); ++u)
+            if (legal[u]) by_key[element_key(static_cast<int>(u))] = static_cast<int>(u);
+        for (const std::string& line : plan_.phases) {
+            auto found = by_key.find(line);
+            if (found == by_key.end()) ++stale;
+            else start[found->second] = true;
+        }
+        for (std::size_t u = 0; u < uses_.size(); ++u)
+            if (legal[u]) solver.set_initial_value(used[u], static_cast<bool>(start[u]));
+    }
+
     // CONNECTION, ASKED AGAIN A BOUNDED NUMBER OF TIMES
+    // Each solve's model is checked for nets that fall apart and for islands under their least
+    // area, and a clause that rules out what it lacked is added; the clauses hold for every
+    // later solve too.
     const int rounds = 400;
-    z3::expr_vector assumptions(context);
-    for (auto& [id, literal] : routed_nets) assumptions.push_back(literal);
     z3::model model(context);
     std::vector<Piece> drawn;
     std::string last_trouble;  // what the last model lacked
     int round = 0;
     unsigned spent = 0;
-    for (;; ++round) {
-        if (round == rounds)
-            fail(circuit_.name + ": routing undecided" + tried + ": " + last_trouble + " after " + std::to_string(rounds) + " solves");
-        z3::check_result result = check_within(solver, assumptions, limits_.rlimit - std::min(spent, limits_.rlimit - 1),
-                                               circuit_.name + " routing" + tried);
-        spent = rlimit_count(solver);
-        if (result == z3::unsat) {
-            std::string names;
-            z3::expr_vector core = solver.unsat_core();
-            for (unsigned i = 0; i < core.size(); ++i) names += " " + core[i].to_string();
-            fail(circuit_.name + ": no routing" + tried + ": unsat after " + std::to_string(round) +
-                 " connection rounds; these nets cannot all be routed:" + names);
-        }
-        if (result == z3::unknown) fail(circuit_.name + ": routing undecided" + tried + ": " + solver.reason_unknown());
-        if (spent >= limits_.rlimit) fail(circuit_.name + ": routing undecided" + tried + ": the rlimit is spent");
-        model = solver.get_model();
-
-        bool apart = false;
-        for (int id : routed_) {
-            // parts of the net in this model
-            std::map<int, int> parent;
-            std::function<int(int)> root = [&](int a) {
-                auto found = parent.find(a);
-                if (found == parent.end()) return parent[a] = a;
-                return found->second == a ? a : found->second = root(found->second);
-            };
-            std::vector<int> chosen;
-            for (int u : uses_of_net_[id]) {
-                if (!legal[u] || !model.eval(used[u], true).is_true()) continue;
-                const Element& element = elements_[uses_[u].element];
-                if (element.from < 0) continue;
-                chosen.push_back(u);
-                parent[root(element.from)] = root(element.to);
+    std::string core_names;
+    auto connect = [&](const z3::expr_vector& extra, unsigned budget, unsigned conflicts, int solves_allowed) {
+        z3::params limit(context);
+        limit.set("max_conflicts", conflicts);
+        solver.set(limit);
+        z3::expr_vector assumptions(context);
+        for (auto& [id, literal] : routed_nets) assumptions.push_back(literal);
+        for (unsigned i = 0; i < extra.size(); ++i) assumptions.push_back(extra[i]);
+        const unsigned start = spent;
+        for (int solves = 0;; ++solves, ++round) {
+            if (solves == solves_allowed) {
+                last_trouble += " after " + std::to_string(solves_allowed) + " solves";
+                return z3::unknown;
             }
-            for (int node : required_[id]) root(node);
-            std::map<int, std::vector<int>> parts;
-            for (auto& [node, up] : parent) parts[root(node)].push_back(node);
-            if (parts.size() <= 1) continue;
-            apart = true;
-            for (auto& [key, members] : parts) {
-                std::set<int> inside(members.begin(), members.end());
-                bool holds_terminal = std::any_of(required_[id].begin(), required_[id].end(), [&](int n) { return inside.count(n) > 0; });
-                z3::expr_vector clause(context);
+            const unsigned used_so_far = spent - start;
+            if (used_so_far >= budget) {
+                last_trouble = "the rlimit is spent";
+                return z3::unknown;
+            }
+            z3::check_result result = check_within(solver, assumptions, budget - used_so_far, circuit_.name + " routing" + tried);
+            spent = rlimit_count(solver);
+            if (result == z3::unsat) {
+                core_names.clear();
+                z3::expr_vector core = solver.unsat_core();
+                for (unsigned i = 0; i < core.size(); ++i) core_names += " " + core[i].to_string();
+                return z3::unsat;
+            }
+            if (result == z3::unknown) {
+                last_trouble = solver.reason_unknown();
+                return z3::unknown;
+            }
+            if (spent - start >= budget) {
+                last_trouble = "the rlimit is spent";
+                return z3::unknown;
+            }
+            model = solver.get_model();
+
+            bool apart = false;
+            for (int id : routed_) {
+                // parts of the net in this model
+                std::map<int, int> parent;
+                std::function<int(int)> root = [&](int a) {
+                    auto found = parent.find(a);
+                    if (found == parent.end()) return parent[a] = a;
+                    return found->second == a ? a : found->second = root(found->second);
+                };
+                std::vector<int> chosen;
                 for (int u : uses_of_net_[id]) {
-                    if (!legal[u]) continue;
+                    if (!legal[u] || !model.eval(used[u], true).is_true()) continue;
                     const Element& element = elements_[uses_[u].element];
                     if (element.from < 0) continue;
-                    if (inside.count(element.from) != inside.count(element.to)) clause.push_back(used[u]);
+                    chosen.push_back(u);
+                    parent[root(element.from)] = root(element.to);
                 }
-                if (!holds_terminal) {
-                    // a part with no terminal is left out or joined
-                    for (int u : chosen)
-                        if (inside.count(elements_[uses_[u].element].from)) {
-                            clause.push_back(!used[u]);
-                            break;
-                        }
+                for (int node : required_[id]) root(node);
+                std::map<int, std::vector<int>> parts;
+                for (auto& [node, up] : parent) parts[root(node)].push_back(node);
+                if (parts.size() <= 1) continue;
+                apart = true;
+                for (auto& [key, members] : parts) {
+                    std::set<int> inside(members.begin(), members.end());
+                    bool holds_terminal = std::any_of(required_[id].begin(), required_[id].end(), [&](int n) { return inside.count(n) > 0; });
+                    z3::expr_vector clause(context);
+                    for (int u : uses_of_net_[id]) {
+                        if (!legal[u]) continue;
+                        const Element& element = elements_[uses_[u].element];
+                        if (element.from < 0) continue;
+                        if (inside.count(element.from) != inside.count(element.to)) clause.push_back(used[u]);
+                    }
+                    if (!holds_terminal) {
+                        // a part with no terminal is left out or joined
+                        for (int u : chosen)
+                            if (inside.count(elements_[uses_[u].element].from)) {
+                                clause.push_back(!used[u]);
+                                break;
+                            }
+                    }
+                    clause.push_back(!routed_net(id));
+                    solver.add(z3::mk_or(clause));
                 }
-                clause.push_back(!routed_net(id));
-                solver.add(z3::mk_or(clause));
             }
-        }
-        if (limits_.trace) {
-            std::cerr << "  solve " << round << " rlimit " << spent << " apart:";
-            for (int id : routed_) {
-                int count = 0;
-                for (int u : uses_of_net_[id]) count += legal[u] && model.eval(used[u], true).is_true();
-                std::cerr << " " << nets_[id] << "/" << count;
+            if (limits_.trace) {
+                std::cerr << "  solve " << round << " rlimit " << spent << " cost " << cost_of(model, nullptr) << " apart:";
+                for (int id : routed_) {
+                    int count = 0;
+                    for (int u : uses_of_net_[id]) count += legal[u] && model.eval(used[u], true).is_true();
+                    std::cerr << " " << nets_[id] << "/" << count;
+                }
+                std::cerr << "\n";
             }
-            std::cerr << "\n";
-        }
-        if (apart) {
-            last_trouble = "nets still fall apart";
-            continue;
-        }
+            if (apart) {
+                last_trouble = "nets still fall apart";
+                continue;
+            }
 
-        // an island under its least area that cannot be lengthened is cut off from this set of
-        // uses: one of them goes, or the net adds wiring at one of the island's nodes
-        drawn = fixed_;
-        for (std::size_t u = 0; u < uses_.size(); ++u) {
-            if (!legal[u] || !model.eval(used[u], true).is_true()) continue;
-            for (Piece piece : elements_[uses_[u].element].pieces) {
-                piece.net = uses_[u].net;
-                piece.origin = static_cast<int>(u);
-                drawn.push_back(piece);
+            // an island under its least area that cannot be lengthened is cut off from this set of
+            // uses: one of them goes, or the net adds wiring at one of the island's nodes
+            drawn = fixed_;
+            for (std::size_t u = 0; u < uses_.size(); ++u) {
+                if (!legal[u] || !model.eval(used[u], true).is_true()) continue;
+                for (Piece piece : elements_[uses_[u].element].pieces) {
+                    piece.net = uses_[u].net;
+                    piece.origin = static_cast<int>(u);
+                    drawn.push_back(piece);
+                }
             }
+            fill_notches(drawn);
+            std::set<int> fault;
+            Mask fault_mask = Metal1;
+            if (grow_small_islands(drawn, fault, fault_mask)) return z3::sat;
+            const int id = uses_[*fault.begin()].net;
+            auto on_layer = [&](int node) { return fault_mask == Metal1 ? node < m2_base_ : node >= m2_base_ && node < first_virtual_; };
+            std::set<int> nodes;
+            for (int u : fault) {
+                const Element& element = elements_[uses_[u].element];
+                for (int node : {element.from, element.to})
+                    if (node >= 0 && on_layer(node)) nodes.insert(node);
+            }
+            z3::expr_vector clause(context);
+            for (int u : fault) clause.push_back(!used[u]);
+            for (int u : uses_of_net_[id]) {
+                const Element& element = elements_[uses_[u].element];
+                if (!legal[u] || fault.count(u) || element.from < 0 || model.eval(used[u], true).is_true()) continue;
+                const bool wiring = fault_mask == Metal1 ? element.kind == Kind::Along || element.kind == Kind::Across
+                                                         : element.kind == Kind::Column;
+                if (wiring && (nodes.count(element.from) || nodes.count(element.to))) clause.push_back(used[u]);
+            }
+            clause.push_back(!routed_net(id));
+            solver.add(z3::mk_or(clause));
+            last_trouble = "a " + mask_name(fault_mask) + " island of " + nets_[id] + " under its least area";
         }
-        fill_notches(drawn);
-        std::set<int> fault;
-        Mask fault_mask = Metal1;
-        if (grow_small_islands(drawn, fault, fault_mask)) break;
-        const int id = uses_[*fault.begin()].net;
-        auto on_layer = [&](int node) { return fault_mask == Metal1 ? node < m2_base_ : node >= m2_base_ && node < first_virtual_; };
-        std::set<int> nodes;
-        for (int u : fault) {
-            const Element& element = elements_[uses_[u].element];
-            for (int node : {element.from, element.to})
-                if (node >= 0 && on_layer(node)) nodes.insert(node);
-        }
-        z3::expr_vector clause(context);
-        for (int u : fault) clause.push_back(!used[u]);
-        for (int u : uses_of_net_[id]) {
-            const Element& element = elements_[uses_[u].element];
-            if (!legal[u] || fault.count(u) || element.from < 0 || model.eval(used[u], true).is_true()) continue;
-            const bool wiring = fault_mask == Metal1 ? element.kind == Kind::Along || element.kind == Kind::Across
-                                                     : element.kind == Kind::Column;
-            if (wiring && (nodes.count(element.from) || nodes.count(element.to))) clause.push_back(used[u]);
-        }
-        clause.push_back(!routed_net(id));
-        solver.add(z3::mk_or(clause));
-        last_trouble = "a " + mask_name(fault_mask) + " island of " + nets_[id] + " under its least area";
-    }
+    };
 
     // SHAPES OF THE USED ELEMENTS
-    RoutedCell routed;
-    routed.candidates = uses_.size();
-    routed.conflicts = clashes;
-    routed.rounds = round + 1;
     const std::array<Layer, MaskCount> layers = {kit_.layer("Activ.drawing"), kit_.layer("GatPoly.drawing"),
                                                  kit_.layer("Cont.drawing"),  kit_.layer("Metal1.drawing"),
                                                  kit_.layer("Via1.drawing"),  kit_.layer("Metal2.drawing")};
-    for (std::size_t u = 0; u < uses_.size(); ++u) {
-        if (!legal[u] || !model.eval(used[u], true).is_true()) continue;
-        const Element& element = elements_[uses_[u].element];
-        const int id = uses_[u].net;
-        routed.elements[nets_[id]] += 1;
-        if (element.kind == Kind::PinPad)
-            routed.pins[nets_[id]] = {layers[Metal1], kit_.layer("Metal1.pin"), kit_.layer("Metal1.text"), element.pieces.front().box};
+    auto finish = [&]() {
+        RoutedCell routed;
+        routed.candidates = uses_.size();
+        routed.conflicts = clashes;
+        routed.rounds = round + 1;
+        routed.stale_phases = stale;
+        routed.cost = cost_of(model, &routed.net_cost);
+        for (std::size_t u = 0; u < uses_.size(); ++u) {
+            if (!legal[u] || !model.eval(used[u], true).is_true()) continue;
+            const Element& element = elements_[uses_[u].element];
+            const int id = uses_[u].net;
+            routed.elements[nets_[id]] += 1;
+            routed.used.push_back(element_key(static_cast<int>(u)));
+            if (element.kind == Kind::PinPad)
+                routed.pins[nets_[id]] = {layers[Metal1], kit_.layer("Metal1.pin"), kit_.layer("Metal1.text"), element.pieces.front().box};
+        }
+        std::sort(routed.used.begin(), routed.used.end());
+        for (auto& [id, box] : carry_box_)
+            routed.pins[nets_[id]] = {layers[Metal2], kit_.layer("Metal2.pin"), kit_.layer("Metal2.text"), box};
+        std::vector<Piece> pieces = drawn;
+        fill_notches(pieces);
+        for (const Piece& piece : pieces) routed.shapes.push_back({layers[piece.mask], piece.box, piece.net >= 0 ? nets_[piece.net] : ""});
+        routed.rlimit_used = spent;
+        return routed;
+    };
+
+    // ONE ROUTING, UNDER THE COMMITTED BOUND WHERE ONE IS GIVEN
+    z3::expr_vector none(context);
+    z3::expr_vector bounded(context);
+    if (plan_.bounded) {
+        if (plan_.bound < 0 || plan_.bound > std::numeric_limits<int>::max())
+            fail(circuit_.name + ": wiring bound " + std::to_string(plan_.bound) + " aF is out of range");
+        bounded.push_back(bound_literal(plan_.bound));
     }
-    for (auto& [id, box] : carry_box_)
-        routed.pins[nets_[id]] = {layers[Metal2], kit_.layer("Metal2.pin"), kit_.layer("Metal2.text"), box};
-    fill_notches(drawn);
-    for (const Piece& piece : drawn) routed.shapes.push_back({layers[piece.mask], piece.box, piece.net >= 0 ? nets_[piece.net] : ""});
-    routed.rlimit_used = spent;
-    return routed;
+    // The committed routing's choices go in first as assumptions, so the model checks every rule,
+    // the connections and the bound on them in one short solve. Where the model refuses them, or
+    // a phase line is stale, the solver searches from them as its first values; a search at the
+    // hybrid adder's bound ran out of a 400 M rlimit after eight minutes.
+    z3::check_result result = z3::unknown;
+    std::string committed_text;
+    if (!plan_.phases.empty() && stale == 0) {
+        z3::expr_vector held(context);
+        for (unsigned i = 0; i < bounded.size(); ++i) held.push_back(bounded[i]);
+        for (std::size_t u = 0; u < uses_.size(); ++u)
+            if (legal[u]) held.push_back(start[u] ? used[u] : !used[u]);
+        result = connect(held, limits_.rlimit, std::numeric_limits<unsigned>::max(), rounds);
+        if (result != z3::sat) committed_text = "; the committed routing was refused (" + (result == z3::unsat ? std::string("unsat") : last_trouble) + ")";
+    }
+    if (result != z3::sat) result = connect(bounded, limits_.rlimit - std::min(spent, limits_.rlimit - 1), std::numeric_limits<unsigned>::max(), rounds);
+    const std::string bound_text = (plan_.bounded ? " with wiring at most " + std::to_string(plan_.bound) + " aF" : "") + committed_text;
+    if (result == z3::unsat)
+        fail(circuit_.name + ": no routing" + tried + bound_text + ": unsat after " + std::to_string(round) +
+             " connection rounds; these nets cannot all be routed:" + core_names);
+    if (result == z3::unknown) fail(circuit_.name + ": routing undecided" + tried + bound_text + ": " + last_trouble);
+    RoutedCell best = finish();
+    if (!descent_) return best;
+
+    // DESCENT
+    // Every set of a few nets is freed in turn, the rest held to the best routing, and the solver
+    // is asked for a cost below the best. The sets come in order of the nets' shares of the first
+    // routing's cost, and a pass over all of them without a gain ends the descent.
+    DescentReport& report = *report_;
+    report.first_cost = best.cost;
+    uint64_t total = spent;
+    std::vector<int> ranked = routed_;
+    std::stable_sort(ranked.begin(), ranked.end(), [&](int a, int b) { return best.net_cost[nets_[a]] > best.net_cost[nets_[b]]; });
+    const int group_size = std::max(1, std::min(descent_->nets, static_cast<int>(ranked.size())));
+    std::vector<std::vector<int>> groups;
+    std::vector<int> pick(group_size);
+    std::iota(pick.begin(), pick.end(), 0);
+    for (;;) {
+        std::vector<int> group;
+        for (int k : pick) group.push_back(ranked[k]);
+        groups.push_back(group);
+        int k = group_size - 1;
+        while (k >= 0 && pick[k] == static_cast<int>(ranked.size()) - group_size + k) --k;
+        if (k < 0) break;
+        ++pick[k];
+        for (int m = k + 1; m < group_size; ++m) pick[m] = pick[m - 1] + 1;
+    }
+    std::size_t group = 0, idle = 0;
+    int64_t step = std::max<int64_t>(1, best.cost / 100);
+    for (;; ++report.rounds) {
+        if (report.rounds == descent_->rounds) {
+            report.stopped = "the round count";
+            break;
+        }
+        if (total >= descent_->total_rlimit) {
+            report.stopped = "the total rlimit";
+            break;
+        }
+        if (idle >= groups.size()) {
+            report.stopped = "a pass over every set of nets without a gain";
+            break;
+        }
+        const std::set<int> free(groups[group].begin(), groups[group].end());
+        z3::model held = model;
+        z3::expr_vector extra(context);
+        for (std::size_t u = 0; u < uses_.size(); ++u) {
+            if (!legal[u] || free.count(uses_[u].net)) continue;
+            extra.push_back(held.eval(used[u], true).is_true() ? used[u] : !used[u]);
+        }
+        const int64_t target = best.cost - step;
+        extra.push_back(bound_literal(target));
+        const unsigned before = spent;
+        const auto round_start = std::chrono::steady_clock::now();
+        z3::check_result again = connect(extra, static_cast<unsigned>(std::min<uint64_t>(descent_->round_rlimit, descent_->total_rlimit - total)),
+                                         descent_->round_conflicts, descent_->round_solves);
+        total += spent - before;
+        std::string names;
+        for (int id : free) names += " " + nets_[id];
+        std::string outcome;
+        if (again == z3::sat) {
+            RoutedCell candidate = finish();
+            const int64_t previous = best.cost;
+            best = cheaper(best, candidate);
+            if (best.cost < previous) {
+                ++report.gains;
+                idle = 0;
+                outcome = "cost " + std::to_string(best.cost);
+                report.rlimit_used = total;
+                if (descent_->on_gain) descent_->on_gain(best, report);
+            } else {
+                model = held;
+                outcome = "no gain";
+            }
+        } else {
+            model = held;
+            if (step > 1) {
+                step = 1;
+                outcome = std::string(again == z3::unsat ? "unsat" : "undecided") + ", asking 1 aF less";
+            } else {
+                outcome = again == z3::unsat ? "unsat" : "undecided (" + last_trouble + ")";
+                group = (group + 1) % groups.size();
+                ++idle;
+                step = std::max<int64_t>(1, best.cost / 100);
+            }
+        }
+        std::cerr << "slicegen: " << circuit_.name << " descent round " << report.rounds << " nets" << names << " at most "
+                  << target << " aF: " << outcome << ", rlimit " << (spent - before) << ", "
+                  << std::chrono::duration<double>(std::chrono::steady_clock::now() - round_start).count() << " s" << std::endl;
+    }
+    report.rlimit_used = total;
+    best.rlimit_used = static_cast<unsigned>(std::min<uint64_t>(total, std::numeric_limits<unsigned>::max()));
+    return best;
 }
 
 RoutedCell Router::run()
@@ -1159,11 +1500,52 @@ RoutedCell Router::run()
 
 }  // namespace
 
-RoutedCell route_cell(const Subckt& circuit, const Placement& placement, int sites, const SliceTemplate& slice,
-                      const Kit& kit, const SolverLimits& limits)
+std::vector<Coord> signal_tracks(const SliceTemplate& slice, const Kit& kit)
 {
-    Router router(circuit, placement, sites, slice, kit, limits);
+    const Coord via_end = kit.rule("V1.a") / 2 + kit.rule("V1.c1");  // V1.c1: Metal1 endcap past a Via1
+    const Coord rail = slice.rail_width / 2;
+    std::vector<Coord> tracks;
+    for (int k = 0; k < slice.horizontal_count; ++k) {
+        const Coord y = slice.horizontal_track(k);
+        if (y - via_end - rail >= kit.rule("M1.b") && slice.height - rail - (y + via_end) >= kit.rule("M1.b")) tracks.push_back(y);
+    }
+    if (tracks.empty()) fail(slice.path + ": no Metal1 track clears the rails");
+    return tracks;
+}
+
+std::vector<Coord> carry_via_tracks(const SliceTemplate& slice, const Kit& kit)
+{
+    const Coord reach = slice.carry_length / 2 - kit.rule("M2.c1") - kit.rule("V1.a") / 2;  // M2.c1: Metal2 endcap past a Via1
+    std::vector<Coord> tracks;
+    for (Coord y : signal_tracks(slice, kit))
+        if (std::abs(y - slice.carry_centre) <= reach) tracks.push_back(y);
+    return tracks;
+}
+
+double sidewall_coupling(const MetalCapacitance& metal, Coord gap, Coord facing)
+{
+    const double separation = std::max(gap / 1000.0 + metal.offset, 0.01);
+    return metal.sidewall / separation * (facing / 1000.0);
+}
+
+RoutedCell route_cell(const Subckt& circuit, const Placement& placement, int sites, const SliceTemplate& slice,
+                      const Kit& kit, const SolverLimits& limits, const WiringPlan& plan)
+{
+    Router router(circuit, placement, sites, slice, kit, limits, plan);
     return router.run();
+}
+
+RoutedCell descend_wiring(const Subckt& circuit, const Placement& placement, int sites, const SliceTemplate& slice,
+                          const Kit& kit, const SolverLimits& limits, const WiringPlan& plan, const DescentLimits& descent,
+                          DescentReport& report)
+{
+    Router router(circuit, placement, sites, slice, kit, limits, plan, &descent, &report);
+    return router.run();
+}
+
+const RoutedCell& cheaper(const RoutedCell& first, const RoutedCell& second)
+{
+    return second.cost < first.cost ? second : first;
 }
 
 }  // namespace slice

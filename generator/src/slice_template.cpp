@@ -99,6 +99,7 @@ SliceTemplate SliceTemplate::load(const std::string& path)
     t.kit_name = in.text("kit.name");
     t.rule_tables = in.strings("kit.rule_table");
     t.layer_map = in.text("kit.layer_map");
+    t.extraction = in.text("kit.extraction");
     t.nmos_model = in.text("kit.nmos");
     t.pmos_model = in.text("kit.pmos");
     t.gate_length = in.length("kit.gate_length");

@@ -15,7 +15,7 @@ struct Span {
 struct SliceTemplate {
     std::string path;
 
-    std::string kit_name, layer_map;
+    std::string kit_name, layer_map, extraction;
     std::vector<std::string> rule_tables;  // the first table that holds a rule gives its value
     std::string nmos_model, pmos_model;
     Coord gate_length = 0;

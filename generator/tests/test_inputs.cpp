@@ -87,6 +87,39 @@ TEST(Kit, RulesAndLayersComeFromKitFiles)
     EXPECT_EQ(kit.rule("M2.c1"), 50);  // only in the second table
 }
 
+// The default style's values, not those of the lrlc variant further down the file
+TEST(Kit, ExtractionRulesOfTheDefaultStyle)
+{
+    auto slice = slice::SliceTemplate::load(root + "/template/slice.toml");
+    auto kit = slice::Kit::load(kit_root(), slice.kit_name, slice.rule_tables, slice.layer_map, slice.extraction);
+    EXPECT_DOUBLE_EQ(kit.wiring().metal1.sidewall, 28.735);
+    EXPECT_DOUBLE_EQ(kit.wiring().metal1.offset, -0.057);
+    EXPECT_DOUBLE_EQ(kit.wiring().metal1.area, 35.015);
+    EXPECT_DOUBLE_EQ(kit.wiring().metal1.perimeter, 39.585);
+    EXPECT_DOUBLE_EQ(kit.wiring().metal2.sidewall, 40.981);
+    EXPECT_DOUBLE_EQ(kit.wiring().metal2.area, 18.180);
+}
+
+TEST(Kit, ExtractionRulesTwiceForOneVariantNameLine)
+{
+    std::string message = error_of([] { slice::read_wiring_capacitance(cases + "extract_twice.tech"); });
+    EXPECT_NE(message.find("extract_twice.tech:9"), std::string::npos) << message;
+}
+
+TEST(Kit, ExtractionRulesWithoutMetal2Fail)
+{
+    std::string message = error_of([] { slice::read_wiring_capacitance(cases + "extract_no_metal2.tech"); });
+    EXPECT_NE(message.find("allm2"), std::string::npos) << message;
+}
+
+TEST(Kit, NoExtractionRulesStopsTheCost)
+{
+    auto slice = slice::SliceTemplate::load(root + "/template/slice.toml");
+    auto kit = slice::Kit::load(kit_root(), slice.kit_name, slice.rule_tables, slice.layer_map);
+    std::string message = error_of([&] { kit.wiring(); });
+    EXPECT_NE(message.find("no extraction rules"), std::string::npos) << message;
+}
+
 TEST(Kit, MissingRuleNamesRuleAndTable)
 {
     // the kit's own table with Cnt.f taken out, written to a scratch folder
@@ -143,8 +176,60 @@ TEST(Cdl, MissingFileFails)
 TEST(Widths, ReadsCommittedWidths)
 {
     auto widths = slice::read_widths(root + "/cells/widths.toml");
-    EXPECT_EQ(widths.at("INV_X1"), 3);
-    EXPECT_EQ(widths.at("TAP"), 2);
+    EXPECT_EQ(widths.at("INV_X1").sites, 3);
+    EXPECT_EQ(widths.at("TAP").sites, 2);
+    EXPECT_EQ(widths.at("TAP").placement, 2);
+    EXPECT_LE(widths.at("FA_HYB22_X1").placement, widths.at("FA_HYB22_X1").sites);
+}
+
+TEST(Widths, PlacementWiderThanCellNamesLine)
+{
+    std::string message = error_of([] { slice::read_widths(cases + "widths_placement_wide.toml"); });
+    EXPECT_NE(message.find("widths_placement_wide.toml:3"), std::string::npos) << message;
+    EXPECT_NE(message.find("exceeds"), std::string::npos) << message;
+}
+
+// WIRING FILE
+TEST(Wiring, WrittenFileReadsBack)
+{
+    std::string path = testing::TempDir() + "/wiring_written.toml";
+    slice::WiringRecord record;
+    record.cell = "INV_X1";
+    record.bound = 548;
+    record.rlimit = 1200;
+    record.sites = 3;
+    record.placement = 3;
+    record.attempt = 1;
+    record.placement_hash = "0123456789abcdef";
+    record.note = "a note";
+    record.phases = {"A along 10 20 30 40", "Y pin_pad -5 0 5 10"};
+    slice::write_wiring(path, {record});
+    auto wiring = slice::read_wiring(path);
+    ASSERT_EQ(wiring.count("INV_X1"), 1u);
+    EXPECT_EQ(wiring.at("INV_X1").bound, 548);
+    EXPECT_EQ(wiring.at("INV_X1").attempt, 1);
+    EXPECT_EQ(wiring.at("INV_X1").placement_hash, "0123456789abcdef");
+    EXPECT_EQ(wiring.at("INV_X1").phases, record.phases);
+    std::remove(path.c_str());
+}
+
+TEST(Wiring, GarbledPhaseNamesFileAndLine)
+{
+    std::string message = error_of([] { slice::read_wiring(cases + "wiring_garbled_phase.toml"); });
+    EXPECT_NE(message.find("wiring_garbled_phase.toml:10"), std::string::npos) << message;
+}
+
+TEST(Wiring, MissingBoundNamesFileAndLine)
+{
+    std::string message = error_of([] { slice::read_wiring(cases + "wiring_no_bound.toml"); });
+    EXPECT_NE(message.find("wiring_no_bound.toml:1"), std::string::npos) << message;
+    EXPECT_NE(message.find("bound"), std::string::npos) << message;
+}
+
+TEST(Wiring, MissingFileFails)
+{
+    std::string message = error_of([] { slice::read_wiring(cases + "no_such_wiring.toml"); });
+    EXPECT_NE(message.find("no_such_wiring.toml"), std::string::npos) << message;
 }
 
 TEST(Widths, FractionalWidthNamesLine)

@@ -21,7 +21,7 @@ const std::string root = PROJECT_ROOT;
 struct Fixture {
     slice::SliceTemplate slice = slice::SliceTemplate::load(root + "/template/slice.toml");
     slice::Kit kit = slice::Kit::load(std::getenv("PDK_ROOT") ? std::getenv("PDK_ROOT") : "", slice.kit_name,
-                                      slice.rule_tables, slice.layer_map);
+                                      slice.rule_tables, slice.layer_map, slice.extraction);
     slice::Subckt read(const std::string& path) { return slice::read_cdl(root + "/" + path, slice.nmos_model, slice.pmos_model); }
 };
 
@@ -128,6 +128,51 @@ TEST(Placer, MirrorAdderGatesAlignInEveryColumn)
     EXPECT_LE(co_column, 1) << "CO's inverter stands far from the carry pins";
 }
 
+// NAND2 packs within 4 sites (two edges and the contacted gap of Y between the pMOS:
+// 2 x 515 + 510 = 1540 nm); the odd-degree bound of 3 sites leaves that contact out
+TEST(Placer, PlacementWidthBelowTheBoundIsUnsat)
+{
+    Fixture fixture;
+    auto circuit = fixture.read("tests/cases/generator/nand2.cdl");
+    EXPECT_NO_THROW(slice::place_devices(circuit, 5, 4, fixture.slice, fixture.kit, {}));
+    std::string message = message_of([&] { slice::place_devices(circuit, 5, 3, fixture.slice, fixture.kit, {}); });
+    EXPECT_NE(message.find("packed within 3"), std::string::npos) << message;
+    EXPECT_NE(message.find("unsat"), std::string::npos) << message;
+}
+
+// Spare width goes to the gaps beside a column whose bands take different gates, and to gaps
+// across a contact or a break; a bare gap between aligned columns keeps Gat.b's pitch
+TEST(Placer, SpareGoesBesideSplitColumns)
+{
+    Fixture fixture;
+    auto circuit = fixture.read("tests/cases/generator/spread.cdl");
+    const auto pitch = slice::RowPitch::from(fixture.kit, fixture.slice);
+    auto placed = slice::place_devices(circuit, 10, 5, fixture.slice, fixture.kit, {});
+    const std::size_t columns = placed.gate_x.size();
+    ASSERT_EQ(columns, 4u);
+    auto split = [&](std::size_t j) { return placed.nmos[j].device->gate != placed.pmos[j].device->gate; };
+    int widened_for_split = 0, bare = 0;
+    for (std::size_t j = 0; j + 1 < columns; ++j) {
+        slice::Coord packed = pitch.uncontacted;
+        for (auto* band : {&placed.nmos, &placed.pmos}) {
+            const slice::Slot& a = (*band)[j];
+            const slice::Slot& b = (*band)[j + 1];
+            if (a.right != b.left) packed = std::max(packed, pitch.broken);
+            else if (!slice::is_internal_node(circuit, a.right)) packed = std::max(packed, pitch.contacted);
+        }
+        const slice::Coord gap = placed.gate_x[j + 1] - placed.gate_x[j];
+        if (split(j) || split(j + 1) || packed > pitch.uncontacted) {
+            EXPECT_GT(gap, packed) << "gap " << j;
+            widened_for_split += packed == pitch.uncontacted;
+        } else {
+            EXPECT_EQ(gap, packed) << "gap " << j;
+            ++bare;
+        }
+    }
+    EXPECT_GE(widened_for_split, 1) << slice::describe(placed);
+    EXPECT_GE(bare, 1) << slice::describe(placed);
+}
+
 // ROUTER
 
 TEST(Router, InverterRoutesBothSignalNets)
@@ -169,6 +214,91 @@ TEST(Router, UnroutableWidthNamesTheNets)
     EXPECT_NE(message.find("|route "), std::string::npos) << message;
 }
 
+// Tracks 2 to 7 with the template's 2.40 um pins; 20 nm shorter, the Via1 on tracks 2 and 7 would
+// come within M2.c1 of the pin's ends
+TEST(Router, CarryViaTracksFollowThePinLength)
+{
+    Fixture fixture;
+    EXPECT_EQ(slice::carry_via_tracks(fixture.slice, fixture.kit), (std::vector<slice::Coord>{1050, 1470, 1890, 2310, 2730, 3150}));
+    slice::SliceTemplate shorter = fixture.slice;
+    shorter.carry_length -= 20;
+    EXPECT_EQ(slice::carry_via_tracks(shorter, fixture.kit), (std::vector<slice::Coord>{1470, 1890, 2310, 2730}));
+}
+
+// Two Metal1 wires on neighbouring tracks: 1 um facing across 0.26 um, 28.735 / (0.26 - 0.057) aF
+TEST(Router, SidewallCouplingByHand)
+{
+    Fixture fixture;
+    const auto& metal1 = fixture.kit.wiring().metal1;
+    EXPECT_NEAR(slice::sidewall_coupling(metal1, 260, 1000), 141.55, 0.1);
+    EXPECT_NEAR(slice::sidewall_coupling(metal1, 1000, 260), 7.91, 0.1);  // gap and facing length swapped
+    EXPECT_NEAR(slice::sidewall_coupling(fixture.kit.wiring().metal2, 280, 1000), 165.92, 0.1);
+}
+
+TEST(Router, CheaperRoutingIsKeptInBothOrders)
+{
+    slice::RoutedCell low, high;
+    low.cost = 1500;
+    low.used = {"low"};
+    high.cost = 1501;
+    high.used = {"high"};
+    EXPECT_EQ(slice::cheaper(low, high).used, low.used);
+    EXPECT_EQ(slice::cheaper(high, low).used, low.used);
+}
+
+// INV_X1's least cost is found by asking for one aF less than each routing until the router
+// proves that none exists; a bound one aF under it must stop the build, and the least cost routes
+TEST(Router, BoundBelowTheLeastCostStopsTheBuild)
+{
+    Fixture fixture;
+    auto circuit = fixture.read("cells/INV_X1.cdl");
+    auto placed = slice::place_devices(circuit, 3, fixture.slice, fixture.kit, {});
+    slice::DescentLimits descent;
+    slice::DescentReport report;
+    auto best = slice::descend_wiring(circuit, placed, 3, fixture.slice, fixture.kit, {}, {}, descent, report);
+    slice::WiringPlan plan;
+    plan.bounded = true;
+    std::string message;
+    for (int step = 0; step < 50 && message.empty(); ++step) {
+        plan.bound = best.cost - 1;
+        message = message_of([&] { best = slice::route_cell(circuit, placed, 3, fixture.slice, fixture.kit, {}, plan); });
+    }
+    EXPECT_NE(message.find("no routing"), std::string::npos) << message;
+    EXPECT_NE(message.find("with wiring at most " + std::to_string(best.cost - 1) + " aF"), std::string::npos) << message;
+    plan.bound = best.cost;
+    plan.phases = best.used;
+    auto again = slice::route_cell(circuit, placed, 3, fixture.slice, fixture.kit, {}, plan);
+    EXPECT_EQ(again.cost, best.cost);
+    EXPECT_EQ(again.stale_phases, 0);
+}
+
+TEST(Router, RlimitOfOneUnderTheBoundIsUndecided)
+{
+    Fixture fixture;
+    auto circuit = fixture.read("cells/INV_X1.cdl");
+    auto placed = slice::place_devices(circuit, 3, fixture.slice, fixture.kit, {});
+    slice::WiringPlan plan;
+    plan.bounded = true;
+    plan.bound = 100000;
+    std::string message = message_of([&] { slice::route_cell(circuit, placed, 3, fixture.slice, fixture.kit, {1, 1}, plan); });
+    EXPECT_NE(message.find("routing undecided"), std::string::npos) << message;
+    EXPECT_NE(message.find("with wiring at most 100000 aF"), std::string::npos) << message;
+}
+
+TEST(Cells, PlacementUnlikeTheCommittedOneStopsTheBuild)
+{
+    Fixture fixture;
+    auto circuit = fixture.read("cells/INV_X1.cdl");
+    slice::CellRequest request;
+    request.sites = 3;
+    request.placement = 3;
+    request.attempt = 1;
+    request.placement_hash = "0000000000000000";
+    slice::SolveReport report;
+    std::string message = message_of([&] { slice::build_cell(circuit, request, fixture.slice, fixture.kit, {}, report); });
+    EXPECT_NE(message.find("differs from the one that make wiring routed"), std::string::npos) << message;
+}
+
 TEST(Cells, CarryPinsSitOnTheirColumns)
 {
     Fixture fixture;
@@ -201,10 +331,13 @@ TEST(Widths, OddDegreeBound)
 TEST(Widths, WrittenFileReadsBack)
 {
     std::string path = testing::TempDir() + "/widths_written.toml";
-    slice::write_widths(path, {{"INV_X1", 3, "a note"}, {"TAP", 2, ""}});
+    slice::write_widths(path, {{"INV_X1", 3, "a note", 0}, {"TAP", 2, "", 0}, {"FA_HYB22_X1", 22, "", 19}});
     auto widths = slice::read_widths(path);
-    EXPECT_EQ(widths.at("INV_X1"), 3);
-    EXPECT_EQ(widths.at("TAP"), 2);
+    EXPECT_EQ(widths.at("INV_X1").sites, 3);
+    EXPECT_EQ(widths.at("TAP").sites, 2);
+    EXPECT_EQ(widths.at("FA_HYB22_X1").sites, 22);
+    EXPECT_EQ(widths.at("FA_HYB22_X1").placement, 19);
+    EXPECT_EQ(widths.at("INV_X1").placement, 3);
     auto notes = slice::read_width_notes(path);
     EXPECT_EQ(notes.at("INV_X1"), "a note");
     EXPECT_EQ(notes.count("TAP"), 0u);

@@ -30,7 +30,7 @@ struct Scratch {
 struct Fixture {
     slice::SliceTemplate slice = slice::SliceTemplate::load(root + "/template/slice.toml");
     slice::Kit kit = slice::Kit::load(std::getenv("PDK_ROOT") ? std::getenv("PDK_ROOT") : "", slice.kit_name,
-                                      slice.rule_tables, slice.layer_map);
+                                      slice.rule_tables, slice.layer_map, slice.extraction);
     slice::CellLayout build(const std::string& name, int sites)
     {
         auto circuit = slice::read_cdl(root + "/cells/" + name + ".cdl", slice.nmos_model, slice.pmos_model);

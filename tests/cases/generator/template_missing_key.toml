@@ -6,6 +6,7 @@ name = "ihp-sg13g2"
 rule_table = ["libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json",
               "libs.tech/klayout/python/sg13g2_pycell_lib/sg13g2_tech.json"]
 layer_map = "libs.tech/klayout/tech/sg13g2.lyp"
+extraction = "libs.tech/magic/ihp-sg13g2-extract.tech"
 nmos = "sg13_lv_nmos"
 pmos = "sg13_lv_pmos"
 gate_length = 0.13

@@ -27,7 +27,8 @@ In a fresh clone of commit 0930a1a on 2026-12-23, with no `.venv`, `HOME` set to
 | `make bench-time` | adds up the ngspice CPU time of the spec bench runs that the last `signoff run` left (`flow/bench_time.py`); `.ci/run` calls it after `make test` |
 | `make block-report` | reads each corner's section of add8's final report (`flow/block_report.py`), prints its slack and fails on a max-slew or max-capacitance violation, a missing corner, or a negative slack without its pending row |
 | `make views` | copies the LEF, Liberty and Verilog just built into the committed `lef/`, `lib/` and `verilog/` |
-| `make widths` | searches each cell's least width from its odd-degree bound, `JOBS` widths at once, and rewrites `cells/widths.toml` (outside CI, several minutes) |
+| `make widths` | searches each cell's least width and placement width from its least packing, `JOBS` pairs at once, and rewrites `cells/widths.toml` (outside CI, about 30 minutes for the adders on eight cores); `make wiring` must follow |
+| `make wiring` | descends on each cell's wiring cost from its committed routing, `JOBS` cells at once, and rewrites `cells/wiring.toml` at each gain, which the build then routes under (outside CI, an hour or more for the adders; it can be stopped and run again, and it starts where it stopped) |
 | `make packages`, `make venv` | the two set-up steps alone; `.ci/run` calls them to time each |
 
 ## Sign-off
@@ -47,7 +48,7 @@ In a fresh clone of commit 0930a1a on 2026-12-23, with no `.venv`, `HOME` set to
 | folder | holds |
 |---|---|
 | `template/` | the bit-slice template |
-| `cells/` | one CDL per cell, `widths.toml` and `functions.toml` |
+| `cells/` | one CDL per cell, `widths.toml`, `wiring.toml` and `functions.toml` |
 | `generator/` | `slicegen` sources, CMake and GoogleTest tests |
 | `flow/` | Python: GDS readback, the ngspice runner and the whole-file writer, the schematic truth-table bench, the CI charge bench, characterisation with its job list, the Liberty and Verilog writers, the platform writer, the block report check, the bench sequence writer, the bench figures and the bench CPU time, their pytest tests with add8's gate-level test, and the cell drawing script |
 | `lef/`, `lib/`, `verilog/` | committed LEF written by `slicegen`, and the Liberty and Verilog models from characterisation |

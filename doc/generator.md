@@ -13,9 +13,11 @@ The nMOS and pMOS of a cell stand in two rows of gate columns, with one device o
 | gap pitch | 0.395 um where the shared diffusion has no contact (Gat.b to the neighbour's gate pad), 0.51 um across a contact (Cnt.f on both sides), 1.02 um across a break (Act.b between the contact ends) |
 | width | the two edge pitches (Activ keep-out, Cnt.c, Cnt.f) and the gaps fit in the committed width |
 
-A net whose only use is the shared diffusion of two devices gets no contact. The cost counts columns, contacts, breaks, columns whose bands have different gate nets, nets that cross the channel facing each other (those tend to swap sides further along), and the length of every net in gaps between its first and last column. In a cell with CI and CO both carry nets count as present in the first column, because their pins stand on sites 1 and 2.
+A net whose only use is the shared diffusion of two devices gets no contact. The cost counts columns, contacts, breaks, columns whose bands have different gate nets, nets that cross the channel facing each other (those tend to swap sides further along), and the span of every net. A net's span is counted in every gap between its first and last column, by the gap's pitch in steps of about 0.2 um (2 for Gat.b alone, 3 across a contact and 5 across a break), because the longest nets carry the most coupling. In a cell with CI and CO both carry nets count as present in the first column, because their pins stand on sites 1 and 2.
 
-The SAT core finds a first model quickly but rarely improves a 28-device order within its rlimit, so the placer starts from an order of its own. A beam search (256 partial orders, deterministic) builds the rows column by column with the same cost terms, the same width bound and the same forced sharing of two-device nodes. Its best eight complete orders are offered to the model in turn as assumptions, and the first that the model accepts is the start. Its values also set the solver's initial phases. The solver then asks for a cost below the best, a step at a time, and each round has 1/256 of the rlimit. An undecided round halves the step, and two undecided rounds in a row end the descent. The spare width is then spread over the gaps that hold a contact and the two ends.
+The SAT core finds a first model quickly but rarely improves a 28-device order within its rlimit, so the placer starts from an order of its own. A beam search (256 partial orders, deterministic) builds the rows column by column with the same cost terms, the same width bound and the same forced sharing of two-device nodes. Its best eight complete orders are offered to the model in turn as assumptions, and the first that the model accepts is the start. Its values also set the solver's initial phases. The solver then asks for a cost below the best, a step at a time, and each round has 1/256 of the rlimit. An undecided round halves the step, and two undecided rounds in a row end the descent.
+
+The devices are packed within a placement width of their own, below the cell width, and the spare is then spread in equal shares over the gaps beside a column whose bands have different gate nets (two gate pads stand there), the gaps that hold a contact or a break, and the two ends. At a given width the placer returns orders that only just fit, so without this a wide cell still routes like a narrow one: at 23 sites every placement of FA_HYB22_X1 had nine breaks and 0.32 um to spare, and none routed. Packed within 19 sites and spread, it routes at 22. Giving the carry pins' end two more shares made the hybrid harder to route, not easier, so that end gets one share like the other.
 
 nMOS sit on the bottom of their band and pMOS on the top, so the channel between them stays as wide as it can. Each diffusion contact is one contact on the rail side of its device, on track 1 for nMOS and track 8 for pMOS. The band, pSD.i, pSD.j, NW.c and NW.d are checked against the tallest device of each band.
 
@@ -31,7 +33,7 @@ The router works on a graph of the cell. Its nodes are the crossings of every si
 | Via1 | the cut with its Metal1 and Metal2 enclosures, where a column crosses a track |
 | gate pad | a gate contact on a track, at the gate or on a Metal2 column within 0.26 um, with its GatPoly strap and the gate's extension to it |
 | signal pin | a Metal1 pad of 0.21 by 0.29 um where a column crosses a track |
-| carry pin | a Via1 inside the template's Metal2 pin, on track 4 or 5 |
+| carry pin | a Via1 inside the template's Metal2 pin, on any of tracks 2 to 7 that the pin covers with M2.c1 to spare |
 
 Each net may use the elements within one site of its terminals. A use whose shapes break a rule against a fixed shape (devices, contacts, rails and carry pins) is dropped, and two uses by different nets whose shapes break a rule are never both taken. The rules checked are the spacing of GatPoly, Cont, Metal1, Via1 and Metal2, Gat.d and Cnt.e for gate pads against Activ, Cnt.f for contacts against GatPoly, and the template's side and edge keep-outs. A rail contact is wired straight to its own rail, and the build stops for a diffusion tied to the rail of the other band. In a cell with CI and CO the carry columns hold nothing but the carry pins.
 
@@ -40,6 +42,27 @@ A net joins its terminals in order of x. Each terminal but the first has a path 
 Where two used elements of one net, or one and a fixed shape of the net, leave a notch between facing edges on GatPoly, Metal1 or Metal2, the box that fills it must stay clear of every other net, and it is drawn after the solve. Two such pieces whose corners come closer than the spacing are never both used, because no box fills a corner gap cleanly. A Metal1 island under M1.d is lengthened in x at its mid-height, and a Metal2 island under M2.d in y. An island that cannot be lengthened gets a clause (one of its elements goes, or the net adds wiring of the island's layer at one of its nodes), and the solver runs again, at most 400 times in all. The build stops if a notch would come too close to another net or is still open after four passes.
 
 An unsat result names the nets in the unsat core. A placement that the router cannot finish is excluded, and the placer is asked again up to six times. `slicegen --trace` prints each placement, each descent round and each routing solve.
+
+## Wiring cost
+
+The cells are judged after extraction, so the router counts the capacitance of the wiring that it draws, with the values of the kit's Magic extraction rules in the style that signoff's extraction takes (`defaultareacap`, `defaultperimeter` and `defaultsidewall` of Metal1 and Metal2).
+
+| term | counted as |
+|---|---|
+| a wire step | its node-to-node length by its width and the area value, plus both edges by the perimeter value |
+| a pad | its area and edges; a Via1's pads lie on wires, so they count their area only |
+| coupling to fixed metal | each used element against the rails, contact stubs and carry pins of other nets |
+| coupling between elements | two elements of one metal whose edges face each other within 0.8 um, wherever two different nets use them: sidewall / (gap + offset) per um of facing edge, 141 aF/um between neighbouring Metal1 tracks and 166 aF/um between neighbouring Metal2 columns |
+
+The cost leaves out the capacitance of what the router does not draw (contact stubs of the net itself, gate poly) and has no shielding, so it is an estimate. On the adders it ran within about 15 % of Magic's figure on the same GDS, and a test compares the two on every build. Coupling is charged only where two different nets use facing elements, so the cost needs one Boolean for each facing pair and a clause for each pair of nets that may use it.
+
+## Wiring descent
+
+One routing of an adder takes 20 to 90 M of rlimit, so a descent inside the build would not take a step. `make wiring` (`slicegen --descend`) runs outside CI. It routes the cell once, starting from the committed routing where one was made at the same widths, and then frees every set of seven nets in turn with the rest held to the best routing, asking for a cost 1 % below the best, then 1 aF below. Each round is limited by its rlimit, by the SAT core's conflicts (20,000 a solve, which track its time far better than the rlimit: one round of 42 M ran 669 s in the prototype) and by 20 connection solves. A pass over every set without a gain ends the descent. The file `cells/wiring.toml` is written at each gain, with the cost, the widths, the placement that was routed and its fingerprint, and the best routing's elements.
+
+In the build the cell is routed once with its cost at most the committed bound as a hard constraint. The committed elements go in first as assumptions, so the model checks every rule, the connections and the bound on them in one short solve (7.8 s for FA_HYB22_X1). If the model refuses them, the solver searches from them as its first values under the rlimit, and a bound that cannot be met stops the build like an unsat width. A placement whose fingerprint differs from the committed one stops the build and asks for `make wiring`, because a bound belongs to one placement. Searching at the bound without the committed elements ran out of a 400 M rlimit after eight minutes on the hybrid.
+
+The descent is a search, not a proof. On INV_X1 the build's own search found a routing 1 aF below what a whole-routing descent had stopped at, so a test asks for one aF less until the router proves that none exists, and then holds the bound one below that to fail.
 
 ## Results
 
