@@ -24,7 +24,7 @@ namespace {
 const char* usage =
     "usage: slicegen [--template FILE] [--widths FILE] [--cells DIR] [--gds DIR] [--lef DIR]\n"
     "                [--wiring FILE] [--site-lef FILE] [--pdk-root DIR] [--seed N] [--rlimit N] [--prove-widths]\n"
-    "                [--descend] [--round-rlimit N] [--round-conflicts N] [--descent-rounds N] [--descent-nets N] [--jobs N] [--trace] CELL...\n";
+    "                [--descend] [--fresh] [--round-rlimit N] [--round-conflicts N] [--descent-rounds N] [--descent-nets N] [--jobs N] [--trace] CELL...\n";
 
 unsigned parse_count(const std::string& option, const std::string& text)
 {
@@ -125,7 +125,7 @@ int main(int argc, char** argv)
         {"--pdk-root", std::getenv("PDK_ROOT") ? std::getenv("PDK_ROOT") : ""},
     };
     std::vector<std::string> cells;
-    bool prove = false, trace = false, descend = false;
+    bool prove = false, trace = false, descend = false, fresh = false;
     for (int i = 1; i < argc; ++i) {
         std::string word = argv[i];
         if (word == "--prove-widths") {
@@ -138,6 +138,10 @@ int main(int argc, char** argv)
         }
         if (word == "--descend") {
             descend = true;
+            continue;
+        }
+        if (word == "--fresh") {
+            fresh = true;
             continue;
         }
         if (word == "-h" || word == "--help") {
@@ -218,7 +222,8 @@ int main(int argc, char** argv)
             if (descend) {
                 if (circuit.devices.empty()) slice::fail(cdl + ": " + name + " holds no devices, so it has no wiring to descend on");
                 auto committed = wiring.find(name);
-                if (committed != wiring.end() && committed->second.sites == request.sites && committed->second.placement == request.placement) {
+                if (!fresh && committed != wiring.end() && committed->second.sites == request.sites &&
+                    committed->second.placement == request.placement) {
                     request.wiring.bounded = true;
                     request.wiring.bound = committed->second.bound;
                     request.wiring.phases = committed->second.phases;

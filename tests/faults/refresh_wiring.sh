@@ -1,7 +1,7 @@
 #!/usr/bin/env bash
 # Rewrites a fault patch with cells/wiring.toml entries that the patched generator routes, so the
 # fault's build reaches the check that must catch it. The entries come from one routing in a
-# clone of the committed head (slicegen --descend --descent-rounds 0) and carry no check of their own.
+# clone of the committed head (slicegen --descend --fresh --descent-rounds 0) and carry no check of their own.
 #   usage: tests/faults/refresh_wiring.sh tests/faults/NAME.patch CELL...
 set -euo pipefail
 
@@ -20,7 +20,7 @@ git apply --exclude=cells/wiring.toml "$patch"
 cmake -S generator -B build/fault_generator -DZ3_WHEEL="$venv/lib/python3.11/site-packages/z3" -DCMAKE_BUILD_TYPE=Release >/dev/null
 cmake --build build/fault_generator -j 4 --target slicegen >/dev/null
 mkdir -p build/gds build/lef
-build/fault_generator/slicegen --descend --descent-rounds 0 --jobs "$#" "$@"
+build/fault_generator/slicegen --descend --fresh --descent-rounds 0 --jobs "$#" "$@"
 
 # the header is every line above the first file of the old patch
 header=$(awk '/^(--- |diff )/ { exit } { print }' "$patch")
