@@ -8,7 +8,7 @@ module BUF_X2 (A, Y);
   assign Y = A;
 
   specify
-    (A => Y) = (113, 116);
+    (A => Y) = (111, 114);
   endspecify
 endmodule
 `endcelldefine

@@ -8,7 +8,7 @@ module INV_X1 (A, Y);
   assign Y = ~A;
 
   specify
-    (A => Y) = (90, 81);
+    (A => Y) = (89, 80);
   endspecify
 endmodule
 `endcelldefine

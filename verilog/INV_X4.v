@@ -8,7 +8,7 @@ module INV_X4 (A, Y);
   assign Y = ~A;
 
   specify
-    (A => Y) = (69, 64);
+    (A => Y) = (68, 63);
   endspecify
 endmodule
 `endcelldefine
