@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was read by three reviewers before any cell was drawn, and a scratch probe on the fixed template found three more faults. A second review of the plan added rows 11 to 18, most of which wait for parts not built yet, the review of the first landing added rows 19 and 20, row 21 records why the router was rewritten, and one reviewer's pass on the grid router and the placer's start added rows 22 to 27. Row 28 came with the support cells and row 29 with the add8 block. Rows 30 to 38 are the findings of the review of the add8 landing, measured on the landed main in a fresh clone, row 39 came with the ss corner in add8's flow, and row 40 with the paper and fanout benches. The table gives each case in our words, the fix or the reason for none, and what covers it now. A row that names a pending key has no cover yet.
+The plan was read by three reviewers before any cell was drawn, and a scratch probe on the fixed template found three more faults. A second review of the plan added rows 11 to 18, most of which wait for parts not built yet, the review of the first landing added rows 19 and 20, row 21 records why the router was rewritten, and one reviewer's pass on the grid router and the placer's start added rows 22 to 27. Row 28 came with the support cells and row 29 with the add8 block. Rows 30 to 38 are the findings of the review of the add8 landing, measured on the landed main in a fresh clone, row 39 came with the ss corner in add8's flow, row 40 with the paper and fanout benches, and rows 41 to 50 are one reviewer's pass on the dense adders' plan, with what it found in the landing. The table gives each case in our words, the fix or the reason for none, and what covers it now. A row that names a pending key has no cover yet.
 
 .. list-table::
    :header-rows: 1
@@ -160,13 +160,13 @@ The plan was read by three reviewers before any cell was drawn, and a scratch pr
    * - 30
      - On the paper bench at tt the extracted FA_HYB22_X1 took 260 ps of worst delay against 172 ps for its CDL and the 220 ps row, and its 16-bit chain 3416 ps against 2175 ps and the 3000 ps row. Its 20.8 fF of wiring is 0.43 fF per um2, where the kit's xor2_1 and mux2_1 carry 0.23 and 0.28.
      - high
-     - Not built yet. The router minimises each net's wiring capacitance, both adders have wiring goals of 15 fF, and the hybrid is sized on extracted netlists.
-     - paper_hyb in every signoff run, on the extracted netlist at tt and ss (``doc/benches.md``), which gave 277 ps at tt and 460 ps at ss in this landing's run, pending as ``omnislice:spec:hyb_delay_tt`` and ``omnislice:spec:hyb_delay_ss``; the rest waits under ``omnislice:goals:FA_HYB22_X1.wiring_fF``, ``todo:view:wiring_cost``, ``todo:study:sizing`` and the cascade rows of ``signoff/pending``
+     - The router counts each net's wiring capacitance with coupling between nets (rows 36 and 46), ``make wiring`` commits each cell's least cost, and the cells are routed under it. FA_HYB22_X1 carries 19.3 fF at 22 sites (0.44 fF per um2) and FA_MIR28_X1 15.3 fF at 20 sites (0.38), from 20.8 and 19.5. The hybrid's worst paper delay fell from 277 to 255 ps at tt. Sizing on extracted netlists is not built yet.
+     - paper_hyb in every signoff run, on the extracted netlist at tt and ss (``doc/benches.md``), which gave 255 ps at tt and 423 ps at ss in this landing's ``make test``, pending as ``omnislice:spec:hyb_delay_tt`` and ``omnislice:spec:hyb_delay_ss``; the wiring goals stand under ``omnislice:goals:FA_HYB22_X1.wiring_fF`` and ``omnislice:goals:FA_MIR28_X1.wiring_fF``, and the rest waits under ``todo:study:sizing`` and the cascade rows of ``signoff/pending``
    * - 31
      - The placer alone fits FA_HYB22_X1 in 16 sites and FA_MIR28_X1 in 17, but the router needed 24 and 26. Every unsat core at 23 sites named CI with CO or CIN beside the carry pins, whose Via1 could only take tracks 4 and 5, and a column whose two bands have different gate nets stacked two gate pads.
      - high
-     - Not built yet. Carry pins cover tracks 2 to 7 with their Via1 on any free track, and the two bands of a column may place their gates at different x where their gate nets differ.
-     - waits under ``omnislice:goals:FA_HYB22_X1.area_um2``, ``omnislice:goals:FA_MIR28_X1.area_um2``, ``todo:view:long_carry_pins`` and ``todo:view:gate_columns``
+     - Carry pins cover tracks 2 to 7 with their Via1 on any of them, and the placer packs the devices within a placement width of its own and spreads the spare beside split-gate columns and across contacts and breaks. ``make widths`` searched both widths: FA_HYB22_X1 is 22 sites packed within 19 and FA_MIR28_X1 20 packed within 17. Independent gate x for the two bands is not built, because packing met the area goal without it.
+     - signoff goals (both area goals pass in this landing's run); ``Placer.PlacementWidthBelowTheBoundIsUnsat``, ``Placer.SpareGoesBesideSplitColumns`` and ``Router.CarryViaTracksFollowThePinLength`` in ctest; the gate columns wait under ``todo:view:gate_columns``
    * - 32
      - The hybrid was sized at schematic level. Its extracted devices alone give 146 ps, and the worst arc (011 to 111, S rising through INA, AN, N3, X and P4) gained 52 ps from twice INA's width in scaled copies of the extracted netlist.
      - medium
@@ -190,8 +190,8 @@ The plan was read by three reviewers before any cell was drawn, and a scratch pr
    * - 36
      - A wiring descent inside the build could not take a step. The placer's rounds had 1.56 M of rlimit, while one routing of the hybrid takes 18 to 24 M and one of the mirror 86 M, so the wiring would have stayed at 20.8 and 19.5 fF.
      - high
-     - Not built yet. The descent runs outside CI beside ``make widths`` with a whole routing each round, the least cost is committed for each cell, and CI routes once under that bound as a hard constraint.
-     - waits under ``todo:study:wiring_descent`` and the two wiring goals
+     - ``make wiring`` descends outside CI, re-routing every set of seven nets in turn with the rest held, and commits each cell's least cost, its rlimit and its routing's elements in ``cells/wiring.toml``. The build routes once under that bound as a hard constraint, with the committed elements tried first as assumptions.
+     - ``Router.BoundBelowTheLeastCostStopsTheBuild`` and ``Router.RlimitOfOneUnderTheBoundIsUndecided`` in ctest; the wiring goals in every signoff run
    * - 37
      - With a 640 ps input, the slew of FA_HYB22_X1 CO was 0.700 ns at 1 fF (tt), S 0.669 ns and MUX2_TG_X1 Y 0.646 ns, all above a 0.64 ns max_transition. A limit set on the whole output slew would give these pass outputs no load at all, and every such net in add8 would be flagged.
      - medium
@@ -214,3 +214,53 @@ The plan was read by three reviewers before any cell was drawn, and a scratch pr
      - ``make bench-time`` prints the figure in every ``.ci/run``; waits under ``todo:budget:spec_benches``
 
 No case of rows 11 to 18 was simulated here, because the arrays and benches they concern are not built yet.
+   * - 41
+     - With ``phase`` set to ``always_false``, z3 ignores initial values, so committed phases would leave the bounded solve in CI unguided. A search at the hybrid's committed bound with its phases ran out of a 400 M rlimit after eight minutes.
+     - high
+     - The committed routing's elements go in as assumptions first, so the model checks every rule, the connections and the bound on them in one solve, and ``always_false`` is left off when phases are given. Where the model refuses them, the solver searches from them as first values.
+     - ``make cells`` in every CI run: FA_HYB22_X1 11.6 s and FA_MIR28_X1 14.4 s in this landing's build; ``Router.BoundBelowTheLeastCostStopsTheBuild`` routes INV_X1 again from its committed elements
+   * - 42
+     - Nothing held an adder's generation under 60 s. Wall time follows the rlimit poorly once a pseudo-Boolean cost is in: one descent round of 42 M ran 669 s in the prototype, and rounds here of 6 to 14 M took 36 to 103 s.
+     - high
+     - Descent rounds are limited by the SAT core's conflicts (20,000 a solve) and by 20 connection solves as well as by the rlimit, all counts. The build's single solve is the assumption check above.
+     - ``make cells`` prints each cell's time in every CI run; ``.ci/run`` holds the whole build to its Budget line
+   * - 43
+     - A bound that one placement cannot meet sent the build on to the next placement, so it could route a different placement, or prove up to five routings unsat on every run.
+     - high
+     - Each wiring record names the placement that was routed (its attempt and a fingerprint of its description). The build excludes the earlier ones without routing, routes that one alone, and stops on a fingerprint that differs.
+     - ``Cells.PlacementUnlikeTheCommittedOneStopsTheBuild`` in ctest
+   * - 44
+     - A bound kept across a change of widths, placer or template belongs to another layout.
+     - high
+     - Each record holds the cell and placement widths it was made at, and the build stops on a mismatch with ``run make wiring``. ``make wiring`` starts from a record only at the same widths.
+     - the build's checks above; ``Wiring.*`` in ctest for the file's form
+   * - 45
+     - The planted faults redraw cells (a new placer pitch, a swapped CDL, cut nodes at 32 sites), so each cell's committed bound would belong to another layout and the build would stop before the check that must catch the fault.
+     - high
+     - Each patch carries the redrawn cells' wiring entries from one routing by the patched generator, written by ``tests/faults/refresh_wiring.sh``; the entries check nothing.
+     - signoff faults in every run, each fault still failing its own check
+   * - 46
+     - The first cost split the capacitance wrongly: the ends of each wire step overlapped the next and faced the neighbours' steps, so a routing that Magic extracted at 20.0 fF cost 37.5 fF.
+     - high
+     - Wire steps count their node-to-node length, facing pieces leave out the end caps and a Via1's pads, and sidewall coupling counts up to 0.8 um. Fringe shielding and Metal2 over Metal1 crossings are not modelled.
+     - ``flow/tests/test_wiring_estimate.py`` holds each adder's cost within 25 % of its extracted wiring (FA_HYB22_X1 20.17 against 19.31 fF, FA_MIR28_X1 14.07 against 15.26 in this landing's build); ``Router.SidewallCouplingByHand`` in ctest
+   * - 47
+     - Two planned tests could not fail as meant: an rlimit of 1 would stop the placer before the router, and a descent that holds nets proves no least cost.
+     - medium
+     - The rlimit test routes a fixed placement under a bound; the bound test asks for one aF less until the router proves that none exists. On INV_X1 the build's own search found a cheaper routing than a whole-routing descent had stopped at.
+     - ``Router.RlimitOfOneUnderTheBoundIsUndecided`` and ``Router.BoundBelowTheLeastCostStopsTheBuild`` in ctest
+   * - 48
+     - Spare width spread over contacted gaps lengthens shared diffusion and adds junction charge.
+     - medium
+     - Not changed. The rule that routed the hybrid at 22 sites spreads over contacted gaps too, and giving the carry pins' end more made it harder to route. The effect is in the paper bench figures of ``doc/generator.md``.
+     - paper_hyb and paper_mir in every signoff run
+   * - 49
+     - A net's span weighted by pitch rounds to the same weight across a contact as across Gat.b, and the beam search's start ignored the span's pitch.
+     - low
+     - The placer's weights were doubled so the span counts 2 for Gat.b, 3 across a contact and 5 across a break, and the beam search uses the same terms. Before the descent, this placer's first routings carried 5 to 7 % more estimated wiring than the old one's on both adders, a difference within the spread of single placements.
+     - ``make widths`` and ``make wiring`` figures in ``doc/generator.md``
+   * - 50
+     - A width search over every cell and placement width is hours, and a parallel search could depend on the thread count.
+     - low
+     - ``make widths`` tries placement widths from the least packing up to three sites more at each cell width, in a fixed order, and keeps the first pair in that order that routes, whatever ``JOBS`` is.
+     - ``cells/widths.toml`` notes; at packings of 16 and 17 sites the hybrid's S pin found no legal place in its window, which no test covers yet

@@ -101,9 +101,9 @@ The charge drawn by CI therefore depends on the side state (by a factor of 1.77 
 
 ## Layout
 
-`slicegen` draws the cell from this CDL at 24 sites (48.384 um2), with CI and CO on the template's carry pins. The area goal is 23 sites. At 16 to 23 sites the router found no routing for any of the six placements it tried (see `cells/widths.toml`). The unsat cores name CI, CIN, CO, AND and OR, the nets of the carry mux, which gathers its eight pass devices around the carry pins on the left. The cell passes signoff's drc, lvs, pex, lef and original checks and abuts every other row cell.
+`slicegen` draws the cell from this CDL at 22 sites (44.352 um2), with CI and CO on the template's carry pins, under its area goal of 23. Its devices are packed within 19 sites and the spare is spread, and it is routed under the wiring bound that `make wiring` committed (see `doc/generator.md`). Packed within 16 to 18 sites, or at 16 to 21 sites in all, the router found no routing for any of the six placements it tried (see `cells/widths.toml`). Those unsat cores name CI, CIN, CO, AND and OR, the nets of the carry mux, which gathers its eight pass devices around the carry pins on the left, and at packings of 16 and 17 sites the S pin found no legal place within its window. The cell passes signoff's drc, lvs, pex, lef and original checks and abuts every other row cell.
 
-The fault `hyb_cut_carry_node` cuts the AND and OR sources of TG3 and TG4 off their nets in a patched generator and widens the cell to 32 sites, because the cut ends, wired as nets of their own, found no routing at 26 to 30 sites. LVS of the patched copy reports AND and OR unmatched in the schematic and the layout's AND and OR split in two.
+The fault `hyb_cut_carry_node` cuts the AND and OR sources of TG3 and TG4 off their nets in a patched generator and widens the cell to 32 sites, because the cut ends, wired as nets of their own, found no routing at 26 to 30 sites when the fault was first planted. LVS of the patched copy reports AND and OR unmatched in the schematic and the layout's AND and OR split in two.
 
 ## Not done
 

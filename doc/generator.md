@@ -62,17 +62,31 @@ One routing of an adder takes 20 to 90 M of rlimit, so a descent inside the buil
 
 In the build the cell is routed once with its cost at most the committed bound as a hard constraint. The committed elements go in first as assumptions, so the model checks every rule, the connections and the bound on them in one short solve (7.8 s for FA_HYB22_X1). If the model refuses them, the solver searches from them as its first values under the rlimit, and a bound that cannot be met stops the build like an unsat width. A placement whose fingerprint differs from the committed one stops the build and asks for `make wiring`, because a bound belongs to one placement. Searching at the bound without the committed elements ran out of a 400 M rlimit after eight minutes on the hybrid.
 
-The descent is a search, not a proof. On INV_X1 the build's own search found a routing 1 aF below what a whole-routing descent had stopped at, so a test asks for one aF less until the router proves that none exists, and then holds the bound one below that to fail.
+The descent is a search, not a proof. On INV_X1 the build's own search found a cheaper routing than a whole-routing descent had stopped at, so a test asks for one aF less until the router proves that none exists, and then holds the bound one below that to fail.
 
 ## Results
 
-The widths come from `make widths` (see `cells/widths.toml`). Generation times and rlimits are printed by `make cells` and vary with the machine.
+The widths come from `make widths` and the wiring bounds from `make wiring` (see `cells/widths.toml` and `cells/wiring.toml`). Generation times and rlimits are printed by `make cells` and vary with the machine.
 
 | cell | sites | area (um2) | goal (sites) | generation in `make cells` on 2026-12-23 |
 |---|---|---|---|---|
 | INV_X1 | 3 | 6.048 | 3 | 0.1 s |
-| MUX2_TG_X1 | 6 | 12.096 | 9 | 1.4 s |
-| FA_HYB22_X1 | 24 | 48.384 | 23 | 8.5 s, route rlimit 24 M |
-| FA_MIR28_X1 | 26 | 52.416 | 23 | 30 s, route rlimit 86 M |
+| MUX2_TG_X1 | 6 | 12.096 | 9 | 2.1 s |
+| FA_HYB22_X1 | 22 | 44.352 | 23 | 11.6 s, route rlimit 22 M |
+| FA_MIR28_X1 | 20 | 40.320 | 23 | 14.4 s, route rlimit 28 M |
 
-The router's time on the adders varies widely with small changes to the model. At 26 sites FA_MIR28_X1 took between 85 M and 376 M of its 400 M rlimit in the variants tried while the router was written, and seed 3 ran out. A routing that comes near the rlimit must be looked at before a change lands.
+The adders before and after this router and placer are compared below. The before figures are from the whole `signoff run` in `make test` at commit 2fb511b, with generation times from this page's earlier table, and the after figures from `make test` at commit 44cf567, both on 2026-12-23 on this machine's eight cores. The router's cost is its own estimate of the same wiring.
+
+| figure | FA_HYB22_X1 before | after | FA_MIR28_X1 before | after |
+|---|---|---|---|---|
+| width (sites) | 24 | 22 | 26 | 20 |
+| placement width (sites) | 24 | 19 | 26 | 17 |
+| extracted wiring (fF) | 20.8 | 19.3 | 19.5 | 15.3 |
+| router's cost (fF) | | 20.2 | | 14.1 |
+| generation in `make cells` (s) | 8.5 | 11.6 | 30 | 14.4 |
+| paper bench worst delay at tt (ps) | 277.2 | 255.1 | 283.0 | 256.0 |
+| paper bench energy at tt (fJ) | 35.9 | 33.9 | 38.1 | 33.9 |
+
+The wiring goal of 15 fF is met by neither adder, and both stand in `signoff/pending` with the least cost reached and the rlimit used. The descent gains less each round and stalls on sets of seven nets, and most of what is left is coupling between nets on neighbouring tracks, which the kit's own cells hold near 0.25 fF per um2 (11 fF for the hybrid at 22 sites). At packings of 16 and 17 sites the hybrid's S pin found no legal place within its window, which may hold it above 21 sites.
+
+The router's time on the adders still varies with small changes to the model: without a bound, FA_MIR28_X1 at 20 sites took 25 to 37 s and 47 to 91 M of rlimit in the variants tried here. A routing that comes near the rlimit must be looked at before a change lands.
