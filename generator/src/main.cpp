@@ -114,6 +114,16 @@ int prove_widths(const std::vector<std::string>& cells, std::map<std::string, sl
     return 0;
 }
 
+// Routes a cell once under a committed record: its bound, its routing as phases and its placement
+void route_under(const slice::WiringRecord& record, slice::CellRequest& request)
+{
+    request.wiring.bounded = true;
+    request.wiring.bound = record.bound;
+    request.wiring.phases = record.phases;
+    request.attempt = record.attempt;
+    request.placement_hash = record.placement_hash;
+}
+
 }  // namespace
 
 int main(int argc, char** argv)
@@ -126,22 +136,11 @@ int main(int argc, char** argv)
     };
     std::vector<std::string> cells;
     bool prove = false, trace = false, descend = false, fresh = false;
+    const std::map<std::string, bool*> flags = {{"--prove-widths", &prove}, {"--trace", &trace}, {"--descend", &descend}, {"--fresh", &fresh}};
     for (int i = 1; i < argc; ++i) {
         std::string word = argv[i];
-        if (word == "--prove-widths") {
-            prove = true;
-            continue;
-        }
-        if (word == "--trace") {
-            trace = true;
-            continue;
-        }
-        if (word == "--descend") {
-            descend = true;
-            continue;
-        }
-        if (word == "--fresh") {
-            fresh = true;
+        if (flags.count(word)) {
+            *flags.at(word) = true;
             continue;
         }
         if (word == "-h" || word == "--help") {
@@ -188,6 +187,15 @@ int main(int argc, char** argv)
         std::vector<std::string> lines(cells.size()), failures(cells.size());
         std::vector<slice::WiringRecord> found(cells.size());
         std::mutex writing;
+        // the committed records with every cell that this run has routed so far in their place
+        auto save_wiring = [&] {
+            std::map<std::string, slice::WiringRecord> all = wiring;
+            for (const slice::WiringRecord& record : found)
+                if (!record.cell.empty()) all[record.cell] = record;
+            std::vector<slice::WiringRecord> records;
+            for (auto& [cell, entry] : all) records.push_back(entry);
+            slice::write_wiring(options["--wiring"], records);
+        };
         auto draw = [&](std::size_t index) {
             const std::string& name = cells[index];
             auto width = widths.find(name);
@@ -223,23 +231,13 @@ int main(int argc, char** argv)
                 if (circuit.devices.empty()) slice::fail(cdl + ": " + name + " holds no devices, so it has no wiring to descend on");
                 auto committed = wiring.find(name);
                 if (!fresh && committed != wiring.end() && committed->second.sites == request.sites &&
-                    committed->second.placement == request.placement) {
-                    request.wiring.bounded = true;
-                    request.wiring.bound = committed->second.bound;
-                    request.wiring.phases = committed->second.phases;
-                    request.attempt = committed->second.attempt;
-                    request.placement_hash = committed->second.placement_hash;
-                }
+                    committed->second.placement == request.placement)
+                    route_under(committed->second, request);
                 own.on_gain = [&, index](const slice::RoutedCell& routed, const slice::DescentReport& progress) {
                     std::lock_guard<std::mutex> lock(writing);
                     found[index] = record_of(routed.cost, routed.used, progress, progress.attempt, progress.placement_hash,
                                              "the descent had not ended when this was written");
-                    std::map<std::string, slice::WiringRecord> all = wiring;
-                    for (const slice::WiringRecord& record : found)
-                        if (!record.cell.empty() && record.attempt > 0) all[record.cell] = record;
-                    std::vector<slice::WiringRecord> records;
-                    for (auto& [cell, entry] : all) records.push_back(entry);
-                    slice::write_wiring(options["--wiring"], records);
+                    save_wiring();
                 };
                 request.descent = &own;
             } else if (!circuit.devices.empty()) {
@@ -250,11 +248,7 @@ int main(int argc, char** argv)
                 if (record.sites != request.sites || record.placement != request.placement)
                     slice::fail(options["--wiring"] + ": " + name + " was routed at " + std::to_string(record.sites) + " sites packed within " +
                                 std::to_string(record.placement) + ", not at its committed width; run make wiring");
-                request.wiring.bounded = true;
-                request.wiring.bound = record.bound;
-                request.wiring.phases = record.phases;
-                request.attempt = record.attempt;
-                request.placement_hash = record.placement_hash;
+                route_under(record, request);
             }
 
             auto start = std::chrono::steady_clock::now();
@@ -304,12 +298,7 @@ int main(int argc, char** argv)
                 if (descend) std::cout << "slicegen: " << found[k].note << std::endl;
             }
         }
-        if (descend) {
-            for (const slice::WiringRecord& record : found) wiring[record.cell] = record;
-            std::vector<slice::WiringRecord> records;
-            for (auto& [cell, entry] : wiring) records.push_back(entry);
-            slice::write_wiring(options["--wiring"], records);
-        }
+        if (descend) save_wiring();
     } catch (const slice::Error& error) {
         std::cerr << "slicegen: " << error.what() << "\n";
         return 1;

@@ -15,14 +15,22 @@
 
 namespace slice {
 
-std::map<std::string, CellWidth> read_widths(const std::string& path)
+namespace {
+
+toml::table parse_toml(const std::string& path)
 {
-    toml::table table;
     try {
-        table = toml::parse_file(path);
+        return toml::parse_file(path);
     } catch (const toml::parse_error& error) {
         fail_at(path, static_cast<int>(error.source().begin.line), std::string(error.description()));
     }
+}
+
+}  // namespace
+
+std::map<std::string, CellWidth> read_widths(const std::string& path)
+{
+    const toml::table table = parse_toml(path);
 
     const toml::table* widths = table["widths"].as_table();
     if (!widths) fail(path + ": missing table [widths]");
@@ -134,12 +142,7 @@ void write_widths(const std::string& path, const std::vector<WidthRecord>& recor
 // WIRING FILE
 std::map<std::string, WiringRecord> read_wiring(const std::string& path)
 {
-    toml::table table;
-    try {
-        table = toml::parse_file(path);
-    } catch (const toml::parse_error& error) {
-        fail_at(path, static_cast<int>(error.source().begin.line), std::string(error.description()));
-    }
+    const toml::table table = parse_toml(path);
     static const std::regex phase(R"(\S+ (along|across|column|via|gate_pad|pin_pad|carry_via|rail_pad) -?[0-9]+ -?[0-9]+ -?[0-9]+ -?[0-9]+)");
     std::map<std::string, WiringRecord> result;
     for (const auto& [key, node] : table) {
