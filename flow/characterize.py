@@ -612,22 +612,55 @@ def measure_drive(netlist, cell, corner_name, pdk_root, root=ROOT, limits=LIMITS
     return drive
 
 
-def read_drive(path, cell, corner_name, output):
+def positive_number(value):
+    return isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value) and value > 0
+
+
+def check_corner(path, given, corner):
+    if not isinstance(given, dict) or given.get("name") != corner.name:
+        raise CharacterisationError(f"{path}: corner {given!r} is not {corner.name}")
+    for key, value in (("vdd", corner.vdd), ("temperature", corner.temperature)):
+        if key in given and not (isinstance(given[key], (int, float))
+                                 and math.isclose(given[key], value, rel_tol=1e-9)):
+            raise CharacterisationError(f"{path}: corner {key} {given[key]}, the limits say {value:g}")
+
+
+# The max_capacitance of each of the given outputs, from a drive file of this cell and corner
+# whose search ran at this method's input slew and max_transition.
+def read_drive(path, cell, corner, outputs):
     path = Path(path)
     try:
-        drive = json.loads(path.read_text())
+        data = json.loads(path.read_text())
+    except FileNotFoundError:
+        raise CharacterisationError(f"{path}: missing, cannot read the drive figures") from None
     except (OSError, UnicodeDecodeError, json.JSONDecodeError) as error:
         raise CharacterisationError(f"{path}: cannot read the drive figures: {error}") from None
-    try:
-        if drive["cell"] != cell or drive["corner"]["name"] != corner_name:
-            raise CharacterisationError(f"{path}: drive of {drive['cell']} at {drive['corner']['name']}, "
-                                        f"not {cell} at {corner_name}")
-        value = drive["outputs"][output]["max_capacitance_f"]
-    except (KeyError, TypeError) as error:
-        raise CharacterisationError(f"{path}: garbled drive figures, no {error}") from None
-    if isinstance(value, bool) or not isinstance(value, (int, float)):
-        raise CharacterisationError(f"{path}: max_capacitance_f of {output} is {value!r}, not a number")
-    return float(value)
+    if not isinstance(data, dict):
+        raise CharacterisationError(f"{path}: garbled drive figures, not an object")
+
+    given = data.get("corner")
+    name = given.get("name") if isinstance(given, dict) else given
+    if data.get("cell") != cell or name != corner.name:
+        raise CharacterisationError(f"{path}: drive of {data.get('cell')} at {name}, not {cell} at {corner.name}")
+    check_corner(path, given, corner)
+    for key, value in (("input_slew_s", DRIVE_SLEW), ("max_transition_s", MAX_TRANSITION)):
+        if not positive_number(data.get(key)) or not math.isclose(data[key], value, rel_tol=1e-9):
+            raise CharacterisationError(f"{path}: {key} is {data.get(key)!r}, the characterisation takes {value:g}")
+
+    given = data.get("outputs")
+    if not isinstance(given, dict):
+        raise CharacterisationError(f"{path}: garbled drive figures, no outputs")
+    drive = {}
+    for output in outputs:
+        entry = given.get(output)
+        if not isinstance(entry, dict) or "max_capacitance_f" not in entry:
+            raise CharacterisationError(f"{path}: no max_capacitance_f for {output}")
+        value = entry["max_capacitance_f"]
+        if not positive_number(value):
+            raise CharacterisationError(f"{path}: max_capacitance_f of {output} is {value!r}, "
+                                        f"not a positive number")
+        drive[output] = float(value)
+    return drive
 
 
 # FUNCTIONS
@@ -1096,7 +1129,9 @@ def main(argv=None):
         arc = Arc(options.related, options.output, options.edge, side_bits(options.side),
                   tuple(options.other_output))
         if options.drive_file:
-            loads = load_index(read_drive(options.drive_file, options.cell, options.corner, arc.output))
+            drive = read_drive(options.drive_file, options.cell, read_corner(options.corner, options.limits),
+                               [arc.output])
+            loads = load_index(drive[arc.output])
         else:
             loads = values(options.loads, "--loads")
         table = characterize(options.netlist, options.cell, options.corner, arc,

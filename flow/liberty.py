@@ -246,12 +246,10 @@ def check_energy(path, rows):
 
 
 def check_corner(path, given, corner):
-    if not isinstance(given, dict) or given.get("name") != corner.name:
-        raise LibraryError(f"{path}: corner {given!r} is not {corner.name}")
-    for key, value in (("vdd", corner.vdd), ("temperature", corner.temperature)):
-        if key in given and not (isinstance(given[key], (int, float))
-                                 and math.isclose(given[key], value, rel_tol=1e-9)):
-            raise LibraryError(f"{path}: corner {key} {given[key]}, the limits say {value:g}")
+    try:
+        characterize.check_corner(path, given, corner)
+    except ngspice.SpiceError as error:
+        raise LibraryError(str(error)) from None
 
 
 def read_arc(path, cell, corner):
@@ -354,20 +352,11 @@ def read_cell_file(cell, corner, root, name, what):
 
 
 def read_drive(cell, corner, root=ROOT):
-    path, data = read_cell_file(cell, corner, root, DRIVE_FILE, "drive figures")
-    for key, value in (("input_slew_s", characterize.DRIVE_SLEW), ("max_transition_s", characterize.MAX_TRANSITION)):
-        if not positive_number(data.get(key)) or not math.isclose(data[key], value, rel_tol=1e-9):
-            raise LibraryError(f"{path}: {key} is {data.get(key)!r}, the characterisation takes {value:g}")
-
-    drive = {}
-    outputs = data.get("outputs")
-    for output in cell.outputs:
-        entry = outputs.get(output) if isinstance(outputs, dict) else None
-        value = entry.get("max_capacitance_f") if isinstance(entry, dict) else None
-        if not positive_number(value):
-            raise LibraryError(f"{path}: no max_capacitance_f for {output}")
-        drive[output] = value
-    return drive
+    path = Path(root) / cell.name / corner.name / DRIVE_FILE
+    try:
+        return characterize.read_drive(path, cell.name, corner, cell.outputs)
+    except ngspice.SpiceError as error:
+        raise LibraryError(str(error)) from None
 
 
 # Each output's tables run from the lightest load to its max_capacitance, where the slew that the

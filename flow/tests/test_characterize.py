@@ -74,8 +74,8 @@ def test_inverter_matches_direct_run(inverter, tmp_path, pdk_root):
     print(f"\nINV_X1 {SLEWS[MIDDLE] * 1e12:g} ps, {LOADS[MIDDLE] * 1e15:g} fF: "
           f"delay {table_delay * 1e12:.3f} ps, direct {delay * 1e12:.3f} ps; "
           f"slew {table_slew * 1e12:.3f} ps, direct {slew * 1e12:.3f} ps")
-    assert table_delay == pytest.approx(delay, rel=TOLERANCE)
-    assert table_slew == pytest.approx(slew, rel=TOLERANCE)
+    assert table_delay == pytest.approx(delay, rel=TOLERANCE, abs=0)
+    assert table_slew == pytest.approx(slew, rel=TOLERANCE, abs=0)
 
 
 def test_inverter_output_falls(inverter):
@@ -292,38 +292,74 @@ def test_drive_takes_least_arc(loads):
     limits = characterize.output_limits([(arc, load, 6.35e-10) for arc, load in zip(arcs, loads)])
     least = loads.index(min(loads))
     assert limits["Y"]["arc"] == arcs[least].name
-    assert limits["Y"]["max_capacitance_f"] == pytest.approx(70e-15)
+    assert limits["Y"]["max_capacitance_f"] == pytest.approx(70e-15, rel=1e-9, abs=0)
 
 
 @pytest.mark.parametrize("value, rounded", [(118.2e-15, 110e-15), (99.99e-15, 99e-15), (100e-15, 100e-15),
                                             (8.27e-15, 8.2e-15)])
 def test_round_down(value, rounded):
-    assert characterize.round_down(value) == pytest.approx(rounded)
+    assert characterize.round_down(value) == pytest.approx(rounded, rel=1e-9, abs=0)
     assert characterize.round_down(value) <= value
 
 
 def test_load_index():
     loads = characterize.load_index(64e-15)
-    assert loads == pytest.approx(LOADS) and loads[-1] == 64e-15
+    assert loads == pytest.approx(LOADS, rel=1e-9, abs=0) and loads[-1] == 64e-15
     assert characterize.load_index(1.1e-15)[-1] == 1.1e-15
     with pytest.raises(ngspice.SpiceError, match="is not above the lightest load"):
         characterize.load_index(1e-15)
 
 
-@pytest.mark.parametrize("text, message", [
-    ("", "cannot read the drive figures"),
-    ('{"cell": "INV_X1", "corner": {"name": "tt"}, "outputs": {}}', "garbled drive figures, no 'Y'"),
-    ('{"cell": "INV_X4", "corner": {"name": "tt"}, "outputs": {}}', "drive of INV_X4 at tt, not INV_X1 at tt"),
-    ('{"cell": "INV_X1", "corner": {"name": "tt"}, "outputs": {"Y": {"max_capacitance_f": "big"}}}',
-     "max_capacitance_f of Y is 'big'"),
-], ids=["empty", "no output", "other cell", "not a number"])
-def test_bad_drive_file_fails(tmp_path, text, message):
+# DRIVE FILE READING
+# Each case breaks one thing in a good drive file of INV_X1 at tt.
+
+DRIVE_CASE = REPO / "tests" / "cases" / "liberty" / "char" / "INV_X1" / "tt" / characterize.DRIVE_FILE
+
+
+def edited_drive(edit):
+    def write(path):
+        data = json.loads(DRIVE_CASE.read_text())
+        edit(data)
+        path.write_text(json.dumps(data))
+    return write
+
+
+def drive_text(text):
+    return lambda path: path.write_text(text)
+
+
+def test_drive_file_reads():
+    drive = characterize.read_drive(DRIVE_CASE, "INV_X1", characterize.read_corner("tt"), ["Y"])
+    assert drive == {"Y": 64e-15}
+
+
+@pytest.mark.parametrize("write, message", [
+    (drive_text(""), "cannot read the drive figures"),
+    (drive_text('{"cell": "INV_X1", "corner": '), "cannot read the drive figures"),
+    (drive_text("[]"), "garbled drive figures, not an object"),
+    (edited_drive(lambda data: data.update(cell="INV_X4")), "drive of INV_X4 at tt, not INV_X1 at tt"),
+    (edited_drive(lambda data: data["corner"].update(name="ss")), "drive of INV_X1 at ss, not INV_X1 at tt"),
+    (edited_drive(lambda data: data["corner"].update(vdd=1.08)), "corner vdd 1.08, the limits say 1.2"),
+    (edited_drive(lambda data: data.update(input_slew_s=80.1e-12)),
+     "input_slew_s is 8.01e-11, the characterisation takes 8e-11"),
+    (edited_drive(lambda data: data.pop("max_transition_s")),
+     "max_transition_s is None, the characterisation takes 6.4e-10"),
+    (edited_drive(lambda data: data.pop("outputs")), "garbled drive figures, no outputs"),
+    (edited_drive(lambda data: data.update(outputs={"Z": data["outputs"]["Y"]})), "no max_capacitance_f for Y"),
+    (edited_drive(lambda data: data["outputs"]["Y"].update(max_capacitance_f="big")),
+     "max_capacitance_f of Y is 'big', not a positive number"),
+    (edited_drive(lambda data: data["outputs"]["Y"].update(max_capacitance_f=0.0)),
+     "max_capacitance_f of Y is 0.0, not a positive number"),
+], ids=["empty", "truncated", "not an object", "other cell", "other corner", "other vdd", "slew past",
+        "no max_transition", "no outputs", "no output", "not a number", "zero"])
+def test_bad_drive_file_fails(tmp_path, write, message):
     path = tmp_path / characterize.DRIVE_FILE
-    path.write_text(text)
+    write(path)
     with pytest.raises(ngspice.SpiceError, match=re.escape(f"{path}: {message}")):
-        characterize.read_drive(path, "INV_X1", "tt", "Y")
+        characterize.read_drive(path, "INV_X1", characterize.read_corner("tt"), ["Y"])
 
 
 def test_missing_drive_file_fails(tmp_path):
-    with pytest.raises(ngspice.SpiceError, match="cannot read the drive figures"):
-        characterize.read_drive(tmp_path / characterize.DRIVE_FILE, "INV_X1", "tt", "Y")
+    path = tmp_path / characterize.DRIVE_FILE
+    with pytest.raises(ngspice.SpiceError, match=re.escape(f"{path}: missing, cannot read the drive figures")):
+        characterize.read_drive(path, "INV_X1", characterize.read_corner("tt"), ["Y"])

@@ -235,6 +235,28 @@ def test_drive_without_output(results, tmp_path):
         build(results, tmp_path)
 
 
+@pytest.mark.parametrize("edit, says", [
+    (lambda data: data.update(input_slew_s=40e-12), "input_slew_s is 4e-11, the characterisation takes 8e-11"),
+    (lambda data: data.update(cell="INV_X4"), "drive of INV_X4 at tt, not INV_X1 at tt"),
+    (lambda data: data["corner"].update(name="ss"), "drive of INV_X1 at ss, not INV_X1 at tt"),
+], ids=["other slew", "other cell", "other corner"])
+def test_drive_of_other_run(results, tmp_path, edit, says):
+    path = results / "INV_X1" / "tt" / liberty.DRIVE_FILE
+    data = json.loads(path.read_text())
+    edit(data)
+    path.write_text(json.dumps(data))
+    with pytest.raises(liberty.LibraryError, match=re.escape(f"{path}: {says}")):
+        build(results, tmp_path)
+    assert not (tmp_path / LIBRARY).exists()
+
+
+def test_garbled_drive_file(results, tmp_path):
+    path = results / MUX / "tt" / liberty.DRIVE_FILE
+    path.write_text(path.read_text()[:40])
+    with pytest.raises(liberty.LibraryError, match=re.escape(f"{path}: cannot read the drive figures")):
+        build(results, tmp_path)
+
+
 def test_table_top_other_than_max_capacitance(results, tmp_path):
     path = results / "INV_X1" / "tt" / liberty.DRIVE_FILE
     data = json.loads(path.read_text())
