@@ -1,4 +1,5 @@
 import functools
+import math
 import os
 import re
 import sys
@@ -106,3 +107,80 @@ def overlap_length(pdk_root, device, pre_layout):
     match = re.compile(r"\blov\s*=\s*'([-+.\deE]+)\s*-\(\(1-pre_layout\)\*([-+.\deE]+)\s*\)\s*'").search(text, start)
     assert match, f"lov of sg13g2_lv_{device} not found in {MOS_PARAMETERS}"
     return float(match.group(1)) - (1 - pre_layout) * float(match.group(2))
+
+
+# SCHEMATIC CI CHARGE TABLE
+# The design note on FA_HYB22_X1 gives CI's charge at schematic level in a table of A, B and
+# one column for each S load and CI edge, in fF.
+
+CI_TABLE_STATES = [(a, b) for a in (0, 1) for b in (0, 1)]
+CI_TABLE_LOADS = (1, 6)  # fF on S
+
+
+class TableError(Exception):
+    pass
+
+
+def table_cells(line):
+    line = line.strip()
+    if not line.startswith("|"):
+        return None
+    return [cell.strip() for cell in line.strip("|").split("|")]
+
+
+def is_ci_table_header(cells):
+    return cells is not None and cells[:2] == ["A", "B"] and len(cells) > 2 and cells[2].startswith("S ")
+
+
+# {(A, B): {(S load in fF, CI edge): F}}
+def read_ci_table(path):
+    path = Path(path)
+    try:
+        lines = path.read_text().splitlines()
+    except OSError as error:
+        raise TableError(f"{path}: cannot read the CI charge table: {error}") from None
+    headers = [number for number, line in enumerate(lines, start=1) if is_ci_table_header(table_cells(line))]
+    if not headers:
+        raise TableError(f"{path}: no CI charge table (a header of A, B and 'S 1 fF, rise (fF)' columns)")
+    if len(headers) > 1:
+        raise TableError(f"{path}:{headers[1]}: a second CI charge table")
+
+    header = headers[0]
+    names = table_cells(lines[header - 1])
+    columns = [(load, edge) for load in CI_TABLE_LOADS for edge in ("rise", "fall")]
+    expected = ["A", "B", *(f"S {load:g} fF, {edge} (fF)" for load, edge in columns)]
+    if names != expected:
+        raise TableError(f"{path}:{header}: the CI charge table's columns are {' | '.join(names)}, "
+                         f"where {' | '.join(expected)} is expected")
+    separator = table_cells(lines[header]) if header < len(lines) else None
+    if separator is None or len(separator) != len(names) or not all(re.fullmatch(r":?-+:?", cell)
+                                                                    for cell in separator):
+        raise TableError(f"{path}:{header + 1}: no separator row under the CI charge table's header")
+
+    table = {}
+    for number in range(header + 2, len(lines) + 1):
+        cells = table_cells(lines[number - 1])
+        if cells is None:
+            break
+        if len(cells) != len(names):
+            raise TableError(f"{path}:{number}: {len(cells)} cells where the header names {len(names)}")
+        if cells[0] not in ("0", "1") or cells[1] not in ("0", "1"):
+            raise TableError(f"{path}:{number}: A and B must be 0 or 1, not '{cells[0]}' and '{cells[1]}'")
+        state = (int(cells[0]), int(cells[1]))
+        if state in table:
+            raise TableError(f"{path}:{number}: A={state[0]} B={state[1]} given twice")
+        row = {}
+        for column, text in zip(columns, cells[2:]):
+            try:
+                femtofarads = float(text)
+            except ValueError:
+                raise TableError(f"{path}:{number}: '{text}' is not a figure in fF") from None
+            if not math.isfinite(femtofarads) or femtofarads <= 0:
+                raise TableError(f"{path}:{number}: '{text}' is not a positive figure in fF")
+            row[column] = femtofarads * 1e-15
+        table[state] = row
+
+    for state in CI_TABLE_STATES:
+        if state not in table:
+            raise TableError(f"{path}:{header}: the CI charge table has no row for A={state[0]} B={state[1]}")
+    return table

@@ -23,7 +23,8 @@ RAMP = 20e-12
 # Ideal ramps centred on each crossing, written as ngspice's wrdata would with wr_singlescale
 # and wr_vecnames. delays maps (vector, output) to a delay other than the default, and a
 # delay of None leaves that output at its old level until the next vector; levels maps
-# (vector, output) to the voltage that the output settles at instead of its rail.
+# (vector, output) to the voltage that the output settles at instead of its rail, and
+# load_delays maps a column suffix to its own default delay.
 
 def ramps(levels, crossings):
     points = [(0.0, levels[0])]
@@ -67,10 +68,11 @@ def adder_signals(codes, suffix, delay, delays, levels, vdd):
 
 
 def write_waveforms(path, codes=CODES, delay=100e-12, delays=None, levels=None, suffixes=("",),
-                    vdd=VDD, currents=None, stop=None):
+                    vdd=VDD, currents=None, stop=None, load_delays=None):
     signals = {"v(vdd_dut)": [(0.0, vdd), (len(codes) * VECTOR, vdd)]}
     for suffix in suffixes:
-        signals.update(adder_signals(codes, suffix, delay, delays or {}, levels or {}, vdd))
+        signals.update(adder_signals(codes, suffix, (load_delays or {}).get(suffix, delay), delays or {},
+                                     levels or {}, vdd))
     for name, current in (currents or {}).items():
         signals[name] = [(0.0, current), (len(codes) * VECTOR, current)]
     times = sorted({time for points in signals.values() for time, _ in points}
@@ -243,14 +245,18 @@ def test_error_threshold_is_half_of_vdd(tmp_path, level, errors):
 
 # FANOUT FIGURES
 
+# every load its own delay, so a figure taken from the wrong load fails
 def test_fanout_figures_take_each_load_apart(tmp_path):
-    data = write_waveforms(tmp_path / "fanout.dat", suffixes=FANOUT_SUFFIXES)
-    text = data.read_text()
+    load_delays = {"_fo4": 80e-12, "_fo8": 130e-12, "_fo16": 210e-12}
+    data = write_waveforms(tmp_path / "fanout.dat", suffixes=FANOUT_SUFFIXES, load_delays=load_delays)
     figures = printed(run("fanout", data))
     assert list(figures) == ["delay_fo4_ps", "delay_fo8_ps", "delay_fo16_ps", "high_min_pct",
                              "low_max_pct"]
-    assert figures["delay_fo16_ps"] == pytest.approx(100, abs=0.01)
-    assert "v(s_fo16)" in text
+    assert figures["delay_fo4_ps"] == pytest.approx(80, abs=0.01)
+    assert figures["delay_fo8_ps"] == pytest.approx(130, abs=0.01)
+    assert figures["delay_fo16_ps"] == pytest.approx(210, abs=0.01)
+    assert figures["high_min_pct"] == pytest.approx(100, abs=1e-6)
+    assert figures["low_max_pct"] == pytest.approx(0, abs=1e-6)
 
 
 # one load misses, the others switch

@@ -175,4 +175,4 @@ def test_energy_of_one_vector_matches_switched_capacitance(runs, pdk_root):
     energy = bench_figures.window_energy(waveforms, STOP - VECTOR, STOP, VDD)
     print(f"paper_hyb: vector {VECTOR_NUMBER} draws {energy * 1e15:.2f} fJ, switched capacitance "
           f"gives {expected * 1e15:.2f} fJ")
-    assert energy == pytest.approx(expected, rel=ENERGY_TOLERANCE)
+    assert energy == pytest.approx(expected, rel=ENERGY_TOLERANCE, abs=0)

@@ -3,8 +3,7 @@ import re
 from pathlib import Path
 
 import pytest
-from conftest import (inverter_edge_run, kit_parameter, overlap_length, oxide, require_extracted,
-                      run_direct, si)
+from conftest import kit_parameter, overlap_length, oxide, read_ci_table, require_extracted, run_direct, si
 
 import characterize
 import ngspice
@@ -19,6 +18,8 @@ SLEW = 40e-12  # s
 LIGHTEST_LOAD = 1e-15  # F
 TT_VDD = 1.2  # V
 
+# Relative bounds go to pytest.approx with abs=0, because its default also allows 1e-12, which
+# passes any figure in farads.
 CAPACITANCE_TOLERANCE = 0.35  # of the hand figure
 EDGE_TOLERANCE = 0.01
 ENERGY_FACTOR = 1.5  # either way, so that a doubled figure fails
@@ -156,7 +157,7 @@ def test_inverter_capacitance_against_hand_figure(inverter, pdk_root):
     measured = max(pins["capacitance_f"]["A"].values())
     print(f"\nINV_X1 A: {measured * 1e15:.3f} fF measured, hand {hand * 1e15:.3f} fF "
           f"(gates {gates * 1e15:.3f}, wiring {wiring * 1e15:.3f})")
-    assert measured == pytest.approx(hand, rel=CAPACITANCE_TOLERANCE)
+    assert measured == pytest.approx(hand, rel=CAPACITANCE_TOLERANCE, abs=0)
 
 
 def direct_leakage(folder, pdk_root):
@@ -194,27 +195,7 @@ def test_inverter_leakage_against_direct_run(inverter, tmp_path, pdk_root):
         print(f"\nINV_X1 leakage {state['when']}: {state['value'] * 1e12:.3f} pW, "
               f"direct {direct[state['when']] * 1e12:.3f} pW")
         assert state["value"] > 0
-        assert state["value"] == pytest.approx(direct[state["when"]], rel=LEAKAGE_TOLERANCE)
-
-
-# A second simulation of each edge's charge alone: one ramp, its source's charge over a 1 ns window.
-def direct_charge(folder, pdk_root, edge):
-    start = 100e-12
-    output = inverter_edge_run(folder, f"charge_{edge}.sp", pdk_root, netlist("INV_X1"), edge, start, SLEW,
-                               LIGHTEST_LOAD, start + 1e-9, 0.5e-12,
-                               [f".meas tran charge INTEG i(VA) FROM={start} TO={start + 1e-9}"])
-    found = re.findall(r"^charge\s*=\s*(\S+)", output, re.MULTILINE)
-    assert len(found) == 1, output
-    return -float(found[0]) / (TT_VDD if edge == "rise" else -TT_VDD)
-
-
-def test_inverter_capacitance_by_edge_against_direct_run(inverter, tmp_path, pdk_root):
-    _, pins = inverter
-    for edge in ("rise", "fall"):
-        direct = direct_charge(tmp_path, pdk_root, edge)
-        measured = pins["capacitance_f"]["A"][edge]
-        print(f"\nINV_X1 A {edge}: {measured * 1e15:.4f} fF, direct {direct * 1e15:.4f} fF")
-        assert measured == pytest.approx(direct, rel=EDGE_TOLERANCE)
+        assert state["value"] == pytest.approx(direct[state["when"]], rel=LEAKAGE_TOLERANCE, abs=0)
 
 
 # INV_X1 INTERNAL ENERGY AGAINST ITS SWITCHED CAPACITANCE
@@ -255,21 +236,78 @@ def test_inverter_energy_against_switched_capacitance(inverter_energy, pdk_root)
     assert hand / ENERGY_FACTOR < measured < hand * ENERGY_FACTOR
 
 
+# FA_HYB22_X1 A BY EDGE AGAINST A DIRECT RUN
+# A's rising edge draws about 1.9 times its falling edge, so unlike INV_X1 (0.2 %) a swapped
+# rise and fall cannot pass the 1 % bound.
+
+DIRECT_START = 100e-12  # s
+DIRECT_WINDOW = 1e-9  # s of charge after the ramp starts
+DIRECT_STEP = 0.5e-12  # s
+
+
+# One edge on A from its settled level, with every state of B and CI as its own copy of the cell
+def adder_edge_run(folder, pdk_root, edge):
+    begin, end = (0, TT_VDD) if edge == "rise" else (TT_VDD, 0)
+    ramp_end = DIRECT_START + SLEW / 0.6
+    stop = DIRECT_START + DIRECT_WINDOW
+    states = [{"B": b, "CI": ci} for b in (0, 1) for ci in (0, 1)]
+    lines = [f"* FA_HYB22_X1 A {edge}, every state of B and CI",
+             f".lib {ngspice.kit_file(pdk_root, ngspice.MODEL_LIBRARY)} mos_tt",
+             ".temp 25",
+             f".include {netlist('FA_HYB22_X1')}",
+             f"VPOWER VDD 0 {TT_VDD}",
+             "VGROUND VSS 0 0"]
+    for index, state in enumerate(states):
+        lines += [f"X{index} A{index} B{index} CI{index} S{index} CO{index} VDD VSS FA_HYB22_X1",
+                  f"VA{index} A{index} 0 PWL(0 {begin} {DIRECT_START} {begin} {ramp_end} {end})",
+                  f"VB{index} B{index} 0 {state['B'] * TT_VDD}",
+                  f"VCI{index} CI{index} 0 {state['CI'] * TT_VDD}",
+                  f"CS{index} S{index} 0 {LIGHTEST_LOAD}",
+                  f"CCO{index} CO{index} 0 {LIGHTEST_LOAD}"]
+    lines.append(f".tran {DIRECT_STEP} {stop}")
+    lines += [f".meas tran charge{index} INTEG i(VA{index}) FROM={DIRECT_START} TO={stop}"
+              for index in range(len(states))]
+    lines += [".control", "set num_threads=1", ".endc", ".end", ""]
+    deck = Path(folder) / f"adder_{edge}.sp"
+    deck.write_text("\n".join(lines))
+
+    output = run_direct(folder, deck.name, pdk_root)
+    found = dict(re.findall(r"^charge(\d)\s*=\s*(\S+)", output, re.MULTILINE))
+    assert sorted(found) == [str(index) for index in range(len(states))], output
+    swing = end - begin
+    return [(state, -float(found[str(index)]) / swing) for index, state in enumerate(states)]
+
+
+def test_adder_capacitance_by_edge_against_direct_run(tmp_path, pdk_root):
+    pins = characterize.measure_cell(netlist("FA_HYB22_X1"), "FA_HYB22_X1", "tt", characterize.FUNCTIONS, SLEW,
+                                     LIGHTEST_LOAD, tmp_path / "char", pdk_root)
+    measured = pins["capacitance_f"]["A"]
+    direct = {}
+    print()
+    for edge in ("rise", "fall"):
+        folder = tmp_path / edge
+        folder.mkdir()
+        figures = adder_edge_run(folder, pdk_root, edge)
+        for state, farads in figures:
+            print(f"FA_HYB22_X1 A {edge} direct, B={state['B']} CI={state['CI']}: {farads * 1e15:.4f} fF")
+        state, direct[edge] = max(figures, key=lambda entry: entry[1])
+        print(f"FA_HYB22_X1 A {edge}: {measured[edge] * 1e15:.4f} fF, direct {direct[edge] * 1e15:.4f} fF "
+              f"at B={state['B']} CI={state['CI']}")
+
+    for edge in ("rise", "fall"):
+        assert measured[edge] == pytest.approx(direct[edge], rel=EDGE_TOLERANCE, abs=0), edge
+
+    # the edges lie further apart than the bound
+    assert measured["rise"] != pytest.approx(direct["fall"], rel=EDGE_TOLERANCE, abs=0)
+    assert measured["fall"] != pytest.approx(direct["rise"], rel=EDGE_TOLERANCE, abs=0)
+
+
 # FA_HYB22_X1, CI AGAINST THE SCHEMATIC CHARGE TABLE
 
 # the largest figure of each edge, with S at 1 fF
 def schematic_ci_largest():
-    lines = FA_DOC.read_text().splitlines()
-    start = next(number for number, line in enumerate(lines) if "S 1 fF, rise (fF)" in line)
-    figures = {"rise": [], "fall": []}
-    for line in lines[start + 2:]:
-        cells = [cell.strip() for cell in line.strip().strip("|").split("|")]
-        if len(cells) != 6:
-            break
-        figures["rise"].append(float(cells[2]) * 1e-15)
-        figures["fall"].append(float(cells[3]) * 1e-15)
-    assert len(figures["rise"]) == 4, f"{FA_DOC}: the CI charge table has {len(figures['rise'])} rows"
-    return {edge: max(values) for edge, values in figures.items()}
+    table = read_ci_table(FA_DOC)
+    return {edge: max(row[1, edge] for row in table.values()) for edge in ("rise", "fall")}
 
 
 # The rising edge draws more than the falling one, so a swapped edge fails too.
@@ -292,7 +330,7 @@ def test_adder_ci_against_schematic_table(tmp_path, pdk_root):
     for edge in ("rise", "fall"):
         expected = schematic[edge] + wiring
         print(f"  {edge}: {capacitance['CI'][edge] * 1e15:.3f} fF, schematic plus wiring {expected * 1e15:.3f} fF")
-        assert capacitance["CI"][edge] == pytest.approx(expected, rel=CI_TOLERANCE)
+        assert capacitance["CI"][edge] == pytest.approx(expected, rel=CI_TOLERANCE, abs=0)
 
 
 # PICK OF THE LARGEST

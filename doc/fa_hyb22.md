@@ -84,7 +84,7 @@ The deck holds one copy of the cell for every side state and S load, with A and 
 | 1 | 0 | 5.137 | 5.139 | 5.137 | 5.139 |
 | 1 | 1 | 9.067 | 6.407 | 13.745 | 7.336 |
 
-The largest figure is 9.109 fF with S at 1 fF and 13.780 fF with S at 6 fF, both on the rising edge with A = B = 0.
+The figures are from the run of test_fa_hyb22_ci_charge at commit f58ae48 on 2026-12-23. The largest figure is 9.109 fF with S at 1 fF and 13.780 fF with S at 6 fF, both on the rising edge with A = B = 0.
 
 Command:
 
