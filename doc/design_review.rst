@@ -31,7 +31,7 @@ The plan was read by three reviewers before any cell was drawn, and a scratch pr
      - CI capacitance measured at the lightest load is far below the figure at rated load, so a datasheet value would fail the arcs check.
      - high
      - CI, the MUX data inputs and the XOR pass inputs are stated as signoff measures them, max_capacitance bounds S, and the datasheet gives CI against the S load.
-     - signoff arcs (capacitance within a factor of 1.35) on FA_HYB22_X1 and MUX2_TG_X1 at tt and ss in every run; ``flow/tests/test_pin_measures.py`` compares the extracted CI with the schematic-level figure of ``doc/fa_hyb22.md`` plus its wiring (12.69 against 12.35 fF); the datasheet's CI against the S load waits under ``todo:view:datasheets``
+     - signoff arcs (capacitance within a factor of 1.35) on FA_HYB22_X1 and MUX2_TG_X1 at tt and ss in every run; ``flow/tests/test_pin_measures.py`` compares the extracted CI with the schematic-level figure (FA_HYB22_X1, Charge drawn by CI) plus its wiring (12.69 against 12.35 fF); the datasheet's CI against the S load waits under ``todo:view:datasheets``
    * - 5
      - Layout faults cannot be planted through the CDL, because the layout is drawn from the same CDL, and a copied CMake folder keeps its old source path.
      - high
@@ -161,7 +161,7 @@ The plan was read by three reviewers before any cell was drawn, and a scratch pr
      - On the paper bench at tt the extracted FA_HYB22_X1 took 260 ps of worst delay against 172 ps for its CDL and the 220 ps row, and its 16-bit chain 3416 ps against 2175 ps and the 3000 ps row. Its 20.8 fF of wiring is 0.43 fF per um2, where the kit's xor2_1 and mux2_1 carry 0.23 and 0.28.
      - high
      - The router counts each net's wiring capacitance with coupling between nets (rows 36 and 46), ``make wiring`` commits each cell's least cost, and the cells are routed under it. FA_HYB22_X1 carries 19.3 fF at 22 sites (0.44 fF per um2) and FA_MIR28_X1 15.3 fF at 20 sites (0.38), from 20.8 and 19.5. The hybrid's worst paper delay fell from 277 to 255 ps at tt. Sizing on extracted netlists is not built yet.
-     - paper_hyb in every signoff run, on the extracted netlist at tt and ss (``doc/benches.md``), which gave 255 ps at tt and 423 ps at ss in this landing's ``make test``, pending as ``omnislice:spec:hyb_delay_tt`` and ``omnislice:spec:hyb_delay_ss``; the wiring goals stand under ``omnislice:goals:FA_HYB22_X1.wiring_fF`` and ``omnislice:goals:FA_MIR28_X1.wiring_fF``, and the rest waits under ``todo:study:sizing`` and the cascade rows of ``signoff/pending``
+     - paper_hyb in every signoff run, on the extracted netlist at tt and ss (Paper and fanout benches), which gave 255 ps at tt and 423 ps at ss in this landing's ``make test``, pending as ``omnislice:spec:hyb_delay_tt`` and ``omnislice:spec:hyb_delay_ss``; the wiring goals stand under ``omnislice:goals:FA_HYB22_X1.wiring_fF`` and ``omnislice:goals:FA_MIR28_X1.wiring_fF``, and the rest waits under ``todo:study:sizing`` and the cascade rows of ``signoff/pending``
    * - 31
      - The placer alone fits FA_HYB22_X1 in 16 sites and FA_MIR28_X1 in 17, but the router needed 24 and 26. Every unsat core at 23 sites named CI with CO or CIN beside the carry pins, whose Via1 could only take tracks 4 and 5, and a column whose two bands have different gate nets stacked two gate pads.
      - high
@@ -212,8 +212,6 @@ The plan was read by three reviewers before any cell was drawn, and a scratch pr
      - medium
      - Not built yet. Vectors of their own for the fanout decks, or a step that follows the input edges, would cut the cost, and either changes the plan's bench method, so it waits for a reviewer's pass.
      - ``make bench-time`` prints the figure in every ``.ci/run``; waits under ``todo:budget:spec_benches``
-
-No case of rows 11 to 18 was simulated here, because the arrays and benches they concern are not built yet.
    * - 41
      - With ``phase`` set to ``always_false``, z3 ignores initial values, so committed phases would leave the bounded solve in CI unguided. A search at the hybrid's committed bound with its phases ran out of a 400 M rlimit after eight minutes.
      - high
@@ -223,7 +221,7 @@ No case of rows 11 to 18 was simulated here, because the arrays and benches they
      - Nothing held an adder's generation under 60 s. Wall time follows the rlimit poorly once a pseudo-Boolean cost is in: one descent round of 42 M ran 669 s in the prototype, and rounds here of 6 to 14 M took 36 to 103 s.
      - high
      - Descent rounds are limited by the SAT core's conflicts (20,000 a solve) and by 20 connection solves as well as by the rlimit, all counts. The build's single solve is the assumption check above.
-     - ``make cells`` prints each cell's time in every CI run; ``.ci/run`` holds the whole build to its Budget line
+     - ``make cells`` prints each cell's time in every CI run; ``.ci/run`` prints each step's wall and CPU time, and the two-core figure is measured with ``taskset -c 0,1 bash .ci/run`` and compared with the plan's Budget line
    * - 43
      - A bound that one placement cannot meet sent the build on to the next placement, so it could route a different placement, or prove up to five routings unsat on every run.
      - high
@@ -252,15 +250,17 @@ No case of rows 11 to 18 was simulated here, because the arrays and benches they
    * - 48
      - Spare width spread over contacted gaps lengthens shared diffusion and adds junction charge.
      - medium
-     - Not changed. The rule that routed the hybrid at 22 sites spreads over contacted gaps too, and giving the carry pins' end more made it harder to route. The effect is in the paper bench figures of ``doc/generator.md``.
+     - Not changed. The rule that routed the hybrid at 22 sites spreads over contacted gaps too, and giving the carry pins' end more made it harder to route. The effect is in the paper bench figures (Placer and router, Results).
      - paper_hyb and paper_mir in every signoff run
    * - 49
      - A net's span weighted by pitch rounds to the same weight across a contact as across Gat.b, and the beam search's start ignored the span's pitch.
      - low
      - The placer's weights were doubled so the span counts 2 for Gat.b, 3 across a contact and 5 across a break, and the beam search uses the same terms. Before the descent, this placer's first routings carried 5 to 7 % more estimated wiring than the old one's on both adders, a difference within the spread of single placements.
-     - ``make widths`` and ``make wiring`` figures in ``doc/generator.md``
+     - ``make widths`` and ``make wiring`` figures (Placer and router, Results)
    * - 50
      - A width search over every cell and placement width is hours, and a parallel search could depend on the thread count.
      - low
      - ``make widths`` tries placement widths from the least packing up to three sites more at each cell width, in a fixed order, and keeps the first pair in that order that routes, whatever ``JOBS`` is.
      - ``cells/widths.toml`` notes; at packings of 16 and 17 sites the hybrid's S pin found no legal place in its window, which no test covers yet
+
+No case of rows 11 to 18 was simulated here, because the arrays and benches they concern are not built yet.

@@ -40,7 +40,22 @@ MUX2_TG_X1 Y reaches more load than INV_X1 because its data arcs are charged thr
 
 ## Internal power and pin measures
 
-Each arc job also measures, at every grid point, the charge drawn from VDD from the start of the ramp to the end of the point, less the leakage of the first state over the same time. Internal energy is that charge times VDD, less the energy that charged the load where the supply charged it. The supply is taken to charge the load when, along the centre row, a heavier load raises the charge by more than half of C times VDD. The load's share is C times VDD times the output's swing up to the end of the point, so the 5 % that a point leaves unsettled counts on neither side. A pass output is charged by its input's source, and nothing is taken off. Liberty gives one internal_power group for each related pin with `rise_power` and `fall_power` tables on the output's own grid, each point being the largest over the side states and input edges that give that output edge.
+Internal energy is the energy that the cell's own VDD supply delivers. Each arc job measures, at every grid point, the charge that the VDD source gives from the start of the ramp to the end of the point, less the leakage of the first state over the same time, and multiplies it by VDD. Where VDD charged the load, the load's energy is taken off. VDD is taken to charge the load when, along the centre row, a heavier load raises the charge by more than half of C times VDD. The load's share is C times VDD times the output's swing up to the end of the point, so the 5 % that a point leaves unsettled counts on neither side. Liberty gives one internal_power group for each related pin with `rise_power` and `fall_power` tables on the output's own grid, each point being the largest over the side states and input edges that give that output edge.
+
+A pass output takes its load charge from the input's source through the TG, not from VDD. Nothing is taken off for it, and the figure holds only what the cell exchanges with VDD. The driver's charge is not in the cell's internal power. When D0 of MUX2_TG_X1 rises to Y with D1 = 0 and S = 0, at 80 ps and 1 fF, D0's source delivers 6.19 fC over the point, of which the load takes 1.17 fC. That draw grows with the load on the pass output, while the pin capacitance is measured at 1 fF only, which is what the pass-chain derate is to state.
+
+On a pass arc the VDD charge can be negative. As D0 and Y rise, every capacitance from them to a node held at VDD gives its charge back to the VDD source. These are the junctions of the pMOS diffusions to the NWell, the overlaps and channel of the devices gated by sn (which the select inverter's pMOS holds at VDD while S = 0), and the wiring to VDD and to sn. The falling edge draws the same charge again. We split the cell's VDD into one source for the pMOS bulks, one for the select inverter's pMOS and one for the wiring, and ran D0's rise at 80 ps and 1 fF over a fixed 2 ns window:
+
+| path to VDD | charge returned, D0 rise | hand figure from the extracted geometry and the kit's lv parameters |
+|---|---|---|
+| pMOS bulks | 0.686 fC | 0.663 fC, junctions of X0 and X4 on D0 and Y |
+| select inverter's pMOS, holding sn | 1.809 fC | 1.423 fC, overlaps of X3 and X4 and wiring to sn, without the channel of X3 |
+| wiring to VDD | 0.253 fC | 0.253 fC |
+| total | 2.748 fC | 2.339 fC |
+
+So overlaps, channel and wiring onto sn return two thirds of the charge, the junctions to the NWell a quarter and the wiring to VDD the rest. The table point is -3.19 fJ, against -2.81 fJ from the hand figure. The difference is the channel of X3, less the tail that the point leaves out when it ends at 197 ps (the fixed window gives -3.30 fJ). The falling edge gives 3.20 fJ. On the D1 arcs sn is low, so its share goes to VSS and the figure is near -0.99 fJ. The falling tables of INV_X1 and INV_X4 also come near zero or below, which no run has split by path. Every energy is written as measured.
+
+These figures come from `pytest flow/tests/test_pass_energy.py` at commit df2d80a on 2026-12-23, and the source charge from a run of characterize's own deck of that point with a measure added on D0's source. The test holds the table point within a factor of 1.3 either way of the hand figure, which a doubled figure, a halved one or the falling edge's figure fails, and each path of the split run against its share.
 
 | figure | how |
 |---|---|
@@ -48,7 +63,42 @@ Each arc job also measures, at every grid point, the charge drawn from VDD from 
 | leakage | VDD times the supply current at the DC operating point, in every input state |
 | internal energy | a 7 by 7 table for each related pin and output edge, from the timing runs as above |
 
-Energies can come out negative, because a rising input pushes charge back into VDD through the gate and junction capacitances. They are written as measured.
+## Tables that fall with load
+
+Output slew is the time between the last crossings of 20 % and 80 % of VDD, and a heavier load normally makes it longer. In the shipped libraries (the same figures as the `make test` run at commit df2d80a), these transition tables fall with load somewhere, and no delay table does:
+
+| corner | cell, output, related pin | table | where | largest drop |
+|---|---|---|---|---|
+| typ | FA_HYB22_X1 CO from CI, default, `A&!B` and `!A&B` | `fall_transition` | 10 ps, 1 to 1.96 fF | 14.2 ps |
+| typ | MUX2_TG_X1 Y from D0, default, `!D1&!S` and `D1&!S` | `fall_transition` | 320 and 640 ps | 2.3 ps |
+| typ | MUX2_TG_X1 Y from D1, default, `!D0&S` and `D0&S` | `fall_transition` | 320 and 640 ps | 2.4 ps |
+| slow | MUX2_TG_X1 Y from D0, default, `!D1&!S` and `D1&!S` | `fall_transition` | 640 ps, 1 fF to the second load | 0.4 ps |
+| slow | MUX2_TG_X1 Y from D1, default, `!D0&S` and `D0&S` | `fall_transition` | 640 ps, 1 fF to the second load | 0.7 ps |
+| slow | FA_HYB22_X1 S from CI, `!A&!B` | `rise_transition` | 10 ps, 1 to 1.77 fF | 1.6 ps |
+
+We ran FA_HYB22_X1 CO from CI (typ), S from CI (slow) and MUX2_TG_X1 Y from D0 and from D1 at 640 ps (typ, and D1 at slow) with characterize's own deck, the waveforms saved, at commit df2d80a on 2026-12-23. In every point run the waveform crosses the thresholds at the measured times, so the tables are kept as measured.
+
+FA_HYB22_X1 CO falls with CI when A and B differ, and the slowest of the two states (A = 1, B = 0) gives the default table. A 10 ps fall of CI turns on TG3P at once, which starts to pull CO down to AND, while TG4P holds CO to OR until INC has raised CIN (CIN crosses 50 % at about 96 ps, and CI's ramp runs from 50 to 67 ps). CI's edge also couples onto CO through 0.83 fF of wiring between them. CO therefore falls in two steps:
+
+| load on CO | first dip | level until CIN rises | last 80 % crossing | last 20 % crossing | slew |
+|---|---|---|---|---|---|
+| 1 fF | 0.905 V at 67 ps | 0.957 V | 63.2 ps | 163.8 ps | 100.6 ps |
+| 1.96 fF | 0.933 V at 67 ps | 0.965 V | 85.1 ps | 171.5 ps | 86.4 ps |
+| 3.85 fF | 0.975 V at 67 ps | 0.985 V | 91.2 ps | 186.8 ps | 95.6 ps |
+
+The 80 % level is 0.96 V. At 1 fF the level between the steps stays below it, so the slew is counted from the dip, and at 1.96 fF it lies above it, so the slew is counted from the second step. With the CI to CO wiring taken out of the netlist, the level between the steps stays near 1.0 V and the slews are 68.8 and 74.5 ps, rising with load. Note that the figure at the lightest load depends on a few millivolts of that level. The slow corner's S from CI with A = B = 0 behaves the same way near 20 %. There P4 passes CI to S while TG6N holds S to X until CIN falls, and S stays near 0.22 V (20 % is 0.216 V) until it does.
+
+MUX2_TG_X1 Y follows a slow falling D0 or D1 through the TG. Near 80 % of VDD only the TG's pMOS conducts, because the nMOS has little gate drive, and near 20 % only the nMOS does, which is the stronger device. Y therefore lags the input more at the top of the edge than at the bottom, and the difference grows with the load. Past about 11 fF the lag that builds up along the edge outweighs it, and the slew grows again. D1 falling at 640 ps with D0 = 0 and S = 1:
+
+| load on Y | lag at 80 % | lag at 20 % | slew |
+|---|---|---|---|
+| 1 fF | 12.8 ps | 8.7 ps | 635.9 ps |
+| 2.22 fF | 17.4 ps | 11.9 ps | 634.6 ps |
+| 4.93 fF | 27.3 ps | 19.4 ps | 632.1 ps |
+| 11 fF | 49.2 ps | 40.5 ps | 631.3 ps |
+| 24.3 fF | 94.8 ps | 100.4 ps | 645.6 ps |
+
+D0 falling with S = 0 gives 635.9, 634.6, 632.3 and 632.2 ps over the first four loads, and D1 at the slow corner 635.2, 634.5 and 635.8 ps over its first three. With the pMOS of that TG (X4) drawn twice as wide in a copy of the extracted netlist, the lag at 80 % falls to 26.3 ps at 11 fF while the lag at 20 % stays at 40.3 ps, and the slew rises with load, from 642.0 ps at 1 fF to 654.0 ps at 11 fF.
 
 ## Against the fixed window
 

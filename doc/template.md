@@ -20,7 +20,7 @@ VSS and VDD are Metal1 rails 0.44 um wide, centred on the bottom and top edges, 
 
 ## Cells with devices
 
-Every cell with devices is drawn by the one placer and router in `slicegen` (see `doc/generator.md`), so no cell has drawing code of its own. The drawing of a cell is made from the generated GDS with `make drawing`, which writes `build/doc/INV_X1.png` through `klayout -zz`. The picture is built, not committed.
+Every cell with devices is drawn by the one placer and router in `slicegen` (see Placer and router, in `doc/`), so no cell has drawing code of its own. The drawing of a cell is made from the generated GDS with `make drawing`, which writes `build/doc/INV_X1.png` through `klayout -zz`. The picture is built, not committed.
 
 INV_X1 is three sites wide. The nMOS (0.50 um) sits on the bottom of its band and the pMOS (0.74 um) on the top of its band, with one gate column shared by both. MUX2_TG_X1 is six sites wide, under its area goal of nine. FA_HYB22_X1 is 22 sites wide and FA_MIR28_X1 20, within their goal of 23 (see `cells/widths.toml`). Signal pins are Metal1 pads of 0.21 by 0.29 um (the Metal1 of the kit's Via1_YX) where a Metal2 column crosses a Metal1 track, and CI and CO of the adders are the template's Metal2 carry pins.
 
