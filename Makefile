@@ -186,6 +186,6 @@ test: all lib ctest pytest block block-report
 clean:
 	rm -rf build
 
-# DRAWING FOR doc/template.md (built, not committed)
+# DRAWING FOR THE BIT-SLICE TEMPLATE NOTES (built, not committed)
 drawing: cells
 	klayout -zz -r flow/draw_cell.py -rd gds=build/gds/INV_X1.gds -rd png=build/doc/INV_X1.png

@@ -115,7 +115,7 @@ The early stop and the in-place `alter` must not move the tables. Every one of t
 | INV_X1 pin capacitance | gate area times the kit's oxide capacitance, plus wiring: 3.50 fF | 2.81 fF measured, 20 % low, test bound 35 % |
 | INV_X1 pin capacitance by edge | a direct run of each edge alone | 2.807 against 2.813 fF rising and 2.801 against 2.812 fF falling |
 | INV_X1 leakage | a separate DC run | equal to 3 digits |
-| FA_HYB22_X1 CI capacitance by edge | `doc/fa_hyb22.md` at 1 fF on S plus 3.25 fF of wiring: 12.35 fF rising and 9.65 fF falling | 12.68 and 8.85 fF, test bound 15 %, so a swapped edge fails |
+| FA_HYB22_X1 CI capacitance by edge | FA_HYB22_X1 notes (Charge drawn by CI) at 1 fF on S plus 3.25 fF of wiring: 12.35 fF rising and 9.65 fF falling | 12.68 and 8.85 fF, test bound 15 %, so a swapped edge fails |
 
 These figures come from `pytest flow/tests/test_characterize.py flow/tests/test_pin_measures.py` on 2026-12-23. The INV_X1 edges differ by 0.2 %, so only the adder's CI can show a swapped edge. signoff's arcs check then passed all 561 items at tt and ss, capacitance and energy included (`signoff run signoff/omnislice.toml --only logic,liberty,arcs,rebuilt` on 2026-12-23).
 

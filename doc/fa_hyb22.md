@@ -15,7 +15,7 @@ The schematic is `cells/FA_HYB22_X1.cdl`.
 
 ## Modules
 
-The paper's figure did not survive, so the schematic is read from the conditions in its text. The paper does not say which TG gate takes a signal and which its complement, so we chose the polarity that gives the stated condition. Device names are the paper's, with the SPICE prefix M in the CDL (MTG1N, MN2).
+The paper's Fig. 2 did not survive, so the schematic is read from the conditions in the text of its Section III. The paper does not say which TG gate takes a signal and which its complement, so we chose the polarity that gives the stated condition. Device names are the paper's, with the SPICE prefix M in the CDL (MTG1N, MN2).
 
 | paper module | devices | gates (nMOS / pMOS) | passes | result |
 |---|---|---|---|---|
@@ -34,7 +34,7 @@ The paper's figure did not survive, so the schematic is read from the conditions
 | | P4 | X | CI to S | |
 | | N4 | X | CIN to S | |
 
-In the paper's text, condition (7) reads "if A = 1 and B = 1, then output = A", which would make module 3 give 1 where A ^ B is 0. We connect the source of N3 to AN, which is 0 in that code and matches module 4's condition (10), where N4 passes CIN. With that reading every module gives its stated result, and every node is driven in every code through a TG, an nMOS passing 0 or a pMOS passing 1, with no code connecting a node to two different levels.
+In Section III of the paper, condition (7) reads "if A = 1 and B = 1, then output = A", which would make module 3 give 1 where A ^ B is 0. We connect the source of N3 to AN, which is 0 in that code and matches module 4's condition (10), where N4 passes CIN. With that reading every module gives its stated result, and every node is driven in every code through a TG, an nMOS passing 0 or a pMOS passing 1, with no code connecting a node to two different levels.
 
 ## Sizes
 
@@ -101,7 +101,7 @@ The charge drawn by CI therefore depends on the side state (by a factor of 1.77 
 
 ## Layout
 
-`slicegen` draws the cell from this CDL at 22 sites (44.352 um2), with CI and CO on the template's carry pins, under its area goal of 23. Its devices are packed within 19 sites and the spare is spread, and it is routed under the wiring bound that `make wiring` committed (see `doc/generator.md`). Packed within 16 to 18 sites, or at 16 to 21 sites in all, the router found no routing for any of the six placements it tried (see `cells/widths.toml`). Those unsat cores name CI, CIN, CO, AND and OR, the nets of the carry mux, which gathers its eight pass devices around the carry pins on the left, and at packings of 16 and 17 sites the S pin found no legal place within its window. The cell passes signoff's drc, lvs, pex, lef and original checks and abuts every other row cell.
+`slicegen` draws the cell from this CDL at 22 sites (44.352 um2), with CI and CO on the template's carry pins, under its area goal of 23. Its devices are packed within 19 sites and the spare is spread, and it is routed under the wiring bound that `make wiring` committed (see Placer and router, in `doc/`). Packed within 16 to 18 sites, or at 16 to 21 sites in all, the router found no routing for any of the six placements it tried (see `cells/widths.toml`). Those unsat cores name CI, CIN, CO, AND and OR, the nets of the carry mux, which gathers its eight pass devices around the carry pins on the left, and at packings of 16 and 17 sites the S pin found no legal place within its window. The cell passes signoff's drc, lvs, pex, lef and original checks and abuts every other row cell.
 
 The fault `hyb_cut_carry_node` cuts the AND and OR sources of TG3 and TG4 off their nets in a patched generator and widens the cell to 32 sites, because the cut ends, wired as nets of their own, found no routing at 26 to 30 sites when the fault was first planted. LVS of the patched copy reports AND and OR unmatched in the schematic and the layout's AND and OR split in two.
 
