@@ -1,5 +1,6 @@
 * Fanout bench: FA_HYB22_X1 driving FO-4, FO-8 and FO-16 of INV_X1 on S and CO over the 56 input transitions at 100 MHz
 .include benches/sequence.inc
+.include benches/pacing.inc
 
 * SUPPLIES
 VDUT vdd_dut 0 {vdd}
@@ -48,7 +49,7 @@ XDUT16 a_fo16 b_fo16 ci_fo16 s_fo16 co_fo16 vdd_dut 0 FA_HYB22_X1
 XLS16 s_fo16 vdd_load 0 LOAD16
 XLCO16 co_fo16 vdd_load 0 LOAD16
 
-.tran 20p 570n 0 20p
+.tran 20p 570n 0 500p
 .control
 set wr_singlescale
 set wr_vecnames

@@ -1,5 +1,6 @@
 * Fanout bench: the kit chain of sg13g2_xor2_1 and sg13g2_mux2_1 driving FO-4, FO-8 and FO-16 of INV_X1 on S and CO over the 56 input transitions at 100 MHz
 .include benches/sequence.inc
+.include benches/pacing.inc
 
 * SUPPLIES
 VDUT vdd_dut 0 {vdd}
@@ -54,7 +55,7 @@ XM16 co_fo16 a_fo16 ci_fo16 x_fo16 vdd_dut 0 sg13g2_mux2_1
 XLS16 s_fo16 vdd_load 0 LOAD16
 XLCO16 co_fo16 vdd_load 0 LOAD16
 
-.tran 20p 570n 0 20p
+.tran 20p 570n 0 500p
 .control
 set wr_singlescale
 set wr_vecnames

@@ -1,5 +1,6 @@
 * Paper bench: FA_HYB22_X1 with 6 fF on S and CO over the 56 input transitions at 100 MHz
 .include benches/sequence.inc
+.include benches/pacing.inc
 
 * SUPPLIES
 VDUT vdd_dut 0 {vdd}
@@ -19,7 +20,7 @@ XDUT a b ci s co vdd_dut 0 FA_HYB22_X1
 CS s 0 6f
 CCO co 0 6f
 
-.tran 20p 570n 0 20p
+.tran 20p 570n 0 500p
 .control
 set wr_singlescale
 set wr_vecnames

@@ -1,5 +1,6 @@
 * Paper bench: the kit chain of sg13g2_xor2_1 and sg13g2_mux2_1 with 6 fF on S and CO over the 56 input transitions at 100 MHz
 .include benches/sequence.inc
+.include benches/pacing.inc
 
 * SUPPLIES
 VDUT vdd_dut 0 {vdd}
@@ -21,7 +22,7 @@ XM co a ci x vdd_dut 0 sg13g2_mux2_1
 CS s 0 6f
 CCO co 0 6f
 
-.tran 20p 570n 0 20p
+.tran 20p 570n 0 500p
 .control
 set wr_singlescale
 set wr_vecnames

@@ -16,6 +16,13 @@ SUPPLY = "v(vdd_dut)"
 CURRENTS = {"i(vdut)": 1, "i(vbuf)": 1, "i(vref)": -1}  # adder, loaded buffers, less the unloaded
 FANOUTS = (4, 8, 16)
 
+# Every crossing that sets a delay must lie in a simulator step of at most CROSSING_STEP, and
+# every sampled level must have moved less than SETTLED of VDD over the SETTLE_SPAN before it.
+# Both hold the figures to the step whatever sets it (pacing, tolerances, a slower cell).
+CROSSING_STEP = 20e-12  # s
+SETTLED = 1e-4  # of VDD
+SETTLE_SPAN = 500e-12  # s, the decks' largest step
+
 
 class FiguresError(Exception):
     pass
@@ -43,6 +50,11 @@ class Waveforms:
             return values[-1]
         return interpolate(self.times[index - 1], values[index - 1],
                            self.times[index], values[index], time)
+
+    # the simulator step in which time lies
+    def step_at(self, time):
+        index = min(max(bisect.bisect_right(self.times, time), 1), len(self.times) - 1)
+        return self.times[index] - self.times[index - 1]
 
     # times within [start, end) where the column passes level, linear between points
     def crossings(self, name, level, start, end):
@@ -120,6 +132,13 @@ def node(name, suffix):
     return f"v({name.lower()}{suffix})"
 
 
+def check_step(waveforms, name, time, index):
+    step = waveforms.step_at(time)
+    if step > CROSSING_STEP * (1 + 1e-6):
+        raise FiguresError(f"{waveforms.path}: {name} crosses 50 % in vector {index + 1} within a step of "
+                           f"{step * 1e12:.1f} ps, more than {CROSSING_STEP * 1e12:g} ps")
+
+
 def adder_figures(waveforms, codes, vdd, suffix=""):
     figures = AdderFigures()
     level = THRESHOLD * vdd
@@ -143,6 +162,7 @@ def adder_figures(waveforms, codes, vdd, suffix=""):
                 if not crossing:
                     raise FiguresError(f"{waveforms.path}: input {name}{suffix} never crosses "
                                        f"50 % in vector {index + 1}")
+                check_step(waveforms, f"input {name}{suffix}", crossing[0], index)
                 starts.append(crossing[0])
             begin = min(starts)
 
@@ -153,11 +173,17 @@ def adder_figures(waveforms, codes, vdd, suffix=""):
                     continue
                 crossing = waveforms.crossings(node(name, suffix), level, start, stop)
                 if crossing:
+                    check_step(waveforms, f"{name}{suffix}", crossing[-1], index)
                     figures.delays[index + 1, name] = crossing[-1] - begin
 
         wrong = False
         for name in OUTPUTS:
             value = waveforms.value_at(node(name, suffix), stop - SAMPLE_BEFORE)
+            moved = abs(value - waveforms.value_at(node(name, suffix), stop - SAMPLE_BEFORE - SETTLE_SPAN))
+            if moved >= SETTLED * vdd:
+                raise FiguresError(f"{waveforms.path}: {name}{suffix} moves {100 * moved / vdd:.4f} % of VDD "
+                                   f"over the {SETTLE_SPAN * 1e12:g} ps before its sample in vector {index + 1}, "
+                                   f"at least {100 * SETTLED:g} %")
             if expected[name]:
                 figures.highs.append(value)
                 wrong |= value < level

@@ -9,6 +9,16 @@ CODES = 1 << len(INPUTS)
 VECTOR = 10e-9  # s, 100 MHz
 EDGE = 20e-12  # s
 SEQUENCE_FILE = Path("benches/sequence.inc")
+PACING_FILE = Path("benches/pacing.inc")
+
+# Through the first PACE_WINDOW of each vector two sources drive PACE_CAPACITANCE in quadrature,
+# so ngspice's truncation error on their charge holds the step near PACE_PERIOD / 8 there at its
+# default tolerances. Nothing holds it through the settled rest of the vector but the decks' own
+# largest step (500 ps), so bench_figures checks the step at every crossing and the settling at
+# every sample.
+PACE_PERIOD = 80e-12  # s
+PACE_WINDOW = 1.28e-9  # s, 16 whole periods, so both sources are zero at either end
+PACE_CAPACITANCE = 1e-12  # F
 
 
 # every ordered pair of distinct codes once, as an Eulerian circuit of the complete directed
@@ -56,6 +66,29 @@ def pwl_points(codes, name):
     return points
 
 
+def pace_lines():
+    periods = PACE_WINDOW / PACE_PERIOD
+    if abs(periods - round(periods)) > 1e-9:
+        raise SequenceError(f"pacing window of {PACE_WINDOW * 1e9:g} ns is not a whole number of "
+                            f"{PACE_PERIOD * 1e12:g} ps periods")
+    phase = f"(time - floor(time / {VECTOR * 1e9:g}n) * {VECTOR * 1e9:g}n)"
+    inside = f"{phase} < {PACE_WINDOW * 1e9:g}n"
+    angle = f"2 * pi * {phase} / {PACE_PERIOD * 1e12:g}p"
+    capacitance = f"{PACE_CAPACITANCE * 1e12:g}p"
+    return [
+        "* Step pacing of the paper and fanout benches, written by flow/bench_sequence.py;",
+        "* edit the generator, not this file.",
+        f"* at ngspice's default tolerances, truncation error on these two capacitors holds the step near "
+        f"{PACE_PERIOD / 8 * 1e12:g} ps",
+        f"* for the first {PACE_WINDOW * 1e9:g} ns of each {VECTOR * 1e9:g} ns vector; nothing else connects "
+        "to their nodes",
+        f"BPACE_SIN pace_sin 0 V = ({inside}) ? sin({angle}) : 0",
+        f"CPACE_SIN pace_sin 0 {capacitance}",
+        f"BPACE_COS pace_cos 0 V = ({inside}) ? 1 - cos({angle}) : 0",
+        f"CPACE_COS pace_cos 0 {capacitance}",
+    ]
+
+
 def deck_lines(codes):
     lines = [
         "* The input sequence of the paper and fanout benches, written by flow/bench_sequence.py;",
@@ -101,8 +134,15 @@ def read_codes(path):
 def main():
     parser = argparse.ArgumentParser(description="Write the bench input sequence.")
     parser.add_argument("--output", type=Path, default=SEQUENCE_FILE)
+    parser.add_argument("--pacing", type=Path, default=PACING_FILE)
     arguments = parser.parse_args()
+    try:
+        pacing = "\n".join(pace_lines()) + "\n"
+    except SequenceError as error:
+        print(f"bench_sequence: {error}", file=sys.stderr)
+        return 1
     write_whole(arguments.output, "\n".join(deck_lines(eulerian_codes())) + "\n")
+    write_whole(arguments.pacing, pacing)
     return 0
 
 

@@ -23,15 +23,17 @@ RAMP = 20e-12
 # Ideal ramps centred on each crossing, written as ngspice's wrdata would with wr_singlescale
 # and wr_vecnames. delays maps (vector, output) to a delay other than the default, and a
 # delay of None leaves that output at its old level until the next vector; levels maps
-# (vector, output) to the voltage that the output settles at instead of its rail, and
-# load_delays maps a column suffix to its own default delay.
+# (vector, output) to the voltage that the output settles at instead of its rail, drifts maps
+# (vector, output) to a rise of that many volts over the vector's last nanosecond, and
+# load_delays maps a column suffix to its own default delay. Inputs ramp over input_ramp and
+# outputs over output_ramp.
 
-def ramps(levels, crossings):
+def ramps(levels, crossings, ramp=RAMP):
     points = [(0.0, levels[0])]
     for index in range(1, len(levels)):
         if levels[index] != levels[index - 1]:
-            points.append((crossings[index] - RAMP / 2, levels[index - 1]))
-            points.append((crossings[index] + RAMP / 2, levels[index]))
+            points.append((crossings[index] - ramp / 2, levels[index - 1]))
+            points.append((crossings[index] + ramp / 2, levels[index]))
     points.append((len(levels) * VECTOR, levels[-1]))
     return points
 
@@ -47,12 +49,12 @@ def value(points, time):
     return value0 + (value1 - value0) * (time - time0) / (time1 - time0)
 
 
-def adder_signals(codes, suffix, delay, delays, levels, vdd):
+def adder_signals(codes, suffix, delay, delays, levels, vdd, drifts, input_ramp, output_ramp):
     signals = {}
     starts = [index * VECTOR + BUFFER for index in range(len(codes))]
     for name in bench_sequence.INPUTS:
         volts = [bench_sequence.bits(code)[name] * vdd for code in codes]
-        signals[f"v({name.lower()}{suffix})"] = ramps(volts, starts)
+        signals[f"v({name.lower()}{suffix})"] = ramps(volts, starts, input_ramp)
     for name in bench_figures.OUTPUTS:
         volts, crossings = [], []
         for index, code in enumerate(codes):
@@ -63,16 +65,22 @@ def adder_signals(codes, suffix, delay, delays, levels, vdd):
             else:
                 volts.append(levels.get((index + 1, name), full_adder(code)[name] * vdd))
                 crossings.append(starts[index] + late)
-        signals[f"v({name.lower()}{suffix})"] = ramps(volts, crossings)
+        points = ramps(volts, crossings, output_ramp)
+        for (vector, output), rise in drifts.items():
+            if output == name:
+                stop = vector * VECTOR
+                points += [(stop - 1e-9, volts[vector - 1]), (stop, volts[vector - 1] + rise)]
+        signals[f"v({name.lower()}{suffix})"] = sorted(points)
     return signals
 
 
 def write_waveforms(path, codes=CODES, delay=100e-12, delays=None, levels=None, suffixes=("",),
-                    vdd=VDD, currents=None, stop=None, load_delays=None):
+                    vdd=VDD, currents=None, stop=None, load_delays=None, drifts=None, input_ramp=RAMP,
+                    output_ramp=RAMP):
     signals = {"v(vdd_dut)": [(0.0, vdd), (len(codes) * VECTOR, vdd)]}
     for suffix in suffixes:
         signals.update(adder_signals(codes, suffix, (load_delays or {}).get(suffix, delay), delays or {},
-                                     levels or {}, vdd))
+                                     levels or {}, vdd, drifts or {}, input_ramp, output_ramp))
     for name, current in (currents or {}).items():
         signals[name] = [(0.0, current), (len(codes) * VECTOR, current)]
     times = sorted({time for points in signals.values() for time, _ in points}
@@ -129,6 +137,17 @@ def test_committed_sequence_is_the_generators():
     expected = "\n".join(bench_sequence.deck_lines(CODES)) + "\n"
     assert (REPO / bench_sequence.SEQUENCE_FILE).read_text() == expected
     assert bench_sequence.read_codes(REPO / bench_sequence.SEQUENCE_FILE) == CODES
+
+
+def test_committed_pacing_is_the_generators():
+    assert (REPO / bench_sequence.PACING_FILE).read_text() == "\n".join(bench_sequence.pace_lines()) + "\n"
+
+
+# a window that is not a whole number of periods would leave a source off zero at its end
+def test_pacing_window_of_part_periods_fails(monkeypatch):
+    monkeypatch.setattr(bench_sequence, "PACE_WINDOW", bench_sequence.PACE_WINDOW + 10e-12)
+    with pytest.raises(bench_sequence.SequenceError, match="not a whole number of 80 ps periods"):
+        bench_sequence.pace_lines()
 
 
 @pytest.mark.parametrize("case, expected", [
@@ -195,6 +214,49 @@ def test_delay_runs_from_the_earliest_switching_input(tmp_path):
                    if start <= time < start + VECTOR else old)
     figures = bench_figures.adder_figures(bench_figures.read_waveforms(data), CODES, VDD)
     assert figures.delays[index + 1, "S"] == pytest.approx(100e-12, abs=1e-15)
+
+
+# Every output crossing lies in a step as wide as its ramp; one ramp 1 ps wider than the limit fails.
+@pytest.mark.parametrize("bench", ["paper", "fanout"])
+@pytest.mark.parametrize("ramp", [bench_figures.CROSSING_STEP, bench_figures.CROSSING_STEP + 1e-12],
+                         ids=["at the limit", "past it"])
+def test_output_crossing_in_a_long_step_fails(tmp_path, bench, ramp):
+    suffixes = FANOUT_SUFFIXES if bench == "fanout" else ("",)
+    data = write_waveforms(tmp_path / f"{bench}.dat", currents=PAPER_CURRENTS, suffixes=suffixes,
+                           output_ramp=ramp)
+    result = run(bench, data)
+    if ramp <= bench_figures.CROSSING_STEP:
+        printed(result)
+    else:
+        vector = next(index + 1 for index in range(1, len(CODES))
+                      if full_adder(CODES[index]) != full_adder(CODES[index - 1]))
+        assert result.returncode == 1
+        assert f"crosses 50 % in vector {vector} within a step of 21.0 ps, more than 20 ps" in result.stderr
+
+
+def test_input_crossing_in_a_long_step_fails(tmp_path):
+    data = write_waveforms(tmp_path / "paper.dat", currents=PAPER_CURRENTS,
+                           input_ramp=bench_figures.CROSSING_STEP + 1e-12)
+    result = run("paper", data)
+    assert result.returncode == 1
+    assert "input CI crosses 50 % in vector 2 within a step of 21.0 ps" in result.stderr
+
+
+# S drifts over the last nanosecond of one vector, so it moves half the drift over the 500 ps
+# before its sample; 1 % under the limit passes and 1 % over fails, rising and falling.
+@pytest.mark.parametrize("sense", [1, -1], ids=["rising", "falling"])
+@pytest.mark.parametrize("share", [0.99, 1.01], ids=["under", "over"])
+def test_level_still_moving_at_its_sample_fails(tmp_path, sense, share):
+    vector = next(index + 1 for index in range(1, len(CODES) - 1) if full_adder(CODES[index])["S"])
+    rise = sense * 2 * share * bench_figures.SETTLED * VDD
+    data = write_waveforms(tmp_path / "paper.dat", currents=PAPER_CURRENTS, drifts={(vector, "S"): rise})
+    result = run("paper", data)
+    if share < 1:
+        printed(result)
+    else:
+        assert result.returncode == 1
+        assert f"S moves {100 * share * bench_figures.SETTLED:.4f} % of VDD over the 500 ps before its sample " \
+               f"in vector {vector}" in result.stderr
 
 
 def test_output_that_never_crosses_is_an_error(tmp_path):

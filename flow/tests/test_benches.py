@@ -49,7 +49,8 @@ def bench_deck(bench, folder, pdk_root):
     text = (BENCHES / f"{bench}.sp").read_text()
     replacements = {
         ".include benches/sequence.inc": f".include {REPO / bench_sequence.SEQUENCE_FILE}",
-        ".tran 20p 570n 0 20p": f".tran 20p {STOP * 1e9:g}n 0 20p",
+        ".include benches/pacing.inc": f".include {REPO / bench_sequence.PACING_FILE}",
+        ".tran 20p 570n 0 500p": f".tran 20p {STOP * 1e9:g}n 0 500p",
         "\nrun\n": "\nset num_threads=1\nset numdgt=10\nrun\n"
                    + "\n".join(measures(*COMPARED[bench])) + "\n",
     }
