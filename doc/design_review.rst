@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was read by three reviewers before any cell was drawn, and a scratch probe on the fixed template found three more faults. A second review of the plan added rows 11 to 18, most of which wait for parts not built yet, the review of the first landing added rows 19 and 20, row 21 records why the router was rewritten, and one reviewer's pass on the grid router and the placer's start added rows 22 to 27. Row 28 came with the support cells and row 29 with the add8 block. Rows 30 to 38 are the findings of the review of the add8 landing, measured on the landed main in a fresh clone, row 39 came with the ss corner in add8's flow, row 40 with the paper and fanout benches, and rows 41 to 50 are one reviewer's pass on the dense adders' plan, with what it found in the landing. The table gives each case in our words, the fix or the reason for none, and what covers it now. A row that names a pending key has no cover yet.
+The plan was read by three reviewers before any cell was drawn, and a scratch probe on the fixed template found three more faults. A second review of the plan added rows 11 to 18, most of which wait for parts not built yet, the review of the first landing added rows 19 and 20, row 21 records why the router was rewritten, and one reviewer's pass on the grid router and the placer's start added rows 22 to 27. Row 28 came with the support cells and row 29 with the add8 block. Rows 30 to 38 are the findings of the review of the add8 landing, measured on the landed main in a fresh clone, row 39 came with the ss corner in add8's flow, row 40 with the paper and fanout benches, rows 41 to 50 are one reviewer's pass on the dense adders' plan, with what it found in the landing, rows 51 to 53 come from the review of the bench and dense-adder landings, and rows 54 to 58 are one reviewer's pass on the paced bench step. The table gives each case in our words, the fix or the reason for none, and what covers it now. A row that names a pending key has no cover yet.
 
 .. list-table::
    :header-rows: 1
@@ -210,8 +210,8 @@ The plan was read by three reviewers before any cell was drawn, and a scratch pr
    * - 40
      - The twelve paper and fanout runs took 604 s of ngspice CPU time in an eight-core ``make test`` (10.1 core-minutes), 711 s (11.8) in the eight-core ``.ci/run`` and 843 s (14.0) in the two-core one, where they share two cores with signoff's other checks, against the plan's 12 for spec benches. The fanout runs take more than four fifths, nearly all of it device evaluation at the 20 ps largest step through the settled part of each vector. FA_HYB22_X2's two benches would add about 3.3 core-minutes more.
      - medium
-     - Not built yet. Vectors of their own for the fanout decks, or a step that follows the input edges, would cut the cost, and either changes the plan's bench method, so it waits for a reviewer's pass.
-     - ``make bench-time`` prints the figure in every ``.ci/run``; waits under ``todo:budget:spec_benches``
+     - The paced step of rows 54 to 58, after one reviewer's pass: a step near 10 ps through the first 1.28 ns of each vector and up to 500 ps after it.
+     - ``make bench-time`` prints the figure in every ``.ci/run``; the comparison run in the bench notes (Paper and fanout benches, Step)
    * - 41
      - With ``phase`` set to ``always_false``, z3 ignores initial values, so committed phases would leave the bounded solve in CI unguided. A search at the hybrid's committed bound with its phases ran out of a 400 M rlimit after eight minutes.
      - high
@@ -262,5 +262,45 @@ The plan was read by three reviewers before any cell was drawn, and a scratch pr
      - low
      - ``make widths`` tries placement widths from the least packing up to three sites more at each cell width, in a fixed order, and keeps the first pair in that order that routes, whatever ``JOBS`` is.
      - ``cells/widths.toml`` notes; at packings of 16 and 17 sites the hybrid's S pin found no legal place in its window, which no test covers yet
+   * - 51
+     - Three tests could not fail as meant. The by-edge pin capacitance test ran on INV_X1, whose edges differ by 0.2 % against its 1 % tolerance, so swapped edges passed. The fanout case gave FO-4, FO-8 and FO-16 one delay and asserted FO-16 alone. The CI charge reference was read from the table in the adder notes, while the schematic run behind that table asserted only that each figure was positive.
+     - medium
+     - The by-edge test runs on FA_HYB22_X1 A (18.87 against 9.92 fF at 40 ps) against a direct run of each edge and fails when the rise matches the fall's direct run. The fanout case gives the three loads 80, 130 and 210 ps and asserts each. The CI charge run is compared with every figure of the table within 0.2 %, which the two closest side states (0.25 % apart) would break if swapped.
+     - ``flow/tests/test_pin_measures.py``, ``flow/tests/test_bench_figures.py`` and ``flow/tests/test_ci_charge.py``, each with a swapped case
+   * - 52
+     - ``pytest.approx`` with only a relative tolerance keeps an absolute floor of 1e-12, so every relative check of a figure in farads, coulombs or joules passed whatever the value (``1.9e-14 == approx(1.0e-14, rel=0.01)`` is true), and the delay checks in seconds were held to 1 ps at best.
+     - high
+     - Every relative check of such a figure gives ``abs=0``, or an absolute floor of its own stated beside it.
+     - the tests themselves; a new check of a small figure must state its floor
+   * - 53
+     - Read beside the kit's typical library, the internal energy of MUX2_TG_X1 Y rising from D0 and D1 and of FA_HYB22_X1 CO rising from B was negative at every point, with no convention stated, and FA_HYB22_X1 CO fall_transition fell with load at 10 ps (100.6 ps at 1 fF, 86.4 ps at 1.96 fF). No kit table falls with load.
+     - medium
+     - The convention is stated (the cell's own VDD charge, a pass output's load charged by the input's source), a run that splits VDD by path shows the charge that D0's rise returns to VDD, and the hand figure of that charge is compared with the table point. Each table that falls with load is explained by a run at that point, so the tables are kept as measured.
+     - ``flow/tests/test_pass_energy.py``, within a factor of 1.3 of the hand figure, which twice, half and the opposite edge fail (Characterisation, Internal power and pin measures, and Tables that fall with load)
+   * - 54
+     - The cheaper step was to be judged against today's 20 ps method within 1 ps, but today's method is itself up to 1.8 ps from a 5 ps step on the printed figures (fanout_kit FO-4 at tt) and 2.1 ps from a 1 ps step on one arc, so the more accurate method fails the judge and a method with today's error would pass it. The plan's statement that 20 ps moved no crossing by more than 1 ps against 2 ps no longer holds on the extracted decks.
+     - high
+     - A 5 ps run of every deck at tt and ss is the judge, with the bounds of 1 ps, 0.1 % of VDD and 0.5 % applied to every printed figure, the shift against today's method stated beside it as a correction, and the 5 ps run checked against a 1 ps run on each figure's own arc. The plan's sentence is the owners' to change.
+     - the comparison run in the bench notes (Paper and fanout benches, Step); ``todo:plan:bench_step``
+   * - 55
+     - The pacing step follows ngspice's tolerances and integration method. With reltol at 3e-3 it grows to about 24 ps, and signoff's ``[spice] options`` apply to every simulation. Nothing in the first method checked the step that a run really took.
+     - high
+     - ``flow/bench_figures.py`` fails a run where a crossing that sets a delay, of an input or an output, lies in a step of more than 20 ps, naming the signal, the vector and the step.
+     - ``flow/tests/test_bench_figures.py`` with 20 and 21 ps steps on an output and 21 ps on an input; every signoff run; ``flow/tests/test_bench_pacing.py`` checks the pacing alone (median 10.2 ps inside the window, 500 ps after it)
+   * - 56
+     - An output still swinging when the window ends is stepped at up to 500 ps, and the trapezoidal rule rings through the settled part. With the window cut to 0.88 ns the hybrid's S at FO-16 (ss) rang by 0.41 % of VDD, while every delay and the crossing guard of the first method passed.
+     - high
+     - ``flow/bench_figures.py`` fails a run where a sampled level moved 0.01 % of VDD or more over the 500 ps before its sample.
+     - ``flow/tests/test_bench_figures.py``, 1 % under and over the limit, rising and falling; every signoff run
+   * - 57
+     - The 1.28 ns window covers today's decks (the latest crossing is 0.843 ns into the vector, the hybrid's S at FO-16 at ss), but not a cell that meets the 1000 ps FO-16 stretch row at tt only, nor the cascade16, csel4 and mismatch benches, and a mismatch sample outside it voids its run.
+     - medium
+     - The window stays at 1.28 ns for the paper and fanout decks, and a slower cell fails the run by the step check of row 55 rather than being timed at a coarse step. The pacing is written apart from the stimulus (``benches/pacing.inc``), and each bench with another stimulus or vector length must state its own.
+     - row 55's check; ``todo:bench:cascade16_hyb``, ``todo:bench:csel4_hyb`` and the ``todo:bench:mc_*`` rows
+   * - 58
+     - The mismatch replays pick the nominal worst arc, and at fanout_kit FO-8 (tt) the worst arc leads by 0.48 ps, so a replay at another step than the nominal bench can pick another arc (the 20 ps pacing did).
+     - low
+     - The mismatch replays must run the nominal benches' pacing. The draws themselves do not move: six INV_X1 with the kit's mismatch sections gave the same operating point to 10 digits with and without the pacing sources.
+     - ``todo:bench:mc_hyb``, ``todo:bench:mc_mir``
 
 No case of rows 11 to 18 was simulated here, because the arrays and benches they concern are not built yet.
