@@ -195,13 +195,13 @@ The plan was read by three reviewers before any cell was drawn, and a scratch pr
    * - 37
      - With a 640 ps input, the slew of FA_HYB22_X1 CO was 0.700 ns at 1 fF (tt), S 0.669 ns and MUX2_TG_X1 Y 0.646 ns, all above a 0.64 ns max_transition. A limit set on the whole output slew would give these pass outputs no load at all, and every such net in add8 would be flagged.
      - medium
-     - max_capacitance is the load at which, with an 80 ps input, the slew that the stage adds stays within max_transition, and max_transition stays at the top of the slew index. FA_HYB22_X1 S and CO now take 56 fF at tt and 30 and 32 fF at ss.
+     - max_capacitance is the load at which, with an 80 ps input, the slew that the stage adds stays within max_transition, and max_transition stays at the top of the slew index. FA_HYB22_X1 S and CO take 57 fF at tt and 31 and 32 fF at ss in the make test run at commit efcfacf.
      - the Liberty writer fails a table whose largest load is not the max_capacitance or whose 80 ps row adds more than 640 ps there (``flow/tests/test_liberty.py``, at the limit and 1 ps past it); ``flow/tests/test_characterize.py`` runs INV_X1 directly at its max_capacitance and at 1.25 times it; signoff liberty and arcs in every run
    * - 38
      - The platform read the typical Liberty alone, so the final report of add8 held tt only. OpenSTA on its final database with the slow Liberty gave -0.55 ns of setup slack at ss, from A[0] through seven hybrid carries to S[7].
      - medium
      - The platform sets ``CORNERS`` to tt and ss with each corner's Liberty, a platform script appends a section for each corner to the final report, the check of row 33 fails on a missing corner, and a negative setup slack stands in ``signoff/pending`` with its figure. add8 keeps its 5 ns clock.
-     - ``flow/block_report.py`` in every ``make test``, which also fails when a corner's negative slack has no pending row or a pending row stands over a positive slack; this landing's add8 gives +0.98 ns at tt and -1.02 ns at ss, pending as ``todo:timing:add8:ss``
+     - ``flow/block_report.py`` in every ``make test``, which also fails when a corner's negative slack has no pending row or a pending row stands over a positive slack; add8 gives +0.987 ns at tt and -0.975 ns at ss in the make test run at commit efcfacf, pending as ``todo:timing:add8:ss``
    * - 39
      - With the ss corner's negative slack, the floorplan step's own timing repair swapped the hybrid adder hyb6 of add8 for FA_MIR28_X1, whose function is the same, and the routed block still passed signoff's routed check. With that swap refused, its pin swapping tried to exchange an adder's inputs on held nets and stopped the flow (ODB-0372). The floorplan step sets no dont-use cells of its own.
      - high
@@ -278,9 +278,9 @@ The plan was read by three reviewers before any cell was drawn, and a scratch pr
      - The convention is stated (the cell's own VDD charge, a pass output's load charged by the input's source), a run that splits VDD by path shows the charge that D0's rise returns to VDD, and the hand figure of that charge is compared with the table point. Each table that falls with load is explained by a run at that point, so the tables are kept as measured.
      - ``flow/tests/test_pass_energy.py``, within a factor of 1.3 of the hand figure, which twice, half and the opposite edge fail (Characterisation, Internal power and pin measures, and Tables that fall with load)
    * - 54
-     - The cheaper step was to be judged against today's 20 ps method within 1 ps, but today's method is itself up to 1.8 ps from a 5 ps step on the printed figures (fanout_kit FO-4 at tt) and 2.1 ps from a 1 ps step on one arc, so the more accurate method fails the judge and a method with today's error would pass it. The plan's statement that 20 ps moved no crossing by more than 1 ps against 2 ps no longer holds on the extracted decks.
+     - The cheaper step was to be judged against today's 20 ps method within 1 ps, but today's method is itself up to 1.8 ps from a 5 ps step on the printed figures and 1.95 ps from a 1 ps step on the arc behind the worst of them (fanout_kit FO-4 at tt), so the more accurate method fails the judge and a method with today's error would pass it. The plan's statement that 20 ps moved no crossing by more than 1 ps against 2 ps no longer holds on the extracted decks.
      - high
-     - A 5 ps run of every deck at tt and ss is the judge, with the bounds of 1 ps, 0.1 % of VDD and 0.5 % applied to every printed figure, the shift against today's method stated beside it as a correction, and the 5 ps run checked against a 1 ps run on each figure's own arc. The plan's sentence is the owners' to change.
+     - A 5 ps run of every deck at tt and ss is the judge, with the bounds of 1 ps, 0.1 % of VDD and 0.5 % applied to every printed figure, the shift against today's method stated beside it as a correction, and the 5 ps run checked against a 1 ps run on each figure's own arc (within 0.15 ps), replayed from three vectors before it. The plan's sentence is the owners' to change.
      - the comparison run in the bench notes (Paper and fanout benches, Step); ``todo:plan:bench_step``
    * - 55
      - The pacing step follows ngspice's tolerances and integration method. With reltol at 3e-3 it grows to about 24 ps, and signoff's ``[spice] options`` apply to every simulation. Nothing in the first method checked the step that a run really took.
@@ -300,7 +300,7 @@ The plan was read by three reviewers before any cell was drawn, and a scratch pr
    * - 58
      - The mismatch replays pick the nominal worst arc, and at fanout_kit FO-8 (tt) the worst arc leads by 0.48 ps, so a replay at another step than the nominal bench can pick another arc (the 20 ps pacing did).
      - low
-     - The mismatch replays must run the nominal benches' pacing. The draws themselves do not move: six INV_X1 with the kit's mismatch sections gave the same operating point to 10 digits with and without the pacing sources.
+     - The mismatch replays must run the nominal benches' pacing and start at least three vectors before the arc, because a replay of only the arc's two vectors moved the mirror's and the kit chain's figures by up to 4.0 ps against the whole run. The draws themselves do not move: six INV_X1 with the kit's mismatch sections gave the same operating point to 10 digits with and without the pacing sources.
      - ``todo:bench:mc_hyb``, ``todo:bench:mc_mir``
 
 No case of rows 11 to 18 was simulated here, because the arrays and benches they concern are not built yet.

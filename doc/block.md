@@ -34,22 +34,22 @@ The library has no antenna diode, so antenna repair is skipped. The detailed rou
 
 ## Floorplan and results
 
-The die is 55.68 by 50.40 um, and the core starts 10 sites and one row in from each edge, which leaves room for the pins and for the NWell past the row ends. Its 10 rows of 96 sites hold the logic at 65 % and at 72 % with the taps.
+The die is 55.68 by 50.40 um, and the core starts 10 sites and one row in from each edge, which leaves room for the pins and for the NWell past the row ends. Its 10 rows of 96 sites hold 564 sites of logic (59 %), and 628 with the 32 TAPs of two sites each (65 %).
 
-These figures come from `make block JOBS=3` on 2026-12-23, with the tt and ss Liberty of this landing and the flow's own parasitic estimates, and the slack and checks from that run's final report as `make block-report` read it.
+These figures come from the make test run at commit efcfacf, whose `make block` ran with JOBS at 8, with the tt and ss Liberty of that run and the flow's own parasitic estimates, and the slack and checks from that run's final report as `make block-report` read it.
 
 | figure | value |
 |---|---|
-| instances | 198: 62 logic, 32 TAP and 104 fills |
-| wire length | 838 um (Metal2 384, Metal3 287, Metal4 167) |
-| detailed-route violations | 1 after the first iteration, 0 after the second |
-| worst setup slack, tt | +0.98 ns against the 5 ns virtual clock |
-| worst setup slack, ss | -1.02 ns: A[0] through seven hybrid carries of about 0.5 ns each and hyb7's sum reaches S[7] at 5.52 ns against 4.50 ns |
-| worst hold slack, tt and ss | +1.42 and +1.70 ns |
+| instances | 200: 62 logic, 32 TAP and 106 fills |
+| wire length | 813 um (Metal2 336, Metal3 383, Metal4 93) |
+| detailed-route violations | 3 after the first iteration, 1 after the second, 2 after the third and 0 after the fourth |
+| worst setup slack, tt | +0.987 ns against the 5 ns virtual clock |
+| worst setup slack, ss | -0.975 ns: the path from A[0] runs through buf_a0, seven hybrid carries of 0.49 to 0.57 ns each, hyb7's sum, sel7, inv_s7 and drv_s7, and reaches S[7] at 5.475 ns against 4.50 ns |
+| worst hold slack, tt and ss | +1.394 and +1.646 ns |
 | max-slew and max-capacitance violations | none at tt or ss |
-| flow time | 82 s of wall time and 2.3 CPU minutes with three cores |
+| flow time | 86 s of wall time and 4.8 CPU minutes (4 min 41.4 s user and 8.2 s system) with eight cores |
 
-The ss slack stands in `signoff/pending` as `todo:timing:add8:ss`. add8 keeps its 5 ns clock, and the pass-chain derate is not in its SDC yet, so the real ss figure is worse still (design review row 34). BUF_X2 on CI drives the nine multiplexer selects within the 230 fF (tt) and 150 fF (ss) that its own drive allows.
+In the make test run at commit efcfacf, `make block-report` found the ss slack pending in `signoff/pending` as `todo:timing:add8:ss`. add8 keeps its 5 ns clock, and the pass-chain derate is not in its SDC yet, so the real ss figure is worse still (design review row 34). BUF_X2 on CI drives the nine multiplexer selects within the 230 fF (tt) and 150 fF (ss) that its own drive allows in that run.
 
 ## Final report
 
@@ -57,9 +57,9 @@ The ss slack stands in `signoff/pending` as `todo:timing:add8:ss`. add8 keeps it
 
 The report's `report_power` gives zero for ss. OpenSTA does the same with the kit's own typical and slow libraries read as two corners on a two-inverter netlist, while our slow Liberty read alone gives 56 uW for add8, so we take it as OpenSTA's handling of the second corner and not as a fault of the Liberty.
 
-`signoff run signoff/omnislice.toml` on that build passed the routed check: KLayout DRC of the merged GDS with no violation, LVS with 654 devices matched, and each of the 12 row cells found in the block as now drawn. The block's timing, antennas and density are not judged by signoff.
+`signoff run signoff/omnislice.toml` in the make test run at commit efcfacf passed the routed check: KLayout DRC of the merged GDS with no violation, LVS with 654 devices matched, and each of the 12 row cells found in the block as now drawn. The block's timing, antennas and density are not judged by signoff.
 
-The flow's final report runs no IR-drop analysis on this platform, because the platform has no OpenRCX rules. A separate `analyze_power_grid` run on the same `6_final.odb`, with the tt Liberty, placement parasitics and the default switching activity (81 uW in all), gave a worst static drop of 55 uV on VDD and 53 uV on VSS. Its script is not kept in the repository, so the figure is a one-off that backs the strap pitch in `pdn.tcl` and is not repeated by CI.
+The flow's final report runs no IR-drop analysis on this platform, because the platform has no OpenRCX rules. A separate `analyze_power_grid` run on the `6_final.odb` of commit 01bd569's build, with the tt Liberty, placement parasitics and the default switching activity (81 uW in all), gave a worst static drop of 55 uV on VDD and 53 uV on VSS. Its script is not kept in the repository, so the figure is a one-off that backs the strap pitch in `pdn.tcl` and is not repeated by CI.
 
 ## Gate-level test
 

@@ -23,7 +23,7 @@ Arcs come from the functions. Every input, every output and every state of the o
 
 Every output has its own load index. It runs geometrically in seven points from 1 fF to the output's max_capacitance, kept to three digits with the top exact. max_capacitance is the largest load at which, with an 80 ps input, the slew that the stage adds (output slew less input slew) stays within max_transition, which is the top of the slew index (640 ps) and is stated as default_max_transition in the header. The whole output slew is not used, because a pass output's slew follows its input's, so a 640 ps input would leave S and CO of FA_HYB22_X1 and Y of MUX2_TG_X1 no load at all.
 
-The drive job of a cell and corner finds that load for every arc at once. Its first deck runs each arc at 16 and 64 fF, and each later deck moves each unsettled arc along the secant through its last two points, aiming 0.5 % below the limit. An arc is done when its added slew lies within 1 % below the limit, and the search gives up after eight decks. The least load over an output's arcs, rounded down to two digits, is its max_capacitance. `flow/liberty.py` then checks each table against it: its largest load must equal the max_capacitance, and at that load the 80 ps row must add no more than 640 ps.
+The drive job of a cell and corner finds that load for every arc at once. Its first deck runs each arc at 16 and 64 fF, and each later deck moves each unsettled arc along the secant through its last two points, aiming 0.5 % below the limit. An arc is done when its added slew lies within 1 % below the limit, and the search gives up after the first deck and eight more. The least load over an output's arcs, rounded down to two digits, is its max_capacitance. `flow/liberty.py` then checks each table against it: its largest load must equal the max_capacitance, and at that load the 80 ps row must add no more than 640 ps. The limits below are those of the make test run at commit efcfacf.
 
 | output | max_capacitance, tt | max_capacitance, ss | set by (tt) |
 |---|---|---|---|
@@ -31,10 +31,10 @@ The drive job of a cell and corner finds that load for every arc at once. Its fi
 | INV_X4 Y | 470 fF | 300 fF | A fall |
 | BUF_X2 Y | 230 fF | 150 fF | A rise |
 | MUX2_TG_X1 Y | 120 fF | 79 fF | D1 rise with D0 = 0, S = 1 |
-| FA_HYB22_X1 S | 56 fF | 30 fF | A rise with B = 1, CI = 0 |
-| FA_HYB22_X1 CO | 56 fF | 32 fF | B rise with A = 1, CI = 0 |
+| FA_HYB22_X1 S | 57 fF | 31 fF | A rise with B = 1, CI = 0 |
+| FA_HYB22_X1 CO | 57 fF | 32 fF | B rise with A = 1, CI = 0 |
 | FA_MIR28_X1 S | 110 fF | 74 fF | B rise with A = 1, CI = 1 |
-| FA_MIR28_X1 CO | 110 fF | 75 fF | A rise with B = 1, CI = 0 |
+| FA_MIR28_X1 CO | 110 fF | 74 fF | A rise with B = 1, CI = 0 |
 
 MUX2_TG_X1 Y reaches more load than INV_X1 because its data arcs are charged through the TG from an ideal source, so the stage itself adds little. A real driver of D0 and D1 carries the rest, which the pass-chain derate is to state.
 
@@ -55,7 +55,7 @@ On a pass arc the VDD charge can be negative. As D0 and Y rise, every capacitanc
 
 So overlaps, channel and wiring onto sn return two thirds of the charge, the junctions to the NWell a quarter and the wiring to VDD the rest. The table point is -3.19 fJ, against -2.81 fJ from the hand figure. The difference is the channel of X3, less the tail that the point leaves out when it ends at 197 ps (the fixed window gives -3.30 fJ). The falling edge gives 3.20 fJ. On the D1 arcs sn is low, so its share goes to VSS and the figure is near -0.99 fJ. The falling tables of INV_X1 and INV_X4 also come near zero or below, which no run has split by path. Every energy is written as measured.
 
-These figures come from `pytest flow/tests/test_pass_energy.py` at commit df2d80a on 2026-12-23, and the source charge from a run of characterize's own deck of that point with a measure added on D0's source. The test holds the table point within a factor of 1.3 either way of the hand figure, which a doubled figure, a halved one or the falling edge's figure fails, and each path of the split run against its share.
+These figures come from `pytest flow/tests/test_pass_energy.py` at commit df2d80a on 2026-12-23, repeated to the last digit at commit efcfacf, and the source charge from a run of characterize's own deck of that point with a measure added on D0's source. The test holds the table point within a factor of 1.3 either way of the hand figure, which a doubled figure, a halved one or the falling edge's figure fails, and each path of the split run against its share.
 
 | figure | how |
 |---|---|
@@ -65,7 +65,7 @@ These figures come from `pytest flow/tests/test_pass_energy.py` at commit df2d80
 
 ## Tables that fall with load
 
-Output slew is the time between the last crossings of 20 % and 80 % of VDD, and a heavier load normally makes it longer. In the shipped libraries (the same figures as the `make test` run at commit df2d80a), these transition tables fall with load somewhere, and no delay table does:
+Output slew is the time between the last crossings of 20 % and 80 % of VDD, and a heavier load normally makes it longer. In the shipped libraries (the same figures as the `make test` run at commit efcfacf), these transition tables fall with load somewhere, and no delay table does:
 
 | corner | cell, output, related pin | table | where | largest drop |
 |---|---|---|---|---|
@@ -108,33 +108,34 @@ The early stop and the in-place `alter` must not move the tables. Every one of t
 
 | figure | second figure | agreement |
 |---|---|---|
-| INV_X1 delay and slew, tt | a direct ngspice run written in the test | within 2 % |
-| INV_X1 internal energy, tt, both output edges at 1, 8 and 64 fF | a direct run over a fixed 2 ns window, less C VDD^2 where the output rises | within 5 % or 0.05 fJ |
-| INV_X1 internal energy at 40 ps and 1 fF | C VDD^2 of its switched capacitance: 2.06 fJ | 2.48 fJ, test bound a factor of 1.5 |
-| INV_X1 max_capacitance, tt | direct runs at 110 fF and at 1.25 times that | 587.5 ps and 752.1 ps added to the 80 ps input |
-| INV_X1 pin capacitance | gate area times the kit's oxide capacitance, plus wiring: 3.50 fF | 2.81 fF measured, 20 % low, test bound 35 % |
-| INV_X1 pin capacitance by edge | a direct run of each edge alone | 2.807 against 2.813 fF rising and 2.801 against 2.812 fF falling |
-| INV_X1 leakage | a separate DC run | equal to 3 digits |
-| FA_HYB22_X1 CI capacitance by edge | FA_HYB22_X1 notes (Charge drawn by CI) at 1 fF on S plus 3.25 fF of wiring: 12.35 fF rising and 9.65 fF falling | 12.68 and 8.85 fF, test bound 15 %, so a swapped edge fails |
+| INV_X1 delay and slew, tt | a direct ngspice run written in the test, at 80 ps and 8 fF | delay 71.799 against 71.806 ps, slew 46.972 against 46.844 ps, test bound 2 % |
+| INV_X1 internal energy, tt, both output edges at 1, 8 and 64 fF | a direct run over a fixed 2 ns window, less C VDD^2 where the output rises | within 1.1 % where the output rises (2.842 to 3.100 fJ) and within 0.022 fJ where it falls (-0.446 to -0.193 fJ), test bound 5 % or 0.05 fJ |
+| INV_X1 internal energy at 40 ps and 1 fF | C VDD^2 of its switched capacitance: 2.007 fJ | 2.386 fJ, test bound a factor of 1.5 |
+| INV_X1 max_capacitance, tt | direct runs at 110 fF and at 1.25 times that | 587.3 ps and 751.9 ps added to the 80 ps input |
+| INV_X1 pin capacitance | gate area times the kit's oxide capacitance, plus wiring: 3.111 fF | 2.280 fF measured, 27 % low, test bound 35 % |
+| FA_HYB22_X1 A pin capacitance by edge | a direct run of each edge alone in every state of B and CI, the largest taken | 18.865 against 18.871 fF rising and 9.921 against 9.951 fF falling, test bound 1 %, so a swapped edge fails |
+| INV_X1 leakage | a separate DC run | 23.028 and 38.816 pW in both, test bound 2 % |
+| FA_HYB22_X1 CI capacitance by edge | FA_HYB22_X1 notes (Charge drawn by CI) at 1 fF on S plus 3.712 fF of wiring: 12.821 fF rising and 10.119 fF falling | 13.013 and 9.440 fF, test bound 15 %, so a swapped edge fails |
+| MUX2_TG_X1 D0 rise internal energy with D1 = 0, S = 0, tt, at 80 ps and 1 fF | VDD times the charge returned to VDD, from the extracted geometry and the kit's lv parameters: -2.807 fJ from 2.339 fC | -3.187 fJ, test bound a factor of 1.3 either way, which a doubled or halved figure or the falling edge's 3.203 fJ fails |
 
-These figures come from `pytest flow/tests/test_characterize.py flow/tests/test_pin_measures.py` on 2026-12-23. The INV_X1 edges differ by 0.2 %, so only the adder's CI can show a swapped edge. signoff's arcs check then passed all 561 items at tt and ss, capacitance and energy included (`signoff run signoff/omnislice.toml --only logic,liberty,arcs,rebuilt` on 2026-12-23).
+These figures come from pytest at commit efcfacf (`pytest -q -s flow/tests/test_characterize.py flow/tests/test_pin_measures.py flow/tests/test_pass_energy.py`, 83 passed) on the build of the make test run at commit efcfacf. In that make test run, signoff's arcs check passed all 579 items at tt and ss, capacitance and energy included.
 
 ## Results
 
-`make lib JOBS=8` on 2026-12-23 in `/work/main` ran 196 jobs and 16 drive searches in 112 s of wall time and 14.0 CPU minutes. The landed method took 201 s and 24.5 CPU minutes for the same cells on the same machine that day. In the two-core `.ci/run` of commit 0930a1a, characterisation took 369 s and 12.2 CPU minutes, against 919 s and 30.4 CPU minutes for the landed method in the two-core run of commit 24b1b14.
+In the make test run at commit efcfacf, with JOBS at 8, characterisation ran 196 jobs and 12 drive searches in 155 s of wall time and 12.9 CPU minutes (12 min 23.7 s user and 30.7 s system). In the two-core `.ci/run` of commit 0930a1a, characterisation took 369 s and 12.2 CPU minutes, against 919 s and 30.4 CPU minutes for the landed method in the two-core run of commit 24b1b14.
 
 | cell | slowest centre delay, tt (ss) | pin capacitance rise / fall, tt |
 |---|---|---|
-| INV_X1 | 90 ps (111 ps), A fall to Y | A 2.82 / 2.81 fF |
-| INV_X4 | 69 ps (82 ps), A fall to Y | A 10.62 / 10.61 fF |
-| BUF_X2 | 116 ps (159 ps), A fall to Y | A 2.52 / 2.52 fF |
-| MUX2_TG_X1 | 107 ps (146 ps), S fall to Y | D0 5.71 / 5.71, D1 4.94 / 4.93, S 6.75 / 6.73 fF |
-| FA_HYB22_X1 | 260 ps (396 ps), A rise to S | A 20.82 / 11.83, B 24.66 / 24.63, CI 12.76 / 9.02 fF |
-| FA_MIR28_X1 | 311 ps (475 ps), B fall to S with A = 0, CI = 1 | A 12.94 / 12.80, B 14.74 / 14.39, CI 13.27 / 13.23 fF |
+| INV_X1 | 89 ps (109 ps), A fall to Y | A 2.29 / 2.28 fF |
+| INV_X4 | 68 ps (81 ps), A fall to Y | A 9.60 / 9.59 fF |
+| BUF_X2 | 114 ps (155 ps), A fall to Y | A 2.60 / 2.60 fF |
+| MUX2_TG_X1 | 102 ps (138 ps), S fall to Y with D0 = 0, D1 = 1 | D0 5.26 / 5.26, D1 5.01 / 5.01, S 5.41 / 5.40 fF |
+| FA_HYB22_X1 | 245 ps (368 ps), A rise to S with B = 1, CI = 0 (CI = 1 at ss) | A 18.87 / 10.53, B 21.13 / 21.10, CI 13.10 / 9.59 fF |
+| FA_MIR28_X1 | 286 ps (430 ps), A fall to S with B = 0, CI = 1 | A 13.14 / 12.97, B 11.35 / 11.11, CI 11.12 / 11.03 fF |
 
-The centre point is 80 ps of input slew and the fourth load of each output's index, which is no longer the same load in every cell (10.5 fF for INV_X1 at tt, 7.5 fF for FA_HYB22_X1 S). The hybrid's A and B draw more than the mirror's because they reach the outputs through pass devices, which is what the plan's FA_HYB22_X1 section expects.
+The table is read from the Liberty of the make test run at commit efcfacf. The centre point is 80 ps of input slew and the fourth load of each output's index, which is no longer the same load in every cell (10.5 fF for INV_X1 at tt, 7.55 fF for FA_HYB22_X1 S). The hybrid's B, and its A on the rising edge, draw more than the mirror's because they reach the outputs through pass devices, which is what the plan's FA_HYB22_X1 section expects.
 
-TIEHI and TIELO leak 25.4 pW at tt and 5.7 pW at ss. In their one state no device has a drain-source voltage, so we read the figure as gate current, which would explain why it falls at the ss corner's lower supply despite the higher temperature. No run separates the two.
+TIEHI and TIELO leak 25.4 pW at tt and 5.7 pW at ss in the make test run at commit efcfacf. In their one state no device has a drain-source voltage, so we read the figure as gate current, which would explain why it falls at the ss corner's lower supply despite the higher temperature. No run separates the two.
 
 ## Not done
 
