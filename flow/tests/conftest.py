@@ -3,6 +3,7 @@ import math
 import os
 import re
 import sys
+from dataclasses import dataclass
 from pathlib import Path
 
 import pytest
@@ -68,6 +69,49 @@ def require_extracted(repo, cells):
         netlist = Path(repo) / "build" / "extracted" / f"{cell}.spice"
         if not netlist.exists() or not gds.exists() or netlist.stat().st_mtime < gds.stat().st_mtime:
             pytest.fail(f"{netlist} is missing or older than {gds}; run make extract first")
+
+
+# EXTRACTED NETLISTS
+# Magic writes a device as X name drain gate source bulk model key=value ..., and a wiring
+# capacitor as Cw name first second farads.
+
+@dataclass
+class Device:
+    name: str
+    drain: str
+    gate: str
+    source: str
+    bulk: str
+    model: str
+    values: dict  # instance parameters, as written
+
+
+def extracted_devices(path):
+    found = []
+    for number, line in enumerate(Path(path).read_text().splitlines(), start=1):
+        words = line.split()
+        if words and words[0].startswith("X") and len(words) > 5 and words[5].startswith("sg13_lv_"):
+            if not all("=" in word for word in words[6:]):
+                raise ValueError(f"{path}:{number}: a device parameter without a value")
+            values = dict(word.split("=", 1) for word in words[6:])
+            found.append(Device(words[0], *words[1:6], values))
+    if not found:
+        raise ValueError(f"{path}: no sg13_lv device")
+    return found
+
+
+def extracted_capacitors(path):
+    found = []
+    for number, line in enumerate(Path(path).read_text().splitlines(), start=1):
+        words = line.split()
+        if not words or not words[0].upper().startswith("C"):
+            continue
+        if len(words) < 4:
+            raise ValueError(f"{path}:{number}: a capacitor line with no value")
+        found.append((words[1], words[2], si(words[3])))
+    if not found:
+        raise ValueError(f"{path}: no capacitor found")
+    return found
 
 
 # KIT MOS PARAMETERS FOR HAND FIGURES

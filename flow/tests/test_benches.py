@@ -9,7 +9,8 @@ import bench_figures
 import bench_sequence
 import ngspice
 from bench_sequence import VECTOR
-from conftest import kit_parameter, overlap_length, oxide, require_extracted, si
+from conftest import (extracted_capacitors, extracted_devices, kit_parameter, overlap_length, oxide,
+                      require_extracted, si)
 
 REPO = Path(__file__).resolve().parents[1].parent
 BENCHES = REPO / "benches"
@@ -129,28 +130,20 @@ ENERGY_TOLERANCE = 0.2  # relative
 
 
 def capacitors(netlist, pdk_root):
-    found = []
-    for line in netlist.read_text().splitlines():
-        words = line.split()
-        if not words:
-            continue
-        if words[0].startswith("Cw"):
-            found.append((words[1], words[2], float(words[3])))
-        elif words[0].startswith("X"):
-            drain, gate, source, bulk, model = words[1:6]
-            device = model.removeprefix("sg13_lv_")
-            values = dict(word.split("=") for word in words[6:])
-            width = si(values["w"])
-            channel = width * si(values["l"]) * oxide(pdk_root, device)
-            overlap = (width * overlap_length(pdk_root, device, float(values["pre_layout"]))
-                       * oxide(pdk_root, device, "toxovo"))
-            bottom = kit_parameter(pdk_root, device, "cjorbot")  # F/m2
-            edge = kit_parameter(pdk_root, device, "cjorsti")  # F/m
-            found.append((gate, bulk, channel))
-            found.append((gate, drain, overlap))
-            found.append((gate, source, overlap))
-            found.append((drain, bulk, si(values["ad"]) * bottom + si(values["pd"]) * edge))
-            found.append((source, bulk, si(values["as"]) * bottom + si(values["ps"]) * edge))
+    found = list(extracted_capacitors(netlist))
+    for device in extracted_devices(netlist):
+        kind = device.model.removeprefix("sg13_lv_")
+        width = si(device.values["w"])
+        channel = width * si(device.values["l"]) * oxide(pdk_root, kind)
+        overlap = (width * overlap_length(pdk_root, kind, float(device.values["pre_layout"]))
+                   * oxide(pdk_root, kind, "toxovo"))
+        bottom = kit_parameter(pdk_root, kind, "cjorbot")  # F/m2
+        edge = kit_parameter(pdk_root, kind, "cjorsti")  # F/m
+        found.append((device.gate, device.bulk, channel))
+        found.append((device.gate, device.drain, overlap))
+        found.append((device.gate, device.source, overlap))
+        found.append((device.drain, device.bulk, si(device.values["ad"]) * bottom + si(device.values["pd"]) * edge))
+        found.append((device.source, device.bulk, si(device.values["as"]) * bottom + si(device.values["ps"]) * edge))
     return found
 
 

@@ -1,11 +1,10 @@
 import re
 import time
-from dataclasses import dataclass
 from pathlib import Path
 
 import pytest
-from conftest import (MOS_PARAMETERS, kit_parameter, mos_parameters, overlap_length, oxide, require_extracted,
-                      run_direct, si)
+from conftest import (MOS_PARAMETERS, extracted_capacitors, extracted_devices, kit_parameter, mos_parameters,
+                      overlap_length, oxide, require_extracted, run_direct, si)
 
 import characterize
 import ngspice
@@ -42,39 +41,6 @@ def extracted():
     require_extracted(REPO, [CELL])
 
 
-# EXTRACTED DEVICES AND WIRING
-
-@dataclass
-class Device:
-    name: str
-    drain: str
-    gate: str
-    source: str
-    bulk: str
-    model: str
-    values: dict  # instance parameters, as written
-
-
-def devices(path):
-    found = []
-    for line in Path(path).read_text().splitlines():
-        words = line.split()
-        if words and words[0].startswith("X") and len(words) > 5 and words[5].startswith("sg13_lv_"):
-            values = dict(word.split("=") for word in words[6:])
-            found.append(Device(words[0], *words[1:6], values))
-    assert found, f"{path}: no sg13_lv devices"
-    return found
-
-
-def wiring(path):
-    found = []
-    for line in Path(path).read_text().splitlines():
-        words = line.split()
-        if words and words[0].upper().startswith("CW"):
-            found.append((words[1], words[2], float(words[3])))
-    return found
-
-
 # KIT JUNCTION PARAMETERS
 # A plain number of the device's PSP model card, which kit_parameter does not read.
 
@@ -105,7 +71,7 @@ def junction_charge(pdk_root, area, perimeter, width, vdd):
 
 def returned_charge(pdk_root, vdd):
     parts = {"pMOS junctions": 0.0, "overlaps to sn": 0.0, "wiring to VDD": 0.0, "wiring to sn": 0.0}
-    for device in devices(NETLIST):
+    for device in extracted_devices(NETLIST):
         kind = "nmos" if device.model.endswith("nmos") else "pmos"
         for side, node in (("d", device.drain), ("s", device.source)):
             if node not in SWITCHED:
@@ -117,7 +83,7 @@ def returned_charge(pdk_root, vdd):
             if device.gate in HELD_AT_VDD:
                 overlap = overlap_length(pdk_root, kind, float(device.values["pre_layout"]))
                 parts["overlaps to sn"] += overlap * si(device.values["w"]) * oxide(pdk_root, kind, "toxovo") * vdd
-    for first, second, farads in wiring(NETLIST):
+    for first, second, farads in extracted_capacitors(NETLIST):
         for node in HELD_AT_VDD:
             if node in (first, second) and {first, second} & SWITCHED:
                 parts[f"wiring to {node}"] += farads * vdd
@@ -128,7 +94,7 @@ def returned_charge(pdk_root, vdd):
 # A pMOS gated at VDD has no channel.
 def channel_bound(pdk_root, vdd):
     bound = 0.0
-    for device in devices(NETLIST):
+    for device in extracted_devices(NETLIST):
         if device.model.endswith("nmos") and device.gate in HELD_AT_VDD and {device.drain, device.source} & SWITCHED:
             bound += si(device.values["w"]) * si(device.values["l"]) * oxide(pdk_root, "nmos") * vdd
     return bound

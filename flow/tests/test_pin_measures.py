@@ -3,7 +3,8 @@ import re
 from pathlib import Path
 
 import pytest
-from conftest import kit_parameter, overlap_length, oxide, read_ci_table, require_extracted, run_direct, si
+from conftest import (extracted_capacitors, extracted_devices, kit_parameter, overlap_length, oxide, read_ci_table,
+                      require_extracted, run_direct, si)
 
 import characterize
 import ngspice
@@ -44,22 +45,7 @@ def extracted():
 
 
 def wiring_on(path, net):
-    total = 0.0
-    for line in Path(path).read_text().splitlines():
-        words = line.split()
-        if words and words[0].upper().startswith("CW") and net in words[1:3]:
-            total += float(words[3])
-    return total
-
-
-def devices(path):
-    found = []
-    for line in Path(path).read_text().splitlines():
-        words = line.split()
-        if words and words[0].startswith("X") and len(words) > 5 and words[5].startswith("sg13_lv_"):
-            values = dict(word.split("=") for word in words[6:])
-            found.append((words[5], {key: characterize.NUMBER.match(value).group(0) for key, value in values.items()}))
-    return found
+    return sum(farads for first, second, farads in extracted_capacitors(path) if net in (first, second))
 
 
 # ARCS
@@ -149,8 +135,9 @@ def test_tie_cell_has_leakage_alone(tmp_path, pdk_root):
 def test_inverter_capacitance_against_hand_figure(inverter, pdk_root):
     _, pins = inverter
     gates = 0.0
-    for model, values in devices(netlist("INV_X1")):
-        device = "nmos" if model.endswith("nmos") else "pmos"
+    for instance in extracted_devices(netlist("INV_X1")):
+        device = "nmos" if instance.model.endswith("nmos") else "pmos"
+        values = instance.values
         gates += si(values["w"]) * si(values["l"]) * oxide(pdk_root, device)
     wiring = wiring_on(netlist("INV_X1"), "A")
     hand = gates + wiring
@@ -218,8 +205,9 @@ def inverter_energy(tmp_path_factory, pdk_root):
 
 def test_inverter_energy_against_switched_capacitance(inverter_energy, pdk_root):
     device_capacitance = 0.0
-    for model, values in devices(netlist("INV_X1")):
-        device = "nmos" if model.endswith("nmos") else "pmos"
+    for instance in extracted_devices(netlist("INV_X1")):
+        device = "nmos" if instance.model.endswith("nmos") else "pmos"
+        values = instance.values
         bottom = kit_parameter(pdk_root, device, "cjorbot")  # F/m2
         wall = kit_parameter(pdk_root, device, "cjorsti")  # F/m
         overlap_oxide = oxide(pdk_root, device, "toxovo")

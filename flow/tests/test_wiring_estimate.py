@@ -1,7 +1,7 @@
 from pathlib import Path
 
 import pytest
-from conftest import require_extracted, si
+from conftest import extracted_capacitors, extracted_devices, require_extracted
 
 REPO = Path(__file__).resolve().parents[2]
 CELLS = ("FA_HYB22_X1", "FA_MIR28_X1")
@@ -20,17 +20,7 @@ def router_estimate(path):
 
 
 def extracted_wiring(path):
-    total = 0.0
-    for number, line in enumerate(path.read_text().splitlines(), 1):
-        words = line.split()
-        if not words or not words[0].upper().startswith("C"):
-            continue
-        if len(words) < 4:
-            raise ValueError(f"{path}:{number}: a capacitor line with no value")
-        total += si(words[3])
-    if total == 0:
-        raise ValueError(f"{path}: no capacitor found")
-    return total
+    return sum(farads for _, _, farads in extracted_capacitors(path))
 
 
 @pytest.mark.parametrize("cell", CELLS)
@@ -59,3 +49,21 @@ def test_netlist_without_capacitors_fails(tmp_path):
     path.write_text(".subckt CELL A Y VDD VSS\n.ends\n")
     with pytest.raises(ValueError, match="no capacitor"):
         extracted_wiring(path)
+
+
+@pytest.mark.parametrize("reader, line, message", [
+    (extracted_capacitors, "Cw0 A Y", r"CELL.spice:2: a capacitor line with no value"),
+    (extracted_devices, "X0 Y A VSS VSS sg13_lv_nmos ad=0.17p w", r"CELL.spice:2: a device parameter without a value"),
+], ids=["capacitor", "device"])
+def test_garbled_netlist_line_fails(tmp_path, reader, line, message):
+    path = tmp_path / "CELL.spice"
+    path.write_text(f".subckt CELL A Y VDD VSS\n{line}\nCw1 A VSS 1e-16\n.ends\n")
+    with pytest.raises(ValueError, match=message):
+        reader(path)
+
+
+def test_netlist_without_devices_fails(tmp_path):
+    path = tmp_path / "CELL.spice"
+    path.write_text(".subckt CELL A Y VDD VSS\nCw0 A Y 1e-16\n.ends\n")
+    with pytest.raises(ValueError, match="no sg13_lv device"):
+        extracted_devices(path)
