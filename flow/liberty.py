@@ -219,12 +219,8 @@ def read_json(path, what):
         raise LibraryError(f"{path}: cannot read {what}: {error}") from None
 
 
-def positive_number(value):
-    return isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value) and value > 0
-
-
 def check_axis(path, label, values):
-    if not isinstance(values, list) or len(values) != GRID or not all(positive_number(value) for value in values):
+    if not isinstance(values, list) or len(values) != GRID or not all(characterize.positive_number(value) for value in values):
         raise LibraryError(f"{path}: {label} must be {GRID} positive numbers")
     if any(later <= earlier for earlier, later in zip(values, values[1:])):
         raise LibraryError(f"{path}: {label} must increase")
@@ -233,7 +229,7 @@ def check_axis(path, label, values):
 def check_matrix(path, label, rows):
     if (not isinstance(rows, list) or len(rows) != GRID
             or not all(isinstance(row, list) and len(row) == GRID for row in rows)
-            or not all(positive_number(value) for row in rows for value in row)):
+            or not all(characterize.positive_number(value) for row in rows for value in row)):
         raise LibraryError(f"{path}: {label} must be {GRID} by {GRID} positive numbers")
 
 
@@ -402,7 +398,7 @@ def read_measures(cell, corner, root=ROOT):
         for edge in EDGES:
             if edge not in edges:
                 raise measure_error(path, f"capacitance_f {edge} for {port}")
-            if not positive_number(edges[edge]):
+            if not characterize.positive_number(edges[edge]):
                 raise LibraryError(f"{path}: capacitance_f {edge} of {port} is {edges[edge]!r}, "
                                    f"not a positive number")
         capacitance[port] = {edge: edges[edge] for edge in EDGES}
@@ -412,7 +408,7 @@ def read_measures(cell, corner, root=ROOT):
     if not isinstance(given, list) or not given:
         raise measure_error(path, "leakage_w states")
     for entry in given:
-        if not isinstance(entry, dict) or not isinstance(entry.get("when"), str) or not positive_number(
+        if not isinstance(entry, dict) or not isinstance(entry.get("when"), str) or not characterize.positive_number(
                 entry.get("value")):
             raise LibraryError(f"{path}: garbled leakage_w entry {entry!r}")
         if entry["when"] == "" and not cell.inputs:
