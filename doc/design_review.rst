@@ -160,8 +160,8 @@ The plan was read by three reviewers before any cell was drawn, and a scratch pr
    * - 30
      - On the paper bench at tt the extracted FA_HYB22_X1 took 260 ps of worst delay against 172 ps for its CDL and the 220 ps row, and its 16-bit chain 3416 ps against 2175 ps and the 3000 ps row. Its 20.8 fF of wiring is 0.43 fF per um2, where the kit's xor2_1 and mux2_1 carry 0.23 and 0.28.
      - high
-     - The router counts each net's wiring capacitance with coupling between nets (rows 36 and 46), ``make wiring`` commits each cell's least cost, and the cells are routed under it. FA_HYB22_X1 carries 19.3 fF at 22 sites (0.44 fF per um2) and FA_MIR28_X1 15.3 fF at 20 sites (0.38), from 20.8 and 19.5. The hybrid's worst paper delay fell from 277 to 255 ps at tt. Sizing on extracted netlists is not built yet.
-     - paper_hyb in every signoff run, on the extracted netlist at tt and ss (Paper and fanout benches), which gave 255 ps at tt and 423 ps at ss in this landing's ``make test``, pending as ``omnislice:spec:hyb_delay_tt`` and ``omnislice:spec:hyb_delay_ss``; the wiring goals stand under ``omnislice:goals:FA_HYB22_X1.wiring_fF`` and ``omnislice:goals:FA_MIR28_X1.wiring_fF``, and the rest waits under ``todo:study:sizing`` and the cascade rows of ``signoff/pending``
+     - The router counts each net's wiring capacitance with coupling between nets (rows 36 and 46), ``make wiring`` commits each cell's least cost, and the cells are routed under it. FA_HYB22_X1 carries 19.3 fF at 22 sites (0.44 fF per um2) and FA_MIR28_X1 15.3 fF at 20 sites (0.38), from 20.8 and 19.5. The hybrid's worst paper delay fell from 277 to 255 ps at tt with the 20 ps step. Sizing on extracted netlists is not built yet.
+     - paper_hyb in every signoff run, on the extracted netlist at tt and ss (Paper and fanout benches), which gave 255.8 ps at tt and 422.8 ps at ss with the paced step in the ``make test`` at commit efcfacf, pending as ``omnislice:spec:hyb_delay_tt`` and ``omnislice:spec:hyb_delay_ss``; the wiring goals stand under ``omnislice:goals:FA_HYB22_X1.wiring_fF`` and ``omnislice:goals:FA_MIR28_X1.wiring_fF``, and the rest waits under ``todo:study:sizing`` and the cascade rows of ``signoff/pending``
    * - 31
      - The placer alone fits FA_HYB22_X1 in 16 sites and FA_MIR28_X1 in 17, but the router needed 24 and 26. Every unsat core at 23 sites named CI with CO or CIN beside the carry pins, whose Via1 could only take tracks 4 and 5, and a column whose two bands have different gate nets stacked two gate pads.
      - high
@@ -211,7 +211,7 @@ The plan was read by three reviewers before any cell was drawn, and a scratch pr
      - The twelve paper and fanout runs took 604 s of ngspice CPU time in an eight-core ``make test`` (10.1 core-minutes), 711 s (11.8) in the eight-core ``.ci/run`` and 843 s (14.0) in the two-core one, where they share two cores with signoff's other checks, against the plan's 12 for spec benches. The fanout runs take more than four fifths, nearly all of it device evaluation at the 20 ps largest step through the settled part of each vector. FA_HYB22_X2's two benches would add about 3.3 core-minutes more.
      - medium
      - The paced step of rows 54 to 58, after one reviewer's pass: a step near 10 ps through the first 1.28 ns of each vector and up to 500 ps after it.
-     - ``make bench-time`` prints the figure in every ``.ci/run``; the comparison run in the bench notes (Paper and fanout benches, Step)
+     - ``make bench-time`` prints the figure in every ``.ci/run``: 280 s (4.7 core-minutes) in the two-core ``.ci/run`` of commit efcfacf, against 712 s for the 20 ps step in that of commit f58ae48; the comparison run in the bench notes (Paper and fanout benches, Comparison with the fixed step)
    * - 41
      - With ``phase`` set to ``always_false``, z3 ignores initial values, so committed phases would leave the bounded solve in CI unguided. A search at the hybrid's committed bound with its phases ran out of a 400 M rlimit after eight minutes.
      - high

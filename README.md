@@ -15,7 +15,7 @@ make test
 
 The first call checks the Debian packages that the build needs with `dpkg-query` and installs the missing ones with `apt-get` when it runs as root (otherwise it stops with one message that names them and the `apt-get install` line). It then creates `.venv` from `requirements.txt` with `/usr/bin/python3.11`, which takes the z3 headers and libz3 from the z3-solver wheel. The environment is made again only when `requirements.txt` is newer than it. `make` stops at once when `PDK_ROOT` is unset or holds no `ihp-sg13g2`, and `make test` stops at once when `signoff` is not on `PATH`.
 
-In a fresh clone of commit 0930a1a on 2026-12-23, with no `.venv`, `HOME` set to an empty folder, every Debian package already installed and `.ci/run` held to two cores with `taskset -c 0,1`, the Python environment took 15 s of wall time and `make test` took 792 s (23.7 CPU minutes). Within it, by the build files' times, the generator build and the twelve cells with their readback took 61 s, extraction 8 s, characterisation 369 s (12.2 CPU minutes against the plan's 20), ctest and pytest 32 s, the platform and the add8 flow 77 s (2.1 CPU minutes) and `signoff run` 246 s, of which the four planted faults took 185 s. The whole `.ci/run` took 808 s, against the 50 minutes that the plan allows on two cores. With the paper and fanout benches, the same run on commit c2965fb took 1619 s, of which `make test` took 1597 s (48.6 CPU minutes). Its twelve bench runs took 843 s of ngspice CPU time (14.0 core-minutes against the plan's 12 for spec benches, 11.8 in the eight-core `.ci/run` of commit e10dd21), which stands in `signoff/pending`.
+In a fresh clone of commit efcfacf on 2026-12-23, with no `.venv`, `HOME` set to an empty folder, every Debian package already installed and `.ci/run` held to two cores with `taskset -c 0,1`, the Python environment took 17 s of wall time and `make test` took 979 s (29.3 CPU minutes). Within it, by the build files' times, the generator build, the twelve cells with their readback and their extraction took 65 s, characterisation 366 s (12.1 CPU minutes against the plan's 20), ctest, pytest, the platform and the add8 flow 135 s (the flow 52 s and 1.2 CPU minutes) and `signoff run` 413 s, of which the four planted faults took 211 s. The twelve paper and fanout runs took 280 s of ngspice CPU time, 4.7 core-minutes against the plan's 12 for spec benches, where the 20 ps step had taken 712 s in the two-core `.ci/run` of commit f58ae48. The whole `.ci/run` took 997 s, against the 50 minutes that the plan allows on two cores.
 
 | command | what it does |
 |---|---|

@@ -1,6 +1,6 @@
 # Paper and fanout benches
 
-The paper bench measures one full adder the way the 16 nm paper does: every one of the 56 ordered transitions between the eight input codes, at 100 MHz, with 6 fF on S and on CO. The fanout bench loads the same adder with FO-4, FO-8 and FO-16 of INV_X1 instead. Both run on FA_HYB22_X1, FA_MIR28_X1 and the kit chain, which is X = sg13g2_xor2_1(A, B), S = sg13g2_xor2_1(X, CI) and CO = sg13g2_mux2_1 with A0 = A, A1 = CI and S = X. `signoff` runs each deck at tt and ss on the netlists that `signoff extract` writes, the kit cells' from the kit's own GDS, and judges the figures that `flow/bench_figures.py` prints from the deck's waveforms.
+The paper bench measures one full adder under the 16 nm paper's conditions (Section IV: 6 fF on S and on CO at 100 MHz) over every one of the 56 ordered transitions between the eight input codes. The fanout bench loads the same adder with FO-4, FO-8 and FO-16 of INV_X1 instead. Both run on FA_HYB22_X1, FA_MIR28_X1 and the kit chain, which is X = sg13g2_xor2_1(A, B), S = sg13g2_xor2_1(X, CI) and CO = sg13g2_mux2_1 with A0 = A, A1 = CI and S = X. `signoff` runs each deck at tt and ss on the netlists that `signoff extract` writes, the kit cells' from the kit's own GDS, and judges the figures that `flow/bench_figures.py` prints from the deck's waveforms.
 
 | deck | adder | load | prints |
 |---|---|---|---|
@@ -15,7 +15,44 @@ The paper bench measures one full adder the way the 16 nm paper does: every one 
 
 The sequence is an Eulerian circuit of the complete directed graph on the eight codes, 57 vectors of 10 ns that start and end at 000 and take each ordered pair once. `flow/bench_sequence.py` finds it with Hierholzer's walk, taking the lowest unused successor first, and writes it as three PWL sources with 20 ps edges into `benches/sequence.inc`, which every paper and fanout deck includes. A code is written A, B, CI from its most significant bit. A test fails when the committed file differs from what the generator writes.
 
-Each source drives its adder input through BUF_X2. The paper decks carry a second set of BUF_X2 on a supply of their own, driven by the same sources and loaded by nothing. In the fanout decks each of the three loads has its own adder and its own three buffers, and the INV_X1 loads sit on a supply of their own. The load inverters are repeated instances, four to a subcircuit and two of those to the next, and never `m=` on a cell. Every deck uses a 20 ps largest step.
+Each source drives its adder input through BUF_X2. The paper decks carry a second set of BUF_X2 on a supply of their own, driven by the same sources and loaded by nothing. In the fanout decks each of the three loads has its own adder and its own three buffers, and the INV_X1 loads sit on a supply of their own. The load inverters are repeated instances, four to a subcircuit and two of those to the next, and never `m=` on a cell.
+
+## Step
+
+Every deck runs `.tran 20p 570n 0 500p` and includes `benches/pacing.inc`, which `flow/bench_sequence.py` writes beside the sequence. In it two behavioural sources drive 1 pF each with sin(2 pi u / 80 ps) and 1 - cos(2 pi u / 80 ps), where u is the time since the start of the vector, through the first 1.28 ns of each vector, and 0 after it. The window holds 16 whole periods, so both sources are zero at either end of it. Nothing else connects to their nodes. ngspice's truncation error on the two charges holds the step near 10 ps through the window, because the third derivatives of the two sources never vanish together, and the 500 ps largest step holds through the settled rest of the vector. `flow/tests/test_bench_pacing.py` runs the stimulus on INV_X1 through eight vectors and requires a median step within 25 % of 10 ps inside the windows and a 500 ps step in the settled part of every vector. In the run at commit a05f09a the median was 10.21 ps and the largest step inside a window 14.37 ps.
+
+The pacing step follows ngspice's tolerances. In the reviewer's runs a reltol of 3e-3 gave steps near 24 ps, a reltol of 1e-4 gave 3.6 ps at twice the cost, and Gear integration 6.4 ps, while abstol and chgtol had no effect. After the window nothing but the circuit's own truncation error sets the step, and an output still swinging there is stepped at up to 500 ps. `flow/bench_figures.py` therefore holds the figures to the step that a run really took, whatever set it:
+- Every 50 % crossing that sets a delay, of the switching input and of the output, must lie in a step of at most 20 ps. A run whose crossing lies in a longer step fails and names the signal, the vector and the step.
+- Every sampled level must have moved less than 0.01 % of VDD over the 500 ps before its sample. An output that rings or still settles at its sample fails the run. With the window cut to 0.88 ns, the hybrid's S at FO-16 at ss rang by 0.41 % of VDD, which this check fails and the delays alone did not show.
+
+The latest crossing in today's decks is 0.843 ns into its vector (the hybrid's S at FO-16 at ss), so the window leaves 0.44 ns. A slower cell fails the run by the step check rather than being timed at a coarse step, and its deck then needs a wider window. Benches with another stimulus or vector length (cascade16, csel4 and the mismatch replays) must state their own pacing, and the mismatch replays must run the nominal benches' pacing, because the worst arc of fanout_kit FO-8 at tt leads the next by only 0.48 ps.
+
+One reviewer's pass on the method came before it was built, and its findings are design review rows 54 to 58. Two cheaper methods were tried first and rejected. A 200 ps largest step with trtol at 1 moved the fanout delays by up to 17 ps. A source whose PWL breakpoints fall every 20 ps through the window cost almost as much as the fixed step, because ngspice cuts the step to a tenth of the gap after every breakpoint, so each 20 ps holds about four points.
+
+## Comparison with the fixed step
+
+The step was chosen by a comparison run of every deck at tt and ss on the same GDS and the same machine: the decks of commit df2d80a (a 20 ps largest step) and of commit a05f09a (the paced step) under `signoff sim`, all twelve processes at once, and beside them each deck of df2d80a with a fixed 5 ps step (`.tran 5p 570n 0 5p`), run on its own on 2026-12-23. The 5 ps run is the judge, because the 20 ps method is itself up to 1.80 ps away from it (fanout_kit FO-4 at tt, 292.62 against 290.82 ps). The bounds are those set for the choice: no printed delay may move by more than 1 ps, no level by more than 0.1 % of VDD and no energy by more than 0.5 %.
+
+The 5 ps run was checked in turn against a 1 ps step on the arc behind each of its 24 printed delays, replayed at 5 ps and at 1 ps from three vectors before the arc on 2026-12-23. A replay of the arc's own two vectors matched the whole run for the hybrid, but moved the mirror's and the kit chain's figures by up to 4.0 ps, because their internal nodes keep charge from earlier vectors. From three vectors before, every 5 ps replay matched the whole run within 0.00001 ps. The 5 ps step then read at most 0.15 ps slower than the 1 ps step (fanout_kit FO-4 at tt, vector 45, 111 to 100 with CO falling: 290.82 ps at 5 ps and 290.67 ps at 1 ps), and no figure's worst arc changed. The 20 ps method's figure on that arc is 1.95 ps from the 1 ps one.
+
+| deck | corner | delays against 5 ps, 20 ps method | against 5 ps, paced | paced against 20 ps | energy against 5 ps, 20 ps / paced | levels against 20 ps, paced | CPU s, 20 ps / paced |
+|---|---|---|---|---|---|---|---|
+| paper_hyb | tt | 0.70 ps | 0.08 ps | 0.62 ps | 0.17 / 0.00 % | 0.0000 % | 73.5 / 34.5 |
+| paper_hyb | ss | 0.22 ps | 0.10 ps | 0.14 ps | 0.05 / 0.00 % | 0.0000 % | 72.3 / 37.9 |
+| paper_mir | tt | 0.80 ps | 0.30 ps | 0.50 ps | 0.02 / 0.08 % | 0.0000 % | 77.9 / 39.7 |
+| paper_mir | ss | 0.54 ps | 0.08 ps | 0.46 ps | 0.01 / 0.01 % | 0.0000 % | 79.5 / 43.1 |
+| paper_kit | tt | 1.33 ps | 0.33 ps | 1.00 ps | 0.14 / 0.04 % | 0.0000 % | 81.6 / 44.5 |
+| paper_kit | ss | 0.88 ps | 0.11 ps | 0.78 ps | 0.07 / 0.00 % | 0.0000 % | 82.7 / 45.3 |
+| fanout_hyb | tt | 1.16 ps | 0.09 ps | 1.11 ps | none printed | 0.0000 % | 172.3 / 119.9 |
+| fanout_hyb | ss | 0.31 ps | 0.07 ps | 0.30 ps | none printed | 0.0000 % | 172.7 / 124.5 |
+| fanout_mir | tt | 1.75 ps | 0.52 ps | 1.41 ps | none printed | 0.0000 % | 175.4 / 126.1 |
+| fanout_mir | ss | 0.89 ps | 0.22 ps | 0.83 ps | none printed | 0.0000 % | 180.9 / 135.5 |
+| fanout_kit | tt | 1.80 ps | 0.56 ps | 1.34 ps | none printed | 0.0000 % | 175.8 / 135.0 |
+| fanout_kit | ss | 1.31 ps | 0.28 ps | 1.16 ps | none printed | 0.0000 % | 179.4 / 132.7 |
+
+Against the 5 ps run, the paced step holds every printed delay within 0.56 ps, every energy within 0.08 % and every level within 0.0005 % of VDD, the last printed digit. Over the 1,536 single arcs behind those figures it is within 1.02 ps, and 2 arcs lie past 1 ps (fanout_kit FO-16 S on vector 9 at tt is the worst), where the 20 ps method reaches 2.91 ps. Against the 20 ps method the paced step moves six printed delays by 1.00 to 1.41 ps, the largest being FO-8 of fanout_mir at tt (288.22 ps at 20 ps, 286.81 ps paced, 286.47 ps at 5 ps). Each of those moves goes towards the 5 ps figure, so it is the 20 ps method's error that they remove, and the shift is a correction of the figures that the earlier runs reported. Energies move by at most 0.17 % and levels by at most 0.00002 % of VDD against the 20 ps method.
+
+The CPU column is ngspice's own time in that run, in which 24 runs shared eight cores, so both columns are inflated by the load. The twelve runs took 1,524 s of ngspice CPU time with the 20 ps step (757 s at tt and 768 s at ss) and 1,019 s paced (500 s at tt and 519 s at ss). On a machine running one deck at a time the reviewer measured 76.4 s and 40.5 s for fanout_hyb at tt and 18.0 s and 10.5 s for paper_hyb at tt. A paced run takes 9,007 accepted and 2,733 rejected time points against 28,844 accepted, and its Newton iterations fall by half.
 
 ## Figures
 
@@ -34,36 +71,38 @@ The buffer difference keeps the charge that a pass adder takes from its inputs. 
 
 ## Results
 
-From the whole `signoff run` that `make test` ran at commit 2fb511b on 2026-12-23 (SIGNOFF OPEN, with spec and goals open). The levels held within 0.003 % of the rails and no vector settled wrong in any run, so they are left out of the table.
+From the whole `signoff run` that `make test` ran at commit efcfacf on 2026-12-23 (SIGNOFF OPEN, with spec and goals open), with the paced step. The levels held within 0.003 % of the rails and no vector settled wrong in any run, so they are left out of the table.
 
 | figure | FA_HYB22_X1 tt | FA_HYB22_X1 ss | FA_MIR28_X1 tt | FA_MIR28_X1 ss | kit chain tt | kit chain ss |
 |---|---|---|---|---|---|---|
-| delay_max_ps (row tt / ss) | 277.2 (220) | 460.3 (350) | 283.0 (300) | 458.1 (480) | 291.0 (400) | 464.2 (620) |
-| delay_mean_ps | 154.2 | 256.1 | 197.6 | 322.7 | 159.8 | 258.2 |
-| energy_fj (row at tt) | 35.9 (38) | 29.1 | 38.1 (65) | 30.5 | 39.1 (55) | 31.2 |
-| power_uw | 3.59 | 2.91 | 3.81 | 3.05 | 3.91 | 3.12 |
-| delay_fo4_ps | 294.5 | 483.6 | 292.9 | 471.2 | 298.4 | 473.8 |
-| delay_fo8_ps | 367.7 | 609.0 | 328.3 | 525.1 | 330.4 | 519.8 |
-| delay_fo16_ps (stretch row 1000 at tt) | 538.9 | 881.1 | 402.3 | 635.3 | 433.9 | 676.3 |
+| delay_max_ps (row tt / ss) | 255.8 (220) | 422.8 (350) | 255.5 (300) | 409.2 (480) | 289.0 (400) | 462.5 (620) |
+| delay_mean_ps | 147.6 | 243.8 | 177.1 | 286.9 | 159.3 | 257.1 |
+| energy_fj (row at tt) | 33.8 (38) | 27.4 | 33.9 (65) | 27.1 | 39.0 (55) | 31.2 |
+| power_uw | 3.38 | 2.74 | 3.39 | 2.71 | 3.90 | 3.12 |
+| delay_fo4_ps | 261.3 | 428.3 | 258.0 | 411.2 | 291.3 | 464.5 |
+| delay_fo8_ps | 316.5 | 520.8 | 286.8 | 454.4 | 311.2 | 494.8 |
+| delay_fo16_ps (stretch row 1000 at tt) | 452.3 | 735.8 | 346.1 | 542.4 | 395.1 | 614.7 |
 
-The hybrid misses its worst-delay rows by 57 ps at tt and 110 ps at ss, and both stand in `signoff/pending`. Its worst transition at both corners is 011 to 111 with S rising, the arc through INA, AN, N3, X and P4 that design review row 32 found. Its mean delay is the lowest of the three, 22 % below the mirror's. The mirror's worst is 011 to 001 with S rising, and the kit chain's is 111 to 100 with CO falling through the multiplexer. At FO-16 the hybrid is the slowest, 539 ps against 402 ps for the mirror, because its S and CO are driven through pass devices and not restored.
+The hybrid misses its worst-delay rows by 36 ps at tt and 73 ps at ss, and both stand in `signoff/pending`. Its worst transition at both corners is 011 to 111 with S rising, the arc through INA, AN, N3, X and P4 that design review row 32 found. Its mean delay is the lowest of the three, 17 % below the mirror's. The mirror's worst is 101 to 001 with S rising, and the kit chain's is 111 to 100 with CO falling through the multiplexer. At FO-16 the hybrid is the slowest, 452 ps against 346 ps for the mirror, because its S and CO are driven through pass devices and not restored.
 
 | comparison goal | formula at tt | figure | bound |
 |---|---|---|---|
-| hyb_delay_vs_kit | 277.2 / 291.0 | 0.952 | at most 1.0 |
-| hyb_energy_vs_kit | 35.9 / 39.1 | 0.920 | at most 1.0 |
-| hyb_pdp_vs_mir | 277.2 x 35.9 / (283.0 x 38.1) | 0.924 | at most 1.0 |
+| hyb_delay_vs_kit | 255.76 / 289.01 | 0.885 | at most 1.0 |
+| hyb_energy_vs_kit | 33.81 / 38.96 | 0.868 | at most 1.0 |
+| hyb_pdp_vs_mir | 255.76 x 33.81 / (255.45 x 33.86) | 0.9998 | at most 1.0 |
+
+The hybrid's delay-energy product now lies within 0.03 % of the mirror's. The redrawn mirror at 20 sites gained more from its lower wiring than the hybrid did, and the paced step moved the mirror's worst delay down by 0.5 ps and the hybrid's up by 0.6 ps, both towards the 5 ps figures. The goal passes, but by too little to hold if either adder moves.
 
 ## Second figures
 
-`flow/tests/test_benches.py` runs every deck at tt through the first 14 vectors, up to the end of 000 to 111, where every input and both outputs switch, with ngspice's own `meas` of the same crossings beside the waveforms. For each bench the delay that `flow/bench_figures.py` takes from the waveforms must equal the measure within 0.5 ps (S for the paper benches, CO at FO-16 for the fanout benches). In the run of commit 2fb511b they differed by at most 0.06 ps, for example 119.87 ps against 119.90 ps on the hybrid's S.
+`flow/tests/test_benches.py` runs every deck at tt through the first 14 vectors, up to the end of 000 to 111, where every input and both outputs switch, with ngspice's own `meas` of the same crossings beside the waveforms. For each bench the delay that `flow/bench_figures.py` takes from the waveforms must equal the measure within 0.5 ps (S for the paper benches, CO at FO-16 for the fanout benches). In the run at commit efcfacf they differed by at most 0.08 ps (fanout_mir, 196.98 ps against 196.90 ps), and by 0.04 ps on the hybrid's S (110.66 ps against 110.70 ps).
 
-The same run's energy of the hybrid on 000 to 111 is compared with the charge that the extracted netlist's capacitors draw from the supplies: every capacitor with a plate that ends high takes its change of charge from a supply, device capacitance is estimated from the kit's lv MOS parameters at zero bias (oxide thickness, gate overlap, bottom and edge junction capacitance), and 6 fF sits on S and CO. The bench gave 66.6 fJ and the capacitors 68.9 fJ, and the test holds them within 20 %. The reverse vector, 111 to 000, draws 46.1 fJ, so a swapped edge fails the test, as does a factor of two.
+The same run's energy of the hybrid on 000 to 111 is compared with the charge that the extracted netlist's capacitors draw from the supplies: every capacitor with a plate that ends high takes its change of charge from a supply, device capacitance is estimated from the kit's lv MOS parameters at zero bias (oxide thickness, gate overlap, bottom and edge junction capacitance), and 6 fF sits on S and CO. The bench gave 61.99 fJ and the capacitors 65.18 fJ, and the test holds them within 20 %. The reverse vector, 111 to 000, drew 42.93 fJ in the whole run of that commit, 34 % under the capacitors' figure, so a swapped edge would fail the test, as would a factor of two.
 
-`flow/tests/test_bench_figures.py` tests the figures on synthetic waveforms: two unequal delays in both orders, two sagged highs and lows in both orders, an input delayed within a vector where three switch, an output that never crosses (an error in the paper bench, a failed run in the fanout bench), the energy of constant currents on the three supplies, and missing, empty, short, garbled and backwards data files.
+`flow/tests/test_bench_figures.py` tests the figures on synthetic waveforms: two unequal delays in both orders, three loads with different delays, two sagged highs and lows in both orders, an input delayed within a vector where three switch, an output that never crosses (an error in the paper bench, a failed run in the fanout bench), crossings in steps of 20 and 21 ps, a level that still moves 1 % under and 1 % over the settling limit, the energy of constant currents on the three supplies, and missing, empty, short, garbled and backwards data files.
 
 ## Cost
 
-Each deck writes ngspice's CPU time for its run, and `make bench-time`, which `.ci/run` calls after `make test`, adds them up. In the eight-core run above the twelve runs took 604 s, 10.1 core-minutes against the plan's 12 for spec benches. A paper run took 17 to 20 s and a fanout run 73 to 87 s, because the fanout deck holds three adders, nine buffers and 56 inverters. In the two-core `.ci/run` of commit c2965fb, where the runs share two cores with signoff's other checks, the same runs took 843 s (14.0 core-minutes), which is over the line and stands in `signoff/pending` as `todo:budget:spec_benches`. The eight-core `.ci/run` of commit e10dd21 gave 711 s (11.8 core-minutes).
+Each deck writes ngspice's CPU time for its run, and `make bench-time`, which `.ci/run` calls after `make test`, adds them up. In the eight-core `make test` at commit efcfacf the twelve paced runs took 411 s, 6.8 core-minutes against the plan's 12 for spec benches: a paper run 12 to 18 s and a fanout run 47 to 64 s, because the fanout deck holds three adders, nine buffers and 56 inverters. The eight-core `make test` of commit df2d80a, with the 20 ps step, gave 621 s on the same machine that day. In the two-core `.ci/run` of commit efcfacf (`taskset -c 0,1`, a fresh clone with an empty HOME) they took 280 s, 4.7 core-minutes: 135.5 s at tt and 144.1 s at ss, a paper run 7 to 9 s and a fanout run 34 to 41 s. The review of commit f58ae48 measured 712 s for the 20 ps step in its two-core `.ci/run`, and in the comparison run above the same twelve decks took 757 s at tt and 768 s at ss with the 20 ps step against 500 s and 519 s paced. A run's CPU time grows with the load that shares its cores, so the eight-core runs, which hold more processes at once, give the larger figures.
 
-Almost all of a run is device evaluation. A fanout run at tt takes 28,844 time points, every one at the 20 ps largest step, with 2.2 Newton iterations each, and 78 s of its 87 s go to loading the devices. Most of those points fall in the settled part of each 10 ns vector. A cheaper method would be vectors of their own for the fanout decks, or a step that follows the input edges, and either is a change of the plan's bench method. The paper and fanout benches of FA_HYB22_X2 will add about 3.3 core-minutes on eight cores.
+A paced fanout run at tt takes 9,007 accepted time points, 7,488 of them inside the windows, and 2,733 rejected ones, because the pacing holds the step at the edge of ngspice's truncation tolerance. The paper and fanout benches of FA_HYB22_X2 will add about a third to the figure.
