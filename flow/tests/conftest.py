@@ -33,17 +33,22 @@ def run_direct(folder, deck_name, pdk_root):
 
 # One edge on INV_X1's A at tt, for a second simulation written in a test. The ramp starts at
 # start, and the measures follow the .tran, which batch mode runs after the control block.
-def inverter_edge_run(folder, name, pdk_root, netlist, edge, start, slew, load, stop, step, measures):
+# The first lines of a second simulation at tt: its title, the kit's lv MOS corner and the netlists.
+def tt_deck_header(title, pdk_root, *includes, vdd=None):
     import ngspice
 
+    lines = [title, f".lib {ngspice.kit_file(pdk_root, ngspice.MODEL_LIBRARY)} mos_tt", ".temp 25"]
+    if vdd is not None:
+        lines.append(f".param vdd={vdd}")
+    return lines + [f".include {path}" for path in includes]
+
+
+def inverter_edge_run(folder, name, pdk_root, netlist, edge, start, slew, load, stop, step, measures):
     vdd = 1.2
     begin, end = (0, vdd) if edge == "rise" else (vdd, 0)
     deck = Path(folder) / name
     deck.write_text("\n".join([
-        f"* INV_X1 A {edge}, one point",
-        f".lib {ngspice.kit_file(pdk_root, ngspice.MODEL_LIBRARY)} mos_tt",
-        ".temp 25",
-        f".include {netlist}",
+        *tt_deck_header(f"* INV_X1 A {edge}, one point", pdk_root, netlist),
         "XDUT A Y VDD VSS INV_X1",
         f"VPOWER VDD 0 {vdd}",
         "VGROUND VSS 0 0",

@@ -7,7 +7,7 @@ import bench_figures
 import bench_sequence
 import ngspice
 from bench_sequence import PACE_PERIOD, PACE_WINDOW, VECTOR
-from conftest import require_extracted
+from conftest import require_extracted, tt_deck_header
 
 REPO = Path(__file__).resolve().parents[2]
 EXTRACTED = REPO / "build" / "extracted"
@@ -26,13 +26,8 @@ def times(tmp_path_factory, pdk_root):
     folder = tmp_path_factory.mktemp("pacing")
     deck = folder / "pacing.sp"
     deck.write_text("\n".join([
-        "* pacing of the bench stimulus on one inverter",
-        f".lib {ngspice.kit_file(pdk_root, ngspice.MODEL_LIBRARY)} mos_tt",
-        ".temp 25",
-        f".param vdd={VDD}",
-        f".include {EXTRACTED / 'INV_X1.spice'}",
-        f".include {REPO / bench_sequence.SEQUENCE_FILE}",
-        f".include {REPO / bench_sequence.PACING_FILE}",
+        *tt_deck_header("* pacing of the bench stimulus on one inverter", pdk_root, EXTRACTED / "INV_X1.spice",
+                        REPO / bench_sequence.SEQUENCE_FILE, REPO / bench_sequence.PACING_FILE, vdd=VDD),
         f"VDD vdd 0 {VDD}",
         "XINV seq_a y vdd 0 INV_X1",
         "CY y 0 6f",

@@ -10,7 +10,7 @@ import bench_sequence
 import ngspice
 from bench_sequence import VECTOR
 from conftest import (extracted_capacitors, extracted_devices, kit_parameter, overlap_length, oxide,
-                      require_extracted, si)
+                      require_extracted, si, tt_deck_header)
 
 REPO = Path(__file__).resolve().parents[1].parent
 BENCHES = REPO / "benches"
@@ -60,11 +60,7 @@ def bench_deck(bench, folder, pdk_root):
             raise AssertionError(f"{bench}.sp: '{old.strip()}' is not there exactly once")
         text = text.replace(old, new)
     title, body = text.split("\n", 1)
-    header = [title,
-              f".lib {ngspice.kit_file(pdk_root, ngspice.MODEL_LIBRARY)} mos_tt",
-              ".temp 25",
-              f".param vdd={VDD}"]
-    header += [f".include {EXTRACTED / cell}.spice" for cell in CELLS + KIT_CELLS]
+    header = tt_deck_header(title, pdk_root, *(f"{EXTRACTED / cell}.spice" for cell in CELLS + KIT_CELLS), vdd=VDD)
     folder.mkdir(parents=True, exist_ok=True)
     deck = folder / f"{bench}.sp"
     deck.write_text("\n".join(header) + "\n" + body)

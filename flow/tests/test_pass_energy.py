@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 from conftest import (MOS_PARAMETERS, extracted_capacitors, extracted_devices, kit_parameter, mos_parameters,
-                      overlap_length, oxide, require_extracted, run_direct, si)
+                      overlap_length, oxide, require_extracted, run_direct, si, tt_deck_header)
 
 import characterize
 import ngspice
@@ -166,10 +166,8 @@ def charge_by_path(folder, pdk_root, edge):
     stop = DIRECT_START + ramp + DIRECT_WINDOW
     deck = Path(folder) / f"paths_{edge}.sp"
     deck.write_text("\n".join([
-        f"* {CELL} D0 {edge} with D1 = 0, S = 0, VDD split by path",
-        f".lib {ngspice.kit_file(pdk_root, ngspice.MODEL_LIBRARY)} mos_tt",
-        ".temp 25",
-        f".include {split_netlist(folder)}",
+        *tt_deck_header(f"* {CELL} D0 {edge} with D1 = 0, S = 0, VDD split by path", pdk_root,
+                        split_netlist(folder)),
         f"XDUT D0 D1 S Y 0 {' '.join(PATHS)} {CELL}_SPLIT",
         *(f"V{path} {path} 0 {TT_VDD}" for path in PATHS),
         "VS S 0 0",

@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 from conftest import (extracted_capacitors, extracted_devices, kit_parameter, overlap_length, oxide, read_ci_table,
-                      require_extracted, run_direct, si)
+                      require_extracted, run_direct, si, tt_deck_header)
 
 import characterize
 import ngspice
@@ -150,10 +150,7 @@ def test_inverter_capacitance_against_hand_figure(inverter, pdk_root):
 def direct_leakage(folder, pdk_root):
     deck = folder / "leakage.sp"
     deck.write_text("\n".join([
-        "* INV_X1 leakage, both input levels",
-        f".lib {ngspice.kit_file(pdk_root, ngspice.MODEL_LIBRARY)} mos_tt",
-        ".temp 25",
-        f".include {netlist('INV_X1')}",
+        *tt_deck_header("* INV_X1 leakage, both input levels", pdk_root, netlist("INV_X1")),
         "XLOW LOWIN LOWOUT LOWVDD 0 INV_X1",
         "XHIGH HIGHIN HIGHOUT HIGHVDD 0 INV_X1",
         f"VLOWVDD LOWVDD 0 {TT_VDD}",
@@ -239,10 +236,7 @@ def adder_edge_run(folder, pdk_root, edge):
     ramp_end = DIRECT_START + SLEW / 0.6
     stop = DIRECT_START + DIRECT_WINDOW
     states = [{"B": b, "CI": ci} for b in (0, 1) for ci in (0, 1)]
-    lines = [f"* FA_HYB22_X1 A {edge}, every state of B and CI",
-             f".lib {ngspice.kit_file(pdk_root, ngspice.MODEL_LIBRARY)} mos_tt",
-             ".temp 25",
-             f".include {netlist('FA_HYB22_X1')}",
+    lines = [*tt_deck_header(f"* FA_HYB22_X1 A {edge}, every state of B and CI", pdk_root, netlist("FA_HYB22_X1")),
              f"VPOWER VDD 0 {TT_VDD}",
              "VGROUND VSS 0 0"]
     for index, state in enumerate(states):
