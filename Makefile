@@ -17,7 +17,7 @@ CELLS ?= $(DEVICE_CELLS) TAP FILL1 FILL2 FILL4
 GDS = $(CELLS:%=build/gds/%.gds)
 LOGIC_CELLS = $(DEVICE_CELLS)
 
-.PHONY: all packages venv generator cells readback extract char lib views platform block block-report widths wiring ctest pytest test signoff bench-time clean drawing
+.PHONY: all packages venv generator cells readback extract char lib views platform block block-report widths wiring sizing ctest pytest test signoff bench-time clean drawing
 
 all: cells readback
 
@@ -165,6 +165,12 @@ widths: generator
 # each cell's least wiring cost reached by re-routing a few nets at a time, JOBS cells at once; rewrites cells/wiring.toml
 wiring: generator
 	$(SLICEGEN) --descend --jobs $(JOBS) $(DEVICE_CELLS)
+
+# SIZING STUDY OF FA_HYB22_X1, OUTSIDE CI
+# every candidate of cells/sizing.toml drawn, extracted and benched in its own folder of build/sizing,
+# JOBS at once, then the choice and its table in build/sizing/table.md
+sizing: generator extract
+	$(PYTHON) flow/sizing.py run --jobs $(JOBS)
 
 # TESTS
 ctest: generator

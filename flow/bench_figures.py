@@ -15,6 +15,8 @@ SAMPLE_BEFORE = 20e-12  # s before a vector's end, where levels are read
 SUPPLY = "v(vdd_dut)"
 CURRENTS = {"i(vdut)": 1, "i(vbuf)": 1, "i(vref)": -1}  # adder, loaded buffers, less the unloaded
 FANOUTS = (4, 8, 16)
+CARRY_IN, CARRY_OUT = "v(ci0)", "v(co)"
+CARRY_EDGES = 4  # CI0 rises and falls under each of two propagate patterns
 
 # Every crossing that sets a delay must lie in a simulator step of at most CROSSING_STEP, and
 # every sampled level must have moved less than SETTLED of VDD over the SETTLE_SPAN before it.
@@ -132,10 +134,10 @@ def node(name, suffix):
     return f"v({name.lower()}{suffix})"
 
 
-def check_step(waveforms, name, time, index):
+def check_step(waveforms, name, time, index, where="vector"):
     step = waveforms.step_at(time)
     if step > CROSSING_STEP * (1 + 1e-6):
-        raise FiguresError(f"{waveforms.path}: {name} crosses 50 % in vector {index + 1} within a step of "
+        raise FiguresError(f"{waveforms.path}: {name} crosses 50 % in {where} {index + 1} within a step of "
                            f"{step * 1e12:.1f} ps, more than {CROSSING_STEP * 1e12:g} ps")
 
 
@@ -264,11 +266,55 @@ def fanout_figures(waveforms, codes):
     return result, []
 
 
-BENCHES = {"paper": ("paper.dat", paper_figures), "fanout": ("fanout.dat", fanout_figures)}
+# CARRY CHAIN
+# CI0 is toggled under propagate patterns, so CO follows it. Each CI0 edge runs to the next, and
+# the chain's delay is the last CO crossing after the edge, its worst over every edge.
+
+def carry_figures(waveforms, codes):
+    vdd = supply_voltage(waveforms)
+    level = THRESHOLD * vdd
+    edges = waveforms.crossings(CARRY_IN, level, waveforms.times[0], waveforms.times[-1])
+    if len(edges) != CARRY_EDGES:
+        raise FiguresError(f"{waveforms.path}: CI0 crosses 50 % {len(edges)} times, not {CARRY_EDGES}")
+
+    delays, highs, lows = [], [], []
+    ends = edges[1:] + [waveforms.times[-1] + SAMPLE_BEFORE]
+    for index, (edge, end) in enumerate(zip(edges, ends)):
+        if end - edge <= SETTLE_SPAN + SAMPLE_BEFORE:
+            raise FiguresError(f"{waveforms.path}: CI0 edge {index + 1} is followed within "
+                               f"{(end - edge) * 1e12:.0f} ps, too soon to sample CO")
+        check_step(waveforms, "input CI0", edge, index, "CI0 edge")
+        crossings = waveforms.crossings(CARRY_OUT, level, edge, end)
+        if not crossings:
+            raise FiguresError(f"{waveforms.path}: CO never crosses 50 % after CI0 edge {index + 1}")
+        check_step(waveforms, "CO", crossings[-1], index, "the window of CI0 edge")
+        delays.append(crossings[-1] - edge)
+
+        sample = end - SAMPLE_BEFORE
+        value = waveforms.value_at(CARRY_OUT, sample)
+        moved = abs(value - waveforms.value_at(CARRY_OUT, sample - SETTLE_SPAN))
+        if moved >= SETTLED * vdd:
+            raise FiguresError(f"{waveforms.path}: CO moves {100 * moved / vdd:.4f} % of VDD over the "
+                               f"{SETTLE_SPAN * 1e12:g} ps before its sample after CI0 edge {index + 1}")
+        rising = waveforms.value_at(CARRY_IN, sample) >= level
+        if rising != (value >= level):
+            raise FiguresError(f"{waveforms.path}: CO settles on the wrong side of 50 % after CI0 edge "
+                               f"{index + 1}")
+        (highs if rising else lows).append(value)
+    if not highs or not lows:
+        raise FiguresError(f"{waveforms.path}: CI0 never settles both high and low")
+
+    result = {"carry_delay_ps": max(delays) * 1e12,
+              "high_min_pct": 100 * min(highs) / vdd, "low_max_pct": 100 * max(lows) / vdd}
+    return result, []
+
+
+BENCHES = {"paper": ("paper.dat", paper_figures), "fanout": ("fanout.dat", fanout_figures),
+           "carry": ("carry.dat", carry_figures)}
 
 
 def main():
-    parser = argparse.ArgumentParser(description="Print the figures of a paper or fanout bench.")
+    parser = argparse.ArgumentParser(description="Print the figures of a paper, fanout or carry bench.")
     parser.add_argument("bench", choices=sorted(BENCHES))
     parser.add_argument("--data", type=Path, help="waveform file (default: in $SIGNOFF_DIR)")
     parser.add_argument("--sequence", type=Path, default=bench_sequence.SEQUENCE_FILE)

@@ -1,7 +1,9 @@
 import bisect
 import itertools
+import re
 import subprocess
 import sys
+import time
 from pathlib import Path
 
 import pytest
@@ -9,6 +11,7 @@ import pytest
 import bench_figures
 import bench_sequence
 from bench_sequence import VECTOR, full_adder
+from conftest import require_extracted, run_direct, tt_deck_header
 
 REPO = Path(__file__).resolve().parents[2]
 SCRIPT = REPO / "flow" / "bench_figures.py"
@@ -394,3 +397,201 @@ def test_data_is_found_in_the_run_folder(tmp_path):
                             text=True, env={"PATH": ""}, cwd=REPO)
     assert result.returncode == 2
     assert "give --data or set SIGNOFF_DIR" in result.stderr
+
+
+# CARRY FIGURES
+# CI0 toggles at the carry deck's times and CO follows each edge after its delay to its rail,
+# or to levels[edge number]. A move (start, end, volts) ramps CO to volts between start and end,
+# for a glitch, a return or a drift. An edge whose CO does not switch needs a delay of None.
+
+CARRY_EDGE_TIMES = (1e-9, 6e-9, 13e-9, 18e-9)  # s, CI0 rises at the first and falls at the next
+CARRY_STOP = 23e-9
+CARRY_DELAYS = (100e-12,) * 4
+
+
+def write_carry(path, edges=CARRY_EDGE_TIMES, delays=CARRY_DELAYS, levels=None, moves=(), stop=CARRY_STOP,
+                input_ramp=RAMP, output_ramp=RAMP):
+    carry_in, level = [(0.0, 0.0)], 0.0
+    for edge in edges:
+        carry_in += [(edge - input_ramp / 2, level), (edge + input_ramp / 2, VDD - level)]
+        level = VDD - level
+    carry_in.append((stop, level))
+
+    # an edge's ramp is placed so that it crosses 50 % at its delay whatever levels it joins
+    changes = list(moves)
+    for index, (edge, delay) in enumerate(zip(edges, delays)):
+        if delay is not None:
+            changes.append((edge + delay, None, (levels or {}).get(index + 1, 0.0 if index % 2 else VDD)))
+    carry_out, level = [(0.0, 0.0)], 0.0
+    for start, end, target in sorted(changes, key=lambda change: change[0]):
+        if end is None:
+            start -= output_ramp * (level - VDD / 2) / (level - target)
+            end = start + output_ramp
+        carry_out += [(start, level), (end, target)]
+        level = target
+    carry_out.append((stop, level))
+
+    signals = {"v(vdd_dut)": [(0.0, VDD), (stop, VDD)], "v(ci0)": carry_in, "v(co)": carry_out}
+    times = sorted({time for points in signals.values() for time, _ in points})
+    lines = [" ".join(["time", *signals])]
+    for time in times:
+        numbers = [time] + [value(points, time) for points in signals.values()]
+        lines.append(" ".join(f"{number:.10e}" for number in numbers))
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+# where the figures sample CO after an edge: just before the next edge or the end of the data
+def carry_sample(index, edges=CARRY_EDGE_TIMES, stop=CARRY_STOP):
+    end = edges[index + 1] if index + 1 < len(edges) else stop + bench_figures.SAMPLE_BEFORE
+    return end - bench_figures.SAMPLE_BEFORE
+
+
+@pytest.mark.parametrize("delays", [(150e-12, 120e-12, 90e-12, 110e-12), (90e-12, 150e-12, 120e-12, 110e-12)],
+                         ids=["worst rising", "worst falling"])
+@pytest.mark.parametrize("levels", [{1: 1.15, 2: 0.05, 3: 1.18, 4: 0.02}, {1: 1.18, 2: 0.02, 3: 1.15, 4: 0.05}],
+                         ids=["first sagged", "second sagged"])
+def test_carry_figures_of_a_clean_run(tmp_path, delays, levels):
+    data = write_carry(tmp_path / "carry.dat", delays=delays, levels=levels)
+    figures = printed(run("carry", data))
+    assert list(figures) == ["carry_delay_ps", "high_min_pct", "low_max_pct"]
+    assert figures["carry_delay_ps"] == pytest.approx(150, abs=0.01)
+    assert figures["high_min_pct"] == pytest.approx(100 * 1.15 / VDD, rel=1e-6)
+    assert figures["low_max_pct"] == pytest.approx(100 * 0.05 / VDD, rel=1e-6)
+
+
+# CO rises, falls back through 50 % and rises again after the first edge
+def test_carry_delay_runs_to_the_last_crossing(tmp_path):
+    edge = CARRY_EDGE_TIMES[0]
+    moves = [(edge + 290e-12, edge + 310e-12, 0.0), (edge + 390e-12, edge + 410e-12, VDD)]
+    data = write_carry(tmp_path / "carry.dat", moves=moves)
+    assert printed(run("carry", data))["carry_delay_ps"] == pytest.approx(400, abs=0.01)
+
+
+@pytest.mark.parametrize("edges", [CARRY_EDGE_TIMES[:3], CARRY_EDGE_TIMES + (21e-9,)], ids=["three", "five"])
+def test_carry_needs_four_edges(tmp_path, edges):
+    data = write_carry(tmp_path / "carry.dat", edges=edges, delays=(100e-12,) * len(edges))
+    result = run("carry", data)
+    assert result.returncode == 1
+    assert f"carry.dat: CI0 crosses 50 % {len(edges)} times, not 4" in result.stderr
+
+
+def test_carry_output_that_never_crosses_fails(tmp_path):
+    data = write_carry(tmp_path / "carry.dat", delays=(100e-12, 100e-12, None, None))
+    result = run("carry", data)
+    assert result.returncode == 1
+    assert "carry.dat: CO never crosses 50 % after CI0 edge 3" in result.stderr
+
+
+# CO rises after the first edge and falls back before its sample
+def test_carry_output_on_the_wrong_side_fails(tmp_path):
+    edge = CARRY_EDGE_TIMES[0]
+    data = write_carry(tmp_path / "carry.dat", delays=(100e-12, None, 100e-12, 100e-12),
+                      moves=[(edge + 990e-12, edge + 1010e-12, 0.0)])
+    result = run("carry", data)
+    assert result.returncode == 1
+    assert "carry.dat: CO settles on the wrong side of 50 % after CI0 edge 1" in result.stderr
+
+
+# a low after a falling edge, and the last one, whose sample is the data's end
+@pytest.mark.parametrize("index", [1, 3], ids=["edge 2", "last edge"])
+@pytest.mark.parametrize("share", [0.9, 1.1], ids=["under", "over"])
+def test_carry_output_still_moving_at_its_sample_fails(tmp_path, index, share):
+    sample = carry_sample(index)
+    drift = share * bench_figures.SETTLED * VDD
+    data = write_carry(tmp_path / "carry.dat", moves=[(sample - bench_figures.SETTLE_SPAN, sample, drift)])
+    result = run("carry", data)
+    if share < 1:
+        assert printed(result)["low_max_pct"] == pytest.approx(100 * drift / VDD, rel=1e-6)
+    else:
+        assert result.returncode == 1
+        assert f"CO moves {100 * drift / VDD:.4f} % of VDD over the 500 ps before its sample after CI0 edge " \
+               f"{index + 1}" in result.stderr
+
+
+@pytest.mark.parametrize("signal", ["input CI0", "CO"])
+@pytest.mark.parametrize("ramp", [bench_figures.CROSSING_STEP, bench_figures.CROSSING_STEP + 1e-12],
+                         ids=["at the limit", "past it"])
+def test_carry_crossing_in_a_long_step_fails(tmp_path, signal, ramp):
+    ramps = {"input_ramp": ramp} if signal == "input CI0" else {"output_ramp": ramp}
+    data = write_carry(tmp_path / "carry.dat", **ramps)
+    result = run("carry", data)
+    if ramp <= bench_figures.CROSSING_STEP:
+        printed(result)
+    else:
+        assert result.returncode == 1
+        assert f"{signal} crosses 50 %" in result.stderr
+        assert "within a step of 21.0 ps, more than 20 ps" in result.stderr
+
+
+def test_carry_edges_closer_than_the_settle_span_fail(tmp_path):
+    edges = (1e-9, 1.51e-9, 13e-9, 18e-9)
+    data = write_carry(tmp_path / "carry.dat", edges=edges)
+    result = run("carry", data)
+    assert result.returncode == 1
+    assert "carry.dat: CI0 edge 1 is followed within 510 ps, too soon to sample CO" in result.stderr
+
+
+def test_carry_data_without_its_output_fails(tmp_path):
+    data = write_carry(tmp_path / "carry.dat")
+    lines = data.read_text().splitlines()
+    data.write_text("\n".join(" ".join(line.split()[:3]) for line in lines) + "\n")
+    result = run("carry", data)
+    assert result.returncode == 1
+    assert "carry.dat: no column v(co)" in result.stderr
+
+
+# CARRY DELAYS AGAINST NGSPICE'S MEASURES
+# The carry deck runs once at tt on the extracted netlists with ngspice's own measure of each
+# CI0 edge to the CO edge that follows it. The waveforms record the crossings that the figures
+# search, so each of the four delays can be read back beside the worst.
+
+CARRY_CELLS = ["FA_HYB22_X1", "BUF_X2"]
+CARRY_MEASURES = [("rise", 1), ("fall", 1), ("rise", 2), ("fall", 2)]  # CI0 edges in time order
+CARRY_TOLERANCE = 1e-12  # s
+
+
+class RecordedWaveforms(bench_figures.Waveforms):
+    def __init__(self, waveforms):
+        super().__init__(waveforms.path, waveforms.times, waveforms.columns)
+        self.searches = []
+
+    def crossings(self, name, level, start, end):
+        found = super().crossings(name, level, start, end)
+        self.searches.append((name, start, found))
+        return found
+
+
+def test_carry_delays_match_direct_measures(tmp_path, pdk_root):
+    require_extracted(REPO, CARRY_CELLS)
+    text = (REPO / "benches" / "carry4_hyb.sp").read_text()
+    measures = [f".meas tran carry_{edge}{number} trig v(ci0) val={VDD / 2} {edge}={number} "
+                f"targ v(co) val={VDD / 2} {edge}={number}" for edge, number in CARRY_MEASURES]
+    assert text.count("\n.control\n") == 1, "carry4_hyb.sp: no single .control line"
+    text = text.replace("\n.control\n", "\n" + "\n".join(measures) + "\n.control\nset num_threads=1\n")
+    title, body = text.split("\n", 1)
+    netlists = [REPO / "build" / "extracted" / f"{cell}.spice" for cell in CARRY_CELLS]
+    header = tt_deck_header(title, pdk_root, *netlists, vdd=VDD)
+    (tmp_path / "carry4_hyb.sp").write_text("\n".join(header) + "\n" + body)
+
+    started = time.perf_counter()
+    log = run_direct(tmp_path, "carry4_hyb.sp", pdk_root)
+    seconds = time.perf_counter() - started
+    direct = {}
+    for edge, number in CARRY_MEASURES:
+        found = re.search(rf"^carry_{edge}{number}\s*=\s*(\S+)", log, re.MULTILINE)
+        assert found, f"no measure carry_{edge}{number} in the log:\n{log[-2000:]}"
+        direct[edge, number] = float(found.group(1))
+
+    waveforms = RecordedWaveforms(bench_figures.read_waveforms(tmp_path / "carry.dat"))
+    figures, _ = bench_figures.carry_figures(waveforms, CODES)
+    delays = [found[-1] - start for name, start, found in waveforms.searches if name == bench_figures.CARRY_OUT]
+    print(f"\ncarry4_hyb at tt in {seconds:.1f} s, CI0 to CO by edge (figures / ngspice's measure): "
+          + ", ".join(f"{edge} {number} {delay * 1e12:.2f} / {direct[edge, number] * 1e12:.2f} ps"
+                      for (edge, number), delay in zip(CARRY_MEASURES, delays)))
+
+    assert len(delays) == len(CARRY_MEASURES)
+    for (edge, number), delay in zip(CARRY_MEASURES, delays):
+        assert delay == pytest.approx(direct[edge, number], abs=CARRY_TOLERANCE), f"{edge} {number}"
+    assert figures["carry_delay_ps"] * 1e-12 == pytest.approx(max(direct.values()), abs=CARRY_TOLERANCE)
+    assert abs(direct["rise", 1] - direct["fall", 1]) > CARRY_TOLERANCE

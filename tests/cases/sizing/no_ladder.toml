@@ -1,0 +1,12 @@
+cell = "FA_HYB22_X1"
+
+[start]
+nmos = 0.50
+pmos = 0.74
+
+[groups]
+INA = ["MINAN", "MINAP"]
+PASS = ["MP3", "MN3", "MP4", "MN4"]
+
+[[candidate]]
+name = "start"

@@ -1,0 +1,21 @@
+cell = "FA_HYB22_X1"
+
+[start]
+nmos = 0.50
+pmos = 0.74
+
+[ladder]
+first = [22, 19]
+sites = 1
+placements = 1
+
+[groups]
+INA = ["MINAN", "MINAP"]
+PASS = ["MP3", "MN3", "MP4", "MN4"]
+
+[[candidate]]
+name = "start"
+
+[[candidate]]
+name = "text"
+scale = { PASS = "1.5" }
