@@ -134,8 +134,8 @@ def no_table(lines, header):
 
 
 def garbled_figure(lines, header):
-    lines[header + 3] = replace_in(lines[header + 3], "| 5.", "| 5.x")
-    return lines, rf":{header + 4}: '5\.x\d+' is not a figure in fF"
+    lines[header + 3] = replace_in(lines[header + 3], "| 0 | 1 | ", "| 0 | 1 | x")
+    return lines, rf":{header + 4}: 'x\d+\.\d+' is not a figure in fF"
 
 
 def short_row(lines, header):

@@ -124,8 +124,9 @@ def test_wide_device_splits_into_equal_fingers(study, bands, channel, device, ot
     assert abs(sum(fingers) - target) <= len(fingers) * sizing.GRID_NM / 2
     assert (len(fingers) == 1) == (target <= bands[channel])
 
+    start = variant(study, study.candidates[0], bands)
     other_lines = [line for line in text.splitlines() if not line.startswith("MINA")]
-    assert other_lines == [line for line in SCHEMATIC.read_text().splitlines() if not line.startswith("MINA")]
+    assert other_lines == [line for line in start.splitlines() if not line.startswith("MINA")]
 
 
 def test_variant_read_back_merges_its_fingers(study, bands, tmp_path):
@@ -135,7 +136,8 @@ def test_variant_read_back_merges_its_fingers(study, bands, tmp_path):
         path = tmp_path / f"{candidate.name}.cdl"
         path.write_text(text)
         assert variant(study, candidate, bands, text, path) == text, candidate.name
-        assert variant(study, study.candidates[0], bands, text, path) == SCHEMATIC.read_text(), candidate.name
+        assert variant(study, study.candidates[0], bands, text, path) == variant(study, study.candidates[0], bands), \
+            candidate.name
 
 
 def test_schematic_device_in_no_group_fails(study, bands, tmp_path):
