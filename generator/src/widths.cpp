@@ -187,6 +187,17 @@ std::map<std::string, WiringRecord> read_wiring(const std::string& path)
         }
         result[name] = record;
     }
+
+    // NOTES
+    // A note is the comment line right under its cell's header, so a run that routes only some
+    // cells writes the others back with their notes.
+    std::ifstream in(path);
+    std::string line, cell;
+    while (std::getline(in, line)) {
+        if (!cell.empty() && line.rfind("# ", 0) == 0 && result.count(cell)) result[cell].note = line.substr(2);
+        cell.clear();
+        if (line.size() > 2 && line.front() == '[' && line.back() == ']') cell = line.substr(1, line.size() - 2);
+    }
     return result;
 }
 

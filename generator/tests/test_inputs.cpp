@@ -210,6 +210,38 @@ TEST(Wiring, WrittenFileReadsBack)
     EXPECT_EQ(wiring.at("INV_X1").attempt, 1);
     EXPECT_EQ(wiring.at("INV_X1").placement_hash, "0123456789abcdef");
     EXPECT_EQ(wiring.at("INV_X1").phases, record.phases);
+    EXPECT_EQ(wiring.at("INV_X1").note, "a note");
+    std::remove(path.c_str());
+}
+
+// a run that routes one cell writes every other cell back as it read it, note included
+TEST(Wiring, RewrittenFileKeepsEveryNote)
+{
+    std::string path = testing::TempDir() + "/wiring_rewritten.toml";
+    slice::WiringRecord first, second;
+    for (slice::WiringRecord* record : {&first, &second}) {
+        record->bound = 548;
+        record->rlimit = 1200;
+        record->sites = 3;
+        record->placement = 3;
+        record->attempt = 1;
+        record->placement_hash = "0123456789abcdef";
+        record->phases = {"A along 10 20 30 40"};
+    }
+    first.cell = "BUF_X2";
+    first.note = "BUF_X2: least cost 548 aF";
+    second.cell = "INV_X1";
+    slice::write_wiring(path, {first, second});
+    std::ifstream before_file(path);
+    std::string before((std::istreambuf_iterator<char>(before_file)), std::istreambuf_iterator<char>());
+
+    auto wiring = slice::read_wiring(path);
+    EXPECT_EQ(wiring.at("BUF_X2").note, first.note);
+    EXPECT_EQ(wiring.at("INV_X1").note, "");
+    slice::write_wiring(path, {wiring.at("BUF_X2"), wiring.at("INV_X1")});
+    std::ifstream after_file(path);
+    std::string after((std::istreambuf_iterator<char>(after_file)), std::istreambuf_iterator<char>());
+    EXPECT_EQ(after, before);
     std::remove(path.c_str());
 }
 
