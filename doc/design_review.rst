@@ -160,8 +160,8 @@ The plan was read by three reviewers before any cell was drawn, and a scratch pr
    * - 30
      - On the paper bench at tt the extracted FA_HYB22_X1 took 260 ps of worst delay against 172 ps for its CDL and the 220 ps row, and its 16-bit chain 3416 ps against 2175 ps and the 3000 ps row. Its 20.8 fF of wiring is 0.43 fF per um2, where the kit's xor2_1 and mux2_1 carry 0.23 and 0.28.
      - high
-     - The router counts each net's wiring capacitance with coupling between nets (rows 36 and 46), ``make wiring`` commits each cell's least cost, and the cells are routed under it. FA_HYB22_X1 carries 19.3 fF at 22 sites (0.44 fF per um2) and FA_MIR28_X1 15.3 fF at 20 sites (0.38), from 20.8 and 19.5. The hybrid's worst paper delay fell from 277 to 255 ps at tt with the 20 ps step. Sizing on extracted netlists is not built yet.
-     - paper_hyb in every signoff run, on the extracted netlist at tt and ss (Paper and fanout benches), which gave 255.8 ps at tt and 422.8 ps at ss with the paced step in the ``make test`` at commit efcfacf, pending as ``omnislice:spec:hyb_delay_tt`` and ``omnislice:spec:hyb_delay_ss``; the wiring goals stand under ``omnislice:goals:FA_HYB22_X1.wiring_fF`` and ``omnislice:goals:FA_MIR28_X1.wiring_fF``, and the rest waits under ``todo:study:sizing`` and the cascade rows of ``signoff/pending``
+     - The router counts each net's wiring capacitance with coupling between nets (rows 36 and 46), ``make wiring`` commits each cell's least cost, and the cells are routed under it. FA_HYB22_X1 carries 19.3 fF at 22 sites (0.44 fF per um2) and FA_MIR28_X1 15.3 fF at 20 sites (0.38), from 20.8 and 19.5. The hybrid's worst paper delay fell from 277 to 255 ps at tt with the 20 ps step. Its sizes are now chosen on extracted netlists (row 32).
+     - paper_hyb in every signoff run, on the extracted netlist at tt and ss (Paper and fanout benches), which gave 208.1 ps at tt and 342.2 ps at ss with the sized cell in the ``make test`` at commit bd3e9b8, so both delay rows pass; the wiring goals stand under ``omnislice:goals:FA_HYB22_X1.wiring_fF`` and ``omnislice:goals:FA_MIR28_X1.wiring_fF``, and the 16-bit rows wait under the cascade rows of ``signoff/pending``
    * - 31
      - The placer alone fits FA_HYB22_X1 in 16 sites and FA_MIR28_X1 in 17, but the router needed 24 and 26. Every unsat core at 23 sites named CI with CO or CIN beside the carry pins, whose Via1 could only take tracks 4 and 5, and a column whose two bands have different gate nets stacked two gate pads.
      - high
@@ -170,8 +170,8 @@ The plan was read by three reviewers before any cell was drawn, and a scratch pr
    * - 32
      - The hybrid was sized at schematic level. Its extracted devices alone give 146 ps, and the worst arc (011 to 111, S rising through INA, AN, N3, X and P4) gained 52 ps from twice INA's width in scaled copies of the extracted netlist.
      - medium
-     - Not built yet. ``make sizing`` benches each candidate on its extracted netlist, and the chosen sizes are committed in the CDL.
-     - waits under ``todo:study:sizing``; paper_hyb finds the same worst transition, 011 to 111 with S rising, at tt and ss
+     - ``make sizing`` drew, extracted and benched 24 candidates of ``cells/sizing.toml`` at tt and ss with paper_hyb and a 4-bit carry bench, and the CDL holds the chosen sizes: INA at 1.75 times, INC at 1.25 times and P3, N3, P4 and N4 at 1.5 times the start widths (FA_HYB22_X1 notes, Sizing study). The worst arc is now CO rising on 010 to 110.
+     - the table of every candidate from ``make sizing`` at commit 6b9edb7; ``flow/tests/test_sizing.py`` (the choice in both orders, a candidate whose run failed, a glitch, a garbled result, each row just past its bound); paper_hyb in the ``make test`` at commit bd3e9b8 (208.1 ps at tt, 342.2 ps at ss, 36.15 fJ)
    * - 33
      - add8 closed its flow with one max-capacitance violation: BUF_X2 on CI drove the nine MUX2_TG_X1 selects, 72.7 fF with extracted wiring against the 64 fF at the edge of every cell's table, so INV_X4 and BUF_X2 were held to what INV_X1 can drive.
      - medium
@@ -195,13 +195,13 @@ The plan was read by three reviewers before any cell was drawn, and a scratch pr
    * - 37
      - With a 640 ps input, the slew of FA_HYB22_X1 CO was 0.700 ns at 1 fF (tt), S 0.669 ns and MUX2_TG_X1 Y 0.646 ns, all above a 0.64 ns max_transition. A limit set on the whole output slew would give these pass outputs no load at all, and every such net in add8 would be flagged.
      - medium
-     - max_capacitance is the load at which, with an 80 ps input, the slew that the stage adds stays within max_transition, and max_transition stays at the top of the slew index. FA_HYB22_X1 S and CO take 57 fF at tt and 31 and 32 fF at ss in the make test run at commit efcfacf.
+     - max_capacitance is the load at which, with an 80 ps input, the slew that the stage adds stays within max_transition, and max_transition stays at the top of the slew index. FA_HYB22_X1 S and CO take 60 and 57 fF at tt and 36 and 34 fF at ss in the make test run at commit bd3e9b8.
      - the Liberty writer fails a table whose largest load is not the max_capacitance or whose 80 ps row adds more than 640 ps there (``flow/tests/test_liberty.py``, at the limit and 1 ps past it); ``flow/tests/test_characterize.py`` runs INV_X1 directly at its max_capacitance and at 1.25 times it; signoff liberty and arcs in every run
    * - 38
      - The platform read the typical Liberty alone, so the final report of add8 held tt only. OpenSTA on its final database with the slow Liberty gave -0.55 ns of setup slack at ss, from A[0] through seven hybrid carries to S[7].
      - medium
      - The platform sets ``CORNERS`` to tt and ss with each corner's Liberty, a platform script appends a section for each corner to the final report, the check of row 33 fails on a missing corner, and a negative setup slack stands in ``signoff/pending`` with its figure. add8 keeps its 5 ns clock.
-     - ``flow/block_report.py`` in every ``make test``, which also fails when a corner's negative slack has no pending row or a pending row stands over a positive slack; add8 gives +0.987 ns at tt and -0.975 ns at ss in the make test run at commit efcfacf, pending as ``todo:timing:add8:ss``
+     - ``flow/block_report.py`` in every ``make test``, which also fails when a corner's negative slack has no pending row or a pending row stands over a positive slack; add8 gives +1.061 ns at tt and -0.805 ns at ss in the make test run at commit bd3e9b8, pending as ``todo:timing:add8:ss``
    * - 39
      - With the ss corner's negative slack, the floorplan step's own timing repair swapped the hybrid adder hyb6 of add8 for FA_MIR28_X1, whose function is the same, and the routed block still passed signoff's routed check. With that swap refused, its pin swapping tried to exchange an adder's inputs on held nets and stopped the flow (ODB-0372). The floorplan step sets no dont-use cells of its own.
      - high
@@ -293,7 +293,7 @@ The plan was read by three reviewers before any cell was drawn, and a scratch pr
      - ``flow/bench_figures.py`` fails a run where a sampled level moved 0.01 % of VDD or more over the 500 ps before its sample.
      - ``flow/tests/test_bench_figures.py``, 1 % under and over the limit, rising and falling; every signoff run
    * - 57
-     - The 1.28 ns window covers today's decks (the latest crossing is 0.843 ns into the vector, the hybrid's S at FO-16 at ss), but not a cell that meets the 1000 ps FO-16 stretch row at tt only, nor the cascade16, csel4 and mismatch benches, and a mismatch sample outside it voids its run.
+     - The 1.28 ns window covers today's decks (the latest crossing is 0.756 ns into the vector, the hybrid's CO at FO-16 at ss, in the make test run at commit bd3e9b8), but not a cell that meets the 1000 ps FO-16 stretch row at tt only, nor the cascade16, csel4 and mismatch benches, and a mismatch sample outside it voids its run.
      - medium
      - The window stays at 1.28 ns for the paper and fanout decks, and a slower cell fails the run by the step check of row 55 rather than being timed at a coarse step. The pacing is written apart from the stimulus (``benches/pacing.inc``), and each bench with another stimulus or vector length must state its own.
      - row 55's check; ``todo:bench:cascade16_hyb``, ``todo:bench:csel4_hyb`` and the ``todo:bench:mc_*`` rows
@@ -302,5 +302,15 @@ The plan was read by three reviewers before any cell was drawn, and a scratch pr
      - low
      - The mismatch replays must run the nominal benches' pacing and start at least three vectors before the arc, because a replay of only the arc's two vectors moved the mirror's and the kit chain's figures by up to 4.0 ps against the whole run. The draws themselves do not move: six INV_X1 with the kit's mismatch sections gave the same operating point to 10 digits with and without the pacing sources.
      - ``todo:bench:mc_hyb``, ``todo:bench:mc_mir``
+   * - 59
+     - The carry TGs of FA_HYB22_X1 cannot be widened. At 1.25 and 1.5 times their width, alone or with the chosen INA and pass sizes, and with INA at twice its width (a second pMOS finger), the router found no routing at any of six pairs from 22 to 24 sites, and every unsat core names CI and CIN beside the carry pins. No drawn candidate moved the 4-bit carry bench by more than 10 %, and the chosen sizes take 906.5 ps at tt for four bits, about 227 ps a bit, where the 16-bit row of 3000 ps allows about 187.
+     - medium
+     - None yet. The carry chain is judged when the cascade benches exist. A wider carry mux needs more room near the carry pins than 23 or 24 sites gave, and independent gate columns (``todo:view:gate_columns``) are the next step to try.
+     - the five rows without a layout in the sizing table from ``make sizing`` at commit 6b9edb7; ``omnislice:spec:c16_hyb_delay_tt`` and ``omnislice:spec:c16_hyb_delay_ss`` wait under the cascade rows of ``signoff/pending``
+   * - 60
+     - The sizing study judges each candidate on a single routing without descent, while the committed cell is descended. The chosen sizes lost 1.6 ps at tt and 2.6 ps at ss to their own descent (206.5 to 208.1 ps, 339.6 to 342.2 ps) with 0.25 fF less wiring, and the slow-corner row is met by 7.8 ps.
+     - low
+     - None. A descent for every candidate would add about twenty minutes to each, where the whole study now takes under ten on eight cores. The notes state the limit, and a candidate that lost by a few ps is not proven slower.
+     - paper_hyb in the ``make test`` at commit bd3e9b8 against the sizing table from ``make sizing`` at commit 6b9edb7
 
 No case of rows 11 to 18 was simulated here, because the arrays and benches they concern are not built yet.

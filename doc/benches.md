@@ -11,6 +11,8 @@ The paper bench measures one full adder under the 16 nm paper's conditions (Sect
 | `benches/fanout_mir.sp` | FA_MIR28_X1 | as above | as above |
 | `benches/fanout_kit.sp` | kit chain | as above | as above |
 
+`benches/carry4_hyb.sp` belongs to the sizing study and is not run in CI (`signoff/sizing.toml` adds it to the library's benches). It drives four FA_HYB22_X1 in a ripple chain with 6 fF on every S and on CO, all inputs through BUF_X2, and toggles CI0 under A = 0 and B = 1 and then under A = 1 and B = 0, with a 5 ps largest step. `flow/bench_figures.py carry` prints carry_delay_ps (the worst of the four CI0 to CO delays at 50 %), high_min_pct and low_max_pct of CO. It holds the crossings and the settled samples to the same step and settling checks as the paper figures. A test runs the deck once at tt and compares its four delays with ngspice's own `meas` of the same crossings (905.97, 587.10, 773.83 and 680.25 ps for the two rises and falls with the sized cell, in pytest at commit bd3e9b8, equal to 0.01 ps).
+
 ## Stimulus
 
 The sequence is an Eulerian circuit of the complete directed graph on the eight codes, 57 vectors of 10 ns that start and end at 000 and take each ordered pair once. `flow/bench_sequence.py` finds it with Hierholzer's walk, taking the lowest unused successor first, and writes it as three PWL sources with 20 ps edges into `benches/sequence.inc`, which every paper and fanout deck includes. A code is written A, B, CI from its most significant bit. A test fails when the committed file differs from what the generator writes.
@@ -25,7 +27,7 @@ The pacing step follows ngspice's tolerances. In the reviewer's runs a reltol of
 - Every 50 % crossing that sets a delay, of the switching input and of the output, must lie in a step of at most 20 ps. A run whose crossing lies in a longer step fails and names the signal, the vector and the step.
 - Every sampled level must have moved less than 0.01 % of VDD over the 500 ps before its sample. An output that rings or still settles at its sample fails the run. With the window cut to 0.88 ns, the hybrid's S at FO-16 at ss rang by 0.41 % of VDD, which this check fails and the delays alone did not show.
 
-The latest crossing in today's decks is 0.843 ns into its vector (the hybrid's S at FO-16 at ss), so the window leaves 0.44 ns. A slower cell fails the run by the step check rather than being timed at a coarse step, and its deck then needs a wider window. Benches with another stimulus or vector length (cascade16, csel4 and the mismatch replays) must state their own pacing, and the mismatch replays must run the nominal benches' pacing, because the worst arc of fanout_kit FO-8 at tt leads the next by only 0.48 ps.
+The latest crossing in today's decks is 0.756 ns into its vector (the hybrid's CO at FO-16 at ss, in the make test run at commit bd3e9b8, and 0.843 ns for the start sizes), so the window leaves 0.52 ns. A slower cell fails the run by the step check rather than being timed at a coarse step, and its deck then needs a wider window. Benches with another stimulus or vector length (cascade16, csel4 and the mismatch replays) must state their own pacing, and the mismatch replays must run the nominal benches' pacing, because the worst arc of fanout_kit FO-8 at tt leads the next by only 0.48 ps.
 
 One reviewer's pass on the method came before it was built, and its findings are design review rows 54 to 58. Two cheaper methods were tried first and rejected. A 200 ps largest step with trtol at 1 moved the fanout delays by up to 17 ps. A source whose PWL breakpoints fall every 20 ps through the window cost almost as much as the fixed step, because ngspice cuts the step to a tenth of the gap after every breakpoint, so each 20 ps holds about four points.
 
@@ -71,33 +73,33 @@ The buffer difference keeps the charge that a pass adder takes from its inputs. 
 
 ## Results
 
-From the whole `signoff run` that `make test` ran at commit efcfacf on 2026-12-23 (SIGNOFF OPEN, with spec and goals open), with the paced step. The levels held within 0.003 % of the rails and no vector settled wrong in any run, so they are left out of the table.
+From the whole `signoff run` that `make test` ran at commit bd3e9b8 on 2026-12-24 (SIGNOFF FAIL, with spec failed and goals open), with the paced step and FA_HYB22_X1 at its sized widths. The levels held within 0.003 % of the rails and no vector settled wrong in any run, so they are left out of the table.
 
 | figure | FA_HYB22_X1 tt | FA_HYB22_X1 ss | FA_MIR28_X1 tt | FA_MIR28_X1 ss | kit chain tt | kit chain ss |
 |---|---|---|---|---|---|---|
-| delay_max_ps (row tt / ss) | 255.8 (220) | 422.8 (350) | 255.5 (300) | 409.2 (480) | 289.0 (400) | 462.5 (620) |
-| delay_mean_ps | 147.6 | 243.8 | 177.1 | 286.9 | 159.3 | 257.1 |
-| energy_fj (row at tt) | 33.8 (38) | 27.4 | 33.9 (65) | 27.1 | 39.0 (55) | 31.2 |
-| power_uw | 3.38 | 2.74 | 3.39 | 2.71 | 3.90 | 3.12 |
-| delay_fo4_ps | 261.3 | 428.3 | 258.0 | 411.2 | 291.3 | 464.5 |
-| delay_fo8_ps | 316.5 | 520.8 | 286.8 | 454.4 | 311.2 | 494.8 |
-| delay_fo16_ps (stretch row 1000 at tt) | 452.3 | 735.8 | 346.1 | 542.4 | 395.1 | 614.7 |
+| delay_max_ps (row tt / ss) | 208.1 (220) | 342.2 (350) | 255.5 (300) | 409.2 (480) | 289.0 (400) | 462.5 (620) |
+| delay_mean_ps | 131.9 | 217.3 | 177.1 | 286.9 | 159.3 | 257.1 |
+| energy_fj (row at tt) | 36.2 (38) | 29.2 | 33.9 (65) | 27.1 | 39.0 (55) | 31.2 |
+| power_uw | 3.62 | 2.92 | 3.39 | 2.71 | 3.90 | 3.12 |
+| delay_fo4_ps | 217.5 | 352.5 | 258.0 | 411.2 | 291.3 | 464.5 |
+| delay_fo8_ps | 278.9 | 446.4 | 286.8 | 454.4 | 311.2 | 494.8 |
+| delay_fo16_ps (stretch row 1000 at tt) | 408.9 | 644.7 | 346.1 | 542.4 | 395.1 | 614.7 |
 
-The hybrid misses its worst-delay rows by 36 ps at tt and 73 ps at ss, and both stand in `signoff/pending`. Its worst transition at both corners is 011 to 111 with S rising, the arc through INA, AN, N3, X and P4 that design review row 32 found. Its mean delay is the lowest of the three, 17 % below the mirror's. The mirror's worst is 101 to 001 with S rising, and the kit chain's is 111 to 100 with CO falling through the multiplexer. At FO-16 the hybrid is the slowest, 452 ps against 346 ps for the mirror, because its S and CO are driven through pass devices and not restored.
+The hybrid meets its worst-delay rows by 11.9 ps at tt and 7.8 ps at ss, and its energy row by 1.8 fJ. Both delay rows still stood in `signoff/pending`, and the spec check failed on them because nothing failed under them. Its worst transition at both corners is now 010 to 110 with CO rising, in which A rises with B = 1 and CI = 0, and CO follows AND through TG3. Its mean delay is the lowest of the three, 25 % below the mirror's. The mirror's worst is 101 to 001 with S rising, and the kit chain's is 111 to 100 with CO falling through the multiplexer. At FO-16 the hybrid is the slowest, 409 ps against 346 ps for the mirror, because its S and CO are driven through pass devices and not restored.
 
 | comparison goal | formula at tt | figure | bound |
 |---|---|---|---|
-| hyb_delay_vs_kit | 255.76 / 289.01 | 0.885 | at most 1.0 |
-| hyb_energy_vs_kit | 33.81 / 38.96 | 0.868 | at most 1.0 |
-| hyb_pdp_vs_mir | 255.76 x 33.81 / (255.45 x 33.86) | 0.9998 | at most 1.0 |
+| hyb_delay_vs_kit | 208.07 / 289.01 | 0.720 | at most 1.0 |
+| hyb_energy_vs_kit | 36.15 / 38.96 | 0.928 | at most 1.0 |
+| hyb_pdp_vs_mir | 208.07 x 36.15 / (255.45 x 33.86) | 0.870 | at most 1.0 |
 
-The hybrid's delay-energy product now lies within 0.03 % of the mirror's. The redrawn mirror at 20 sites gained more from its lower wiring than the hybrid did, and the paced step moved the mirror's worst delay down by 0.5 ps and the hybrid's up by 0.6 ps, both towards the 5 ps figures. The goal passes, but by too little to hold if either adder moves.
+The hybrid's delay-energy product is now 13 % below the mirror's. Against the make test run at commit efcfacf, the sizes took 47.7 ps off the hybrid's worst delay at tt and added 2.3 fJ to its energy, so the goal no longer rests on a margin of 0.03 %.
 
 ## Second figures
 
-`flow/tests/test_benches.py` runs every deck at tt through the first 14 vectors, up to the end of 000 to 111, where every input and both outputs switch, with ngspice's own `meas` of the same crossings beside the waveforms. For each bench the delay that `flow/bench_figures.py` takes from the waveforms must equal the measure within 0.5 ps (S for the paper benches, CO at FO-16 for the fanout benches). In the run at commit efcfacf they differed by at most 0.08 ps (fanout_mir, 196.98 ps against 196.90 ps), and by 0.04 ps on the hybrid's S (110.66 ps against 110.70 ps).
+`flow/tests/test_benches.py` runs every deck at tt through the first 14 vectors, up to the end of 000 to 111, where every input and both outputs switch, with ngspice's own `meas` of the same crossings beside the waveforms. For each bench the delay that `flow/bench_figures.py` takes from the waveforms must equal the measure within 0.5 ps (S for the paper benches, CO at FO-16 for the fanout benches). In pytest at commit bd3e9b8 they differed by at most 0.08 ps (fanout_mir, 196.98 ps against 196.90 ps), and by 0.06 ps on the hybrid's S (92.06 ps against 92.00 ps).
 
-The same run's energy of the hybrid on 000 to 111 is compared with the charge that the extracted netlist's capacitors draw from the supplies: every capacitor with a plate that ends high takes its change of charge from a supply, device capacitance is estimated from the kit's lv MOS parameters at zero bias (oxide thickness, gate overlap, bottom and edge junction capacitance), and 6 fF sits on S and CO. The bench gave 61.99 fJ and the capacitors 65.18 fJ, and the test holds them within 20 %. The reverse vector, 111 to 000, drew 42.93 fJ in the whole run of that commit, 34 % under the capacitors' figure, so a swapped edge would fail the test, as would a factor of two.
+The same run's energy of the hybrid on 000 to 111 is compared with the charge that the extracted netlist's capacitors draw from the supplies: every capacitor with a plate that ends high takes its change of charge from a supply, device capacitance is estimated from the kit's lv MOS parameters at zero bias (oxide thickness, gate overlap, bottom and edge junction capacitance), and 6 fF sits on S and CO. The bench gave 65.67 fJ and the capacitors 72.19 fJ, and the test holds them within 20 %. The reverse vector, 111 to 000, drew 44.75 fJ in the whole run of the make test at commit bd3e9b8, 38 % under the capacitors' figure, so a swapped edge would fail the test, as would a factor of two.
 
 `flow/tests/test_bench_figures.py` tests the figures on synthetic waveforms: two unequal delays in both orders, three loads with different delays, two sagged highs and lows in both orders, an input delayed within a vector where three switch, an output that never crosses (an error in the paper bench, a failed run in the fanout bench), crossings in steps of 20 and 21 ps, a level that still moves 1 % under and 1 % over the settling limit, the energy of constant currents on the three supplies, and missing, empty, short, garbled and backwards data files.
 

@@ -36,20 +36,20 @@ The library has no antenna diode, so antenna repair is skipped. The detailed rou
 
 The die is 55.68 by 50.40 um, and the core starts 10 sites and one row in from each edge, which leaves room for the pins and for the NWell past the row ends. Its 10 rows of 96 sites hold 564 sites of logic (59 %), and 628 with the 32 TAPs of two sites each (65 %).
 
-These figures come from the make test run at commit efcfacf, whose `make block` ran with JOBS at 8, with the tt and ss Liberty of that run and the flow's own parasitic estimates, and the slack and checks from that run's final report as `make block-report` read it.
+These figures come from the make test run at commit bd3e9b8, whose `make block` ran with JOBS at 8, with the tt and ss Liberty of that run and the flow's own parasitic estimates, and the slack and checks from that run's final report as `make block-report` read it.
 
 | figure | value |
 |---|---|
-| instances | 200: 62 logic, 32 TAP and 106 fills |
-| wire length | 813 um (Metal2 336, Metal3 383, Metal4 93) |
-| detailed-route violations | 3 after the first iteration, 1 after the second, 2 after the third and 0 after the fourth |
-| worst setup slack, tt | +0.987 ns against the 5 ns virtual clock |
-| worst setup slack, ss | -0.975 ns: the path from A[0] runs through buf_a0, seven hybrid carries of 0.49 to 0.57 ns each, hyb7's sum, sel7, inv_s7 and drv_s7, and reaches S[7] at 5.475 ns against 4.50 ns |
-| worst hold slack, tt and ss | +1.394 and +1.646 ns |
+| instances | 208: 62 logic, 32 TAP and 114 fills |
+| wire length | 812 um (Metal2 351, Metal3 390, Metal4 70) |
+| detailed-route violations | 5 after the first iteration, 1 after the second, 2 after the third and 0 after the fourth |
+| worst setup slack, tt | +1.061 ns against the 5 ns virtual clock |
+| worst setup slack, ss | -0.805 ns: the path from A[0] runs through buf_a0, the eight hybrid carries (hyb0 from A, hyb1 to hyb7 from CI) of 0.42 to 0.56 ns each, sel_co, inv_co and drv_co, and reaches CO at 5.305 ns against 4.50 ns |
+| worst hold slack, tt and ss | +1.397 and +1.652 ns |
 | max-slew and max-capacitance violations | none at tt or ss |
-| flow time | 86 s of wall time and 4.8 CPU minutes (4 min 41.4 s user and 8.2 s system) with eight cores |
+| flow time | 49 s of wall time and 1.5 CPU minutes (1 min 18.8 s user and 8.8 s system) with eight cores |
 
-In the make test run at commit efcfacf, `make block-report` found the ss slack pending in `signoff/pending` as `todo:timing:add8:ss`. add8 keeps its 5 ns clock, and the pass-chain derate is not in its SDC yet, so the real ss figure is worse still (design review row 34). BUF_X2 on CI drives the nine multiplexer selects within the 230 fF (tt) and 150 fF (ss) that its own drive allows in that run.
+In the make test run at commit bd3e9b8, `make block-report` found the ss slack pending in `signoff/pending` as `todo:timing:add8:ss`. add8 keeps its 5 ns clock, and the pass-chain derate is not in its SDC yet, so the real ss figure is worse still (design review row 34). BUF_X2 on CI drives the nine multiplexer selects within the 230 fF (tt) and 150 fF (ss) that its own drive allows in that run.
 
 ## Final report
 
@@ -57,7 +57,7 @@ In the make test run at commit efcfacf, `make block-report` found the ss slack p
 
 The report's `report_power` gives zero for ss. OpenSTA does the same with the kit's own typical and slow libraries read as two corners on a two-inverter netlist, while our slow Liberty read alone gives 56 uW for add8, so we take it as OpenSTA's handling of the second corner and not as a fault of the Liberty.
 
-`signoff run signoff/omnislice.toml` in the make test run at commit efcfacf passed the routed check: KLayout DRC of the merged GDS with no violation, LVS with 654 devices matched, and each of the 12 row cells found in the block as now drawn. The block's timing, antennas and density are not judged by signoff.
+`signoff run signoff/omnislice.toml` in the make test run at commit bd3e9b8 passed the routed check: KLayout DRC of the merged GDS with no violation, LVS with 654 devices matched, and each of the 12 row cells found in the block as now drawn. The block's timing, antennas and density are not judged by signoff.
 
 The flow's final report runs no IR-drop analysis on this platform, because the platform has no OpenRCX rules. A separate `analyze_power_grid` run on the `6_final.odb` of commit 01bd569's build, with the tt Liberty, placement parasitics and the default switching activity (81 uW in all), gave a worst static drop of 55 uV on VDD and 53 uV on VSS. Its script is not kept in the repository, so the figure is a one-off that backs the strap pitch in `pdn.tcl` and is not repeated by CI.
 

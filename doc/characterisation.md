@@ -23,7 +23,7 @@ Arcs come from the functions. Every input, every output and every state of the o
 
 Every output has its own load index. It runs geometrically in seven points from 1 fF to the output's max_capacitance, kept to three digits with the top exact. max_capacitance is the largest load at which, with an 80 ps input, the slew that the stage adds (output slew less input slew) stays within max_transition, which is the top of the slew index (640 ps) and is stated as default_max_transition in the header. The whole output slew is not used, because a pass output's slew follows its input's, so a 640 ps input would leave S and CO of FA_HYB22_X1 and Y of MUX2_TG_X1 no load at all.
 
-The drive job of a cell and corner finds that load for every arc at once. Its first deck runs each arc at 16 and 64 fF, and each later deck moves each unsettled arc along the secant through its last two points, aiming 0.5 % below the limit. An arc is done when its added slew lies within 1 % below the limit, and the search gives up after the first deck and eight more. The least load over an output's arcs, rounded down to two digits, is its max_capacitance. `flow/liberty.py` then checks each table against it: its largest load must equal the max_capacitance, and at that load the 80 ps row must add no more than 640 ps. The limits below are those of the make test run at commit efcfacf.
+The drive job of a cell and corner finds that load for every arc at once. Its first deck runs each arc at 16 and 64 fF, and each later deck moves each unsettled arc along the secant through its last two points, aiming 0.5 % below the limit. An arc is done when its added slew lies within 1 % below the limit, and the search gives up after the first deck and eight more. The least load over an output's arcs, rounded down to two digits, is its max_capacitance. `flow/liberty.py` then checks each table against it: its largest load must equal the max_capacitance, and at that load the 80 ps row must add no more than 640 ps. The limits below are those of the make test run at commit bd3e9b8.
 
 | output | max_capacitance, tt | max_capacitance, ss | set by (tt) |
 |---|---|---|---|
@@ -31,8 +31,8 @@ The drive job of a cell and corner finds that load for every arc at once. Its fi
 | INV_X4 Y | 470 fF | 300 fF | A fall |
 | BUF_X2 Y | 230 fF | 150 fF | A rise |
 | MUX2_TG_X1 Y | 120 fF | 79 fF | D1 rise with D0 = 0, S = 1 |
-| FA_HYB22_X1 S | 57 fF | 31 fF | A rise with B = 1, CI = 0 |
-| FA_HYB22_X1 CO | 57 fF | 32 fF | B rise with A = 1, CI = 0 |
+| FA_HYB22_X1 S | 60 fF | 36 fF | B rise with A = 0, CI = 0 |
+| FA_HYB22_X1 CO | 57 fF | 34 fF | A rise with B = 1, CI = 0 |
 | FA_MIR28_X1 S | 110 fF | 74 fF | B rise with A = 1, CI = 1 |
 | FA_MIR28_X1 CO | 110 fF | 74 fF | A rise with B = 1, CI = 0 |
 
@@ -65,28 +65,39 @@ These figures come from `pytest flow/tests/test_pass_energy.py` at commit df2d80
 
 ## Tables that fall with load
 
-Output slew is the time between the last crossings of 20 % and 80 % of VDD, and a heavier load normally makes it longer. In the shipped libraries (the same figures as the `make test` run at commit efcfacf), these transition tables fall with load somewhere, and no delay table does:
+Output slew is the time between the last crossings of 20 % and 80 % of VDD, and a heavier load normally makes it longer. In the shipped libraries (the same figures as the `make test` run at commit bd3e9b8), these transition tables fall with load somewhere, and no delay table does:
 
 | corner | cell, output, related pin | table | where | largest drop |
 |---|---|---|---|---|
-| typ | FA_HYB22_X1 CO from CI, default, `A&!B` and `!A&B` | `fall_transition` | 10 ps, 1 to 1.96 fF | 14.2 ps |
+| typ | FA_HYB22_X1 CO from CI, default and `!A&B` | `fall_transition` | 10 ps, 1 to 1.96 fF | 15.1 ps |
+| typ | FA_HYB22_X1 S from CI, `!A&!B` and `A&B` | `rise_transition` | 640 ps, 1 to 3.91 fF | 1.9 ps |
 | typ | MUX2_TG_X1 Y from D0, default, `!D1&!S` and `D1&!S` | `fall_transition` | 320 and 640 ps | 2.3 ps |
 | typ | MUX2_TG_X1 Y from D1, default, `!D0&S` and `D0&S` | `fall_transition` | 320 and 640 ps | 2.4 ps |
 | slow | MUX2_TG_X1 Y from D0, default, `!D1&!S` and `D1&!S` | `fall_transition` | 640 ps, 1 fF to the second load | 0.4 ps |
 | slow | MUX2_TG_X1 Y from D1, default, `!D0&S` and `D0&S` | `fall_transition` | 640 ps, 1 fF to the second load | 0.7 ps |
-| slow | FA_HYB22_X1 S from CI, `!A&!B` | `rise_transition` | 10 ps, 1 to 1.77 fF | 1.6 ps |
 
-We ran FA_HYB22_X1 CO from CI (typ), S from CI (slow) and MUX2_TG_X1 Y from D0 and from D1 at 640 ps (typ, and D1 at slow) with characterize's own deck, the waveforms saved, at commit df2d80a on 2026-12-23. In every point run the waveform crosses the thresholds at the measured times, so the tables are kept as measured.
+We ran MUX2_TG_X1 Y from D0 and from D1 at 640 ps (typ, and D1 at slow) with characterize's own deck, the waveforms saved, at commit df2d80a on 2026-12-23. FA_HYB22_X1 CO from CI at 10 ps (both states) and S from CI at 640 ps (A = B) were run the same way at typ on the build of the make test run at commit bd3e9b8 on 2026-12-24, and their measures came out equal to the jobs' own. In every point run the waveform crosses the thresholds at the measured times, so the tables are kept as measured.
 
-FA_HYB22_X1 CO falls with CI when A and B differ, and the slowest of the two states (A = 1, B = 0) gives the default table. A 10 ps fall of CI turns on TG3P at once, which starts to pull CO down to AND, while TG4P holds CO to OR until INC has raised CIN (CIN crosses 50 % at about 96 ps, and CI's ramp runs from 50 to 67 ps). CI's edge also couples onto CO through 0.83 fF of wiring between them. CO therefore falls in two steps:
+FA_HYB22_X1 CO falls with CI when A and B differ. A 10 ps fall of CI turns on TG3P at once, which starts to pull CO down to AND, while TG4P holds CO to OR until INC has raised CIN (CIN crosses 50 % at about 92 ps, and CI's ramp runs from 50 to 67 ps). CI's edge also couples onto CO through 0.82 fF of wiring between them. CO therefore falls in two steps. With A = 0 and B = 1, the slower of the two states, which gives the default table:
 
-| load on CO | first dip | level until CIN rises | last 80 % crossing | last 20 % crossing | slew |
+| load on CO | first dip | highest level between the steps | last 80 % crossing | last 20 % crossing | slew |
 |---|---|---|---|---|---|
-| 1 fF | 0.905 V at 67 ps | 0.957 V | 63.2 ps | 163.8 ps | 100.6 ps |
-| 1.96 fF | 0.933 V at 67 ps | 0.965 V | 85.1 ps | 171.5 ps | 86.4 ps |
-| 3.85 fF | 0.975 V at 67 ps | 0.985 V | 91.2 ps | 186.8 ps | 95.6 ps |
+| 1 fF | 0.905 V at 67 ps | 0.9596 V | 63.1 ps | 158.3 ps | 95.1 ps |
+| 1.96 fF | 0.933 V at 67 ps | 0.9677 V | 86.0 ps | 166.0 ps | 80.0 ps |
+| 3.85 fF | 0.976 V at 67 ps | 0.9871 V | 91.5 ps | 181.5 ps | 90.0 ps |
 
-The 80 % level is 0.96 V. At 1 fF the level between the steps stays below it, so the slew is counted from the dip, and at 1.96 fF it lies above it, so the slew is counted from the second step. With the CI to CO wiring taken out of the netlist, the level between the steps stays near 1.0 V and the slews are 68.8 and 74.5 ps, rising with load. Note that the figure at the lightest load depends on a few millivolts of that level. The slow corner's S from CI with A = B = 0 behaves the same way near 20 %. There P4 passes CI to S while TG6N holds S to X until CIN falls, and S stays near 0.22 V (20 % is 0.216 V) until it does.
+The 80 % level is 0.96 V. At 1 fF the level between the steps stays 0.4 mV below it, so the slew is counted from the dip, and at 1.96 fF it lies above it, so the slew is counted from the second step. With A = 1 and B = 0 the level at 1 fF reaches 0.9619 V, so that slew is counted from the second step (75.3 ps) and that table rises with load. The figure at the lightest load therefore depends on a few millivolts of that level. With the CI to CO wiring taken out of the netlist, the level between the steps stays near 1.0 V and the slews with A = 0 and B = 1 are 63.1 and 69.0 ps, rising with load.
+
+FA_HYB22_X1 S follows a slow rising CI when A = B. P4 passes CI to S, while TG6N holds S within 0.17 V of X (0 V) until INC lowers CIN, when CI has reached about 0.78 V. S is then charged through P4, so its 20 % crossing follows the fall of CIN and its 80 % crossing follows CI. From 1 to 3.91 fF the heavier load delays the 20 % crossing by 14.2 ps and the 80 % crossing by 12.0 ps, and from 7.75 fF on the lag at 80 % grows faster. CI rising at 640 ps with A = B = 0, its ramp running from 50 to 1117 ps:
+
+| load on S | CIN at 50 % | S at 20 % | S at 80 % (lag behind CI) | slew |
+|---|---|---|---|---|
+| 1 fF | 743.5 ps | 747.7 ps | 914.0 ps (10.7 ps) | 166.2 ps |
+| 1.98 fF | 743.3 ps | 752.8 ps | 917.2 ps (13.8 ps) | 164.4 ps |
+| 3.91 fF | 742.9 ps | 761.9 ps | 926.0 ps (22.7 ps) | 164.1 ps |
+| 7.75 fF | 742.6 ps | 778.4 ps | 951.9 ps (48.6 ps) | 173.5 ps |
+
+A = B = 1 gives 167.3, 165.4, 165.0 and 174.4 ps. At the slow corner no table of FA_HYB22_X1 falls with load in this run.
 
 MUX2_TG_X1 Y follows a slow falling D0 or D1 through the TG. Near 80 % of VDD only the TG's pMOS conducts, because the nMOS has little gate drive, and near 20 % only the nMOS does, which is the stronger device. Y therefore lags the input more at the top of the edge than at the bottom, and the difference grows with the load. Past about 11 fF the lag that builds up along the edge outweighs it, and the slew grows again. D1 falling at 640 ps with D0 = 0 and S = 1:
 
@@ -113,16 +124,16 @@ The early stop and the in-place `alter` must not move the tables. Every one of t
 | INV_X1 internal energy at 40 ps and 1 fF | C VDD^2 of its switched capacitance: 2.007 fJ | 2.386 fJ, test bound a factor of 1.5 |
 | INV_X1 max_capacitance, tt | direct runs at 110 fF and at 1.25 times that | 587.3 ps and 751.9 ps added to the 80 ps input |
 | INV_X1 pin capacitance | gate area times the kit's oxide capacitance, plus wiring: 3.111 fF | 2.280 fF measured, 27 % low, test bound 35 % |
-| FA_HYB22_X1 A pin capacitance by edge | a direct run of each edge alone in every state of B and CI, the largest taken | 18.865 against 18.871 fF rising and 9.921 against 9.951 fF falling, test bound 1 %, so a swapped edge fails |
+| FA_HYB22_X1 A pin capacitance by edge | a direct run of each edge alone in every state of B and CI, the largest taken | 21.132 against 21.145 fF rising and 12.385 against 12.422 fF falling, test bound 1 %, so a swapped edge fails |
 | INV_X1 leakage | a separate DC run | 23.028 and 38.816 pW in both, test bound 2 % |
-| FA_HYB22_X1 CI capacitance by edge | FA_HYB22_X1 notes (Charge drawn by CI) at 1 fF on S plus 3.712 fF of wiring: 12.821 fF rising and 10.119 fF falling | 13.013 and 9.440 fF, test bound 15 %, so a swapped edge fails |
+| FA_HYB22_X1 CI capacitance by edge | FA_HYB22_X1 notes (Charge drawn by CI) at 1 fF on S plus 3.652 fF of wiring: 14.355 fF rising and 11.429 fF falling | 13.920 and 10.326 fF, test bound 15 %, so a swapped edge fails |
 | MUX2_TG_X1 D0 rise internal energy with D1 = 0, S = 0, tt, at 80 ps and 1 fF | VDD times the charge returned to VDD, from the extracted geometry and the kit's lv parameters: -2.807 fJ from 2.339 fC | -3.187 fJ, test bound a factor of 1.3 either way, which a doubled or halved figure or the falling edge's 3.203 fJ fails |
 
-These figures come from pytest at commit efcfacf (`pytest -q -s flow/tests/test_characterize.py flow/tests/test_pin_measures.py flow/tests/test_pass_energy.py`, 83 passed) on the build of the make test run at commit efcfacf. In that make test run, signoff's arcs check passed all 579 items at tt and ss, capacitance and energy included.
+These figures come from pytest at commit bd3e9b8 (`pytest -q -s flow/tests/test_characterize.py flow/tests/test_pin_measures.py flow/tests/test_pass_energy.py`, 83 passed) on the build of the make test run at commit bd3e9b8. In that make test run, signoff's arcs check passed all 585 items at tt and ss, capacitance and energy included.
 
 ## Results
 
-In the make test run at commit efcfacf, with JOBS at 8, characterisation ran 196 jobs and 12 drive searches in 155 s of wall time and 12.9 CPU minutes (12 min 23.7 s user and 30.7 s system). In the two-core `.ci/run` of commit 0930a1a, characterisation took 369 s and 12.2 CPU minutes, against 919 s and 30.4 CPU minutes for the landed method in the two-core run of commit 24b1b14.
+In the make test run at commit bd3e9b8 characterisation had nothing to do (0 s of wall time and no CPU time), because every table of its build was up to date. The resized FA_HYB22_X1 had been characterised in that build before the run, and the run's log gives no time for it. The whole library was last characterised in the make test run at commit efcfacf, where, with JOBS at 8, characterisation ran 196 jobs and 12 drive searches in 155 s of wall time and 12.9 CPU minutes (12 min 23.7 s user and 30.7 s system). In the two-core `.ci/run` of commit 0930a1a, characterisation took 369 s and 12.2 CPU minutes, against 919 s and 30.4 CPU minutes for the landed method in the two-core run of commit 24b1b14.
 
 | cell | slowest centre delay, tt (ss) | pin capacitance rise / fall, tt |
 |---|---|---|
@@ -130,10 +141,10 @@ In the make test run at commit efcfacf, with JOBS at 8, characterisation ran 196
 | INV_X4 | 68 ps (81 ps), A fall to Y | A 9.60 / 9.59 fF |
 | BUF_X2 | 114 ps (155 ps), A fall to Y | A 2.60 / 2.60 fF |
 | MUX2_TG_X1 | 102 ps (138 ps), S fall to Y with D0 = 0, D1 = 1 | D0 5.26 / 5.26, D1 5.01 / 5.01, S 5.41 / 5.40 fF |
-| FA_HYB22_X1 | 245 ps (368 ps), A rise to S with B = 1, CI = 0 (CI = 1 at ss) | A 18.87 / 10.53, B 21.13 / 21.10, CI 13.10 / 9.59 fF |
+| FA_HYB22_X1 | 193 ps (281 ps), A rise to CO with B = 1, CI = 0 (A fall at ss) | A 21.18 / 13.02, B 22.55 / 22.52, CI 14.08 / 10.47 fF |
 | FA_MIR28_X1 | 286 ps (430 ps), A fall to S with B = 0, CI = 1 | A 13.14 / 12.97, B 11.35 / 11.11, CI 11.12 / 11.03 fF |
 
-The table is read from the Liberty of the make test run at commit efcfacf. The centre point is 80 ps of input slew and the fourth load of each output's index, which is no longer the same load in every cell (10.5 fF for INV_X1 at tt, 7.55 fF for FA_HYB22_X1 S). The hybrid's B, and its A on the rising edge, draw more than the mirror's because they reach the outputs through pass devices, which is what the plan's FA_HYB22_X1 section expects.
+The table is read from the Liberty of the make test run at commit bd3e9b8. The centre point is 80 ps of input slew and the fourth load of each output's index, which is no longer the same load in every cell (10.5 fF for INV_X1 at tt, 7.75 fF for FA_HYB22_X1 S). The hybrid's B, and its A on the rising edge, draw more than the mirror's because they reach the outputs through pass devices, which is what the plan's FA_HYB22_X1 section expects.
 
 TIEHI and TIELO leak 25.4 pW at tt and 5.7 pW at ss in the make test run at commit efcfacf. In their one state no device has a drain-source voltage, so we read the figure as gate current, which would explain why it falls at the ss corner's lower supply despite the higher temperature. No run separates the two.
 

@@ -110,6 +110,8 @@ No candidate met the wiring goal of 15 fF (19.27 to 20.90 fF, routed once each),
 
 `make sizing` took 9 min 25 s of wall time and 44 min 44 s of CPU time on this machine's eight cores at commit 6b9edb7. Most of it went to the five candidates without a layout, whose six tries on the ladder took 292 to 546 s for each candidate.
 
+After the study the chosen sizes went through `make widths` and `make wiring` (see Layout). The committed cell carries 19.64 fF of wiring, and in the `make test` at commit bd3e9b8 signoff's paper_hyb gave 208.1 ps of worst delay at tt, 342.2 ps at ss and 36.15 fJ, so every paper row of the hybrid passes. Against its single routing in the study (206.5 and 339.6 ps) the descended routing has 0.25 fF less wiring and is 1.6 and 2.6 ps slower, because the descent lowers the sum of the wiring and not the share on the nets of the worst arc.
+
 FA_MIR28_X1 keeps its sizing as the reference. Its 16-bit row cannot be judged until the cascade benches exist.
 
 ## Schematic truth table
@@ -148,7 +150,7 @@ The deck holds one copy of the cell for every side state and S load, with A and 
 | 1 | 0 | 6.035 | 6.037 | 6.035 | 6.037 |
 | 1 | 1 | 10.703 | 7.777 | 15.368 | 9.009 |
 
-The figures are from the run of test_fa_hyb22_ci_charge on the sized schematic on 2026-12-24 (the commit that set these sizes). The largest figure is 10.703 fF with S at 1 fF and 15.368 fF with S at 6 fF, both on the rising edge with A = B = 1. With the start sizes (commit f58ae48) the same run gave 9.109 and 13.780 fF, so the wider P4 and INC add about 1.5 fF to every side state.
+The figures are from the run of test_fa_hyb22_ci_charge on the sized schematic at commit 5440883 on 2026-12-24. The largest figure is 10.703 fF with S at 1 fF and 15.368 fF with S at 6 fF, both on the rising edge with A = B = 1. With the start sizes (commit f58ae48) the same run gave 9.109 and 13.780 fF, so the wider P4 and INC add about 1.5 fF to every side state.
 
 Command:
 
@@ -165,12 +167,12 @@ The charge drawn by CI therefore depends on the side state (by a factor of 1.77 
 
 ## Layout
 
-`slicegen` draws the cell from this CDL at 22 sites (44.352 um2), with CI and CO on the template's carry pins, under its area goal of 23. Its devices are packed within 19 sites and the spare is spread, and it is routed under the wiring bound that `make wiring` committed (see Placer and router, in `doc/`). Packed within 16 to 18 sites, or at 16 to 21 sites in all, the router found no routing for any of the six placements it tried (see `cells/widths.toml`). Those unsat cores name CI, CIN, CO, AND and OR, the nets of the carry mux, which gathers its eight pass devices around the carry pins on the left, and at packings of 16 and 17 sites the S pin found no legal place within its window. The cell passes signoff's drc, lvs, pex, lef and original checks and abuts every other row cell.
+`slicegen` draws the cell from this CDL at 22 sites (44.352 um2), with CI and CO on the template's carry pins, under its area goal of 23. Its devices are packed within 19 sites and the spare is spread, and it is routed under the wiring bound that `make wiring` committed (see Placer and router, in `doc/`). With the chosen sizes, `make widths` found the same pair as for the start sizes in 3 min 17 s. Packed within 16 to 18 sites, or at 16 to 21 sites in all, the router found no routing for any of the six placements it tried (see `cells/widths.toml`). At packings of 16 and 17 sites the S pin found no legal place within its window, and every unsat core of the other pairs names CI and CIN, beside the carry pins, with two to eight other nets. The descent of `make wiring` for the chosen sizes took the router's cost from 21525 to 20372 aF in its first five rounds and gained nothing in the next thirteen, and we stopped it there, after 20 min 27 s. The cell passes signoff's drc, lvs, pex, lef and original checks and abuts every other row cell.
 
 The fault `hyb_cut_carry_node` cuts the AND and OR sources of TG3 and TG4 off their nets in a patched generator and widens the cell to 32 sites, because the cut ends, wired as nets of their own, found no routing at 26 to 30 sites when the fault was first planted. LVS of the patched copy reports AND and OR unmatched in the schematic and the layout's AND and OR split in two.
 
 ## Not done
 
-- Every figure above is at schematic level with no wiring capacitance, at tt, 1.2 V and 25 C only. The ss corner was not run.
-- The inputs are ideal sources. Levels behind real drivers, delays, energy and the pass-chain limits were not measured.
-- The sizes have not been through the sizing study.
+- The truth table and the CI charge are at schematic level with no wiring capacitance, at tt, 1.2 V and 25 C only, from ideal sources.
+- The pass-chain limits are not measured, and the 16-bit carry rows wait for the cascade benches. The sizing study's 4-bit carry bench stands in, and no drawn candidate moved it by more than 10 %.
+- The study judged each candidate on one routing with no descent. Only the chosen sizes were descended, so a candidate that lost by a few ps might win after its own descent.

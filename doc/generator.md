@@ -75,6 +75,8 @@ The widths come from `make widths` and the wiring bounds from `make wiring` (see
 | FA_HYB22_X1 | 22 | 44.352 | 23 | 11.6 s, route rlimit 22 M |
 | FA_MIR28_X1 | 20 | 40.320 | 23 | 14.4 s, route rlimit 28 M |
 
+FA_HYB22_X1 has since been resized by the sizing study (FA_HYB22_X1 notes, Sizing study). At the same widths its build took 7.2 s and 22 M of route rlimit in the `make test` at commit bd3e9b8. The comparison below is of the start sizes.
+
 The adders before and after this router and placer are compared below. The before figures are from the whole `signoff run` in `make test` at commit 2fb511b, with generation times from this page's earlier table, and the after figures from `make test` at commit 44cf567, both on 2026-12-23 on this machine's eight cores. The router's cost is its own estimate of the same wiring. Both runs timed the benches with the 20 ps step. With the paced step, the `make test` at commit efcfacf gives the same layouts 255.8 and 255.5 ps of worst delay and 33.8 and 33.9 fJ at tt (Paper and fanout benches, Results).
 
 | figure | FA_HYB22_X1 before | after | FA_MIR28_X1 before | after |
