@@ -17,7 +17,7 @@ CELLS ?= $(DEVICE_CELLS) TAP FILL1 FILL2 FILL4
 GDS = $(CELLS:%=build/gds/%.gds)
 LOGIC_CELLS = $(DEVICE_CELLS)
 
-.PHONY: all packages venv generator cells readback extract char lib views platform block block-report widths wiring sizing ctest pytest test signoff bench-time clean drawing
+.PHONY: all packages venv generator cells readback extract char lib views platform block widths wiring sizing ctest pytest test signoff bench-time clean drawing
 
 all: cells readback
 
@@ -147,15 +147,6 @@ block: platform
 	echo "add8 flow: wall $$(( $$(date +%s) - start )) s; CPU, shell then children:"; times
 	cp $(BLOCK_RESULTS)/6_final.odb $(BLOCK_RESULTS)/6_final.gds $(BLOCK_WORK)/
 
-# each corner's section of the final report that make block left, read against signoff/pending,
-# and every instance of the netlist kept with the master it was written with
-BLOCK_CORNERS = $(shell sed -n 's/^export CORNERS *= *//p' platform/omnislice/config.mk)
-
-block-report: venv
-	$(PYTHON) flow/block_report.py $(BLOCK_WORK)/reports/omnislice/add8/base/6_finish.rpt \
-	    --corners $(BLOCK_CORNERS) --pending signoff/pending --block add8 \
-	    --netlist blocks/add8/add8.v --final $(BLOCK_RESULTS)/6_final.v
-
 # WIDTH SEARCH AND WIRING DESCENT, OUTSIDE CI
 # from each cell's least packing up to the first cell and placement width that place and route, JOBS pairs at once;
 # rewrites cells/widths.toml, after which make wiring must run again
@@ -181,13 +172,16 @@ pytest: venv extract
 
 signoff: all lib block
 	signoff run signoff/omnislice.toml
+	signoff run signoff/add8.toml
 
 # the CPU time of the spec benches in the last signoff run
 bench-time: venv
 	$(PYTHON) flow/bench_time.py build/signoff/omnislice/spec --config signoff/omnislice.toml
 
-test: all lib ctest pytest block block-report
+# the library first, then add8 as a block of its own
+test: all lib ctest pytest block
 	signoff run signoff/omnislice.toml
+	signoff run signoff/add8.toml
 
 clean:
 	rm -rf build

@@ -12,14 +12,22 @@ module add8_tb;
 
   add8 dut (.A(a), .B(b), .CI(ci), .S(s), .CO(co));
 
-  integer seed, seed_given, random_count, settle_ps;
-  integer vectors, fixed, errors, bit_index, step, word;
+  integer seed, seed_given, random_count, settle_ps, exhaustive;
+  integer vectors, fixed, errors, bit_index, step, word, walked;
   time applied, last_change, worst;
 
   // OUTPUT EVENTS
   // The last change of any output, so that the summary gives the slowest settle that was seen.
   initial last_change = 0;
   always @(s or co) last_change = $time;
+
+  // WATCHDOG
+  // Far beyond the longest run (fixed, random and every code at the longest settle given).
+  initial begin
+    #(64'd2_000_000_000_000);
+    $display("BENCH FAIL: watchdog");
+    $fatal(1, "add8_tb: watchdog");
+  end
 
   // ONE VECTOR
   task apply(input [7:0] next_a, input [7:0] next_b, input next_ci);
@@ -55,6 +63,7 @@ module add8_tb;
     seed = seed_given;
     if (!$value$plusargs("random=%d", random_count)) random_count = RANDOM;
     if (!$value$plusargs("settle_ps=%d", settle_ps)) settle_ps = SETTLE_PS;
+    exhaustive = $test$plusargs("exhaustive");
     vectors = 0;
     errors = 0;
     worst = 0;
@@ -97,13 +106,23 @@ module add8_tb;
       apply(word[7:0], word[15:8], word[16]);
     end
 
-    $display("add8_tb: %0d vectors (%0d fixed, %0d random, seed %0d), %0d errors, worst settle %0t ps of %0d ps",
-             vectors, fixed, vectors - fixed, seed_given, errors, worst, settle_ps);
+    // EVERY INPUT
+    // All 131,072 codes of A, B and CI in counting order, after the random ones.
+    walked = vectors;
+    if (exhaustive)
+      for (step = 0; step < 1 << 17; step = step + 1)
+        apply(step[7:0], step[15:8], step[16]);
+    walked = vectors - walked;
+
+    $display("add8_tb: %0d vectors (%0d fixed, %0d random, seed %0d, %0d exhaustive), %0d errors, worst settle %0t ps of %0d ps",
+             vectors, fixed, random_count, seed_given, walked, errors, worst, settle_ps);
     if (errors != 0) begin
       $display("add8_tb: FAIL");
+      $display("BENCH FAIL");
       $fatal(1, "add8_tb: %0d of %0d vectors wrong", errors, vectors);
     end
     $display("add8_tb: PASS");
+    $display("BENCH PASS");
     $finish;
   end
 endmodule

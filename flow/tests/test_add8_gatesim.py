@@ -1,6 +1,7 @@
 import re
 import shutil
 import subprocess
+import tomllib
 from pathlib import Path
 
 import pytest
@@ -25,7 +26,7 @@ TOO_SHORT_PS = 100  # a settle window far below the slowest path
 COMPILE_FLAGS = ["-g2012", "-gspecify", "-Wall", "-Wno-timescale"]
 
 SUMMARY = re.compile(r"^add8_tb: (?P<vectors>\d+) vectors \((?P<fixed>\d+) fixed, (?P<random>\d+) random, "
-                     r"seed (?P<seed>-?\d+)\), (?P<errors>\d+) errors, "
+                     r"seed (?P<seed>-?\d+), (?P<exhaustive>\d+) exhaustive\), (?P<errors>\d+) errors, "
                      r"worst settle (?P<worst>\d+) ps of (?P<settle>\d+) ps$", re.MULTILINE)
 MISMATCH = re.compile(r"^MISMATCH vector (\d+): A=(\w\w) B=(\w\w) CI=(\w) "
                       r"got CO=(\w) S=(\w\w) expected CO=(\w) S=(\w\w)$", re.MULTILINE)
@@ -97,7 +98,7 @@ def test_add8_matches_sum(tmp_path):
     assert summary["errors"] == 0 and not run.mismatches, run.output
     assert "add8_tb: PASS" in run.lines and "add8_tb: FAIL" not in run.lines
     assert (summary["fixed"], summary["random"], summary["seed"]) == (FIXED, RANDOM, SEED)
-    assert summary["vectors"] == FIXED + RANDOM
+    assert summary["vectors"] == FIXED + RANDOM and summary["exhaustive"] == 0
     # the cell delays took effect; the slowest settle is printed above, not bounded here
     assert summary["worst"] > 0, "no output settled later than its inputs: the specify delays are not in force"
 
@@ -159,3 +160,30 @@ def test_missing_simulator_fails(monkeypatch, tmp_path):
     monkeypatch.setenv("PATH", str(tmp_path))
     with pytest.raises(pytest.fail.Exception, match="iverilog is not on PATH"):
         compile_bench(tmp_path)
+
+
+# NO REGISTER
+# signoff's crossings check cannot run on a design without a register, so this stands in for it:
+# every instance of add8.v is a cell whose outputs are functions of its inputs alone.
+
+INSTANCE = re.compile(r"^\s*(\w+)\s+(\w+)\s*\(", re.MULTILINE)
+FUNCTIONS = REPO / "cells" / "functions.toml"
+LIBERTY = REPO / "lib" / "omnislice_typ_1p20V_25C.lib"
+
+
+def registers_in(netlist_text):
+    functions = tomllib.loads(FUNCTIONS.read_text())
+    sequential = re.findall(r"^\s*(?:ff|latch)\s*\(", LIBERTY.read_text(), re.MULTILINE)
+    assert not sequential, f"{LIBERTY} holds a flip-flop or latch group"
+    masters = [master for master, _ in INSTANCE.findall(netlist_text) if master not in ("module", "input", "output", "wire")]
+    assert masters, "no instance found"
+    return sorted({master for master in masters if master not in functions})
+
+
+def test_add8_holds_no_register():
+    assert registers_in(NETLIST.read_text()) == []
+
+
+def test_unknown_master_is_named():
+    text = NETLIST.read_text() + "\nmodule extra (input D, output Q);\n  DFF_X1 reg0 (.D(D), .Q(Q));\nendmodule\n"
+    assert registers_in(text) == ["DFF_X1"]

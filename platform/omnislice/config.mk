@@ -14,9 +14,12 @@ export GDS_FILES = $(sort $(wildcard $(PLATFORM_DIR)/gds/*.gds))
 # The OpenROAD steps read each corner's Liberty from TT_LIB_FILES and SS_LIB_FILES, while
 # synthesis still reads LIB_FILES. The flow's steps depend on LIB_FILES alone, so a new ss
 # Liberty with an unchanged tt one leaves a built block as it was.
+# Each corner also reads the kit's Liberty of that corner, because the SDC drives every input from
+# the kit's sg13g2_buf_2. No kit cell may be placed, so all of them are dont_use.
 export CORNERS = tt ss
-export TT_LIB_FILES = $(PLATFORM_DIR)/lib/omnislice_typ_1p20V_25C.lib
-export SS_LIB_FILES = $(PLATFORM_DIR)/lib/omnislice_slow_1p08V_125C.lib
+KIT_LIB_DIR = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib
+export TT_LIB_FILES = $(PLATFORM_DIR)/lib/omnislice_typ_1p20V_25C.lib $(KIT_LIB_DIR)/sg13g2_stdcell_typ_1p20V_25C.lib
+export SS_LIB_FILES = $(PLATFORM_DIR)/lib/omnislice_slow_1p08V_125C.lib $(KIT_LIB_DIR)/sg13g2_stdcell_slow_1p08V_125C.lib
 export LIB_FILES ?= $(TT_LIB_FILES)
 
 # CELLS
@@ -26,6 +29,7 @@ export TIELO_CELL_AND_PORT = TIELO Y
 export MIN_BUF_CELL_AND_PORTS = BUF_X2 A Y
 # Every step reads DONT_USE_CELLS, so it must exist even when empty.
 export DONT_USE_CELLS ?=
+export DONT_USE_CELLS += sg13g2_*
 
 # FLOORPLAN
 export TAPCELL_TCL = $(PLATFORM_DIR)/tapcell.tcl

@@ -1,5 +1,5 @@
 # CHECK TABLES
-# Long pin names stay on their row, because flow/block_report.py reads the table line by line.
+# Long pin names stay on their row, so each violator reads as one line.
 proc corner_check_table { corner check } {
   sta::redirect_string_begin
   report_check_types $check -violators -scenes $corner -digits 4 -no_line_splits
