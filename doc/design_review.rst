@@ -175,8 +175,8 @@ The plan was read by three reviewers before any cell was drawn, and a scratch pr
    * - 33
      - add8 closed its flow with one max-capacitance violation: BUF_X2 on CI drove the nine MUX2_TG_X1 selects, 72.7 fF with extracted wiring against the 64 fF at the edge of every cell's table, so INV_X4 and BUF_X2 were held to what INV_X1 can drive.
      - medium
-     - Each output's load index and max_capacitance come from its own drive (row 37), the header states default_max_transition, and a check of ours reads the block's final report and fails on any max-slew or max-capacitance violation. BUF_X2 now takes 230 fF at tt and 150 fF at ss.
-     - ``flow/block_report.py`` on add8 in every ``make test``, with ``flow/tests/test_block_report.py`` (one violation of each kind, a missing corner and a garbled line must fail); the final report of add8 in this landing's run holds no max-slew or max-capacitance violation at tt or ss
+     - Each output's load index and max_capacitance come from its own drive (row 37), the header states default_max_transition, and signoff's electrical check of add8 (``signoff/add8.toml``) fails on any slew, capacitance or fanout beyond the Liberty's. BUF_X2 now takes 230 fF at tt and 150 fF at ss.
+     - signoff electrical of add8 in every ``make test`` (10 of 10 items pass in the ``.ci/run`` of commit 4f6dd73); ``flow/block_report.py``, which judged the flow's final report before, is removed (row 61)
    * - 34
      - With A = B = 0 at bit 7 of add8, P4 passes CI to S, so the previous carry drives the S load. ngspice gave 237 ps where OpenSTA gave 187 ps, 27 to 32 % short, and a carry fed from B was 8 % short because B was an ideal source in characterisation.
      - medium
@@ -200,13 +200,13 @@ The plan was read by three reviewers before any cell was drawn, and a scratch pr
    * - 38
      - The platform read the typical Liberty alone, so the final report of add8 held tt only. OpenSTA on its final database with the slow Liberty gave -0.55 ns of setup slack at ss, from A[0] through seven hybrid carries to S[7].
      - medium
-     - The platform sets ``CORNERS`` to tt and ss with each corner's Liberty, a platform script appends a section for each corner to the final report, the check of row 33 fails on a missing corner, and a negative setup slack stands in ``signoff/pending`` with its figure. add8 keeps its 5 ns clock.
-     - ``flow/block_report.py`` in every ``make test``, which also fails when a corner's negative slack has no pending row or a pending row stands over a positive slack; add8 gives +1.061 ns at tt and -0.805 ns at ss in the make test run at commit bd3e9b8, pending as ``todo:timing:add8:ss``
+     - The platform sets ``CORNERS`` to tt and ss with each corner's Liberty, and ``signoff/add8.toml`` times add8 at each corner of its locked specification with our Liberty as each corner's extra library and parasitics extracted afresh. A negative setup slack stands in ``signoff/pending`` under signoff's key with its figure. add8 keeps its 5 ns clock.
+     - signoff slack and corners of add8 in every ``make test``: +1.291 ns at typ_1p20V_25C and -0.370 ns at slow_1p08V_125C in the ``.ci/run`` of commit 4f6dd73, pending as ``add8:slack:output_setup/func/slow_1p08V_125C``; the fast corner waits under ``add8:corners:cells/func`` and its slack rows
    * - 39
      - With the ss corner's negative slack, the floorplan step's own timing repair swapped the hybrid adder hyb6 of add8 for FA_MIR28_X1, whose function is the same, and the routed block still passed signoff's routed check. With that swap refused, its pin swapping tried to exchange an adder's inputs on held nets and stopped the flow (ODB-0372). The floorplan step sets no dont-use cells of its own.
      - high
      - add8 lists every cell that has another of the same function as ``DONT_USE_CELLS``, sets them dont-use itself before the floorplan (``blocks/add8/dont_use.tcl``), and skips pin swapping. BUF_X2 stays usable, because ``repair_design`` stops when the library has no buffer.
-     - ``flow/block_report.py`` fails on an instance of ``add8.v`` that is missing from ``6_final.v`` or has another master there, in every ``make test``, with ``flow/tests/test_block_report.py`` (a swapped and a missing instance must fail)
+     - signoff equiv and rtl of add8 in every ``make test``, which compare the final netlist with the synthesised one and with ``add8.v``
    * - 40
      - The twelve paper and fanout runs took 604 s of ngspice CPU time in an eight-core ``make test`` (10.1 core-minutes), 711 s (11.8) in the eight-core ``.ci/run`` and 843 s (14.0) in the two-core one, where they share two cores with signoff's other checks, against the plan's 12 for spec benches. The fanout runs take more than four fifths, nearly all of it device evaluation at the 20 ps largest step through the settled part of each vector. FA_HYB22_X2's two benches would add about 3.3 core-minutes more.
      - medium
@@ -312,5 +312,11 @@ The plan was read by three reviewers before any cell was drawn, and a scratch pr
      - low
      - None. A descent for every candidate would add about twenty minutes to each, where the whole study now takes under ten on eight cores. The notes state the limit, and a candidate that lost by a few ps is not proven slower.
      - paper_hyb in the ``make test`` at commit bd3e9b8 against the sizing table from ``make sizing`` at commit 6b9edb7
+
+   * - 61
+     - ``flow/block_report.py`` read the flow's final report and judged add8's slack, its max-slew and max-capacitance violations and whether each instance kept its master, which are signoff's own block checks. It read hold slack without judging it, so a report with -0.5 ns of hold slack at tt passed, and the flow's report times placement-estimated wiring (about 475 fF on add8 against 92 fF routed).
+     - high
+     - Removed with its tests and cases. ``signoff/add8.toml`` judges add8 as a block of its own in ``make test`` (The add8 block and the OpenROAD platform, Sign-off of the block), with an SDC that carries the derates, the uncertainty, -min and -max port delays and a driving cell. What fails stands in ``signoff/pending`` under signoff's keys, two of them as 'tool:' rows with a stand-in.
+     - ``signoff run signoff/add8.toml`` in every ``make test`` (SIGNOFF OPEN, 21 checks passed, in the ``.ci/run`` of commit 4f6dd73); ``test_add8_holds_no_register`` stands in for the crossings check
 
 No case of rows 11 to 18 was simulated here, because the arrays and benches they concern are not built yet.

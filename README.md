@@ -2,7 +2,7 @@
 
 Omnislice is a datapath cell library for the IHP SG13G2 process. Its cells are pitch-matched bit slices (ripple and carry-select adders and their support cells) that are placed beside sg13g2_stdcell logic. Every cell is drawn by our own generator, `slicegen`, on one bit-slice template (`template/slice.toml`), and every cell must be clean in the kit's DRC and LVS, abut its neighbours and route in an OpenROAD block.
 
-The library holds the template, the generator with its z3 placer and router, the central cells INV_X1, MUX2_TG_X1, the hybrid adder FA_HYB22_X1 and the mirror adder FA_MIR28_X1, the support cells INV_X4, BUF_X2, TIEHI and TIELO, TAP and the fills FILL1, FILL2 and FILL4. Both adders have schematic-level truth-table tests, and the notes FA_HYB22_X1, in `doc/`, give the hybrid's module map (Modules) and CI charge (Charge drawn by CI). Every cell with logic is characterised at tt and ss into `lib/` and `verilog/`, with each output's load index and max_capacitance set by its own drive and internal power as tables (see Characterisation, in `doc/`). The block add8, two 8-bit ripple chains of the two adders with a multiplexer per bit, is placed and routed by OpenROAD-flow-scripts on our own platform `platform/omnislice/` and passes signoff's routed check. Its final report holds a section for each corner, which `make block-report` reads (see The add8 block and the OpenROAD platform, in `doc/`). The paper and fanout benches in `benches/` measure both adders and the kit chain of sg13g2_xor2_1 and sg13g2_mux2_1 on extracted netlists at tt and ss, and `signoff` judges their figures against the specification (see Paper and fanout benches, in `doc/`). The benches hold the step near 10 ps through the first 1.28 ns of each vector and let it grow to 500 ps in the settled rest (see Paper and fanout benches, Step, in `doc/`). The hybrid's sizes were chosen on extracted netlists by `make sizing` (see FA_HYB22_X1, Sizing study, in `doc/`). In the `make test` run at commit bd3e9b8 the hybrid meets its worst-delay rows (208.1 ps against 220 ps at tt and 342.2 ps against 350 ps at ss) and its energy row (36.15 fJ against 38 fJ), both adders meet their area goal of 23 sites at 22 and 20 sites, and both miss their wiring goal of 15 fF (19.64 and 15.26 fF). What the plan still needs is listed in `signoff/pending`.
+The library holds the template, the generator with its z3 placer and router, the central cells INV_X1, MUX2_TG_X1, the hybrid adder FA_HYB22_X1 and the mirror adder FA_MIR28_X1, the support cells INV_X4, BUF_X2, TIEHI and TIELO, TAP and the fills FILL1, FILL2 and FILL4. Both adders have schematic-level truth-table tests, and the notes FA_HYB22_X1, in `doc/`, give the hybrid's module map (Modules) and CI charge (Charge drawn by CI). Every cell with logic is characterised at tt and ss into `lib/` and `verilog/`, with each output's load index and max_capacitance set by its own drive and internal power as tables (see Characterisation, in `doc/`). The block add8, two 8-bit ripple chains of the two adders with a multiplexer per bit, is placed and routed by OpenROAD-flow-scripts on our own platform `platform/omnislice/` and passes signoff's routed check. `signoff run signoff/add8.toml` judges add8 as a block of its own, with our views as its platform (see The add8 block and the OpenROAD platform, in `doc/`). The paper and fanout benches in `benches/` measure both adders and the kit chain of sg13g2_xor2_1 and sg13g2_mux2_1 on extracted netlists at tt and ss, and `signoff` judges their figures against the specification (see Paper and fanout benches, in `doc/`). The benches hold the step near 10 ps through the first 1.28 ns of each vector and let it grow to 500 ps in the settled rest (see Paper and fanout benches, Step, in `doc/`). The hybrid's sizes were chosen on extracted netlists by `make sizing` (see FA_HYB22_X1, Sizing study, in `doc/`). In the `make test` run at commit bd3e9b8 the hybrid meets its worst-delay rows (208.1 ps against 220 ps at tt and 342.2 ps against 350 ps at ss) and its energy row (36.15 fJ against 38 fJ), both adders meet their area goal of 23 sites at 22 and 20 sites, and both miss their wiring goal of 15 fF (19.64 and 15.26 fF). What the plan still needs is listed in `signoff/pending`.
 
 ## Set-up and commands
 
@@ -20,12 +20,11 @@ In a fresh clone of commit efcfacf on 2026-12-23, with no `.venv`, `HOME` set to
 | command | what it does |
 |---|---|
 | `make` | installs what is missing, builds `slicegen`, draws every cell into `build/gds/` and `build/lef/`, and reads every GDS back against the kit's rule tables (`flow/readback.py`) |
-| `make test` | builds the cells, the Liberty and the add8 block, runs ctest and pytest, checks add8's final report, then `signoff run signoff/omnislice.toml` whole |
+| `make test` | builds the cells, the Liberty and the add8 block, runs ctest and pytest, then `signoff run signoff/omnislice.toml` and `signoff run signoff/add8.toml`, each whole |
 | `make lib` | extracts each redrawn cell, and the kit's sg13g2_xor2_1 and sg13g2_mux2_1 for the benches, with `signoff extract`, runs each corner's drive search and every arc as make jobs, and writes `build/lib/` and `build/verilog/`; what is up to date is not simulated again |
 | `make platform` | assembles the OpenROAD platform in `build/platform/omnislice/` from `platform/omnislice/`, the template's site, tracks, rails and tap distance, and the views just built |
 | `make block` | runs add8 through OpenROAD-flow-scripts into `build/add8/` and copies `6_final.odb` and `6_final.gds` there for signoff's routed check |
 | `make bench-time` | adds up the ngspice CPU time of the spec bench runs that the last `signoff run` left (`flow/bench_time.py`); `.ci/run` calls it after `make test` |
-| `make block-report` | reads each corner's section of add8's final report (`flow/block_report.py`), prints its slack and fails on a max-slew or max-capacitance violation, a missing corner, or a negative slack without its pending row |
 | `make views` | copies the LEF, Liberty and Verilog just built into the committed `lef/`, `lib/` and `verilog/` |
 | `make widths` | searches each cell's least width and placement width from its least packing, `JOBS` pairs at once, and rewrites `cells/widths.toml` (outside CI, about 30 minutes for the adders on eight cores); `make wiring` must follow |
 | `make wiring` | descends on each cell's wiring cost from its committed routing, `JOBS` cells at once, and rewrites `cells/wiring.toml` at each gain, which the build then routes under (outside CI, an hour or more for the adders; it can be stopped and run again, and it starts where it stopped) |
@@ -34,7 +33,7 @@ In a fresh clone of commit efcfacf on 2026-12-23, with no `.venv`, `HOME` set to
 
 ## Sign-off
 
-`signoff` is a tool that the project needs. It judges what the project builds (drc, abutment, lvs, pex, lef, original, the Liberty and spec checks and the planted faults), and we write no check of our own that repeats one of its checks. Only `SIGNOFF PASS` on its last line is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending` with its reason. The specification's part of the configuration, `signoff/omnislice.limits.toml`, is locked and must equal the owners' copy (`signoff lock`).
+`signoff` is a tool that the project needs. It judges what the project builds, the library through `signoff/omnislice.toml` (drc, abutment, lvs, pex, lef, original, the Liberty and spec checks and the planted faults) and add8 through `signoff/add8.toml` (its function, logic, timing, layout, DRC and LVS), and we write no check of our own that repeats one of its checks. Only `SIGNOFF PASS` on its last line is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending` with its reason. The specification's parts of the two configurations, `signoff/omnislice.limits.toml` and `signoff/add8.limits.toml`, are locked and must equal the owners' copies (`signoff lock`). add8's recorded figures are in `runs/signoff.csv`, which `signoff run signoff/add8.toml --record` rewrites after a change that moves them.
 
 ## Tools on the machine
 
