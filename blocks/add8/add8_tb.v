@@ -22,7 +22,7 @@ module add8_tb;
   always @(s or co) last_change = $time;
 
   // WATCHDOG
-  // Far beyond the longest run (fixed, random and every code at the longest settle given).
+  // Far beyond the longest run at the default settle (fixed, random and every code, 0.7 ms).
   initial begin
     #(64'd2_000_000_000_000);
     $display("BENCH FAIL: watchdog");
