@@ -44,7 +44,6 @@ class SizingError(Exception):
 class Candidate:
     name: str
     scale: dict[str, float]
-    line: int
 
 
 @dataclass
@@ -138,8 +137,7 @@ def read_study(path=CANDIDATES):
         unknown = set(entry) - {"name", "scale"}
         if unknown:
             fail(f"candidate {name} has unknown keys {', '.join(sorted(unknown))}", pattern)
-        candidates.append(Candidate(name, {group: float(factor) for group, factor in scale.items()},
-                                    line_of(text, pattern)))
+        candidates.append(Candidate(name, {group: float(factor) for group, factor in scale.items()}))
     chosen = data.get("chosen", "start")
     if chosen not in names:
         fail(f"chosen names {chosen!r}, which is no candidate", r"^chosen\s*=")
@@ -162,6 +160,11 @@ def fingers_of(width_nm, band_nm):
         if finger <= band_nm:
             return count, finger
         count += 1
+
+
+def scaled_width(study, channel, factor):
+    """nm, the start width of a channel scaled and put on the grid."""
+    return round(study.start[channel] * factor * 1000 / GRID_NM) * GRID_NM
 
 
 def width_text(nm):
@@ -199,7 +202,7 @@ def variant_cdl(text, path, study, candidate, bands):
         if len(words) < 6 or words[5] not in channel_of:
             raise SizingError(f"{path}:{number}: device {words[0]} is not an sg13_lv_nmos or sg13_lv_pmos")
         channel = channel_of[words[5]]
-        width_nm = round(study.start[channel] * candidate.scale.get(group_of[base], 1.0) * 1000 / GRID_NM) * GRID_NM
+        width_nm = scaled_width(study, channel, candidate.scale.get(group_of[base], 1.0))
         if width_nm <= 0:
             raise SizingError(f"{path}:{number}: device {words[0]} of candidate {candidate.name} rounds to no width")
         count, finger = fingers_of(width_nm, bands[channel])
@@ -222,7 +225,7 @@ def group_widths(study, candidate, bands):
         factor = candidate.scale.get(group, 1.0)
         entry = {}
         for channel in ("nmos", "pmos"):
-            width_nm = round(study.start[channel] * factor * 1000 / GRID_NM) * GRID_NM
+            width_nm = scaled_width(study, channel, factor)
             entry[channel] = width_nm / 1000
             entry[f"{channel}_fingers"] = fingers_of(width_nm, bands[channel])[0]
         found[group] = entry
@@ -254,12 +257,12 @@ def glitches(waveforms, codes, vdd):
 
 # ONE CANDIDATE
 
-def run(command, folder, log, timeout=None):
+def run(command, folder, log):
     with (folder / log).open("a") as stream:
         stream.write("$ " + " ".join(str(word) for word in command) + "\n")
         stream.flush()
         result = subprocess.run([str(word) for word in command], cwd=folder, stdout=stream, stderr=subprocess.STDOUT,
-                                env=dict(os.environ, OMP_NUM_THREADS="1"), timeout=timeout)
+                                env=dict(os.environ, OMP_NUM_THREADS="1"))
     return result.returncode
 
 

@@ -114,7 +114,7 @@ def test_committed_schematic_is_the_chosen_candidate(study, bands):
     ("nmos", "MINAN", "MINAP", 1310 / 500, {"MINAN": "1.31", "MINAP_1": "0.97", "MINAP_2": "0.97"}),
 ], ids=["pmos 1.48", "pmos 1.315", "pmos at the band", "nmos 1.315", "nmos at the band"])
 def test_wide_device_splits_into_equal_fingers(study, bands, channel, device, other, scale, expected):
-    text = variant(study, Candidate("wide", {"INA": scale}, 0), bands)
+    text = variant(study, Candidate("wide", {"INA": scale}), bands)
     assert widths(text, "MINA") == expected
 
     # a split finger lies on the grid, within the band, and within half a grid step of an equal share
@@ -130,7 +130,7 @@ def test_wide_device_splits_into_equal_fingers(study, bands, channel, device, ot
 
 
 def test_variant_read_back_merges_its_fingers(study, bands, tmp_path):
-    wide = Candidate("wide", {"INA": 2.0, "PASS": 1315 / 740}, 0)
+    wide = Candidate("wide", {"INA": 2.0, "PASS": 1315 / 740})
     for candidate in [*study.candidates, wide]:
         text = variant(study, candidate, bands)
         path = tmp_path / f"{candidate.name}.cdl"
@@ -161,7 +161,7 @@ def test_group_device_missing_from_schematic_fails(study, bands, tmp_path):
 # a scale that rounds a width to nothing on the grid
 def test_width_of_nothing_fails(study, bands):
     with pytest.raises(SizingError, match="MINAN"):
-        variant(study, Candidate("tiny", {"INA": 0.001}, 0), bands)
+        variant(study, Candidate("tiny", {"INA": 0.001}), bands)
 
 
 # FINGERS AND WIDTH TEXT
@@ -259,7 +259,7 @@ def test_glitches_without_an_output_column_fail(tmp_path):
 def result(name="start", scale=None, paper=None, carry=None, **top):
     found = {
         "candidate": name, "commit": COMMIT, "scale": scale or {},
-        "widths": sizing.group_widths(sizing.read_study(), Candidate(name, scale or {}, 0), sizing.band_heights()),
+        "widths": sizing.group_widths(sizing.read_study(), Candidate(name, scale or {}), sizing.band_heights()),
         "sites": 22, "placement": 19, "router_aF": 12000, "tries": ["22/19"], "wiring_fF": 12.0,
         "paper": {corner: {"errors": 0, "delay_max_ps": delay, "delay_mean_ps": delay / 2,
                            "high_min_pct": 99.9, "low_max_pct": 0.1, "energy_fj": energy, "power_uw": energy / 10,
