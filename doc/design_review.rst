@@ -303,10 +303,10 @@ The plan was read by three reviewers before any cell was drawn, and a scratch pr
      - The mismatch replays must run the nominal benches' pacing and start at least three vectors before the arc, because a replay of only the arc's two vectors moved the mirror's and the kit chain's figures by up to 4.0 ps against the whole run. The draws themselves do not move: six INV_X1 with the kit's mismatch sections gave the same operating point to 10 digits with and without the pacing sources.
      - ``todo:bench:mc_hyb``, ``todo:bench:mc_mir``
    * - 59
-     - The carry TGs of FA_HYB22_X1 cannot be widened. At 1.25 and 1.5 times their width, alone or with the chosen INA and pass sizes, and with INA at twice its width (a second pMOS finger), the router found no routing at any of six pairs from 22 to 24 sites, and every unsat core names CI and CIN beside the carry pins. No drawn candidate moved the 4-bit carry bench by more than 10 %, and the chosen sizes take 906.5 ps at tt for four bits, about 227 ps a bit, where the 16-bit row of 3000 ps allows about 187.
+     - The carry TGs of FA_HYB22_X1 cannot be widened. At 1.25 and 1.5 times their width, alone or with the chosen INA and pass sizes, and with INA at twice its width (a second pMOS finger), the router found no routing at any of six pairs from 22 to 24 sites, and every unsat core names CI and CIN beside the carry pins. No drawn candidate moved the 4-bit carry bench by more than 10 %, and the chosen sizes take 906.5 ps at tt for four bits, about 227 ps a bit, where the 16-bit row of 3000 ps allows about 187, and 1474.7 ps at ss, about 369 ps a bit, where the row of 4800 ps allows 300.
      - medium
-     - None yet. The carry chain is judged when the cascade benches exist. A wider carry mux needs more room near the carry pins than 23 or 24 sites gave, and independent gate columns (``todo:view:gate_columns``) are the next step to try.
-     - the five rows without a layout in the sizing table from ``make sizing`` at commit 6b9edb7; ``omnislice:spec:c16_hyb_delay_tt`` and ``omnislice:spec:c16_hyb_delay_ss`` wait under the cascade rows of ``signoff/pending``
+     - None yet. The sized FA_HYB22_X1 misses the 16-bit carry rows in a 16-bit ripple, at tt, at ss and in the mismatch row, and the rows stay pending. The array and its cascade benches are not built yet. A wider carry mux needs more room near the carry pins than 23 or 24 sites gave, and independent gate columns (``todo:view:gate_columns``) are the next step to try.
+     - the five rows without a layout in the sizing table from ``make sizing`` at commit 6b9edb7; ``omnislice:spec:c16_hyb_delay_tt``, ``omnislice:spec:c16_hyb_delay_ss`` and ``omnislice:spec:mc_c16_hyb_delay`` wait in ``signoff/pending``
    * - 60
      - The sizing study judges each candidate on a single routing without descent, while the committed cell is descended. The chosen sizes lost 1.6 ps at tt and 2.6 ps at ss to their own descent (206.5 to 208.1 ps, 339.6 to 342.2 ps) with 0.25 fF less wiring, and the slow-corner row is met by 7.8 ps.
      - low

@@ -1,6 +1,6 @@
 # Characterisation
 
-We characterise the netlist that `signoff extract` writes from each built GDS (`build/extracted/CELL.spice`), with the kit's `cornerMOSlv.lib` section and the corner values of the locked limits file. `make lib` runs the whole chain, and `make views` copies the results into the committed `lib/` and `verilog/`. Extraction and every job are file targets, so a second `make lib`, or `make block` after it, simulates nothing unless a cell was redrawn or the characterisation code changed. slicegen leaves a GDS whose bytes did not change with its old time for the same reason.
+We characterise the netlist that `signoff extract` writes from each built GDS (`build/extracted/CELL.spice`), with the kit's `cornerMOSlv.lib` section and the corner values of the locked limits file. The slow corner is 1.08 V at 125 C. No cell is characterised at 1.08 V and -40 C, where FA_HYB22_X1 is slower than at the slow corner, so the slow Liberty does not bound that end. `make lib` runs the whole chain, and `make views` copies the results into the committed `lib/` and `verilog/`. Extraction and every job are file targets, so a second `make lib`, or `make block` after it, simulates nothing unless a cell was redrawn or the characterisation code changed. slicegen leaves a GDS whose bytes did not change with its old time for the same reason.
 
 | step | script | writes |
 |---|---|---|
@@ -13,7 +13,7 @@ We characterise the netlist that `signoff extract` writes from each built GDS (`
 
 ## Timing arcs
 
-A job is one arc of one cell at one corner. It runs one ngspice process with `set num_threads=1` that sweeps the 7 by 7 grid, so the models load once. Each grid point alters the output load and the input waveforms in place with `alter` and runs its own transient, because a `reset` between points would read the netlist and the models again. Input slews run from 10 to 640 ps, each the double of the last. The input is a straight ramp whose 20 to 80 % time is the table's slew, delay is taken at 50 % and output slew at 20 to 80 %. The print step is 1 ps and the largest internal step 4 ps. On two arcs tried against a fixed 1 ps step (INV_X1 A rise at tt, FA_HYB22_X1 A rise to S at ss), no table entry moved by more than 0.34 ps.
+A job is one arc of one cell at one corner. It runs one ngspice process with `set num_threads=1` that sweeps the 7 by 7 grid, so the models load once. Each grid point alters the output load and the input waveforms in place with `alter` and runs its own transient, because a `reset` between points would read the netlist and the models again. Input slews run from 10 to 640 ps, each the double of the last. The input is a straight ramp whose 20 to 80 % time is the table's slew, delay is taken at 50 % and output slew at 20 to 80 %. The cell's other output is left unloaded. The print step is 1 ps and the largest internal step 4 ps. On two arcs tried against a fixed 1 ps step (INV_X1 A rise at tt, FA_HYB22_X1 A rise to S at ss), no table entry moved by more than 0.34 ps.
 
 A point ends as soon as the cell has settled, which ngspice's `stop` does with three conditions that must all hold: the output within 5 % of VDD of its final rail, the VDD current below 10 uA either way, and the run at least two steps short of its window. The window (ramp, 0.5 ns and 30 kohm times the load) is only an upper bound, and a point whose output has not reached the other rail within 10 % of VDD by its end stops the job. A stop met on the last step of a window leaves ngspice paused, and the next point's run then ends at its first step, which is why the last two steps are kept free of it.
 
@@ -86,7 +86,7 @@ FA_HYB22_X1 CO falls with CI when A and B differ. A 10 ps fall of CI turns on TG
 | 1.96 fF | 0.933 V at 67 ps | 0.9677 V | 86.0 ps | 166.0 ps | 80.0 ps |
 | 3.85 fF | 0.976 V at 67 ps | 0.9871 V | 91.5 ps | 181.5 ps | 90.0 ps |
 
-The 80 % level is 0.96 V. At 1 fF the level between the steps stays 0.4 mV below it, so the slew is counted from the dip, and at 1.96 fF it lies above it, so the slew is counted from the second step. With A = 1 and B = 0 the level at 1 fF reaches 0.9619 V, so that slew is counted from the second step (75.3 ps) and that table rises with load. The figure at the lightest load therefore depends on a few millivolts of that level. With the CI to CO wiring taken out of the netlist, the level between the steps stays near 1.0 V and the slews with A = 0 and B = 1 are 63.1 and 69.0 ps, rising with load.
+The 80 % level is 0.96 V. At 1 fF the level between the steps stays 0.4 mV below it, so the slew is counted from the dip, and at 1.96 fF it lies above it, so the slew is counted from the second step. With A = 1 and B = 0 the level at 1 fF reaches 0.9619 V, so that slew is counted from the second step (75.3 ps) and that table rises with load. The figure at the lightest load therefore depends on a few millivolts of that level. A load on S lowers that level, so the 1 fF slews of CO from CI hold for an unloaded S only. With the CI to CO wiring taken out of the netlist, the level between the steps stays near 1.0 V and the slews with A = 0 and B = 1 are 63.1 and 69.0 ps, rising with load.
 
 FA_HYB22_X1 S follows a slow rising CI when A = B. P4 passes CI to S, while TG6N holds S within 0.17 V of X (0 V) until INC lowers CIN, when CI has reached about 0.78 V. S is then charged through P4, so its 20 % crossing follows the fall of CIN and its 80 % crossing follows CI. From 1 to 3.91 fF the heavier load delays the 20 % crossing by 14.2 ps and the 80 % crossing by 12.0 ps, and from 7.75 fF on the lag at 80 % grows faster. CI rising at 640 ps with A = B = 0, its ramp running from 50 to 1117 ps:
 
