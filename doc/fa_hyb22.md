@@ -175,5 +175,5 @@ The fault `hyb_cut_carry_node` cuts the AND and OR sources of TG3 and TG4 off th
 
 - The truth table and the CI charge are at schematic level with no wiring capacitance, at tt, 1.2 V and 25 C only, from ideal sources.
 - The pass-chain limits are not measured.
-- The sized cell misses the 16-bit carry rows in a 16-bit ripple, at tt, at ss and in the mismatch row at tt. Its 4-bit carry bench takes 906.5 ps at tt, about 227 ps a bit, where the 3000 ps row allows about 187, and 1474.7 ps at ss, about 369 ps a bit, where the 4800 ps row allows 300 (`make sizing` at commit 6b9edb7). No drawn candidate moved that bench by more than 10 %. The rows stay pending, and the array and its cascade benches are not built yet.
+- The sized cell misses the 16-bit carry rows in a 16-bit ripple, at tt, at ss and in the mismatch row at tt, as the carry4 columns of the sizing table show (design review row 59). The rows stay pending, and the array and its cascade benches are not built yet.
 - The study judged each candidate on one routing with no descent. Only the chosen sizes were descended, so a candidate that lost by a few ps might win after its own descent.
